@@ -1,0 +1,31 @@
+# kedra: chopper-stabilised capacitively coupled instrumentation amplifier on IHP SG13G2 (sg13_lv)
+# make sim [CORNER=...]  every bench at one corner through signoff sim, as a table (default tt_1v20_27c)
+# make test              pytest of the measurement scripts, then signoff run (only SIGNOFF PASS is signed off)
+# make tables            gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
+PYTHON ?= python3
+CORNER ?= tt_1v20_27c
+CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
+
+.PHONY: sim test pytest signoff tables core model datasheet clean
+
+sim:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown CORNER '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2;; esac
+	$(PYTHON) scripts/sim.py --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	signoff run signoff/kedra.toml
+
+tables:
+	$(PYTHON) scripts/tables.py --out build/tables
+
+core model datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending (key kedra_$@)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* Frozen set-up of kedra's op-based benches (noise, pm): choppers and CMFB switches held in phase 1 (PH1 high,
+* PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
+* - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
+*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 1/(2 * 20 kHz * 25 fF) = 1.0 Gohm (design note).
+*   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
+*   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
+*   the offset correction (DC) reaches the gates; frozen straight, the OTA would feed the baseband signal back to
+*   GN and cut the loop gain below a few hundred hertz, which the chopped circuit never does;
+*   the op reaches that DC through a parallel noiseless 1 Mohm behind 1e12 H (open above 1 Hz: 6e15 ohm at 1 kHz),
+*   since Newton does not converge with R_eff alone as the gates' DC path; the op therefore leaves out the
+*   gate tunnelling current's drop across R_eff, which the settle bench prints from the chopped run (gn_cm_err_mv);
+* - a CM keeper on each CMC net: E = NB + 0.2 tanh(50 * CM error), through 1e15 H, so the op holds the CM (gain 10
+*   near zero, bounded to NB +- 0.2 V so that Newton cannot run it to tens of volts) against the gate tunnelling
+*   current of the CMC-driven devices, and the keeper is open above 1 Hz (its resonance with the CMC net sits
+*   near 1 Hz, below the 100 Hz floor of the pm search);
+* - the frozen main loop's DC path (C_F alone leaves amp2's output at a rail in the op): the gates' DC path
+*   above ends on RRP + 0.01 x (OUTN - OUTP) (bounded to 50 mV) rather than on RRP, so at DC the main loop
+*   holds the output's differential near zero, as the chopped loop does with zero input; above 1 Hz it is open.
+* The includer defines the input and names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side).
+VDD vdd 0 {vdd}
+IIB vdd ibias 200n
+VPH1 ph1 0 {vdd}
+VPH2 ph2 0 0
+VRRLP rrlp 0 0
+VPRE pre 0 0
+.param reff=1.0e9
+XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
+XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
+XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
+LDGNP gnp ldgnp 1e12
+RDGNP ldgnp kgnp 1e6 noisy=0
+BKGNP kgnp 0 V = v(rrp) + 0.05*tanh(0.2*(v(outn)-v(outp)))
+LDGNN gnn ldgnn 1e12
+RDGNN ldgnn kgnn 1e6 noisy=0
+BKGNN kgnn 0 V = v(rrn) + 0.05*tanh(0.2*(v(outp)-v(outn)))
+LDGPP gpp ldgpp 1e12
+RDGPP ldgpp rpp 1e6 noisy=0
+LDGPN gpn ldgpn 1e12
+RDGPN ldgpn rpn 1e6 noisy=0
+REGNP gnp hrrp {reff}
+LHRRP rrp hrrp 1e15
+CHRRP hrrp 0 1
+REGNN gnn hrrn {reff}
+LHRRN rrn hrrn 1e15
+CHRRN hrrn 0 1
+REGPP gpp hrpp {reff}
+LHRPP rpp hrpp 1e15
+CHRPP hrpp 0 1
+REGPN gpn hrpn {reff}
+LHRPN rpn hrpn 1e15
+CHRPN hrpn 0 1
+BK1 k1 0 V = v(nb) + 0.2*tanh(50*((v(o1p)+v(o1n))/2 - v(vcm)))
+LK1 k1 cmc1s 1e15
+BK2 k2 0 V = v(nb) + 0.2*tanh(50*((v(outp)+v(outn))/2 - v(vcm)))
+LK2 k2 cmc2s 1e15
+CLP outp 0 2p
+CLN outn 0 2p
+* starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
+.nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(gnp)=0.45 v(gnn)=0.45 v(rrp)=0.45 v(rrn)=0.45
+.nodeset v(gpp)={vdd-0.35} v(gpn)={vdd-0.35} v(rpp)={vdd-0.35} v(rpn)={vdd-0.35}
+.nodeset v(cmc1s)=0.28 v(cmc2s)=0.28

@@ -1,0 +1,88 @@
+# kedra design note
+
+What kedra changes from the published design it follows, and the capacitor network, currents and gm/ID targets
+re-derived from the noise and loop-gain equations, with the numbers that the blocks in `ip/` use. The published
+design is Hu, Lin and Gupta, "A 197.1-uW Wireless Sensor SoC With an Energy-Efficient Analog Front-End and a
+Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III (cited below as "the paper"; III-B is the circuit,
+III-C the capacitor-network model, III-D the noise analysis). Figures measured here name the run that made them;
+an estimate says so.
+
+## What changed from the paper
+
+| | the paper (130 nm) | kedra (IHP SG13G2, sg13_lv) | why |
+|---|---|---|---|
+| supplies | stage 1 at 0.5 V (AVDDL), stage 2 at 1 V (AVDDH) | one supply, 1.08 to 1.32 V | the specification; headroom at ss_1v08_0c, 0 C |
+| second stage | folded cascode, dominant pole at its output, no Miller C | Miller two-stage with a low-gm degenerated input (`ip/amp2.spice`) | a folded cascode does not fit the swing at 1.08 V with a chopper in front; the main-loop crossover is amp2's unity-gain frequency (beta A1 about 1) and must sit at 0.3 to 0.45 f_CH (DR7) |
+| CMFB | not described | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2's sinks) | no static current; the tail is the only current set by a loop, as in the paper's Fig. 4(a) |
+| RRL feedback | integrated error onto the NMOS gates only; PMOS gates to V_BP through switched resistors | the RRL OTA has a second output pair centred on VBP, so GP gets the same differential correction as GN (second review, case 1) | with GP returned to VBP, only gm_N cancels the offset at DC and GP's slow return through R_eff C_INT undoes half of the correction (docs/review.md) |
+| R_eff | R/D | R_eff = M/(2 f_CH C_sw), C_sw = t_p/R + C_R,end | the rhigh body capacitance moves charge on every pulse (DR2) |
+| precharge | none | PRE: GN to VGN, GP to VBP for two periods | GN's common mode and GP sit outside every loop (DR1) |
+| f_CH | 20 kHz | 20 kHz | kept |
+| RRL OTA | chopped amplifiers (paper Fig. 5) | chopped at input and output by PH1/PH2, gain about 0.55 as a device ratio | its own offset cancels in the pulse pair (DR5); A_RRL bounded so that k S stays small (DR4) |
+
+## Capacitor network
+
+The paper's model (III-C): the input sees C_S, C_F and C_P1 at GN; the PMOS gate couples through C_INT against
+C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + 2 C_P2).
+
+- Gain C_S/C_F = 100: one cap_cmim unit of 8.165 x 8.165 um (101 fF, measured in an AC run of the kit's model)
+  is C_F; C_S is 100 units (10.1 pF). The noise divider (C_S + C_F + C_par)/C_S with C_par = C_gg,N (0.3 pF)
+  plus 60 fF of wire load is 1.04.
+- C_INT = 5 pF a side (50 units). The stage-1 PMOS (w 64 um, l 2 um) has C_gg about 0.56 pF, so
+  C_INT/(C_INT + C_P2) = 0.90 and the PMOS delivers about 0.82 of its gm (the paper's 2C_P2 counts the
+  differential pair of gates).
+- The switched resistors: see "RRL" below.
+
+## Noise (the paper's III-D, with the kit's noise factors)
+
+v_n^2 = ((C_S + C_F + C_par)/C_S)^2 x [ 2 x 4kT (gamma_N gm_N + gamma_P gm_P) / Gm^2 + CH1 + RRL + flicker ]
+
+- The kit's thermal noise factor, from the `gamma` column of `make tables`: 0.70 (NMOS) and 1.27 (PMOS) in weak
+  inversion, so the PMOS half is the noisier.
+- At 3 uA a side and gm/ID 23 (tables, L = 4 um NMOS, L = 2 um PMOS): gm_N about 69 uS, gm_P about 71 uS,
+  Gm = 69 + 0.82 x 71 = 127 uS; the pair gives 2 x 4kT (0.70 x 69u + 1.27 x 71u)/(127u)^2 = (16 nV/rtHz)^2 at
+  27 C (estimate; the noise bench measures the total).
+- CH1 (transmission gates, w 8/16 um): R_on 530 ohm at tt, 200 ohm at ff/70 C, 4.5 kohm at ss/0 C, from a DC
+  sweep of one gate at vdd/2: 4.2, 3.5 and 11 nV/rtHz for the two switches in the signal path.
+- RRL: four R_eff of 1.0 Gohm: each puts sqrt(4kT/R_eff) into GN or GP; at f_CH it gives about 3 nV/rtHz a
+  resistor on C_S, about 6 nV/rtHz for the four (estimate).
+
+The plan's 2 uA a side gave 18 nV/rtHz for the pair alone and left no room (docs/failures/pmos-flicker-at-fch.md);
+3 uA a side costs 2.4 uW more and keeps the total under 11 uW.
+
+## Stage-1 gain, RRL and S
+
+A1 = Gm/(gds_N + gds_P). The NMOS sets it: gm/gds 55 at L = 4 um and VDS = 0.6 V in the tables, about 36 at the
+0.3 V it sees in the circuit; the PMOS (gm/gds 640) hardly counts. A1 is therefore about 70 at tt (op of the
+noise bench, devices printed by ngspice: gm_N 69 uS, gds_N 1.9 uS, gm_P 71 uS, gds_P 0.11 uS).
+
+S = 1 + A1 A_RRL, A_RRL = 0.54 (rrl_ota, benches/blocks/rrl_ota_offset.sp): S is about 39, below the plan's 60 to
+100. It bounds the ripple through v_e = V_os1/S; see the ripple row.
+
+RRL pulses: 10 ns at T/4 and 3T/4 of every period (M = 1). C_sw = t_p/R + C_R,end. For rhigh of w 0.5 um the body
+is about 0.095 fF per um of length (0.09 fF/um^2 area and 0.025 fF/um edge), half of it at the switch end, and R
+is 2957 ohm per um; C_sw(L) = t_p/(2957 L) + 0.0475 fF L is least at L = sqrt(t_p/(2957 x 0.0475f)) = 267 um for
+10 ns: R = 790 kohm, C_sw = 12.7 + 12.7 = 25 fF, R_eff = 1/(2 f_CH C_sw) = 1.0 Gohm. Per pulse the RRL corrects
+k S of the error with k = C_sw/C_eff (C_eff about 15 pF at GN): k = 0.0017 and k S about 0.07, far under the
+0.5 of DR4.
+
+## Main loop and amp2
+
+beta = C_F/(C_S + C_F + C_par) = 1/104, beta A1 about 0.7; the loop gain is beta A1 A2(f) and crosses at about
+beta A1 f_u2. amp2's unity-gain frequency is therefore aimed a little above the 0.3 to 0.45 f_CH window.
+
+## Bias
+
+IBIAS (200 nA) into two NMOS units (w 0.5 um, l 8 um, 100 nA each): NB. One NMOS unit into a PMOS unit
+(w 1.5 um, l 8 um): PB. VBP: a 1/30 replica of the stage-1 PMOS at 100 nA. VGN: a 1/10 replica of the stage-1
+NMOS at 300 nA over a 667 kohm rhigh (0.2 V, the tail's VDS). VCM: two 4 Mohm rhigh. The stage-1 tail is 60 NMOS
+units, so CMFB1's reference VBIAS is NB itself; amp2's sinks are NMOS units too (CMFB2's VBIAS = NB).
+
+## Benches that stand in for the clocks
+
+The op-based benches (noise, pm) replace what only the clocks give at DC (benches/common/frozen.inc): R_eff
+resistors, CM keepers and a 1 Tohm DC path for the main loop. Two departures from the plan, each with its failure
+note: the CM keeper is a gain keeper through 1e15 H rather than a 5e-15 S VCCS
+(docs/failures/cm-keeper-gate-leakage.md), and the gates get a noiseless DC path behind 1e12 H beside R_eff so
+that the op converges (docs/failures/frozen-op-convergence.md). The pm bench breaks each loop by Middlebrook's
+double injection, so neither side of a break needs to be ideal.
