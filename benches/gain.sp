@@ -13,11 +13,11 @@ VINN inn 0 DC {vincm} SIN({vincm} -0.5m 1k)
 XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) i(vdd) v(ph1) v(ph2) v(rrlp) v(pre) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
-tran 100n 5m 0 200n uic
+tran 100n 5m 0 1u uic
 let psup = -v(vdd)*i(vdd)
 let pclk = v(ph1)*i(vmph1) + v(ph2)*i(vmph2) + v(rrlp)*i(vmrrlp) + v(pre)*i(vmpre)
 meas tran psup_avg avg psup from=3m to=5m

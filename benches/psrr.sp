@@ -11,11 +11,11 @@ VTONE vdda vdd DC 0 SIN(0 20m 1k)
 XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 100n 5m 0 200n uic
+tran 100n 5m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

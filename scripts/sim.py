@@ -25,9 +25,10 @@ def run(config, bench, corner):
     out = p.stdout + p.stderr
     figs = []
     for line in out.splitlines():
-        m = re.match(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", line)
+        # one run: "BENCH CORNER: a=1, b=2"; mismatch samples: "BENCH CORNER mismatch: a=1..3(sigma 0.5), ..."
+        m = re.match(rf"^{re.escape(bench)} {re.escape(corner)}( mismatch)?: (.*)$", line)
         if m:
-            for part in m.group(1).split(", "):
+            for part in re.split(r", (?=[A-Za-z_][\w]*=)", m.group(2)):
                 if "=" in part:
                     k, v = part.split("=", 1)
                     figs.append((k.strip(), v.strip()))

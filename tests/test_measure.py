@@ -155,6 +155,12 @@ def test_settle_k_s_known_answer():
     assert settle.k_times_s(m, ref) == pytest.approx(0.3, abs=1e-6)
 
 
+def test_settle_suppression_known_answer():
+    m = np.full(100, 2e-3)
+    m[1] = -60e-3  # period 2: uncorrected; the sign does not count
+    assert settle.suppression(m) == pytest.approx(30.0)
+
+
 def test_settle_short_record_fails():
     with pytest.raises(common.MeasureError):
         settle.settle_period(np.ones(60))

@@ -1,4 +1,7 @@
 * Supply, bias current and clocks of every chopped kedra bench (included by the decks in benches/).
+* Solver settings of the chopped decks: gear, reltol 1e-3 and a 1 us maximum step (breakpoints at every clock edge
+* keep the edges resolved); against reltol 1e-4 and 0.2 us, a chop run at tt moved offset_uv by 0.005 uV and
+* ripple_uv from 3.0 to 4.6 uV (pessimistic); a gain run took 182 s against 408 s (design note, "Simulation time").
 * f_CH = 20 kHz (T = 50 us). The supply ramps from 0 in 1 us; every clock is scaled by the supply as it ramps, so no
 * switch gate runs above vdd. PH1/PH2: non-overlapping, 5 ns edges, 200 ns dead time, PH1 high in the first half.
 * RRLP: 10 ns pulses (2 ns edges) centred on T/4 and 3T/4, a pair every period (M = 1), the first pair in period

@@ -2,9 +2,11 @@
 """settle bench (power-up, PRE for two periods, 0.2 uA between O1P and O1N; wave.txt):
 
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
-5 % of its mean over periods 91 to 100. Also printed: the final RRL correction, GN's common mode against VGN,
-GP's common-mode drift from period 60 to periods 91-100, and k*S, the share of the error that one RRL pulse
-corrects, from the first pulse pairs (the error falls by (1 - kS)^2 a pair)."""
+5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 2
+(PRE still holds GN and GP, nothing is corrected yet) over its mean in periods 91 to 100. Also printed: the final
+RRL correction, GN's common mode against VGN, GP's common-mode drift from period 60 to periods 91-100, and k*S,
+the share of the error that one RRL pulse corrects, from the first pulse pairs (the error falls by (1 - kS)^2 a
+pair)."""
 import math
 import os
 
@@ -47,14 +49,26 @@ def k_times_s(per_means, ref, pairs=3):
     return float(np.median(ks))
 
 
+def suppression(o1_means):
+    """O1's differential in period 2 (uncorrected) over its mean in periods 91..100."""
+    if len(o1_means) < 100:
+        raise c.MeasureError(f"{len(o1_means)} periods, the figure needs 100")
+    final = float(np.mean(o1_means[90:100]))
+    if final == 0:
+        raise c.MeasureError("O1's final differential is exactly zero: undecided")
+    return abs(o1_means[1] / final)
+
+
 def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"),
-                     ["time", "v(rrp)", "v(rrn)", "v(gnp)", "v(gnn)", "v(gpp)", "v(gpn)", "v(vgn)"])
+                     ["time", "v(rrp)", "v(rrn)", "v(gnp)", "v(gnn)", "v(gpp)", "v(gpn)", "v(vgn)", "v(o1p)",
+                      "v(o1n)"])
     t = w["time"]
     corr = c.periods(t, w["v(rrp)"] - w["v(rrn)"], 1, 100)
     n, ref = settle_period(corr)
     c.emit("rrl_settle_periods", n, "{:d}")
     c.emit("rrl_final_mv", ref * 1e3, "{:.4f}")
+    c.emit("rrl_s", suppression(c.periods(t, w["v(o1p)"] - w["v(o1n)"], 1, 100)), "{:.2f}")
     gn_cm = c.periods(t, (w["v(gnp)"] + w["v(gnn)"]) / 2 - w["v(vgn)"], 91, 100)
     c.emit("gn_cm_err_mv", float(np.mean(gn_cm)) * 1e3, "{:.3f}")
     gp_cm = c.periods(t, (w["v(gpp)"] + w["v(gpn)"]) / 2, 60, 100)

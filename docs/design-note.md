@@ -86,3 +86,13 @@ note: the CM keeper is a gain keeper through 1e15 H rather than a 5e-15 S VCCS
 (docs/failures/cm-keeper-gate-leakage.md), and the gates get a noiseless DC path behind 1e12 H beside R_eff so
 that the op converges (docs/failures/frozen-op-convergence.md). The pm bench breaks each loop by Middlebrook's
 double injection, so neither side of a break needs to be ideal.
+
+## Timing logic (step 3, not built yet): the rule it must keep
+
+`rtl/kedra_timing.sv` will make PH1, PH2, RRLP and PRE from the 20.48 MHz clock. It gets an active-low reset
+input `rst_n` (second review, case 2): while `rst_n` is low, PRE is high and RRLP low (PH1/PH2 may run or rest
+with PH1 high). The user releases `rst_n` only with vdd in range (at least 1.08 V) and the clock running; PRE
+stays high for two whole chopping periods counted from the release, and the first RRL pulse pair follows in the
+next period. Flip-flops that power up in any state must therefore still give a full PRE after the release. Until
+it is built, the benches drive PRE from an ideal source (benches/common/supply_clocks.inc) and the case stands in
+signoff/pending.

@@ -1,0 +1,61 @@
+# kedra
+
+kedra is a chopper-stabilised, capacitively coupled instrumentation amplifier for the biopotential front end of a
+wearable patch, on IHP SG13G2 with sg13_lv MOS: 40 dB closed-loop gain, at most 25 nV/rtHz input-referred around
+the chopping frequency, at most 11 uW, from 1.08 to 1.32 V and 0 to 70 C. It follows the push-pull inverter-input
+amplifier with a capacitor-reuse ripple reduction loop (RRL) of Hu, Lin and Gupta, "A 197.1-uW Wireless Sensor
+SoC With an Energy-Efficient Analog Front-End and a Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III,
+moved to one 1.2 V supply (what changed: [docs/design-note.md](docs/design-note.md)).
+
+This is the first cut: every block in transistors, working together at the typical corner, with a bench for every
+transistor row of the specification. The core is not drawn yet; the model, the timing logic and the datasheet
+are not built yet (all listed in [signoff/pending](signoff/pending)).
+
+## Block diagram
+
+```
+        PH1 PH2                 RRLP  PRE                          PH1 PH2
+ INP ─[CH1]─C_S─┬─ GN ─[gm1 push-pull]─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller 2-stage]─┬─► OUTP/OUTN (C_L 2 pF)
+ INN ─[CH1]─C_S─┤  └─ C_INT ─ GP (PMOS)      ├─► rrl_ota (chopped) ─┬─ R_sw ─► GN │        ▲ CMC2
+                │                            │                      └─ R_sw ─► GP │        │
+                │                            └─► sc_cmfb1 ─► CMC1 (tail)          ├─► sc_cmfb2
+                └─ C_F ─[CH3]◄─────────────────────────────────────────────────────┘
+ IBIAS ─[bias: mirror tree]─► NB, PB, VBP, VGN, VCM
+```
+
+| Block (file) | What it is |
+|---|---|
+| `ip/kedra_core.spice` | CH1, C_S (10.1 pF), C_F (101 fF), CH3, the push-pull pair (3 uA a side) with its NMOS tail, C_INT (10 pF), the four switched rhigh resistors, PRE switches, CH2 |
+| `ip/rrl_ota.spice` | RRL amplifier, chopped at input and output, A_RRL about 0.54, two output pairs (centred on VGN for GN and on VBP for GP) |
+| `ip/amp2.spice` | Miller two-stage second amplifier, 0.5 uS weak-inversion input, unity gain near 15 kHz |
+| `ip/sc_cmfb.spice` | switched-capacitor CMFB, used on O1 (into the tail) and on the output (into amp2) |
+| `ip/bias.spice` | mirror tree from the 200 nA IBIAS: NB, PB, VBP, VGN, VCM |
+| `ip/kedra.spice` | `kedra_open` (core, RRL OTA, amp2, bias) and `kedra` (with both CMFB loops): not a signoff cell |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Tools the project needs, as on this machine: ngspice 45, Python 3.11 with NumPy and pytest, the IHP SG13G2 kit
+under `$PDK_ROOT`, and **signoff**, the project's sign-off tool. signoff's last line is its verdict: only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails is on the pending list.
+
+    make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, as a table
+    make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
+    make test                  # pytest of the measurement scripts, then signoff run signoff/kedra.toml
+    make tables                # gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
+
+On a fresh machine, `python3 -m pip install -r requirements.txt` and then `make sim` or `make test`; `.ci/run`
+does that set-up itself and runs `make test`.
+
+## Where things are
+
+- `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, psrr, pm, settle), with the
+  shared stimulus in `benches/common/`; `benches/measure/`: the measurement scripts (run by signoff as `post`),
+  with their pytest cases in `tests/`; `benches/blocks/`: the block benches that were used to design each block.
+- `signoff/kedra.toml`: cells, benches, the project's own row `gain_tt` and the planted faults
+  (`tests/faults/`); `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
+- `docs/design-note.md`: changes from the paper and the derivations; `docs/review.md`: the review table;
+  `docs/failures/`: one note per design failure met.
