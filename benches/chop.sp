@@ -13,7 +13,7 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 100n 5m 0 1u uic
+tran 100n 5m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

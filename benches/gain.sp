@@ -17,7 +17,7 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) i(vdd) v(ph1) v(ph2) v(rrlp) v(pre) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
-tran 100n 5m 0 1u uic
+tran 100n 5m 0 0.5u uic
 let psup = -v(vdd)*i(vdd)
 let pclk = v(ph1)*i(vmph1) + v(ph2)*i(vmph2) + v(rrlp)*i(vmrrlp) + v(pre)*i(vmpre)
 meas tran psup_avg avg psup from=3m to=5m

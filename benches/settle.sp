@@ -18,7 +18,7 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)
-tran 100n 5m 0 1u uic
+tran 100n 5m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)

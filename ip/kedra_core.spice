@@ -86,20 +86,25 @@ XCIN GPN GNN cap_cmim w=8.165u l=8.165u m=100
 * moves C_sw = t_p/R + C_R,end = 12.7 fF + 12.7 fF (half the body, 0.0475 fF per um of length): 267 um is the
 * length that minimises C_sw for 10 ns. A pulse pair every period (M = 1) gives R_eff = M/(2 f_CH C_sw) = 1.0 Gohm
 * and per-period means free of the between-pulse drift that gate leakage causes (docs/failures/rrl-pulse-every-5.md).
-* GN sits near VGN (0.3 to 0.6 V): NMOS switches, w=0.5u for R_on under 100 kohm at ss/0C with the body effect;
-* GP near VBP (vdd - 0.4 V): PMOS switches.
+* GN sits near VGN (0.45 V at tt, 0.60 V at ss/0C): transmission gates, since at ss an NMOS alone is nearly off
+* with the body effect (chop at ss: ripple 62 uV with NMOS switches, docs/failures/gn-switch-at-ss.md); the PMOS
+* half carries it at ss. GP sits near VBP (vdd - 0.4 V): PMOS switches, w=1u for R_on well under R at ss.
 XRGNP RRP RGNP VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL to GNP
 XSGNP RGNP RRLP GNP VSS sg13_lv_nmos w=0.5u l=0.13u
+XSGNPP RGNP RRLPB GNP VDD sg13_lv_pmos w=0.5u l=0.13u
 XRGNN RRN RGNN VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL to GNN
 XSGNN RGNN RRLP GNN VSS sg13_lv_nmos w=0.5u l=0.13u
+XSGNNP RGNN RRLPB GNN VDD sg13_lv_pmos w=0.5u l=0.13u
 XRGPP RPP RGPP VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL (VBP-centred) to GPP
-XSGPP RGPP RRLPB GPP VDD sg13_lv_pmos w=0.5u l=0.13u
+XSGPP RGPP RRLPB GPP VDD sg13_lv_pmos w=1u l=0.13u
 XRGPN RPN RGPN VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL (VBP-centred) to GPN
-XSGPN RGPN RRLPB GPN VDD sg13_lv_pmos w=0.5u l=0.13u
+XSGPN RGPN RRLPB GPN VDD sg13_lv_pmos w=1u l=0.13u
 
 * ---- PRE: precharge GN to VGN and GP to VBP for the first two periods (DR1)
-XPGNP VGN PRE GNP VSS sg13_lv_nmos w=1u l=0.13u     $ 50 kohm at ss/0C (body effect at 0.5 V), far under VGN's
-XPGNN VGN PRE GNN VSS sg13_lv_nmos w=1u l=0.13u     $ 700 kohm; injection about 1 fC, 0.1 mV on 10 pF
+XPGNP VGN PRE GNP VSS sg13_lv_nmos w=1u l=0.13u     $ transmission gates, as the RRL switches on GN: well under
+XPGNPP VGN PREB GNP VDD sg13_lv_pmos w=1u l=0.13u   $ VGN's 700 kohm at every corner; injection about 1 fC,
+XPGNN VGN PRE GNN VSS sg13_lv_nmos w=1u l=0.13u     $ 0.1 mV on 10 pF, and the halves' charges partly cancel
+XPGNNP VGN PREB GNN VDD sg13_lv_pmos w=1u l=0.13u
 XPGPP VBP PREB GPP VDD sg13_lv_pmos w=0.3u l=0.13u
 XPGPN VBP PREB GPN VDD sg13_lv_pmos w=0.3u l=0.13u
 

@@ -6,15 +6,17 @@
 *   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
 *   the offset correction (DC) reaches the gates; frozen straight, the OTA would feed the baseband signal back to
 *   GN and cut the loop gain below a few hundred hertz, which the chopped circuit never does;
-*   the op reaches that DC through a parallel noiseless 1 Mohm behind 1e12 H (open above 1 Hz: 6e15 ohm at 1 kHz),
-*   since Newton does not converge with R_eff alone as the gates' DC path; the op therefore leaves out the
-*   gate tunnelling current's drop across R_eff, which the settle bench prints from the chopped run (gn_cm_err_mv);
+*   the op reaches its DC through a parallel noiseless 1 Mohm behind 1e12 H (open above 1 Hz: 6e15 ohm at 1 kHz)
+*   to the RRL outputs' centres, VGN for GN and VBP for GP: Newton converges neither with R_eff alone as the
+*   gates' DC path nor with the RRL loop closed at DC (ss_1v08_0c). These benches have no mismatch, so the RRL's
+*   correction is nil and its outputs sit at those centres anyway; the op leaves out the gate tunnelling
+*   current's drop across R_eff, which the settle bench prints from the chopped run (gn_cm_err_mv);
 * - a CM keeper on each CMC net: E = NB + 0.2 tanh(50 * CM error), through 1e15 H, so the op holds the CM (gain 10
 *   near zero, bounded to NB +- 0.2 V so that Newton cannot run it to tens of volts) against the gate tunnelling
 *   current of the CMC-driven devices, and the keeper is open above 1 Hz (its resonance with the CMC net sits
 *   near 1 Hz, below the 100 Hz floor of the pm search);
-* - the frozen main loop's DC path (C_F alone leaves amp2's output at a rail in the op): the gates' DC path
-*   above ends on RRP + 0.01 x (OUTN - OUTP) (bounded to 50 mV) rather than on RRP, so at DC the main loop
+* - the frozen main loop's DC path (C_F alone leaves amp2's output at a rail in the op): GN's DC path above
+*   ends on VGN + 0.01 x (OUTN - OUTP) (bounded to 50 mV) rather than on VGN, so at DC the main loop
 *   holds the output's differential near zero, as the chopped loop does with zero input; above 1 Hz it is open.
 * The includer defines the input and names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side).
 VDD vdd 0 {vdd}
@@ -30,14 +32,14 @@ XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
 RDGNP ldgnp kgnp 1e6 noisy=0
-BKGNP kgnp 0 V = v(rrp) + 0.05*tanh(0.2*(v(outn)-v(outp)))
+BKGNP kgnp 0 V = v(vgn) + 0.05*tanh(0.2*(v(outn)-v(outp)))
 LDGNN gnn ldgnn 1e12
 RDGNN ldgnn kgnn 1e6 noisy=0
-BKGNN kgnn 0 V = v(rrn) + 0.05*tanh(0.2*(v(outp)-v(outn)))
+BKGNN kgnn 0 V = v(vgn) + 0.05*tanh(0.2*(v(outp)-v(outn)))
 LDGPP gpp ldgpp 1e12
-RDGPP ldgpp rpp 1e6 noisy=0
+RDGPP ldgpp vbp 1e6 noisy=0
 LDGPN gpn ldgpn 1e12
-RDGPN ldgpn rpn 1e6 noisy=0
+RDGPN ldgpn vbp 1e6 noisy=0
 REGNP gnp hrrp {reff}
 LHRRP rrp hrrp 1e15
 CHRRP hrrp 0 1

@@ -96,3 +96,16 @@ stays high for two whole chopping periods counted from the release, and the firs
 next period. Flip-flops that power up in any state must therefore still give a full PRE after the release. Until
 it is built, the benches drive PRE from an ideal source (benches/common/supply_clocks.inc) and the case stands in
 signoff/pending.
+
+## Simulation time
+
+A chopped bench (100 periods from power-up, every transistor of the amplifier) took 182 s for the gain deck at
+tt_1v20_27c with gear, reltol 1e-3 and a 1 us maximum step, and 408 s with reltol 1e-4 and 0.2 us, both while six
+such runs shared the 8 cores of this machine (`/usr/bin/time` on scratch copies of the deck). The looser setting
+moved gain_db by 0.005 dB and offset_uv by 0.005 uV, and raised ripple_uv on one mismatch sample from 3.0 to 4.6 uV
+(pessimistic), so the chopped decks use it, with the maximum step then cut to 0.5 us for the ss start-ups
+(docs/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
+check's 68 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
+72 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, plus the gain_tt, rrl_suppression_tt and their faults'
+reruns) and a few AC and .noise runs: at about 3 minutes a run that is about 40 minutes on 8 cores and about
+110 minutes on 2, inside CI's 2 hours; `.ci/run` prints the total of each CI run.
