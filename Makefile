@@ -2,11 +2,12 @@
 # make sim [CORNER=...]  every bench at one corner through signoff sim, as a table (default tt_1v20_27c)
 # make test              pytest of the measurement scripts, then signoff run (only SIGNOFF PASS is signed off)
 # make tables            gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
+# make results, plots    the README's table and PNGs from the last signoff run (plots need matplotlib)
 PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
-.PHONY: sim test pytest signoff tables core model datasheet clean
+.PHONY: sim test pytest signoff tables plots results core model datasheet clean
 
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown CORNER '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2;; esac
@@ -24,7 +25,16 @@ signoff:
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
 
-core model datasheet:
+plots:
+	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out docs/plots
+
+results:
+	$(PYTHON) scripts/results_table.py --run build/signoff/kedra
+
+core:
+	@echo "make core: not built yet; it stands in signoff/pending (key kedra_layout)" >&2; exit 1
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending (key kedra_$@)" >&2; exit 1
 
 clean:

@@ -161,6 +161,27 @@ def test_settle_suppression_known_answer():
     assert settle.suppression(m) == pytest.approx(30.0)
 
 
+def test_settle_k_s_ignores_the_start_up_rise():
+    # the error first grows while the loops start (periods 1-6), then decays by 0.86 a period (kS = 0.0726)
+    ref = -4e-3
+    m = np.full(100, ref)
+    e = np.concatenate([np.linspace(5e-3, 30e-3, 6), 30e-3 * 0.86 ** np.arange(1, 95)])
+    m += -e
+    assert settle.k_times_s(m, ref) == pytest.approx(1 - math.sqrt(0.86), abs=1e-3)
+
+
+def test_settle_k_s_without_decay_fails():
+    with pytest.raises(common.MeasureError):
+        settle.k_times_s(np.full(100, 1e-3), 0.0)
+
+
+def test_settle_gp_share_known_answer():
+    gn = np.full(100, -2e-3)
+    gp = np.full(100, -3e-3)
+    gp[:90] = 0.0  # only periods 91..100 count
+    assert settle.gp_share(gp, gn) == pytest.approx(1.5)
+
+
 def test_settle_short_record_fails():
     with pytest.raises(common.MeasureError):
         settle.settle_period(np.ones(60))

@@ -4,9 +4,9 @@
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
 5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 2
 (PRE still holds GN and GP, nothing is corrected yet) over its mean in periods 91 to 100. Also printed: the final
-RRL correction, GN's common mode against VGN, GP's common-mode drift from period 60 to periods 91-100, and k*S,
-the share of the error that one RRL pulse corrects, from the first pulse pairs (the error falls by (1 - kS)^2 a
-pair)."""
+RRL correction, rrl_gp_share (GP's differential over GN's at the end), GN's common mode against VGN, GP's common-mode drift from period 60 to periods 91-100, and k*S,
+the share of the error that one RRL pulse corrects, from the decay of the error after its peak (it falls by
+(1 - kS)^2 a pulse pair)."""
 import math
 import os
 
@@ -30,23 +30,23 @@ def settle_period(per_means, tol=0.05):
     return (1 if len(bad) == 0 else int(bad[-1]) + 2), ref
 
 
-def k_times_s(per_means, ref, pairs=3):
-    """Per-pulse correction from the errors after successive pulse pairs (periods just before each next pair)."""
-    errs = []
-    for n in range(pairs + 1):
-        p = FIRST_PAIR + n * PAIR_EVERY + PAIR_EVERY - 1  # last period before the next pair (1-based)
-        errs.append(per_means[p - 1] - ref)
-    before = per_means[FIRST_PAIR - 2] - ref  # the period before the first pair
-    seq = [before] + errs
-    ks = []
-    for a, b in zip(seq[:-1], seq[1:]):
-        if a == 0:
-            continue
-        r = b / a
-        ks.append(1 - math.sqrt(r) if r >= 0 else 1 + math.sqrt(-r))
-    if not ks:
-        raise c.MeasureError("no pulse pair with a nonzero error: k*S undecided")
-    return float(np.median(ks))
+def k_times_s(per_means, ref):
+    """Per-pulse correction from the decay of the error after its peak: a least-squares fit of ln|error| over the
+    periods from the peak (at or after the first pulse pair) while the error stays above 10 % of the peak. The
+    error falls by (1 - kS)^2 a pulse pair, so by (1 - kS)^(2/PAIR_EVERY) a period."""
+    err = np.abs(np.asarray(per_means, dtype=float) - ref)
+    first = FIRST_PAIR - 2  # the period before the first pair, 0-based
+    p0 = first + int(np.argmax(err[first:]))
+    idx = [p0]
+    while idx[-1] + 1 < len(err) and err[idx[-1] + 1] >= 0.1 * err[p0]:
+        idx.append(idx[-1] + 1)
+    if len(idx) < 3 or err[p0] == 0:
+        raise c.MeasureError("fewer than three periods of decaying error: k*S undecided")
+    slope = np.polyfit(np.array(idx, dtype=float), np.log(err[idx]), 1)[0]
+    per_pair = np.exp(slope * PAIR_EVERY)
+    if per_pair >= 1:
+        raise c.MeasureError("the error does not decay: k*S undecided")
+    return float(1 - np.sqrt(per_pair))
 
 
 def suppression(o1_means):
@@ -59,6 +59,15 @@ def suppression(o1_means):
     return abs(o1_means[1] / final)
 
 
+def gp_share(gp_means, gn_means):
+    """GP's differential over GN's, means of periods 91..100: how much of the correction GP carries at the end
+    (second review, case 1: with GP returned to VBP it is about 0.5, with the VBP-centred RRL pair above 1)."""
+    gn = float(np.mean(gn_means[90:100]))
+    if len(gn_means) < 100 or len(gp_means) < 100 or gn == 0:
+        raise c.MeasureError("GN's final differential is missing or zero: undecided")
+    return float(np.mean(gp_means[90:100])) / gn
+
+
 def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"),
                      ["time", "v(rrp)", "v(rrn)", "v(gnp)", "v(gnn)", "v(gpp)", "v(gpn)", "v(vgn)", "v(o1p)",
@@ -69,6 +78,8 @@ def main():
     c.emit("rrl_settle_periods", n, "{:d}")
     c.emit("rrl_final_mv", ref * 1e3, "{:.4f}")
     c.emit("rrl_s", suppression(c.periods(t, w["v(o1p)"] - w["v(o1n)"], 1, 100)), "{:.2f}")
+    c.emit("rrl_gp_share", gp_share(c.periods(t, w["v(gpp)"] - w["v(gpn)"], 1, 100),
+                                    c.periods(t, w["v(gnp)"] - w["v(gnn)"], 1, 100)), "{:.3f}")
     gn_cm = c.periods(t, (w["v(gnp)"] + w["v(gnn)"]) / 2 - w["v(vgn)"], 91, 100)
     c.emit("gn_cm_err_mv", float(np.mean(gn_cm)) * 1e3, "{:.3f}")
     gp_cm = c.periods(t, (w["v(gpp)"] + w["v(gpn)"]) / 2, 60, 100)

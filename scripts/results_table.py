@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""The README's table of results, made from a signoff run's spec/values.csv.
+
+For each row of the specification (and the project's own rows) it prints the limit and, at each corner, the worst
+value that the run measured (over the mismatch samples where the row has them), marking a value outside its limit.
+The table names the run folder and the commit it was made from; the README says that this script made it.
+
+Usage: python3 scripts/results_table.py [--run build/signoff/kedra] [--commit HASH]
+"""
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import tomllib
+
+CORNERS = ["tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c"]
+
+
+def rows_and_limits(config):
+    rows = []
+    with open(config, "rb") as f:
+        top = tomllib.load(f)
+    files = [top]
+    inc = top.get("include")
+    for path in ([inc] if isinstance(inc, str) else inc or []):
+        with open(path, "rb") as f:
+            files.insert(0, tomllib.load(f))
+    for doc in files:
+        rows += doc.get("spec", [])
+    return rows
+
+
+def limit_text(r):
+    lo, hi, u = r.get("min"), r.get("max"), r.get("unit", "")
+    if lo is not None and hi is not None:
+        t = f"{lo:g} to {hi:g}"
+    elif lo is not None:
+        t = f">= {lo:g}"
+    else:
+        t = f"<= {hi:g}"
+    return (t + f" {u}").strip() + (" (stretch)" if r.get("stretch") else "")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default="build/signoff/kedra")
+    ap.add_argument("--config", default="signoff/kedra.toml")
+    ap.add_argument("--commit", default=None)
+    a = ap.parse_args()
+    path = os.path.join(a.run, "spec", "values.csv")
+    if not os.path.exists(path):
+        sys.exit(f"results_table: {path} is missing: run signoff first")
+    commit = a.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                        text=True).stdout.strip()
+    values = {}
+    with open(path) as f:
+        for v in csv.DictReader(f):
+            corner = v["where"].split()[0]
+            try:
+                x = float(v["value"])
+            except ValueError:
+                continue
+            values.setdefault((v["row"], corner), []).append(x)
+    print(f"| Row | Limit | {' | '.join(CORNERS)} |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for r in rows_and_limits(a.config):
+        cells = []
+        for c in CORNERS:
+            xs = values.get((r["name"], c))
+            if not xs:
+                cells.append("not run" if r.get("corners") is None or c in r.get("corners", []) else "-")
+                continue
+            worst = max(xs) if r.get("max") is not None and r.get("min") is None else min(xs)
+            if r.get("min") is not None and r.get("max") is not None:
+                worst = max(xs, key=lambda x: max(r["min"] - x, x - r["max"]))
+            bad = (r.get("max") is not None and worst > r["max"]) or (r.get("min") is not None and worst < r["min"])
+            n = f" ({len(xs)} samples)" if len(xs) > 1 else ""
+            cells.append(f"{'**' if bad else ''}{worst:.4g}{' unmet**' if bad else ''}{n}")
+        print(f"| {r['name']} | {limit_text(r)} | {' | '.join(cells)} |")
+    print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) at commit {commit};"
+          " schematic netlists (the core is not drawn yet). Worst value over the mismatch samples where a row has"
+          " them; **unmet** marks a value outside its limit.")
+
+
+if __name__ == "__main__":
+    main()

@@ -46,6 +46,8 @@ under `$PDK_ROOT`, and **signoff**, the project's sign-off tool. signoff's last 
     make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
     make test                  # pytest of the measurement scripts, then signoff run signoff/kedra.toml
     make tables                # gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
+    make results               # the results table below, from the last signoff run (scripts/results_table.py)
+    make plots                 # the PNGs below, from the last signoff run (needs matplotlib)
 
 On a fresh machine, `python3 -m pip install -r requirements.txt` and then `make sim` or `make test`; `.ci/run`
 does that set-up itself and runs `make test`.

@@ -28,9 +28,10 @@ C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + 2 C_P2).
 - Gain C_S/C_F = 100: one cap_cmim unit of 8.165 x 8.165 um (101 fF, measured in an AC run of the kit's model)
   is C_F; C_S is 100 units (10.1 pF). The noise divider (C_S + C_F + C_par)/C_S with C_par = C_gg,N (0.3 pF)
   plus 60 fF of wire load is 1.04.
-- C_INT = 5 pF a side (50 units). The stage-1 PMOS (w 64 um, l 2 um) has C_gg about 0.56 pF, so
-  C_INT/(C_INT + C_P2) = 0.90 and the PMOS delivers about 0.82 of its gm (the paper's 2C_P2 counts the
-  differential pair of gates).
+- C_INT = 10 pF a side (100 units). The stage-1 PMOS (w 128 um, l 2 um) has C_gg about 1.1 pF, so
+  C_INT/(C_INT + C_P2) = 0.90 (the paper's 2C_P2 counts the differential pair of gates). 10 pF rather than the
+  plan's 5 also lowers GP's impedance at f_CH, where R_eff's noise and the PMOS gate-current noise land
+  (docs/failures/noise-over-limit.md).
 - The switched resistors: see "RRL" below.
 
 ## Noise (the paper's III-D, with the kit's noise factors)
@@ -39,25 +40,30 @@ v_n^2 = ((C_S + C_F + C_par)/C_S)^2 x [ 2 x 4kT (gamma_N gm_N + gamma_P gm_P) / 
 
 - The kit's thermal noise factor, from the `gamma` column of `make tables`: 0.70 (NMOS) and 1.27 (PMOS) in weak
   inversion, so the PMOS half is the noisier.
-- At 3 uA a side and gm/ID 23 (tables, L = 4 um NMOS, L = 2 um PMOS): gm_N about 69 uS, gm_P about 71 uS,
-  Gm = 69 + 0.82 x 71 = 127 uS; the pair gives 2 x 4kT (0.70 x 69u + 1.27 x 71u)/(127u)^2 = (16 nV/rtHz)^2 at
-  27 C (estimate; the noise bench measures the total).
+- At 3 uA a side (tables, L = 4 um NMOS at gm/ID 23, L = 2 um PMOS at gm/ID 25): gm_N about 69 uS, gm_P about
+  75 uS, Gm = 69 + 0.9 x 75 = 136 uS; the pair's thermal noise is 2 x 4kT (0.70 x 69u + 1.27 x 75u)/(136u)^2 =
+  (15 nV/rtHz)^2 at 27 C (estimate). The kit adds flicker at f_CH about as large as the thermal noise and shot
+  noise of the gate tunnelling current; the noise bench at tt attributes 19.1 nV/rtHz to the PMOS pair and 12.6
+  to the NMOS pair (docs/failures/noise-over-limit.md).
 - CH1 (transmission gates, w 8/16 um): R_on 530 ohm at tt, 200 ohm at ff/70 C, 4.5 kohm at ss/0 C, from a DC
   sweep of one gate at vdd/2: 4.2, 3.5 and 11 nV/rtHz for the two switches in the signal path.
 - RRL: four R_eff of 1.0 Gohm: each puts sqrt(4kT/R_eff) into GN or GP; at f_CH it gives about 3 nV/rtHz a
   resistor on C_S, about 6 nV/rtHz for the four (estimate).
 
 The plan's 2 uA a side gave 18 nV/rtHz for the pair alone and left no room (docs/failures/pmos-flicker-at-fch.md);
-3 uA a side costs 2.4 uW more and keeps the total under 11 uW.
+3 uA a side costs 2.4 uW more and keeps the total under 11 uW (power_uw at tt in the README). The noise row is
+still unmet (25.7 nV/rtHz at tt, 31.5 at ff): see the README and signoff/pending.
 
 ## Stage-1 gain, RRL and S
 
 A1 = Gm/(gds_N + gds_P). The NMOS sets it: gm/gds 55 at L = 4 um and VDS = 0.6 V in the tables, about 36 at the
-0.3 V it sees in the circuit; the PMOS (gm/gds 640) hardly counts. A1 is therefore about 70 at tt (op of the
-noise bench, devices printed by ngspice: gm_N 69 uS, gds_N 1.9 uS, gm_P 71 uS, gds_P 0.11 uS).
+0.3 V it sees in the circuit; the PMOS (gm/gds 640) hardly counts. A1 is therefore about 70 at tt (op of a
+scratch copy of the noise bench with the first cut's w 64 um PMOS, device values printed by ngspice: gm_N 69 uS,
+gds_N 1.9 uS, gm_P 71 uS, gds_P 0.11 uS).
 
-S = 1 + A1 A_RRL, A_RRL = 0.54 (rrl_ota, benches/blocks/rrl_ota_offset.sp): S is about 39, below the plan's 60 to
-100. It bounds the ripple through v_e = V_os1/S; see the ripple row.
+S = 1 + A1 A_RRL, A_RRL = 0.54 (rrl_ota, benches/blocks/rrl_ota_offset.sp): S is about 39 by this estimate, below
+the plan's 60 to 100; the settle bench measures the suppression of O1's differential directly (rrl_s, about 34
+at ss). S bounds the ripple through v_e = V_os1/S; the ripple row holds with it (README).
 
 RRL pulses: 10 ns at T/4 and 3T/4 of every period (M = 1). C_sw = t_p/R + C_R,end. For rhigh of w 0.5 um the body
 is about 0.095 fF per um of length (0.09 fF/um^2 area and 0.025 fF/um edge), half of it at the switch end, and R
@@ -68,8 +74,10 @@ k S of the error with k = C_sw/C_eff (C_eff about 15 pF at GN): k = 0.0017 and k
 
 ## Main loop and amp2
 
-beta = C_F/(C_S + C_F + C_par) = 1/104, beta A1 about 0.7; the loop gain is beta A1 A2(f) and crosses at about
-beta A1 f_u2. amp2's unity-gain frequency is therefore aimed a little above the 0.3 to 0.45 f_CH window.
+beta = C_F/(C_S + C_F + C_par) = 1/104, beta A1 about 0.5 to 0.7; the loop gain is beta A1 A2(f) and crosses at
+about beta A1 f_u2. amp2's unity-gain frequency is therefore 15 kHz (C_c = 5.6 pF on its 0.5 uS input), above the
+0.3 to 0.45 f_CH window: the pm bench measures the crossover at 6.9 kHz at tt, 6.3 at ss and 7.2 at ff
+(0.32 to 0.36 f_CH, DR7), with 91 to 94 degrees of margin. With C_c = 11.2 pF it crossed at 3.7 kHz.
 
 ## Bias
 
@@ -105,7 +113,7 @@ such runs shared the 8 cores of this machine (`/usr/bin/time` on scratch copies 
 moved gain_db by 0.005 dB and offset_uv by 0.005 uV, and raised ripple_uv on one mismatch sample from 3.0 to 4.6 uV
 (pessimistic), so the chopped decks use it, with the maximum step then cut to 0.5 us for the ss start-ups
 (docs/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
-check's 68 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
-72 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, plus the gain_tt, rrl_suppression_tt and their faults'
-reruns) and a few AC and .noise runs: at about 3 minutes a run that is about 40 minutes on 8 cores and about
-110 minutes on 2, inside CI's 2 hours; `.ci/run` prints the total of each CI run.
+check's 66 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
+68 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, and one rerun each for the two faults aimed at gain_tt and
+rrl_suppression_tt) and a few AC and .noise runs: at about 150 s a run that is about 25 minutes on 8 cores and about 90 minutes
+on 2, inside CI's 2 hours but not by much; `.ci/run` prints the total of each CI run.

@@ -18,3 +18,7 @@
   C_INT 5 pF); (3) the same with GP returned to VBP (the plan's circuit before the second review), behavioural
   amp2: 84 periods, final correction twice as large; (4) the current circuit (C_c 5.6 pF, C_INT 10 pF, PMOS
   w 128 um): 84 periods (`make sim` at tt).
+- **Also seen.** The power row at tt read 10.8 uW in the first clean-clone CI run (commit 84442a7) against 9.5 uW
+  a few changes earlier: after GN's switches became transmission gates and GP's PMOS switches grew to 1 um, GP's
+  common mode drifts down by 4.7 mV over the run instead of up, so the stage-1 PMOS current is about 12 % higher in
+  periods 61 to 100. The row is met, with little margin; it stands in signoff/pending as kedra_power_margin.
