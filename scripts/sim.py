@@ -59,7 +59,7 @@ def main():
                 sys.stderr.write(f"--- {bench}: no figures\n{out}\n")
             rows += [(bench, k, v) for k, v in figs]
     print(f"\nkedra at {a.corner} (signoff sim, schematic)\n")
-    print(f"| bench | figure | value |\n|---|---|---|")
+    print("| bench | figure | value |\n|---|---|---|")
     for bench, k, v in rows:
         print(f"| {bench} | {k} | {v} |")
     if failed:

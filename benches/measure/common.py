@@ -80,12 +80,12 @@ def periods(t, x, first, last):
 
 
 def check_true_op(log_text):
+    """Fails if ngspice fell back to a transient operating point, or finished no analysis."""
     low = log_text.lower()
     if "transient op" in low or "transient operating point" in low:
         raise MeasureError("ngspice fell back to a transient operating point")
     if "no. of data rows" not in low:
         raise MeasureError("the log shows no finished analysis")
-
 
 
 def read_log(run_dir_path):

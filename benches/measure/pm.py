@@ -5,7 +5,6 @@ crossing fails the run, and so does a transient-op fallback. pm_amp2_deg is the 
 of the two CMFB loops' margins (each broken at its CMC net); fc_main_hz is the main loop's crossover."""
 import os
 
-import numpy as np
 
 import common as c
 

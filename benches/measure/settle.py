@@ -4,10 +4,9 @@
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
 5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 2
 (PRE still holds GN and GP, nothing is corrected yet) over its mean in periods 91 to 100. Also printed: the final
-RRL correction, rrl_gp_share (GP's differential over GN's at the end), GN's common mode against VGN, GP's common-mode drift from period 60 to periods 91-100, and k*S,
-the share of the error that one RRL pulse corrects, from the decay of the error after its peak (it falls by
-(1 - kS)^2 a pulse pair)."""
-import math
+RRL correction, rrl_gp_share (GP's differential over GN's at the end), GN's common mode against VGN, GP's
+common-mode drift from period 60 to periods 91-100, and k*S, the share of the error that one RRL pulse corrects,
+from the decay of the error after its peak (it falls by (1 - kS)^2 a pulse pair)."""
 import os
 
 import numpy as np

@@ -34,7 +34,39 @@ are not built yet (all listed in [signoff/pending](signoff/pending)).
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|---|
+| gain | 39.5 to 40.5 dB | 39.91 | 39.85 | 39.93 |
+| noise | <= 25 nV/rtHz | **25.75 unmet** | **25.96 unmet** | **31.47 unmet** |
+| noise_stretch | <= 18 nV/rtHz (stretch) | **25.75 unmet** | **25.96 unmet** | **31.47 unmet** |
+| offset | <= 30 uV | 9.638 (10 samples) | 9.949 (10 samples) | 8.89 (10 samples) |
+| ripple | <= 50 uV | 26.06 (10 samples) | 17.88 (10 samples) | 17.93 (10 samples) |
+| psrr | >= 70 dB | 94.3 (10 samples) | 87.44 (10 samples) | 94.96 (10 samples) |
+| pm_amp2 | >= 50 deg | 91.23 | 93.81 | 90.65 |
+| pm_cmfb | >= 50 deg | 76.43 | 76.31 | 78.16 |
+| rrl_settle | <= 60 periods | **84 unmet** | **90 unmet** | **94 unmet** |
+| power | <= 11 uW | 10.8 | - | - |
+| model_gain | <= 0.2 dB | not run | not run | not run |
+| model_thd | >= 51 dB (stretch) | not run | not run | not run |
+| gain_tt | 39.5 to 40.5 dB | 39.91 | - | - |
+| rrl_suppression_tt | >= 10 | 29.73 | - | - |
+| rrl_gp_share_tt | >= 0.8 | 1.429 | - | - |
+
+Made by scripts/results_table.py from the `signoff run signoff/kedra.toml` of the clean-clone CI run (`.ci/run`, SIGNOFF OPEN, 1620 s on 8 cores) at commit ca1d818; schematic netlists (the core is not drawn yet). Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit.
+
+What the table says: at every corner the closed-loop gain, residual offset, chopping ripple, PSRR and both phase
+margins meet their limits, and power meets its limit at tt, all on the schematic (the core is not drawn yet, so
+the rows that the specification sets on the extracted core are shown on the schematic). Two rows are unmet:
+noise (25.8 to 31.5 nV/rtHz against 25; docs/failures/noise-over-limit.md) and RRL settling (84 to 94 periods
+against 60; docs/failures/gp-cm-drift.md). Power is met with little margin, for the same reason as the settling
+miss (kedra_power_margin). The model rows wait for the model (step 3). All of it, with the
+reasons, is in [signoff/pending](signoff/pending).
+
+![gain bench at tt](docs/plots/gain_tt.png)
+![settle bench at tt](docs/plots/settle_tt.png)
+![loop gains at tt](docs/plots/loops_tt.png)
+
+The plots are made by `scripts/plots.py` (`make plots`) from the same signoff run as the table.
 
 ## Use
 
