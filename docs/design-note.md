@@ -115,5 +115,6 @@ moved gain_db by 0.005 dB and offset_uv by 0.005 uV, and raised ripple_uv on one
 (docs/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
 check's 66 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
 68 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, and one rerun each for the two faults aimed at gain_tt and
-rrl_suppression_tt) and a few AC and .noise runs: at about 150 s a run that is about 25 minutes on 8 cores and about 90 minutes
-on 2, inside CI's 2 hours but not by much; `.ci/run` prints the total of each CI run.
+rrl_suppression_tt) and a few AC and .noise runs. The clean-clone CI run at commit ca1d818 took 1620 s on this 8-core machine (spec
+check 1437 s, faults 178 s). The chopped runs hold about 68 x 170 s = 3.2 CPU-hours, so a 2-core machine needs
+about 100 minutes: inside CI's 2 hours, but not by much (listed as kedra_ci_time in signoff/pending); `.ci/run` prints the total of each CI run.
