@@ -7,22 +7,30 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
-.PHONY: sim test pytest signoff tables plots results core model datasheet clean
+.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup
 
-sim:
+# set-up on a fresh machine: the Python packages the scripts and tests import (once; build/ holds the stamp)
+SETUP := build/.setup-done
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $(SETUP)
+
+setup: $(SETUP)
+
+sim: $(SETUP)
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown CORNER '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2;; esac
 	$(PYTHON) scripts/sim.py --corner $(CORNER)
 
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	cat signoff/pending
 	signoff run signoff/kedra.toml
 
-tables:
+tables: $(SETUP)
 	$(PYTHON) scripts/tables.py --out build/tables
 
 plots:

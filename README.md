@@ -78,18 +78,18 @@ under `$PDK_ROOT`, and **signoff**, the project's sign-off tool. signoff's last 
     make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
     make test                  # pytest of the measurement scripts, then signoff run signoff/kedra.toml
     make tables                # gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
-    make results               # the results table below, from the last signoff run (scripts/results_table.py)
-    make plots                 # the PNGs below, from the last signoff run (needs matplotlib)
+    make results               # the results table above, from the last signoff run (scripts/results_table.py)
+    make plots                 # the PNGs above, from the last signoff run (needs matplotlib)
 
-On a fresh machine, `python3 -m pip install -r requirements.txt` and then `make sim` or `make test`; `.ci/run`
-does that set-up itself and runs `make test`.
+`make sim` and `make test` each do all the set-up on a fresh machine first (the Python packages of
+requirements.txt, once). `.ci/run` checks the tools, installs the same packages and runs `make test`.
 
 ## Where things are
 
 - `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, psrr, pm, settle), with the
   shared stimulus in `benches/common/`; `benches/measure/`: the measurement scripts (run by signoff as `post`),
   with their pytest cases in `tests/`; `benches/blocks/`: the block benches that were used to design each block.
-- `signoff/kedra.toml`: cells, benches, the project's own row `gain_tt` and the planted faults
-  (`tests/faults/`); `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
+- `signoff/kedra.toml`: cells, benches, the project's own rows (`gain_tt`, `rrl_suppression_tt`,
+  `rrl_gp_share_tt`) and the planted faults (`tests/faults/`); `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
 - `docs/design-note.md`: changes from the paper and the derivations; `docs/review.md`: the review table;
   `docs/failures/`: one note per design failure met.
