@@ -52,7 +52,7 @@ are not built yet (all listed in [signoff/pending](signoff/pending)).
 | rrl_suppression_tt | >= 10 | 29.73 | - | - |
 | rrl_gp_share_tt | >= 0.8 | 1.429 | - | - |
 
-Made by scripts/results_table.py from the `signoff run signoff/kedra.toml` of the clean-clone CI run (`.ci/run`, SIGNOFF OPEN, 1620 s on 8 cores) at commit ca1d818; schematic netlists (the core is not drawn yet). Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit.
+Made by scripts/results_table.py from the `signoff run signoff/kedra.toml` of the clean-clone CI run (`.ci/run`, SIGNOFF OPEN, 1620 s on 8 cores) at commit ca1d818; schematic netlists (the core is not drawn yet). Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. The clean-clone CI run at commit c25cf0a (1716 s) gave the same table.
 
 What the table says: at every corner the closed-loop gain, residual offset, chopping ripple, PSRR and both phase
 margins meet their limits, and power meets its limit at tt, all on the schematic (the core is not drawn yet, so
