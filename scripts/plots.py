@@ -41,9 +41,9 @@ def gain(run, out):
 def settling(run, out):
     d = os.path.join(run, "spec", "settle", CORNER, "wave.txt")
     w = c.read_table(d, ["time", "v(rrp)", "v(rrn)"])
-    m = c.periods(w["time"], w["v(rrp)"] - w["v(rrn)"], 1, 100) * 1e3
-    n, ref = settle.settle_period(m / 1e3)
-    ref *= 1e3
+    means = c.periods(w["time"], w["v(rrp)"] - w["v(rrn)"], 1, 100)
+    n, ref = settle.settle_period(means)
+    m, ref = means * 1e3, ref * 1e3
     fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
     ax.plot(np.arange(1, 101), m, ".-", ms=3, lw=0.8)
     ax.axhspan(ref - 0.05 * abs(ref), ref + 0.05 * abs(ref), color="0.85", zorder=0, label="5 % of periods 91-100")

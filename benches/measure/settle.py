@@ -61,9 +61,11 @@ def suppression(o1_means):
 def gp_share(gp_means, gn_means):
     """GP's differential over GN's, means of periods 91..100: how much of the correction GP carries at the end
     (second review, case 1: with GP returned to VBP it is about 0.5, with the VBP-centred RRL pair above 1)."""
+    if len(gn_means) < 100 or len(gp_means) < 100:
+        raise c.MeasureError(f"{min(len(gn_means), len(gp_means))} periods, the figure needs 100")
     gn = float(np.mean(gn_means[90:100]))
-    if len(gn_means) < 100 or len(gp_means) < 100 or gn == 0:
-        raise c.MeasureError("GN's final differential is missing or zero: undecided")
+    if gn == 0:
+        raise c.MeasureError("GN's final differential is exactly zero: undecided")
     return float(np.mean(gp_means[90:100])) / gn
 
 
