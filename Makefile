@@ -1,13 +1,15 @@
 # kedra: chopper-stabilised capacitively coupled instrumentation amplifier on IHP SG13G2 (sg13_lv)
 # make sim [CORNER=...]  every bench at one corner through signoff sim, as a table (default tt_1v20_27c)
-# make test              pytest of the measurement scripts, then signoff run (only SIGNOFF PASS is signed off)
+# make test              pytest of the measurement scripts, then the drawn core and signoff run of both configurations
+#                        (only SIGNOFF PASS is signed off)
+# make core              the drawn core (gdstk-free klayout.db script on the kit's PCells) into build/layout, and its PNG
 # make tables            gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
 # make results, plots    the README's table and PNGs from the last signoff run (plots need matplotlib)
 PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
-.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup
+.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup block
 
 # set-up on a fresh machine: the Python packages the scripts and tests import (once; build/ holds the stamp)
 SETUP := build/.setup-done
@@ -28,19 +30,32 @@ pytest: $(SETUP)
 
 signoff: $(SETUP)
 	cat signoff/pending
+	$(PYTHON) layout/kedra_core.py
+	signoff run signoff/kedra_core.toml
 	signoff run signoff/kedra.toml
 
 tables: $(SETUP)
 	$(PYTHON) scripts/tables.py --out build/tables
 
+# a block bench of benches/blocks/ from the project's root: make block BENCH=sc_cmfb_tran (plain ngspice at tt; the
+# deck names its corner libraries, which the kit's .spiceinit finds, and includes its cell relative to itself)
+block:
+	@test -n "$(BENCH)" && test -f benches/blocks/$(BENCH).sp || { echo "make block: BENCH=name of benches/blocks/NAME.sp" >&2; exit 2; }
+	mkdir -p build/block/$(BENCH)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$(BENCH)/
+	cd build/block/$(BENCH) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp
+
 plots:
-	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out docs/plots
+	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out doc/plots
 
 results:
 	$(PYTHON) scripts/results_table.py --run build/signoff/kedra
 
+# the drawn core: layout/kedra_core.py (kit PCells through the klayout module) into build/layout/kedra_core.gds, and
+# its PNG (doc/plots/kedra_core_layout.png, committed) from that GDS
 core:
-	@echo "make core: not built yet; it stands in signoff/pending (key kedra_layout)" >&2; exit 1
+	$(PYTHON) layout/kedra_core.py
+	$(PYTHON) layout/plot_core.py
 
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending (key kedra_$@)" >&2; exit 1

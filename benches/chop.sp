@@ -1,19 +1,24 @@
-* kedra chop bench: residual offset and chopping ripple, zero differential input, chopped transient from power-up
-* kedra at the corner's supply, 200 nA IBIAS, 2 pF loads, both inputs at vdd/2. 100 periods; figures over periods
-* 61 to 100 of OUTP-OUTN (benches/measure/chop.py): offset_uv = |mean|/100, ripple_uv = (max-min)/2/100.
-* Run with mismatch samples by signoff (the offset and ripple rows).
+* kedra chop bench: residual offset, chopping ripple and PSRR from one run (DR19): zero differential input and a
+* 20 mV peak supply tone at f_CH/20 (2 kHz), chopped transient from power-up.
+* kedra at the corner's supply with the tone, 200 nA IBIAS, 2 pF loads, clocks through standard-cell inverters on
+* the clean supply (as the timing logic's own supply), both inputs at the nominal vdd/2 through 1 kohm (from the source, not from the supply). 100 periods;
+* figures over periods 61 to 100 of OUTP-OUTN (benches/measure/chop.py): the tone is removed coherently first, then
+* offset_uv = |mean|/100 and ripple_uv = (max-min)/2/100; psrr_db = 20 log10(100*0.02/out at 2 kHz), with the DFT
+* floor at an empty bin. Run with mismatch samples by signoff (the offset, ripple and psrr rows).
 .include benches/common/supply_clocks.inc
 .include ip/kedra.spice
-VINP inp 0 {vdd/2}
-VINN inn 0 {vdd/2}
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
+VINP srcp 0 {vdd/2}
+VINN srcn 0 {vdd/2}
+* the tone rides on the ramped supply: node vdd from the include (clock inverters, IBIAS), the amplifier on vdda
+VTONE vdda vdd DC 0 SIN(0 20m 2k)
+XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 100n 5m 0 0.5u uic
+tran 100n 2.5m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

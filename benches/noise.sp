@@ -1,12 +1,21 @@
-* kedra noise bench: input-referred noise around f_CH, .noise with the choppers frozen in phase 1
+* kedra noise bench: input-referred noise of the chopped amplifier, from .noise with the choppers frozen in phase 1
 * kedra_open in the frozen set-up of benches/common/frozen.inc (R_eff resistors, CM keepers), FB tied to OUT, the
-* input source VIN between INP and INN on a vdd/2 common mode. Figures (benches/measure/noise.py): vn_nv = rms of
-* the input-referred density over 21 points in 0.95 to 1.05 f_CH; densities at f_CH/20 and f_CH/2 for information.
+* source VIN between srcp and srcn on a vdd/2 common mode, each input through 1 kohm made noiseless (DR14).
+* In the chopped amplifier every source ahead of CH2 is demodulated from around f_CH, while amp2's noise stays at
+* baseband and is divided by A1 (DR10). Hence three .noise runs, each with its per-device summary (second plot):
+*   fe:    output O1 (differential), 0.95 to 1.05 f_CH, 21 points: the front end referred to the input at O1;
+*   out:   output OUT, 0.95 to 1.05 f_CH: the first cut's output-referred figure, for information;
+*   bb:    output OUT, 0.1 to 2 kHz (the band that 0.95 to 1.05 f_CH demodulates to), amp2's share at its input;
+*   spot:  output OUT, 9 to 11 Hz: amp2's flicker at its input;
+*   ref1, ref2: output OUT, 1.9 to 2.1 kHz, from the input and from amp2's input: the factor between the two.
+* benches/measure/noise.py combines them: vn_nv = sqrt(fe^2 + amp2_bb^2), vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2).
 * The op values are printed; the run fails on a transient-op fallback.
 .include ip/kedra.spice
 .include benches/common/frozen.inc
-VINCM inn 0 {vdd/2}
-VIN inp inn DC 0 AC 1
+VINCM srcn 0 {vdd/2}
+VIN srcp srcn DC 0 AC 1
+RSP srcp inp 1k noisy=0
+RSN srcn inn 1k noisy=0
 VFBP fbp outp 0
 VFBN fbn outn 0
 VC1 cmc1 cmc1s 0
@@ -27,13 +36,28 @@ echo "op_o1p = $&v(o1p)"
 echo "op_o1n = $&v(o1n)"
 echo "op_outp = $&v(outp)"
 echo "op_outn = $&v(outn)"
-noise v(outp,outn) vin lin 21 19k 21k
-setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt inoise_spectrum
-noise v(outp,outn) vin lin 19 1k 19k
-setplot noise3
-wrdata spot.txt inoise_spectrum
+set noprintscale
+noise v(o1p,o1n) vin lin 21 38k 42k 1
+print all > fe_sum.txt
+setplot previous
+wrdata fe.txt inoise_spectrum onoise_spectrum
+noise v(outp,outn) vin lin 21 38k 42k 1
+print all > out_sum.txt
+* amp2's own noise, referred to its input through the loop by a second input source, the 0 V source VA2 in series
+* with amp2's input inside kedra_open: over 0.1 to 2 kHz and at 9 to 11 Hz. The factor from amp2's input to the
+* amplifier's input is taken at 1.9 to 2.1 kHz, from the same two sources: there the frozen loop is the chopped one.
+* (At 10 Hz the frozen loop is not: the gates' tunnelling conductance on GN and GP cuts its beta*A1 below a few
+* tens of hertz, while in the chopped amplifier the signal sits at f_CH on the gates.)
+alter @v.xopen.va2[acmag]=1
+noise v(outp,outn) v.xopen.va2 lin 20 100 2k 1
+print all > bb_sum.txt
+noise v(outp,outn) v.xopen.va2 lin 3 9 11 1
+print all > spot_sum.txt
+noise v(outp,outn) v.xopen.va2 lin 3 1.9k 2.1k 1
+print all > ref2_sum.txt
+noise v(outp,outn) vin lin 3 1.9k 2.1k 1
+print all > ref1_sum.txt
 .endc
 .end

@@ -1,12 +1,12 @@
 * kedra settle bench: RRL settling from power-up with a 2 mV-class stage-1 offset.
 * kedra built from kedra_open and its two sc_cmfb cells (as ip/kedra.spice does) so that O1 is reachable; 0.2 uA DC
-* from O1P to O1N (about 1.6 mV input-referred at Gm = 125 uS), zero input, 200 nA IBIAS, 2 pF loads, PRE for
-* two periods, 100 periods. Figures (benches/measure/settle.py): rrl_settle_periods, the final correction, GN's
-* common mode against VGN, GP's drift, k*S.
+* from O1P to O1N (about 1.2 mV input-referred at Gm = 165 uS), zero input through 1 kohm, 200 nA IBIAS, 2 pF loads,
+* clocks through standard-cell inverters, PRE for four periods, 100 periods. Figures (benches/measure/settle.py):
+* rrl_settle_periods, the final correction, GN's common mode against VGN, GP's drift, k*S, and the headroom of the stage-1 devices over periods 61 to 100.
 .include benches/common/supply_clocks.inc
 .include ip/kedra.spice
-VINP inp 0 {vdd/2}
-VINN inn 0 {vdd/2}
+VINP srcp 0 {vdd/2}
+VINN srcn 0 {vdd/2}
 XOPEN vdd 0 inp inn outp outn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
 + rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
 XCMFB1 vdd 0 o1p o1n cmc1 vcm nb ph1 ph2 sc_cmfb
@@ -18,9 +18,13 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)
-tran 100n 5m 0 0.5u uic
++ v(xopen.xcore.ps) v(xopen.xcore.tail) v(vdd)
+tran 100n 2.5m 0 0.5u uic
+let ps = v(xopen.xcore.ps)
+let tail = v(xopen.xcore.tail)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)
++ ps tail v(vdd)
 .endc
 .end

@@ -1,121 +1,82 @@
-* amp2: second amplifier of kedra, Miller-compensated two-stage fully differential amplifier.
-* sg13_lv MOS, rhigh, cap_cmim only.  Block of kedra (IHP SG13G2); bench: benches/blocks/amp2_ac.sp, amp2_offset.sp.
+* amp2: second amplifier of kedra, Miller-compensated two-stage fully differential amplifier (step 2, f_CH 40 kHz).
+* sg13_lv MOS, rhigh, cap_cmim only.  Block of kedra (IHP SG13G2).
+* Benches (run from the project's root, three corners each): benches/blocks/amp2_ac.sp, amp2_noise.sp,
+* amp2_offset.sp.  Figures below: tt_1v20_27c / ss_1v08_0c / ff_1v32_70c, 2.3 pF a side, ideal 100 nA NB/PB.
 *
 * Ports
-*   VDD VSS   supply 1.08 to 1.32 V; draws 0.75 uA at tt (0.74 ss, 0.76 ff), no current into NB/PB/CMC
-*   INP INN   inputs, common mode about vdd/2 (0.54..0.66 V); non-inverting: OUTP-OUTN = +A2*(INP-INN)
-*   OUTP OUTN outputs, common mode set by an external CMFB through CMC; +-0.2 V (and more) per side
-*             around vdd/2; designed for 2.3 pF a side to VSS
-*   CMC       common-mode control, NMOS-unit gates (4 gates of w=0.5u l=8u): CMC = NB gives the nominal
-*             50 nA a side; CMC up -> output common mode down.  Rests within +-3 mV of NB at the three
-*             corners (ideal unity-gain CMFB).  Output CM / CMC = -12.6 (22 dB) at DC,
-*             unity near 0.86 kHz, -13 dB plateau 10..100 kHz (gm8/gm6): a unity-gain CMFB loop crosses
-*             once, PM 105 deg.  Output CM slews at I1/C_c = 1.5 V/ms (start-up: about 1 ms to settle)
-*   NB        NMOS unit gate (unit w=0.5u l=8u, 100 nA); 4 unit gates, no DC current
-*   PB        PMOS unit gate (unit w=1.5u l=8u, 100 nA); 17 gates, no DC current
+*   VDD VSS   supply 1.08 to 1.32 V; draws 0.64 uA at tt (0.62 ss, 0.66 ff) (amp2_ac.sp), no current into NB/PB/CMC
+*   INP INN   inputs, common mode about vdd/2 (0.54..0.66 V); non-inverting: OUTP-OUTN = +A2*(INP-INN);
+*             0.56 pF a side at 10 kHz (amp2_ac.sp, cin_ff; first cut 0.47): it loads O1 through CH2
+*   OUTP OUTN outputs, common mode set by an external unity-gain CMFB through CMC; +-0.23 V a side around
+*             vdd/2 with every saturated device at least VDSsat + 106 mV (ss; 167 tt, 151 ff)
+*   CMC       common-mode control, NB level: CMC up -> output common mode down (as the first cut).  Rests within
+*             5 mV of NB at the three corners, sigma 6 mV over mismatch (amp2_offset.sp).  With a unity-gain CMFB
+*             the CM loop gain is 77 dB at DC and crosses once at 7 to 8.4 kHz, PM 85 deg or more (amp2_ac.sp).
+*             Gate load on CMC: two NMOS of w=0.5u l=8u in series (less than the first cut's four gates).
+*   NB        NMOS unit gate (unit w=0.5u l=8u, 100 nA); PB  PMOS unit gate (unit w=1.5u l=8u, 100 nA); no DC current
 *
-* Topology
-*   stage 1: PMOS pair in weak inversion (no degeneration): gm1 = I/(n*UT) = 0.5 uS from 16.7 nA a side.
-*            gm1 falls with temperature as the MIM capacitance falls at the corners (cap wcs at 0 C, bcs at
-*            70 C), so gm1/C_c and the unity-gain frequency stay within +-4 % over corners.
-*            NMOS current-sink loads (M3) gated by G; the stage-1 output common mode (XA, XB) is held by a
-*            local loop: M9 senses XA+XB, M10/M11 mirror, M12 makes G.  It puts XA/XB near the NB level,
-*            so each M6 (2 NMOS units) carries 200 nA.
-*   stage 2: NMOS common source M6 (gate XA/XB), PMOS unit pull-up M7 from PB, NMOS sinks M8 (CMC) and
-*            M8F (NB).  Miller C_c = 11.2 pF a side with a series rhigh R_z (about 0.47 MOhm > 1/gm6: LHP zero).
-* Sizes from build/tables (gm/ID at tt; currents at tt).  Unit densities: NB unit 1.6 uA per square
-* (gm/ID about 15), PB unit 0.53 uA per square (gm/ID about 14).
+* Measured (amp2_ac.sp, amp2_noise.sp, amp2_offset.sp; tt / ss / ff):
+*   unity-gain frequency 29.9 / 32.0 / 29.2 kHz (flat: weak-inversion gm1 falls with temperature as the MIM
+*   corner does, cap wcs at 0 C, bcs at 70 C); PM in unity feedback 89 / 105 / 76 deg, 180 + phase at f_u/2
+*   (near the main loop's crossover) 90 / 98 / 83 deg; phase -135 deg at 750 / 940 / 98 kHz; DC gain
+*   68.8 / 68.2 / 69.1 dB (stage 1 x43, stage 2 x62 at tt; above 11 Hz the gain is the integrator's, as before).
+*   input-referred noise, differential: 498 / 485 / 528 nV/rtHz at 10 Hz, 163 / 149 / 186 nV/rtHz at 1 kHz
+*   (first cut: 822 and 316 at tt).  Split at 10 Hz (tt, power): load stacks' flicker 51 %, input pair's
+*   flicker 37 %, channel noise the rest; at 1 kHz: loads' channel noise 45 %, pair's channel noise 31 %,
+*   pair's gate-current noise 14 %.  Offset sigma 0.37 mV, worst of 10 seeds 0.93 mV (amp2_offset.sp, each corner).
+*
+* Topology (step 2; the first cut had a PMOS pair and a separate stage-1 CM loop of 26 series devices)
+*   stage 1: NMOS pair M1 in deep weak inversion, 50 nA a side (gm/ID 32, gm1 1.6 uS at tt), on a fixed NMOS tail
+*            M0 of 150 nA (1.5 NB units).  PMOS current-source loads M3 of 50 nA a side (half a PB unit) from PB.
+*            The kit's NMOS has 0.6x the PMOS's flicker voltage per sqrt(area) and 0.7x its gate capacitance in
+*            weak inversion (measured: 4.6 vs 7.9 uV*um at 10 Hz), so the pair is NMOS.
+*   CM:      the tail's extra 50 nA is taken back by M11 (PMOS, mirror of M10), whose current MC sets from CMC:
+*            CMC up -> MC and M11 up -> less pair current -> XA/XB up -> M6 weaker -> output CM down.  All that
+*            noise is common mode.  Rest point: M0 = 2 x I_M3 + I_MC, all three built from whole NB/PB units
+*            (series and parallel copies at the units' w and l), so CMC rests at NB over the corners.
+*   stage 2: PMOS common source M6 (2 PB units' density, so XA/XB sit at VDD - VSG(PB) and the loads see the
+*            PB diode's own VSD), NMOS sink M7 (2 NB units, 200 nA).  Miller C_c 8.4 pF a side with a series
+*            rhigh R_z (about 1/gm6: moves the RHP zero out; larger R_z raises f_u at ss through an LHP zero).
+* Lengths: the kit's sg13_lv models carry no lmax (PSP, not binned), but the model cards state L 0.13 to 10 um
+* and W 0.15 to 10 um as their valid range, and the PCells draw at most L = 10 um, W = 10 um a finger: no device
+* here is longer than 10 um.  Long equivalents are series stacks at the units' l = 8 um; 24 MOS in all
+* (first cut 83), 12 internal series nodes.
+* Sizes from single-device ngspice sweeps on the kit's models (gm/ID, gate-referred flicker at 10 Hz, cgg at
+* the bias; the tables of scripts/tables.py hold no flicker) and from the benches above.
 
 .subckt amp2 VDD VSS INP INN OUTP OUTN CMC NB PB
 * ---- stage 1 ----
-XMT_1 TAIL PB mt_1 VDD sg13_lv_pmos w=1.5u l=8u   $ tail: 3 PB units in series = 33 nA (16.7 nA a side); sets gm1 = 0.5 uS
-XMT_2 mt_1 PB mt_2 VDD sg13_lv_pmos w=1.5u l=8u
-XMT_3 mt_2 PB VDD VDD sg13_lv_pmos w=1.5u l=8u
-XM1A XA INP TAIL TAIL sg13_lv_pmos w=40u l=5u ng=4   $ input: 0.42 nA/um, deep weak inversion, gm/ID 30 (tables max 31): gm1 0.5 uS -> fu 7.5 kHz with 11.2 pF; 200 um2: sigma(dVt) 0.22 mV; 10 um fingers and bulk at TAIL: lowest VSG for the tail's headroom at ss
-XM1B XB INN TAIL TAIL sg13_lv_pmos w=40u l=5u ng=4   $ matched half of M1A (separate instance, own mismatch draw)
-XM3A_1 XA G m3a_1 VSS sg13_lv_nmos w=1.5u l=10u   $ load: 16 x (1.5u/10u) in series = W/L 1.5/160 at 16.7 nA, 1.8 uA/sq: gm/ID 15 (tables L=8); 240 um2: referred offset 0.18 mV (gm3/gm1 0.5)
-XM3A_2 m3a_1 G m3a_2 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_3 m3a_2 G m3a_3 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_4 m3a_3 G m3a_4 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_5 m3a_4 G m3a_5 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_6 m3a_5 G m3a_6 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_7 m3a_6 G m3a_7 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_8 m3a_7 G m3a_8 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_9 m3a_8 G m3a_9 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_10 m3a_9 G m3a_10 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_11 m3a_10 G m3a_11 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_12 m3a_11 G m3a_12 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_13 m3a_12 G m3a_13 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_14 m3a_13 G m3a_14 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_15 m3a_14 G m3a_15 VSS sg13_lv_nmos w=1.5u l=10u
-XM3A_16 m3a_15 G VSS VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_1 XB G m3b_1 VSS sg13_lv_nmos w=1.5u l=10u   $ matched half of M3A
-XM3B_2 m3b_1 G m3b_2 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_3 m3b_2 G m3b_3 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_4 m3b_3 G m3b_4 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_5 m3b_4 G m3b_5 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_6 m3b_5 G m3b_6 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_7 m3b_6 G m3b_7 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_8 m3b_7 G m3b_8 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_9 m3b_8 G m3b_9 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_10 m3b_9 G m3b_10 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_11 m3b_10 G m3b_11 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_12 m3b_11 G m3b_12 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_13 m3b_12 G m3b_13 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_14 m3b_13 G m3b_14 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_15 m3b_14 G m3b_15 VSS sg13_lv_nmos w=1.5u l=10u
-XM3B_16 m3b_15 G VSS VSS sg13_lv_nmos w=1.5u l=10u
-* ---- stage-1 common-mode loop: XA, XB held near the NB level ----
-XM9A_1 S XA m9a_1 VSS sg13_lv_nmos w=0.5u l=8u   $ CM sense: 6 NB units in series, 16.7 nA at VGS = NB: XA/XB settle near NB, so M6 (2 units) carries 200 nA
-XM9A_2 m9a_1 XA m9a_2 VSS sg13_lv_nmos w=0.5u l=8u
-XM9A_3 m9a_2 XA m9a_3 VSS sg13_lv_nmos w=0.5u l=8u
-XM9A_4 m9a_3 XA m9a_4 VSS sg13_lv_nmos w=0.5u l=8u
-XM9A_5 m9a_4 XA m9a_5 VSS sg13_lv_nmos w=0.5u l=8u
-XM9A_6 m9a_5 XA VSS VSS sg13_lv_nmos w=0.5u l=8u
-XM9B_1 S XB m9b_1 VSS sg13_lv_nmos w=0.5u l=8u   $ CM sense, other side
-XM9B_2 m9b_1 XB m9b_2 VSS sg13_lv_nmos w=0.5u l=8u
-XM9B_3 m9b_2 XB m9b_3 VSS sg13_lv_nmos w=0.5u l=8u
-XM9B_4 m9b_3 XB m9b_4 VSS sg13_lv_nmos w=0.5u l=8u
-XM9B_5 m9b_4 XB m9b_5 VSS sg13_lv_nmos w=0.5u l=8u
-XM9B_6 m9b_5 XB VSS VSS sg13_lv_nmos w=0.5u l=8u
-XM10_1 S S m10_1 VDD sg13_lv_pmos w=1.5u l=8u   $ PMOS diode: 3 PB-unit density, 33 nA (sum of M9A+M9B)
-XM10_2 m10_1 S m10_2 VDD sg13_lv_pmos w=1.5u l=8u
-XM10_3 m10_2 S VDD VDD sg13_lv_pmos w=1.5u l=8u
-XM11_1 G S m11_1 VDD sg13_lv_pmos w=1.5u l=8u   $ mirror of M10 (1:1), 33 nA into M12
-XM11_2 m11_1 S m11_2 VDD sg13_lv_pmos w=1.5u l=8u
-XM11_3 m11_2 S VDD VDD sg13_lv_pmos w=1.5u l=8u
-XM12_1 G G m12_1 VSS sg13_lv_nmos w=1.5u l=10u   $ NMOS diode: W/L 2x M3 at 33 nA, so G gives M3 its 16.7 nA; loop: 38 dB DC, crossover 1.9 kHz, PM 98 deg
-XM12_2 m12_1 G m12_2 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_3 m12_2 G m12_3 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_4 m12_3 G m12_4 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_5 m12_4 G m12_5 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_6 m12_5 G m12_6 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_7 m12_6 G m12_7 VSS sg13_lv_nmos w=1.5u l=10u
-XM12_8 m12_7 G VSS VSS sg13_lv_nmos w=1.5u l=10u
+XM0_1 TAIL NB m0 VSS sg13_lv_nmos w=1.5u l=8u ng=3   $ tail: 3 NB-unit fingers x 2 in series = 1.5 units, 150 nA = 2 x 50 (pair) + 50 (returned by M11); unit w and l so the ratio holds over corners (M0 and MC as single w=0.75u and w=0.25u devices: CMC off NB by -11, +10, -34 mV)
+XM0_2 m0 NB VSS VSS sg13_lv_nmos w=1.5u l=8u ng=3    $ second half of the tail stack
+XM1A XA INP TAIL VSS sg13_lv_nmos w=40u l=10u ng=4   $ input: 400 um2, 10 um fingers, 50 nA deep weak inversion (gm/ID 32): gm1 1.6 uS; flicker 4.6 uV*um/sqrt(400) = 230 nV a side at 10 Hz; sigma(dVt) 0.2 mV; cgg 0.51 pF
+XM1B XB INN TAIL VSS sg13_lv_nmos w=40u l=10u ng=4   $ matched half of M1A (separate instance, own mismatch draw)
+XM3A_1 XA PB m3a_1 VDD sg13_lv_pmos w=4.5u l=8u ng=3   $ load: 3 PB-unit fingers x 6 in series = half a unit, 50 nA; 216 um2 for flicker (a 4-stack, 96 um2: 614 to 678 nV/rtHz at 10 Hz); its noise counts through gm3/gm1
+XM3A_2 m3a_1 PB m3a_2 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3A_3 m3a_2 PB m3a_3 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3A_4 m3a_3 PB m3a_4 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3A_5 m3a_4 PB m3a_5 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3A_6 m3a_5 PB VDD VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3B_1 XB PB m3b_1 VDD sg13_lv_pmos w=4.5u l=8u ng=3   $ matched half of M3A
+XM3B_2 m3b_1 PB m3b_2 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3B_3 m3b_2 PB m3b_3 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3B_4 m3b_3 PB m3b_4 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3B_5 m3b_4 PB m3b_5 VDD sg13_lv_pmos w=4.5u l=8u ng=3
+XM3B_6 m3b_5 PB VDD VDD sg13_lv_pmos w=4.5u l=8u ng=3
+* ---- common-mode control: CMC -> MC -> M10/M11 -> current returned into the tail node ----
+XMC_1 G CMC mc VSS sg13_lv_nmos w=0.5u l=8u   $ CM control: 2 NB units in series = 50 nA at CMC = NB; gm 0.85 uS: CM loop crosses at 7 to 8.4 kHz
+XMC_2 mc CMC VSS VSS sg13_lv_nmos w=0.5u l=8u
+XM10 G G VDD VDD sg13_lv_pmos w=0.75u l=8u   $ PMOS diode, 50 nA (half-unit density); small gates keep the pole at G above 1 MHz
+XM11 TAIL G VDD VDD sg13_lv_pmos w=0.75u l=8u   $ 1:1 mirror of M10: returns MC's current into the tail node (its noise is common mode)
 * ---- stage 2, side A (OUTP) ----
-XM6A1 OUTP XA VSS VSS sg13_lv_nmos w=0.5u l=8u   $ common source, NB unit density: 100 nA, gm/ID 15
-XM6A2 OUTP XA VSS VSS sg13_lv_nmos w=0.5u l=8u   $ second unit: gm6 3 uS, p2 ~ 190 kHz with 2.3 pF; noise of stage 2 at f_CH halves with 2x current
-XM7A1 OUTP PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ pull-up: PB unit, 100 nA, PMOS gm/gds ~ 600 (high output resistance)
-XM7A2 OUTP PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ pull-up unit 2
-XM7A3 OUTP PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ pull-up unit 3
-XM7TA OUTP PB VDD VDD sg13_lv_pmos w=0.3u l=8u   $ trim, ~ +20 nA: balances the NMOS sinks' VDS (0.6 V vs NB 0.28 V) so CMC rests at NB
-XM8A_1 OUTP CMC m8a_1 VSS sg13_lv_nmos w=0.5u l=8u   $ CMC sink: 2 NB units in series = 50 nA at CMC = NB; gm8 0.75 uS = gm6/4: CMFB loop plateau -12 dB, one crossing
-XM8A_2 m8a_1 CMC VSS VSS sg13_lv_nmos w=0.5u l=8u
-XM8FA_1 OUTP NB m8fa_1 VSS sg13_lv_nmos w=0.5u l=8u   $ fixed sink: 2 NB units in series = 50 nA
-XM8FA_2 m8fa_1 NB VSS VSS sg13_lv_nmos w=0.5u l=8u
-XRZA XA ZA VSS rhigh w=0.5u l=160u   $ R_z ~ 0.47 MOhm ~ 1.4/gm6: cancels the RHP zero (LHP zero); PM 88-102 deg over corners
-XCCA1 ZA OUTP cap_cmim w=61u l=61u   $ C_c = 5.6 pF (top plate to the high-impedance side): f_u = gm1/(2 pi C_c) = 15 kHz, so that the main loop crosses at beta A1 f_u, about 0.35 f_CH, and the first stage's gain at f_CH shields the second stage's noise
+XM6A OUTP XA VDD VDD sg13_lv_pmos w=3u l=8u ng=2   $ common source: 2 PB-unit fingers, 200 nA set by M7; VSG = PB's, so M3's VSD matches the PB diode; gm6 3.1 uS: p2 near 200 kHz with 2.3 pF
+XM7A OUTP NB VSS VSS sg13_lv_nmos w=1u l=8u ng=2   $ sink: 2 NB-unit fingers, 200 nA
+XRZA XA ZA VDD rhigh w=0.5u l=127u   $ R_z 345 kOhm (1360 Ohm/sq) ~ 1.1/gm6: RHP zero moved out; more R_z puts an LHP zero near f_u at ss (res wcs), +15 % f_u at 400 kOhm; body at VDD beside XA
+XCCA1 ZA OUTP cap_cmim w=53u l=53u   $ C_c half, 4.22 pF (a PCell unit is at most 8 pF): C_c = 8.44 pF, f_u = gm1/(2 pi C_c) = 30 kHz, so the main loop crosses at beta*A1*f_u, about 0.35 f_CH
+XCCA2 ZA OUTP cap_cmim w=53u l=53u   $ C_c other half
 * ---- stage 2, side B (OUTN) ----
-XM6B1 OUTN XB VSS VSS sg13_lv_nmos w=0.5u l=8u   $ as XM6A1
-XM6B2 OUTN XB VSS VSS sg13_lv_nmos w=0.5u l=8u   $ as XM6A2
-XM7B1 OUTN PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ as XM7A1
-XM7B2 OUTN PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ as XM7A2
-XM7B3 OUTN PB VDD VDD sg13_lv_pmos w=1.5u l=8u   $ as XM7A3
-XM7TB OUTN PB VDD VDD sg13_lv_pmos w=0.3u l=8u   $ as XM7TA
-XM8B_1 OUTN CMC m8b_1 VSS sg13_lv_nmos w=0.5u l=8u   $ as XM8A
-XM8B_2 m8b_1 CMC VSS VSS sg13_lv_nmos w=0.5u l=8u
-XM8FB_1 OUTN NB m8fb_1 VSS sg13_lv_nmos w=0.5u l=8u   $ as XM8FA
-XM8FB_2 m8fb_1 NB VSS VSS sg13_lv_nmos w=0.5u l=8u
-XRZB XB ZB VSS rhigh w=0.5u l=160u   $ as XRZA
-XCCB1 ZB OUTN cap_cmim w=61u l=61u   $ as XCCA1
+XM6B OUTN XB VDD VDD sg13_lv_pmos w=3u l=8u ng=2   $ as XM6A
+XM7B OUTN NB VSS VSS sg13_lv_nmos w=1u l=8u ng=2   $ as XM7A
+XRZB XB ZB VDD rhigh w=0.5u l=127u   $ as XRZA
+XCCB1 ZB OUTN cap_cmim w=53u l=53u   $ as XCCA1
+XCCB2 ZB OUTN cap_cmim w=53u l=53u   $ as XCCA2
 .ends amp2

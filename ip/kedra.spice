@@ -9,11 +9,12 @@
 
 .subckt kedra_open VDD VSS INP INN FBP FBN OUTP OUTN IBIAS PH1 PH2 RRLP PRE O1P O1N GNP GNN GPP GPN
 + RRP RRN RPP RPN CMC1 CMC2 VCM NB VBP VGN
-XBIAS VDD VSS IBIAS NB PB VBP VGN VCM bias
-XCORE VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN CMC1 PH1 PH2 RRLP PRE GNP GNN GPP GPN
+XBIAS VDD VSS IBIAS NB PB PBT VBP VGN VCM bias
+XCORE VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN PBT CMC1 PH1 PH2 RRLP PRE GNP GNN GPP GPN
 + kedra_core
 XRRL VDD VSS O1P O1N RRP RRN VGN RPP RPN VBP PH1 PH2 NB PB rrl_ota
-XAMP2 VDD VSS A2P A2N OUTP OUTN CMC2 NB PB amp2
+XAMP2 VDD VSS A2Q A2N OUTP OUTN CMC2 NB PB amp2
+VA2 A2Q A2P DC 0 AC 0   $ 0 V: the noise bench's reference for amp2's own input noise (benches/noise.sp)
 .ends kedra_open
 
 .subckt kedra VDD VSS INP INN OUTP OUTN IBIAS PH1 PH2 RRLP PRE

@@ -1,9 +1,9 @@
 * kedra_core: the input core of kedra, the part that is drawn.
-* CH1, C_S, C_F, CH3, the push-pull NMOS/PMOS pair with its NMOS tail, C_INT, the four switched rhigh resistors
-* (GN from the RRL OTA's VGN-centred pair RRP/RRN, GP from its VBP-centred pair RPP/RPN), the PRE precharge
-* switches, CH2 and the clock inverters. Follows the push-pull LNIA with capacitor-reuse RRL of Hu, Lin, Gupta,
-* "A 197.1-uW Wireless Sensor SoC With an Energy-Efficient Analog Front-End and a Harmonic Injection-Locked OOK TX",
-* IEEE TCSI 2021, section III-B (Fig. 4a); changes are in docs/design-note.md.
+* CH1, C_S, C_F, CH3, the push-pull NMOS/PMOS pair with a PMOS tail above and an NMOS tail below, C_INT, the four
+* switched rhigh resistors (switched at both ends; GN from the RRL OTA's VGN-centred pair RRP/RRN, GP from its
+* VBP-centred pair RPP/RPN), the PRE precharge switches, CH2 and the clock inverters. Follows the push-pull LNIA with
+* capacitor-reuse RRL of Hu, Lin, Gupta, "A 197.1-uW Wireless Sensor SoC With an Energy-Efficient Analog Front-End
+* and a Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III-B (Fig. 4a); changes are in doc/design-note.md.
 *
 * Ports
 *   VDD VSS          supply
@@ -14,15 +14,16 @@
 *   RRP RRN          RRL OTA output centred on VGN (corrects GN)
 *   RPP RPN          RRL OTA output centred on VBP (corrects GP)
 *   VBP VGN          gate biases from the bias block (PRE targets)
-*   CMC1             tail gate, driven by CMFB1 (nominal level NB: the tail is 60 NMOS units)
-*   PH1 PH2          chopping clocks, non-overlapping, PH1 high in the first half period
-*   RRLP             RRL sampling pulses (50 ns at T/4 and 3T/4)
-*   PRE              precharge, high for the first two periods after power-up
+*   PBT              PMOS tail gate from the bias block: the tail sets the stage-1 current
+*   CMC1             NMOS tail gate, driven by CMFB1 (nominal level NB: the tail is 72 NMOS units)
+*   PH1 PH2          chopping clocks, f_CH = 40 kHz, non-overlapping, PH1 high in the first half period
+*   RRLP             RRL pulses: the 20.48 MHz clock's high phase (24.4 ns) at T/4 and 3T/4 of every second period
+*   PRE              precharge, high for the first four periods after release
 *   GNP GNN GPP GPN  the pair's gates, for the op-based benches only (kedra leaves them internal)
 *
 * Signs (PH1): INP -> C_S -> GNP -> O1P (inverted) -> A2N -> amp2 -> OUTN -> FBN -> C_F -> GNP: negative feedback,
 * and OUTP-OUTN = +(C_S/C_F)(INP-INN). PH2 crosses CH1, CH2 and CH3 together.
-.subckt kedra_core VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN CMC1 PH1 PH2 RRLP PRE
+.subckt kedra_core VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN PBT CMC1 PH1 PH2 RRLP PRE
 + GNP GNN GPP GPN
 
 * ---- clock inverters (minimum sg13_lv inverters; they drive only switch gates) ----
@@ -30,9 +31,9 @@ XI1N PH1B PH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ inverter: PH1B for the PMO
 XI1P PH1B PH1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI2N PH2B PH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ inverter: PH2B
 XI2P PH2B PH2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XI3N RRLPB RRLP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ inverter: RRLPB for the PMOS GP switches
+XI3N RRLPB RRLP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ inverter: RRLPB for the PMOS halves of the RRL switches
 XI3P RRLPB RRLP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XI4N PREB PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ inverter: PREB for the PMOS GP precharge switches
+XI4N PREB PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ inverter: PREB for the PMOS halves of the PRE switches
 XI4P PREB PRE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * ---- CH1: input chopper, transmission gates at vdd/2. Wn=8u Wp=16u l=0.13u: R_on 530 ohm at tt, 200 at ff/70C
@@ -64,49 +65,65 @@ XC3CP FBN PH2B YN VDD sg13_lv_pmos w=2u l=0.13u
 XC3DN FBP PH2 YP VSS sg13_lv_nmos w=1u l=0.13u      $ PH2: FBP -> YP
 XC3DP FBP PH2B YP VDD sg13_lv_pmos w=2u l=0.13u
 
-* ---- push-pull pair: 3 uA a side (6 uA with the tail). NMOS w=27u l=4u: gm/ID 23 at 110 nA/um (tables, L=4u),
-* 69 uS, gm/gds 55 at VDS 0.6 V (36 at the 0.3 V it sees: A1 = Gm/(gds_n+gds_p) about 70); PMOS w=128u l=2u:
-* gm/ID 25 at 23 nA/um, 75 uS, gm/gds 640; 256 um^2, since its flicker at f_CH matched its thermal noise at half
-* that area (noise bench). Gm = gm_N + gm_P C_INT/(C_INT+C_P2) about 135 uS a side.
-XMNP O1P GNP TAIL VSS sg13_lv_nmos w=27u l=4u ng=2  $ input NMOS, side P
-XMNN O1N GNN TAIL VSS sg13_lv_nmos w=27u l=4u ng=2  $ input NMOS, side N
-XMPP O1P GPP VDD VDD sg13_lv_pmos w=128u l=2u ng=8  $ input PMOS, side P (gate through C_INT)
-XMPN O1N GPN VDD VDD sg13_lv_pmos w=128u l=2u ng=8  $ input PMOS, side N
-* tail: 60 NMOS units (w=0.5u l=8u each) in one device, 6 uA at CMC1 = NB; VDS 0.2 V (VGN's lift) against a
-* VDSsat of about 0.13 V at gm/ID 15
-XMT TAIL CMC1 VSS VSS sg13_lv_nmos w=30u l=8u ng=6   $ tail, 60 units
-* C_INT couples the PMOS gates to GN (and is the RRL's integrating capacitor): 100 units, 10 pF a side, so that
-* C_INT/(C_INT+C_P2) = 0.9 with the 1.1 pF of the PMOS gate, and GP's node, loaded by C_INT in series with GN,
-* is low enough in impedance at f_CH that R_eff's and the gate current's noise there stay small (noise bench).
-* Top plate on GP (its parasitic C_P2 divides the PMOS gm), bottom plate on GN.
-XCIP GPP GNP cap_cmim w=8.165u l=8.165u m=100        $ C_INT 10 pF
-XCIN GPN GNN cap_cmim w=8.165u l=8.165u m=100
+* ---- push-pull pair: 3.6 uA a side, set by the PMOS tail (7.2 uA). NMOS w=30u l=4u: 120 nA/um, gm/ID about 23
+* (tables, L=4u), about 80 uS; PMOS w=128u l=2u: 28 nA/um, gm/ID about 24, about 87 uS, 256 um^2 so that its
+* flicker at f_CH stays under its thermal noise. Gm = gm_N + gm_P C_INT/(C_INT+C_P2) about 165 uS a side.
+* The PMOS pair sits in its own well on the tail node PS (no body effect; its well does not load VDD).
+XMNP O1P GNP TAIL VSS sg13_lv_nmos w=30u l=4u ng=2  $ input NMOS, side P
+XMNN O1N GNN TAIL VSS sg13_lv_nmos w=30u l=4u ng=2  $ input NMOS, side N
+XMPP O1P GPP PS PS sg13_lv_pmos w=128u l=2u ng=8    $ input PMOS, side P (gate through C_INT)
+XMPN O1N GPN PS PS sg13_lv_pmos w=128u l=2u ng=8    $ input PMOS, side N
+* PMOS tail: sets the stage-1 current from the mirror tree (PBT), so that GP's common mode, which gate current
+* through R_eff moves, no longer sets the current (DR12). 72 units of w=1.33u l=2u (one unit 100 nA at PBT) in one
+* device: 75 nA/um, gm/ID about 20, V_DSsat about 0.1 V for the 0.15 V it is given at ss_1v08_0c.
+XMPT PS PBT VDD VDD sg13_lv_pmos w=96u l=2u ng=8    $ PMOS tail, 7.2 uA
+* NMOS tail: 72 NMOS units (w=0.5u l=8u each, 100 nA at NB) in one device; CMFB1 trims it to the PMOS tail's
+* current with O1's common mode at VCM. V_DS 0.2 V (VGN's lift) against a V_DSsat of about 0.13 V at gm/ID 15
+XMT TAIL CMC1 VSS VSS sg13_lv_nmos w=36u l=8u ng=6   $ NMOS tail, 72 units
+* C_INT couples the PMOS gates to GN (and is the RRL's integrating capacitor): 20 units of 1 pF a side, so that
+* C_INT/(C_INT+C_P2) = 0.95 with the 1.1 pF of the PMOS gate, and GP's node, loaded by C_INT in series with GN,
+* is low in impedance at f_CH, where R_eff's and the gate current's noise land (DR17: 22.9 against 23.8 nV/rtHz
+* at ff with 20 pF against 10 pF). Top plate on GP (its parasitic C_P2 divides the PMOS gm), bottom plate on GN.
+XCIP GPP GNP cap_cmim w=25.8u l=25.8u m=20           $ C_INT 20 pF
+XCIN GPN GNN cap_cmim w=25.8u l=25.8u m=20
 
-* ---- switched resistors: rhigh 790 kohm (w=0.5u l=267u, 580 sq) with the switch at the gate end. Each 10 ns pulse
-* moves C_sw = t_p/R + C_R,end = 12.7 fF + 12.7 fF (half the body, 0.0475 fF per um of length): 267 um is the
-* length that minimises C_sw for 10 ns. A pulse pair every period (M = 1) gives R_eff = M/(2 f_CH C_sw) = 1.0 Gohm
-* and per-period means free of the between-pulse drift that gate leakage causes (docs/failures/rrl-pulse-every-5.md).
-* GN sits near VGN (0.45 V at tt, 0.60 V at ss/0C): transmission gates, since at ss an NMOS alone is nearly off
-* with the body effect (chop at ss: ripple 62 uV with NMOS switches, docs/failures/gn-switch-at-ss.md); the PMOS
-* half carries it at ss. GP sits near VBP (vdd - 0.4 V): PMOS switches, w=1u for R_on well under R at ss.
-XRGNP RRP RGNP VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL to GNP
-XSGNP RGNP RRLP GNP VSS sg13_lv_nmos w=0.5u l=0.13u
-XSGNPP RGNP RRLPB GNP VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGNN RRN RGNN VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL to GNN
-XSGNN RGNN RRLP GNN VSS sg13_lv_nmos w=0.5u l=0.13u
-XSGNNP RGNN RRLPB GNN VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGPP RPP RGPP VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL (VBP-centred) to GPP
-XSGPP RGPP RRLPB GPP VDD sg13_lv_pmos w=1u l=0.13u
-XRGPN RPN RGPN VSS rhigh w=0.5u l=267u              $ 790 kohm, RRL (VBP-centred) to GPN
-XSGPN RGPN RRLPB GPN VDD sg13_lv_pmos w=1u l=0.13u
+* ---- switched resistors, switched at both ends: rhigh 887 kohm (w=0.5u l=300u, 600 sq). Each 24.4 ns pulse moves
+* C_sw = t_p/R + C_body/4 = 27.5 + 7.1 fF (the body's two halves equalise between pulses and are charged apart
+* again at each pulse; one switched end would pump C_body/2). A pulse pair every second period (M = 2):
+* R_eff = M/(2 f_CH C_sw) = 720 Mohm, over the 600 Mohm that R_eff's noise allows (DR17).
+* GN sits near VGN (0.45 V at tt, 0.60 V at ss/0C) and GP near VBP (0.45 to 0.8 V): transmission gates on both.
+XSGNPA RRP RRLP RGNPA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL end, RRL to GNP
+XSGNPB RRP RRLPB RGNPA VDD sg13_lv_pmos w=0.5u l=0.13u
+XRGNP RGNPA RGNPB VSS rhigh w=0.5u l=300u               $ 887 kohm
+XSGNPC RGNPB RRLP GNP VSS sg13_lv_nmos w=0.5u l=0.13u  $ gate end
+XSGNPD RGNPB RRLPB GNP VDD sg13_lv_pmos w=0.5u l=0.13u
+XSGNNA RRN RRLP RGNNA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL to GNN
+XSGNNB RRN RRLPB RGNNA VDD sg13_lv_pmos w=0.5u l=0.13u
+XRGNN RGNNA RGNNB VSS rhigh w=0.5u l=300u
+XSGNNC RGNNB RRLP GNN VSS sg13_lv_nmos w=0.5u l=0.13u
+XSGNND RGNNB RRLPB GNN VDD sg13_lv_pmos w=0.5u l=0.13u
+XSGPPA RPP RRLP RGPPA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL (VBP-centred) to GPP
+XSGPPB RPP RRLPB RGPPA VDD sg13_lv_pmos w=0.5u l=0.13u
+XRGPP RGPPA RGPPB VSS rhigh w=0.5u l=300u
+XSGPPC RGPPB RRLP GPP VSS sg13_lv_nmos w=0.5u l=0.13u
+XSGPPD RGPPB RRLPB GPP VDD sg13_lv_pmos w=0.5u l=0.13u
+XSGPNA RPN RRLP RGPNA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL (VBP-centred) to GPN
+XSGPNB RPN RRLPB RGPNA VDD sg13_lv_pmos w=0.5u l=0.13u
+XRGPN RGPNA RGPNB VSS rhigh w=0.5u l=300u
+XSGPNC RGPNB RRLP GPN VSS sg13_lv_nmos w=0.5u l=0.13u
+XSGPND RGPNB RRLPB GPN VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- PRE: precharge GN to VGN and GP to VBP for the first two periods (DR1)
-XPGNP VGN PRE GNP VSS sg13_lv_nmos w=1u l=0.13u     $ transmission gates, as the RRL switches on GN: well under
-XPGNPP VGN PREB GNP VDD sg13_lv_pmos w=1u l=0.13u   $ VGN's 700 kohm at every corner; injection about 1 fC,
-XPGNN VGN PRE GNN VSS sg13_lv_nmos w=1u l=0.13u     $ 0.1 mV on 10 pF, and the halves' charges partly cancel
+* ---- PRE: precharge GN to VGN and GP to VBP for the first four periods (DR1, DR20); transmission gates on both
+* (DR18: VBP falls to about 0.45 V at ss with the tail's drop), well under VGN's 700 kohm at every corner;
+* injection about 1 fC, 0.1 mV on 10 pF, and the halves' charges partly cancel
+XPGNP VGN PRE GNP VSS sg13_lv_nmos w=1u l=0.13u
+XPGNPP VGN PREB GNP VDD sg13_lv_pmos w=1u l=0.13u
+XPGNN VGN PRE GNN VSS sg13_lv_nmos w=1u l=0.13u
 XPGNNP VGN PREB GNN VDD sg13_lv_pmos w=1u l=0.13u
-XPGPP VBP PREB GPP VDD sg13_lv_pmos w=0.3u l=0.13u
-XPGPN VBP PREB GPN VDD sg13_lv_pmos w=0.3u l=0.13u
+XPGPP VBP PRE GPP VSS sg13_lv_nmos w=1u l=0.13u
+XPGPPP VBP PREB GPP VDD sg13_lv_pmos w=1u l=0.13u
+XPGPN VBP PRE GPN VSS sg13_lv_nmos w=1u l=0.13u
+XPGPNP VBP PREB GPN VDD sg13_lv_pmos w=1u l=0.13u
 
 * ---- CH2: output chopper of stage 1, into amp2's gates; small TGs (no DC current)
 XC2AN O1P PH1 A2N VSS sg13_lv_nmos w=1u l=0.13u     $ PH1: O1P -> A2N
@@ -118,14 +135,4 @@ XC2CP O1P PH2B A2P VDD sg13_lv_pmos w=2u l=0.13u
 XC2DN O1N PH2 A2N VSS sg13_lv_nmos w=1u l=0.13u     $ PH2: O1N -> A2N
 XC2DP O1N PH2B A2N VDD sg13_lv_pmos w=2u l=0.13u
 
-* ---- wire loads, estimated until the core is drawn: routing and MIM bottom plates (about 0.0065 fF/um^2 of
-* Metal5 over 3,300 um^2 for C_INT), removed when the layout key is added
-CWGNP GNP VSS 60f   $ wire load
-CWGNN GNN VSS 60f   $ wire load
-CWGPP GPP VSS 30f   $ wire load
-CWGPN GPN VSS 30f   $ wire load
-CWO1P O1P VSS 20f   $ wire load
-CWO1N O1N VSS 20f   $ wire load
-CWXP XP VSS 70f     $ wire load
-CWXN XN VSS 70f     $ wire load
 .ends kedra_core

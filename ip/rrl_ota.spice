@@ -1,140 +1,158 @@
-* rrl_ota: kedra ripple-reduction-loop amplifier (chopped, single stage, two output pairs)
+* rrl_ota: kedra ripple-reduction-loop amplifier (chopped, single stage, two output pairs), step-2 revision
 *
 * .subckt rrl_ota VDD VSS INP INN OUTP OUTN VGN OPP OPN VBP PH1 PH2 NB PB
 *   INP/INN   input, the stage-1 output O1 (CM 0.5 to 0.7 V); gates only, no DC current.
-*   OUTP/OUTN output pair centred on VGN: OUTP-OUTN = +A_RRL*(INP-INN), A_RRL about 0.6.
-*   VGN       reference for OUTP/OUTN (0.2 to 0.5 V); drives gates only, no DC current.
-*   OPP/OPN   output pair centred on VBP: OPP-OPN = +A_RRL*(INP-INN).
-*   VBP       reference for OPP/OPN (about vdd-0.4 V); drives gates only, no DC current.
-*   PH1/PH2   non-overlapping chopper clocks, 0/vdd; PH1 straight, PH2 crossed (input and both outputs).
-*   NB        NMOS mirror gate (unit w=0.5u l=8u = 100 nA); two units in series give the 50 nA tail.
-*   PB        PMOS mirror gate (unit w=1.5u l=8u = 100 nA); two units in series feed SRC_G (50 nA).
-*   Supply current 0.140 uA tt, 0.136 ss, 0.148 ff (budget 0.3 uA), clock inverters included.
-*   Measured (benches/blocks/rrl_ota_offset.sp): A_RRL 0.541/0.528/0.540 (OUT) and 0.584/0.590/0.577
-*   (OP) at tt/ff/ss; output CM within 0.4 mV of VGN/VBP; pulse-pair offset < 1.3 uV for a 5 mV
-*   internal offset.
+*   OUTP/OUTN output pair centred on VGN: OUTP-OUTN = +A_RRL*(INP-INN).
+*   VGN       reference for OUTP/OUTN (0.2 to 0.6 V); drives gates only, no DC current.
+*   OPP/OPN   output pair centred on VBP (0.45 V at ss to 0.95 V at ff): OPP-OPN = +A_RRL*(INP-INN).
+*   VBP       reference for OPP/OPN; drives gates only, no DC current.
+*   PH1/PH2   non-overlapping chopper clocks (40 kHz), 0/vdd; PH1 straight, PH2 crossed (input and both outputs).
+*   NB        NMOS mirror gate (unit w=0.5u l=8u = 100 nA): one unit is the 100 nA tail.
+*   PB        PMOS mirror gate (unit w=1.5u l=8u = 100 nA): fixed sources and the two CM-loop feeds.
+*   @FIGURES@
 *
-* How it works. Between the input chopper and the two output choppers sits a transconductor with
-* diode loads. The NMOS input pair is split into 5 equal fingers a side: 4 drain into their own
-* side's load and 1 into the other side's, so each load carries the same DC but only 3/5 of the
-* differential current. All devices are in weak inversion, where gm/ID is the same for the NMOS
-* inputs and the PMOS diode loads, so A = 0.6 * (gm/ID)in/(gm/ID)load is a device ratio.
-*  - OP pair (VBP): PMOS diode loads XB/YB from node SRCP. A flipped-voltage-follower loop sets SRCP:
-*    PMOS copies of the two loads (gates XB, YB) are compared with a PMOS replica whose gate is VBP,
-*    all on the same source SRCP, through an NMOS 4T cascode mirror; the shunt PMOS XSP closes the
-*    loop, so the loads' mean gate voltage equals VBP (PMOS on a common source: V_DS-insensitive).
-*  - OUT pair (VGN): PMOS copies of the B loads feed NMOS mirrors that sink the same ratioed currents
-*    from XG/YG, loaded by PMOS diodes from SRCG. SRCG is fed by a PB current source and an NMOS
-*    shunt closes the same comparison against a PMOS replica with its gate at VGN.
-*  - Choppers: transmission gates, PH1 straight, PH2 crossed, at the input and at both output pairs,
-*    so the cell's own offset alternates between the T/4 and 3T/4 samples and cancels in their average.
-*  - Differential MIM capacitors after the output choppers (3.4 pF a pair) keep a 60 fF charge-share
-*    under 1 % at every corner; each output also has 0.15 pF to VSS for the common mode.
-* Sizes are from build/tables (tt unless said): "density" below is drain current per W/L square.
-* Ratioed PMOS are built from one unit each (B: w=2u l=2u, G: w=1u l=1u) so narrow-width effects
-* cancel in the ratios; m= copies share a mismatch draw, which is harmless here (all inside choppers).
+* How it works. Between the input chopper and the two output choppers sits an NMOS pair (100 nA tail) with
+* PMOS diode loads. Gain is a ratio of like devices in weak inversion:
+*  - OP pair: each side's 50 nA splits into a fixed 20 nA (five PB units in series, 1/5 of a unit) and ~30 nA
+*    in the diode load XLB, so A = (gm/ID)_in/(gm/ID)_load * 50/30 (DC 1.36 tt, 1.33 ff, 1.39 ss).
+*  - OUT pair: a 1/4 copy of each B load (XGC) feeds an NMOS diode (XQX) mirrored x3 (XKX) into PMOS diode
+*    loads XLG on SRCG. In weak inversion the copy and mirror ratios cancel (A_G = A_B), except for the ~2 nA
+*    fixed source XTX in each G load, which lifts A_G by ~10 % (it makes up for XQX's low V_DS at ff).
+*  - Common mode: sensed AFTER the output choppers by large PMOS devices whose gates are the outputs (so the
+*    small internal nodes xb/yb/xg/yg keep the chopper swap fast, and the big sense devices set the CM
+*    accuracy), compared with a replica whose gate is VBP (VGN) on the same source, through an NMOS mirror. A
+*    PB-fed node (SRCP, SRCG) with an NMOS shunt closes each loop. The B mirror is a 4T cascode (VBP leaves
+*    room); the G mirror is a plain stack whose output V_DS is matched by the shunt (SRCG is ~0.33 V at ff).
+*    Shunt gates are kept small: their gate tunnelling at 70 C was a 1.5 mV CM error at 72 um^2.
+*  - Choppers: transmission gates, so the cell's own offset alternates between the T/4 and 3T/4 samples and
+*    cancels in their average.
+*  - Outputs: 2.0 pF differential MIM + 0.15 pF to VSS a side + ~0.3 pF of sense gate; a 35 fF RRL pulse
+*    takes < 1 % of the differential output.
+* Sizes are from build/tables (make tables) and the ops of the corners; "density" is drain current per W/L square.
+* m= copies share a mismatch draw: harmless inside the choppers; the CM-sense and mirror devices that set the
+* output CM are separate instances or series stacks.
 
 .subckt rrl_ota VDD VSS INP INN OUTP OUTN VGN OPP OPN VBP PH1 PH2 NB PB
 
-* ---- clock inverters (make PH1B, PH2B for the PMOS halves of the transmission gates)
-XI1P ph1b PH1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ min-size inverter, drives 6 TG PMOS gates
-XI1N ph1b PH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ min-size inverter
-XI2P ph2b PH2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ min-size inverter
-XI2N ph2b PH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ min-size inverter
+* ---- clock inverters
+XI1P ph1b PH1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u          $ min-size inverter, drives the PMOS halves of 6 TGs
+XI1N ph1b PH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u          $ min-size inverter
+XI2P ph2b PH2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u          $ min-size inverter
+XI2N ph2b PH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u          $ min-size inverter
 
-* ---- input chopper: PH1 ip=INP im=INN; PH2 ip=INN im=INP (gates only: R_on irrelevant, small for injection)
-XCI1N ip  PH1  INP VSS sg13_lv_nmos w=0.3u l=0.13u  $ TG, min size: drives only gate capacitance
-XCI1P ip  ph1b INP VDD sg13_lv_pmos w=0.3u l=0.13u  $ TG PMOS half (CM 0.5-0.7 V needs both halves)
-XCI2N im PH1  INN VSS sg13_lv_nmos w=0.3u l=0.13u  $ TG
-XCI2P im ph1b INN VDD sg13_lv_pmos w=0.3u l=0.13u  $ TG
-XCI3N ip  PH2  INN VSS sg13_lv_nmos w=0.3u l=0.13u  $ TG
-XCI3P ip  ph2b INN VDD sg13_lv_pmos w=0.3u l=0.13u  $ TG
-XCI4N im PH2  INP VSS sg13_lv_nmos w=0.3u l=0.13u  $ TG
-XCI4P im ph2b INP VDD sg13_lv_pmos w=0.3u l=0.13u  $ TG
+* ---- input chopper: PH1 ip=INP im=INN; PH2 crossed (gates only)
+XCI1N ip  PH1  INP VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG, min size: drives only gate capacitance
+XCI1P ip  ph1b INP VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG PMOS half (CM 0.5-0.7 V needs both halves)
+XCI2N im PH1  INN VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG
+XCI2P im ph1b INN VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
+XCI3N ip  PH2  INN VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG
+XCI3P ip  ph2b INN VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG
+XCI4N im PH2  INP VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG
+XCI4P im ph2b INP VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
 
-* ---- tail: two NB units in series = 50 nA (total current budget 0.3 uA)
-XMT1 tailm NB VSS   VSS sg13_lv_nmos w=0.5u l=8u     $ NB unit (100 nA), stacked -> 50 nA
-XMT2 tail  NB tailm VSS sg13_lv_nmos w=0.5u l=8u     $ NB unit, second of the stack
+* ---- tail and input pair
+XMT tail NB VSS VSS sg13_lv_nmos w=0.5u l=8u               $ one NB unit: 100 nA tail (50 nA a side); V_DS >= 0.25 V (ss)
+XMP xb ip tail VSS sg13_lv_nmos w=1u l=4u                  $ W/L 1/4, 200 nA/sq: gm/ID 26.5 tt (V_GS 0.29 V at ss lifts V_DS to 0.2 V at VBP 0.45)
+XMN yb im tail VSS sg13_lv_nmos w=1u l=4u                  $ same, side N (its offset is chopped)
 
-* ---- input pair: 5 fingers a side, 5 nA each, W/L=1 -> 5 nA/sq: deep weak inversion, gm/ID ~30
-*      (tables L=2: gm/ID 23 at 198 nA/um; 2.5 nA/um is far below), so gm/ID tracks the PMOS loads.
-*      4 fingers to the own side, 1 crossed: differential current 3/5 of gm*vid -> A = 0.6.
-XMP1 xb ip  tail VSS sg13_lv_nmos w=2u l=2u m=4      $ 4 straight fingers, side P (offset chopped)
-XMP2 yb ip  tail VSS sg13_lv_nmos w=2u l=2u          $ 1 crossed finger, side P
-XMN1 yb im tail VSS sg13_lv_nmos w=2u l=2u m=4      $ 4 straight fingers, side N
-XMN2 xb im tail VSS sg13_lv_nmos w=2u l=2u          $ 1 crossed finger, side N
+* ---- fixed sources: each takes 20 nA of its side's 50 nA, so the B load carries f ~0.6 of the pair current
+XSX1 sx1 PB VDD VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit; five in series = 20 nA (1/5 of a unit)
+XSX2 sx2 PB sx1 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSX3 sx3 PB sx2 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSX4 sx4 PB sx3 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSX5 xb  PB sx4 VDD sg13_lv_pmos w=1.5u l=8u               $ last unit of the stack; V_SD = VDD-VBP >= 0.45 V
+XSY1 sy1 PB VDD VDD sg13_lv_pmos w=1.5u l=8u               $ same stack, side N
+XSY2 sy2 PB sy1 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSY3 sy3 PB sy2 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSY4 sy4 PB sy3 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
+XSY5 yb  PB sy4 VDD sg13_lv_pmos w=1.5u l=8u               $ PB unit of the stack
 
-* ---- OP pair (VBP): PMOS diode loads on SRCP, 25 nA at W/L=8 -> 3 nA/sq, gm/ID ~30 (weak inv.),
-*      V_SG ~0.23 V tt / 0.29 ss / 0.14 ff, so SRCP = VBP+V_SG stays >= 0.1 V below VDD at every corner.
-XLB1 xb xb srcp srcp sg13_lv_pmos w=2u l=2u m=8        $ load, gm = 25nA*30 = 0.75 uS (1.3 MOhm)
-XLB2 yb yb srcp srcp sg13_lv_pmos w=2u l=2u m=8        $ load
-* CM sense: copies of the loads (1/8 each) against a replica (1/4) with its gate at VBP
-XCB1 eb  xb  srcp srcp sg13_lv_pmos w=2u l=2u        $ 1/8 copy of XLB1, same density
-XCB2 eb  yb  srcp srcp sg13_lv_pmos w=2u l=2u        $ 1/8 copy of XLB2
-XRB  drb VBP srcp srcp sg13_lv_pmos w=2u l=2u m=2       $ replica, 1/4 of a load: equal density when CM = VBP
-* NMOS 4T cascode mirror eb -> drb (6 nA): eb sits near 0.3 V, drb near 0.6 V; the cascode makes the
-* bottom devices see the same V_DS (NMOS DIBL is about 2 mV of V_GS per 100 mV at L=8, i.e. ~6 % of
-* current, which would be a 2 mV CM error; measured mirror error now < 1 %)
-XEBT eb   eb  eba  VSS sg13_lv_nmos w=0.3u l=40u      $ 4T cascode mirror eb -> drb (6 nA). Top: 850 nA/sq so V_GS >= 5 UT even at ff
-XEBB eba  eba VSS  VSS sg13_lv_nmos w=0.5u l=16u      $ diode stack bottom (moderate density: eb <= 0.6 V at ss, under SRCP-0.3)
-XDBT drb  eb  dba  VSS sg13_lv_nmos w=0.3u l=40u      $ output cascode: holds dba = eba, so the bottoms match
-XDBB dba  eba VSS  VSS sg13_lv_nmos w=0.5u l=16u       $ output bottom (V_DS equal to the diode's in any region)
-* shunt of the flipped voltage follower: supplies all of SRCP (~90 nA)
-XSP  srcp drb VDD VDD sg13_lv_pmos w=0.5u l=16u      $ FVF shunt, ~90 nA at 6x a PB unit's density: V_SG ~0.5 tt/0.42 ff puts drb >= 0.15 V under SRCP (XRB saturated)
-XCCB drb VSS cap_cmim w=6u l=6u                      $ 54 fF: dominant pole of the CM loop; holds XSP on at power-up
+* ---- B loads (OP pair, centred on VBP) and the G path (OUT pair, centred on VGN)
+XLB1 xb xb srcp srcp sg13_lv_pmos w=2u l=1u m=4            $ B load, 31 nA at W/L 8 (4 nA/sq, gm/ID 31 tt): 1/gm ~1 Mohm; 8 um^2 keeps xb small
+XLB2 yb yb srcp srcp sg13_lv_pmos w=2u l=1u m=4            $ B load, side N
+XGC1 qx xb srcp srcp sg13_lv_pmos w=2u l=1u                $ 1/4 copy of XLB1 (one of its four units): 8 nA
+XGC2 qy yb srcp srcp sg13_lv_pmos w=2u l=1u                $ 1/4 copy of XLB2
+XQX qx qx VSS VSS sg13_lv_nmos w=0.15u l=8u                $ diode, 8 nA at 430 nA/sq: V_GS >= 0.1 V at ff, 1.2 um^2 so qx settles in ~0.1 us
+XQY qy qy VSS VSS sg13_lv_nmos w=0.15u l=8u                $ diode, side N
+XKX xg qx VSS VSS sg13_lv_nmos w=0.15u l=8u m=3            $ x3 sink from xg (~25 nA); V_DS = VGN >= 0.2 V
+XKY yg qy VSS VSS sg13_lv_nmos w=0.15u l=8u m=3            $ x3 sink from yg
+XTX xg PB VDD VDD sg13_lv_pmos w=0.15u l=40u               $ ~2 nA fixed source: the G loads carry ~0.9 of the sink, +10 % G gain (ff: QX near 3 UT)
+XTY yg PB VDD VDD sg13_lv_pmos w=0.15u l=40u               $ same, side N
+XLG1 xg xg srcg srcg sg13_lv_pmos w=2u l=0.5u m=4          $ G load, ~22 nA at W/L 16 (deep WI): low V_SG keeps SRCG <= VDD-0.17 V at ss, VGN 0.6
+XLG2 yg yg srcg srcg sg13_lv_pmos w=2u l=0.5u m=4          $ G load, side N
 
-* ---- OUT pair (VGN): copy the B-load currents (1/2) into NMOS mirrors sinking from XG/YG
-XGC1 qx xb srcp srcp sg13_lv_pmos w=2u l=2u m=4         $ 1/2 copy of XLB1: 12.5 nA with the signal ratio
-XGC2 qy yb srcp srcp sg13_lv_pmos w=2u l=2u m=4         $ 1/2 copy of XLB2
-* NMOS mirrors at 12.5 nA, W/L 1/48 (0.6 uA/sq): V_GS ~0.25 tt/0.15 ff, near XG's V_DS (VGN)
-XQX qx qx VSS VSS sg13_lv_nmos w=0.5u l=24u          $ diode; long: V_GS near VGN level, ratio by V_DS match
-XQY qy qy VSS VSS sg13_lv_nmos w=0.5u l=24u          $ diode
-XSX xg qx VSS VSS sg13_lv_nmos w=0.5u l=24u          $ sink from XG, 1:1
-XSY yg qy VSS VSS sg13_lv_nmos w=0.5u l=24u          $ sink from YG, 1:1
-* G loads: PMOS diodes on SRCG, 12.5 nA at W/L=8 (1.6 nA/sq, weak inversion like the B loads); the
-* small unit (w=1u l=1u) keeps the gate capacitance on XG/YG low: each chopper swap shares it with the
-* output capacitors, which costs gain (0.57 DC -> 0.54 chopped)
-XLG1 xg xg srcg srcg sg13_lv_pmos w=1u l=1u m=8         $ load, gm ~0.37 uS (2.7 MOhm)
-XLG2 yg yg srcg srcg sg13_lv_pmos w=1u l=1u m=8         $ load
-XCG1 eg  xg  srcg srcg sg13_lv_pmos w=1u l=1u        $ 1/8 copy of XLG1
-XCG2 eg  yg  srcg srcg sg13_lv_pmos w=1u l=1u        $ 1/8 copy of XLG2
-XRG  drg VGN srcg srcg sg13_lv_pmos w=1u l=1u m=2       $ replica, gate at VGN
-XEG  eg   eg  VSS  VSS sg13_lv_nmos w=0.3u l=40u      $ mirror eg -> drg (3 nA), diode; 400 nA/sq: V_GS >= 4.5 UT at ff (saturated)
-XDG  drg  eg  VSS  VSS sg13_lv_nmos w=0.3u l=40u      $ mirror output; its V_DS = drg = V_GS of the shunt below
-* SRCG (VGN+V_SG, 0.4 to 0.7 V) fed by two PB units in series (50 nA > 31 nA demand);
-* an NMOS shunt with its gate at drg takes the rest (~19 nA)
-XPG1 pgm  PB VDD VDD sg13_lv_pmos w=1.5u l=8u        $ PB unit, stacked -> 50 nA
-XPG2 srcg PB pgm VDD sg13_lv_pmos w=1.5u l=8u        $ PB unit, second of the stack
-XSG  srcg drg VSS VSS sg13_lv_nmos w=0.3u l=40u m=5  $ shunt, 5 mirror units for ~17 nA: same density as XEG, so drg = eg and the mirror matches
-XCCG drg VSS cap_cmim w=6u l=6u                      $ 54 fF: dominant pole of the G CM loop
+* ---- B CM loop: mean V_SG of the sense pair (gates OPP/OPN) = replica's (gate VBP), so CM(OP) = VBP
+XFP srcp PB VDD VDD sg13_lv_pmos w=1.65u l=8u              $ feed, 1.1 PB units = 110 nA: SRCP demand ~90 (tt) to ~95 nA (ff), the rest in XSP
+XCB1 ebt OPP srcp srcp sg13_lv_pmos w=10u l=20u            $ CM sense at the output (after the chopper): 200 um^2, sigma(VT) 0.16 mV
+XCB2 ebt OPN srcp srcp sg13_lv_pmos w=10u l=20u            $ CM sense, OPN
+XRB1 drt VBP srcp srcp sg13_lv_pmos w=10u l=20u            $ replica, gate at VBP; equal to a sense device
+XRB2 drt VBP srcp srcp sg13_lv_pmos w=10u l=20u            $ replica, second half
+XEBT ebt ebt eb VSS sg13_lv_nmos w=1.1u l=8u               $ 4T cascode top (diode): holds drb = eb, so DIBL leaves the ratio
+XDBT drt ebt drb VSS sg13_lv_nmos w=1.1u l=8u              $ 4T cascode top, output side
+XEB1 eb eb eb1 VSS sg13_lv_nmos w=1.1u l=36u               $ mirror diode: 6 units in series, W/L 0.005, 238 um^2 (sigma 0.25 mV), 1 uA/sq
+XEB2 eb1 eb eb2 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEB3 eb2 eb eb3 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEB4 eb3 eb eb4 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEB5 eb4 eb eb5 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEB6 eb5 eb VSS VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDB1 drb eb db1 VSS sg13_lv_nmos w=1.1u l=36u              $ mirror output: same 6-unit stack
+XDB2 db1 eb db2 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDB3 db2 eb db3 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDB4 db3 eb db4 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDB5 db4 eb db5 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDB6 db5 eb VSS VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XSP1 srcp drt sp1 VSS sg13_lv_nmos w=0.15u l=40u           $ NMOS shunt of the CM loop, 15-25 nA at W/L 0.002: V_GS 0.22 ff to 0.45 ss; 12 um^2 only (gate leakage at 70 C)
+XSP2 sp1  drt VSS VSS sg13_lv_nmos w=0.15u l=40u           $ shunt, second unit
+XCCB drt VSS cap_cmim w=6u l=6u                            $ 54 fF: dominant pole of the B CM loop
 
-* ---- output chopper, OP pair: PH1 OPP=yb OPN=xb; PH2 OPP=xb OPN=yb
-XCB1N OPP PH1  yb VSS sg13_lv_nmos w=0.3u l=0.13u    $ TG in series with ~1 MOhm: R_on irrelevant
-XCB1P OPP ph1b yb VDD sg13_lv_pmos w=0.3u l=0.13u    $ TG
-XCB2N OPN PH1  xb VSS sg13_lv_nmos w=0.3u l=0.13u    $ TG
-XCB2P OPN ph1b xb VDD sg13_lv_pmos w=0.3u l=0.13u    $ TG
-XCB3N OPP PH2  xb VSS sg13_lv_nmos w=0.3u l=0.13u    $ TG
-XCB3P OPP ph2b xb VDD sg13_lv_pmos w=0.3u l=0.13u    $ TG
-XCB4N OPN PH2  yb VSS sg13_lv_nmos w=0.3u l=0.13u    $ TG
-XCB4P OPN ph2b yb VDD sg13_lv_pmos w=0.3u l=0.13u    $ TG
-* ---- output chopper, OUT pair: PH1 OUTP=yg OUTN=xg; PH2 OUTP=xg OUTN=yg
-XCG1N OUTP PH1  yg VSS sg13_lv_nmos w=0.3u l=0.13u   $ TG
-XCG1P OUTP ph1b yg VDD sg13_lv_pmos w=0.3u l=0.13u   $ TG
-XCG2N OUTN PH1  xg VSS sg13_lv_nmos w=0.3u l=0.13u   $ TG
-XCG2P OUTN ph1b xg VDD sg13_lv_pmos w=0.3u l=0.13u   $ TG
-XCG3N OUTP PH2  xg VSS sg13_lv_nmos w=0.3u l=0.13u   $ TG
-XCG3P OUTP ph2b xg VDD sg13_lv_pmos w=0.3u l=0.13u   $ TG
-XCG4N OUTN PH2  yg VSS sg13_lv_nmos w=0.3u l=0.13u   $ TG
-XCG4P OUTN ph2b yg VDD sg13_lv_pmos w=0.3u l=0.13u   $ TG
+* ---- G CM loop: the same against VGN
+XFG srcg PB VDD VDD sg13_lv_pmos w=1.275u l=8u             $ feed, 0.85 PB unit = 85 nA: SRCG demand ~55-65 nA, the rest in XSG
+XCG1 eg OUTP srcg srcg sg13_lv_pmos w=10u l=20u            $ CM sense at the output, as XCB1
+XCG2 eg OUTN srcg srcg sg13_lv_pmos w=10u l=20u            $ CM sense, OUTN
+XRG1 drg VGN srcg srcg sg13_lv_pmos w=10u l=20u            $ replica, gate at VGN
+XRG2 drg VGN srcg srcg sg13_lv_pmos w=10u l=20u            $ replica, second half
+XEG1 eg eg eg1 VSS sg13_lv_nmos w=1.1u l=36u               $ mirror diode, as XEB1; no cascode: SRCG is only ~0.33 V at ff, VGN 0.2
+XEG2 eg1 eg eg2 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEG3 eg2 eg eg3 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEG4 eg3 eg eg4 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEG5 eg4 eg eg5 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XEG6 eg5 eg VSS VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDG1 drg eg dg1 VSS sg13_lv_nmos w=1.1u l=36u              $ mirror output: V_DS matched to the diode's by XSG (same density)
+XDG2 dg1 eg dg2 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDG3 dg2 eg dg3 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDG4 dg3 eg dg4 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDG5 dg4 eg dg5 VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XDG6 dg5 eg VSS VSS sg13_lv_nmos w=1.1u l=36u              $ unit of the 6-unit stack
+XSG1 srcg drg sg1 VSS sg13_lv_nmos w=0.3u l=8u             $ shunt, ~20-30 nA at W/L 0.019: near the mirror's density, so drg ~ eg
+XSG2 sg1  drg VSS VSS sg13_lv_nmos w=0.3u l=8u             $ shunt, second unit
+XCCG drg VSS cap_cmim w=6u l=6u                            $ 54 fF: dominant pole of the G CM loop
 
-* ---- output capacitors (after the choppers: the DC output does not toggle)
-XCOB1 OPP OPN cap_cmim w=45u l=25u                   $ 1.69 pF, two antiparallel halves = 3.4 pF differential
-XCOB2 OPN OPP cap_cmim w=45u l=25u                   $ 60 fF share: 0.82 % tt, 0.92 % at cap_bcs (< 1 %)
-XCOG1 OUTP OUTN cap_cmim w=45u l=25u                 $ same for the OUT pair
-XCOG2 OUTN OUTP cap_cmim w=45u l=25u                 $
-XCBP OPP  VSS cap_cmim w=10u l=10u                   $ 150 fF CM hold during chopper dead time
-XCBN OPN  VSS cap_cmim w=10u l=10u                   $
-XCGP OUTP VSS cap_cmim w=10u l=10u                   $
-XCGN OUTN VSS cap_cmim w=10u l=10u                   $
+* ---- output choppers: PH1 OPP=yb OPN=xb OUTP=yg OUTN=xg; PH2 crossed
+XCB1N OPP PH1  yb VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG in series with ~1 Mohm: R_on irrelevant; min size keeps xb small
+XCB1P OPP ph1b yb VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
+XCB2N OPN PH1  xb VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG
+XCB2P OPN ph1b xb VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
+XCB3N OPP PH2  xb VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG
+XCB3P OPP ph2b xb VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
+XCB4N OPN PH2  yb VSS sg13_lv_nmos w=0.3u l=0.13u          $ TG
+XCB4P OPN ph2b yb VDD sg13_lv_pmos w=0.3u l=0.13u          $ TG
+XCG1N OUTP PH1  yg VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG
+XCG1P OUTP ph1b yg VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG
+XCG2N OUTN PH1  xg VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG
+XCG2P OUTN ph1b xg VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG
+XCG3N OUTP PH2  xg VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG
+XCG3P OUTP ph2b xg VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG
+XCG4N OUTN PH2  yg VSS sg13_lv_nmos w=0.3u l=0.13u         $ TG
+XCG4P OUTN ph2b yg VDD sg13_lv_pmos w=0.3u l=0.13u         $ TG
+
+* ---- output capacitors (after the choppers: a DC input leaves them still)
+XCOB1 OPP OPN cap_cmim w=25.8u l=25.8u                     $ 1.0 pF; two antiparallel halves = 2.0 pF differential
+XCOB2 OPN OPP cap_cmim w=25.8u l=25.8u                     $ 35 fF pulse share 0.74 % tt, 0.80 % at cap_bcs (< 1 %)
+XCOG1 OUTP OUTN cap_cmim w=25.8u l=25.8u                   $ same for the OUT pair
+XCOG2 OUTN OUTP cap_cmim w=25.8u l=25.8u                   $ 35 fF pulse share 0.73 % tt
+XCBP OPP  VSS cap_cmim w=10u l=10u                         $ 150 fF CM hold during the dead time
+XCBN OPN  VSS cap_cmim w=10u l=10u                         $ 150 fF CM hold
+XCGP OUTP VSS cap_cmim w=10u l=10u                         $ 150 fF CM hold
+XCGN OUTN VSS cap_cmim w=10u l=10u                         $ 150 fF CM hold
 
 .ends rrl_ota

@@ -6,7 +6,7 @@
     loops_tt.png   the pm bench's loop gains (main loop and both CMFB loops) at tt, magnitude and phase
 
 The PNGs are generated files: this script made them, from the run folder it is given.
-Usage: python3 scripts/plots.py [--run build/signoff/kedra] [--out docs/plots]
+Usage: python3 scripts/plots.py [--run build/signoff/kedra] [--out doc/plots]
 """
 import argparse
 import os
@@ -76,7 +76,7 @@ def loops(run, out):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default="build/signoff/kedra")
-    ap.add_argument("--out", default="docs/plots")
+    ap.add_argument("--out", default="doc/plots")
     a = ap.parse_args()
     os.makedirs(a.out, exist_ok=True)
     gain(a.run, a.out)

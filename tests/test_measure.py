@@ -13,7 +13,6 @@ import common
 import gain
 import noise
 import pm
-import psrr
 import settle
 
 HERE = os.path.dirname(__file__)
@@ -41,13 +40,14 @@ def run_script(name, run_dir):
 
 # ---- gain ----
 def test_gain_known_answer():
-    # 100 mV peak at the tone for a 1 mV input: 40 dB; a 20 kHz ripple and an offset must not count
-    t, v = record(lambda t: 0.1 * np.sin(2 * math.pi * 1e3 * t) + 0.01 * np.sign(np.sin(2 * math.pi * 2e4 * t)) + 0.003)
+    # 100 mV peak at the tone for a 1 mV input: 40 dB; a ripple at f_CH and an offset must not count
+    t, v = record(lambda t: 0.1 * np.sin(2 * math.pi * common.F_TONE * t)
+                  + 0.01 * np.sign(np.sin(2 * math.pi * common.F_CH * t)) + 0.003)
     assert gain.gain_db(t, v) == pytest.approx(40.0, abs=0.01)
 
 
 def test_gain_short_record_fails():
-    t, v = record(lambda t: 0.1 * np.sin(2 * math.pi * 1e3 * t), t_end=80 * T)
+    t, v = record(lambda t: 0.1 * np.sin(2 * math.pi * common.F_TONE * t), t_end=80 * T)
     with pytest.raises(common.MeasureError):
         gain.gain_db(t, v)
 
@@ -66,21 +66,38 @@ def test_gain_missing_column_fails(tmp_path):
 
 def test_gain_script_end_to_end(tmp_path):
     t = np.linspace(0, 100 * T, 20001)
-    s = 0.05 * np.sin(2 * math.pi * 1e3 * t)
+    s = 0.05 * np.sin(2 * math.pi * common.F_TONE * t)
     write_wave(tmp_path / "wave.txt", t, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s})
     r = run_script("gain.py", tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "gain_db = 40.0000" in r.stdout
 
 
-# ---- chop ----
-def test_chop_known_answer():
-    # output: +0.5 mV mean (5 uV in), a 20 kHz triangle of 2 mV peak (20 uV in)
-    tri = lambda t: 2e-3 * (2 * np.abs(2 * ((t * 2e4) % 1) - 1) - 1)
-    t, v = record(lambda t: 0.5e-3 + tri(t))
+# ---- chop (offset, ripple and PSRR from one run) ----
+def tri(t, peak):
+    """A triangle at f_CH of the given peak, zero mean."""
+    return peak * (2 * np.abs(2 * ((t * common.F_CH) % 1) - 1) - 1)
+
+
+def test_chop_known_answer_offset_ripple_and_tone_together():
+    # output: +0.5 mV mean (5 uV in), a triangle at f_CH of 2 mV peak (20 uV in) and a 0.2 mV supply tone (80 dB):
+    # the tone must be removed before the ripple is taken (it would read 22 uV with it, 10 % high) and must give
+    # 80 dB. Tolerances are far tighter than a factor of 2.
+    t, v = record(lambda t: 0.5e-3 + tri(t, 2e-3) + 0.2e-3 * np.sin(2 * math.pi * common.F_TONE * t + 0.3))
     off, rip = chop.offset_ripple_uv(t, v)
-    assert off == pytest.approx(5.0, abs=0.01)
-    assert rip == pytest.approx(20.0, abs=0.01)
+    db, out, floor = chop.psrr(t, v)
+    assert off == pytest.approx(5.0, abs=0.02)
+    assert rip == pytest.approx(20.0, abs=0.1)
+    assert db == pytest.approx(80.0, abs=0.01)
+    assert out == pytest.approx(0.2e-3, rel=1e-3)
+    assert floor < 1e-8
+
+
+def test_chop_tone_removal_keeps_a_large_tone_out_of_offset_and_ripple():
+    # a 5 mV tone (a poor PSRR of 52 dB) on a 1 uV offset and no ripple: offset 1 uV, ripple about 0
+    t, v = record(lambda t: 0.1e-3 + 5e-3 * np.cos(2 * math.pi * common.F_TONE * t))
+    off, rip = chop.offset_ripple_uv(t, v)
+    assert off == pytest.approx(1.0, abs=0.01) and rip < 0.05
 
 
 def test_chop_offset_sign_is_absolute():
@@ -90,33 +107,28 @@ def test_chop_offset_sign_is_absolute():
 
 
 def test_chop_ignores_settling_before_period_61():
-    t, v = record(lambda t: np.where(t < 60 * T, 0.3, 0.0))
+    t, v = record(lambda t: np.where(t < 60 * T, 0.3, 0.0) + 1e-4 * np.sin(2 * math.pi * common.F_TONE * t))
     off, rip = chop.offset_ripple_uv(t, v)
-    assert off == pytest.approx(0.0, abs=1e-9) and rip == pytest.approx(0.0, abs=1e-9)
+    assert off == pytest.approx(0.0, abs=1e-6) and rip == pytest.approx(0.0, abs=1e-3)
+
+
+def test_chop_psrr_zero_output_is_no_pass():
+    t, v = record(lambda t: 0 * t)
+    with pytest.raises(common.MeasureError):
+        chop.psrr(t, v)
 
 
 def test_chop_missing_input_fails(tmp_path):
     assert run_script("chop.py", tmp_path).returncode != 0
 
 
-# ---- psrr ----
-def test_psrr_known_answer():
-    # 0.63 mV at the tone for 20 mV on the supply: 70 dB; a ripple at f_CH must not count
-    t, v = record(lambda t: 0.2e-3 * 10 ** (-0.0) * 0 + 2.0 / 10 ** (70 / 20) * np.sin(2 * math.pi * 1e3 * t)
-                  + 1e-3 * np.sin(2 * math.pi * 2e4 * t))
-    db, out, floor = psrr.psrr(t, v)
-    assert db == pytest.approx(70.0, abs=0.01)
-    assert floor < 1e-9
-
-
-def test_psrr_zero_output_is_no_pass():
-    t, v = record(lambda t: 0 * t)
-    with pytest.raises(common.MeasureError):
-        psrr.psrr(t, v)
-
-
-def test_psrr_missing_input_fails(tmp_path):
-    assert run_script("psrr.py", tmp_path).returncode != 0
+def test_chop_script_end_to_end(tmp_path):
+    t = np.linspace(0, 100 * T, 40001)
+    s = 0.5 * (0.2e-3 * np.sin(2 * math.pi * common.F_TONE * t) + 1e-3)
+    write_wave(tmp_path / "wave.txt", t, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s})
+    r = run_script("chop.py", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "offset_uv = 10.000" in r.stdout and "psrr_db = 80.000" in r.stdout
 
 
 # ---- settle ----
@@ -157,17 +169,18 @@ def test_settle_k_s_known_answer():
 
 def test_settle_suppression_known_answer():
     m = np.full(100, 2e-3)
-    m[1] = -60e-3  # period 2: uncorrected; the sign does not count
+    m[settle.PRE_LAST - 1] = -60e-3  # last PRE period: uncorrected; the sign does not count
     assert settle.suppression(m) == pytest.approx(30.0)
 
 
 def test_settle_k_s_ignores_the_start_up_rise():
-    # the error first grows while the loops start (periods 1-6), then decays by 0.86 a period (kS = 0.0726)
+    # the error first grows while the loops start (periods 1-6), then decays by 0.86 a period: a pair every
+    # PAIR_EVERY periods takes (1 - kS)^2, so kS = 1 - 0.86^(PAIR_EVERY/2)
     ref = -4e-3
     m = np.full(100, ref)
     e = np.concatenate([np.linspace(5e-3, 30e-3, 6), 30e-3 * 0.86 ** np.arange(1, 95)])
     m += -e
-    assert settle.k_times_s(m, ref) == pytest.approx(1 - math.sqrt(0.86), abs=1e-3)
+    assert settle.k_times_s(m, ref) == pytest.approx(1 - 0.86 ** (settle.PAIR_EVERY / 2), abs=1e-3)
 
 
 def test_settle_k_s_without_decay_fails():
@@ -182,6 +195,23 @@ def test_settle_gp_share_known_answer():
     assert settle.gp_share(gp, gn) == pytest.approx(1.5)
 
 
+def test_settle_least_vds_known_answer_and_window():
+    # vdd 1.2, PS 1.0, TAIL 0.25, O1 0.6 +- 0.05 V; PS at 1.15 V (50 mV of V_SD) before period 61 must not
+    # count, a point at 1.1 V after it must (least, not mean)
+    t = np.linspace(0, 100 * T, 10001)
+    o1 = 0.05 * np.sin(2 * math.pi * common.F_CH * t)
+    ps = np.where(t < 50 * T, 1.15, 1.0)
+    ps2 = ps.copy()
+    ps2[np.argmin(np.abs(t - 80 * T))] = 1.1
+    for p, want in ((ps, 200.0), (ps2, 100.0)):
+        v = settle.least_vds_mv(t, {"vdd": np.full_like(t, 1.2), "ps": p, "tail": np.full_like(t, 0.25),
+                                    "o1p": 0.6 + o1, "o1n": 0.6 - o1})
+        assert v["vds_ptail_mv"] == pytest.approx(want, abs=1e-6)
+    assert v["vds_ppair_mv"] == pytest.approx(350.0, abs=0.1)
+    assert v["vds_npair_mv"] == pytest.approx(300.0, abs=0.1)
+    assert v["vds_ntail_mv"] == pytest.approx(250.0, abs=1e-6)
+
+
 def test_settle_short_record_fails():
     with pytest.raises(common.MeasureError):
         settle.settle_period(np.ones(60))
@@ -192,16 +222,71 @@ def test_settle_missing_input_fails(tmp_path):
 
 
 # ---- noise ----
+def summary(total_in, devs, gain):
+    """A .noise summary as read_summary returns it: devices' output rms, sources under one device, totals."""
+    out = {"onoise_total": math.sqrt(sum(v * v for v in devs.values())), "inoise_total": total_in}
+    for k, v in devs.items():
+        out["onoise_total_" + k] = v
+        out["onoise_total_" + k + "_idid"] = v  # one source of the device, which must not count twice
+    out["inoise_total"] = out["onoise_total"] / gain
+    return out
+
+
+def noise_sums(fe_front, fe_amp2, bb_amp2, spot_amp2, out_total):
+    """Six summaries whose referred densities are known: each device's output rms is density * gain * sqrt(band).
+    bb and spot are referred to amp2's own input (gain 2.475 from it to OUT) and the factor k from there to the
+    amplifier's input is 2.475/99 = 0.025, so amp2's share at the input is 1/40 of its own density."""
+    def mk(band, gain, devs):
+        bw = math.sqrt(noise.BANDS[band][1] - noise.BANDS[band][0])
+        return summary(0, {k: v * 1e-9 * gain * bw for k, v in devs.items()}, gain)
+    front = "n.xopen.xcore.xmpp.nsg13_lv_pmos"
+    a2 = "n.xopen.xamp2.xm1a.nsg"
+    return {"fe": mk("fe", 40.0, {front: fe_front, a2: fe_amp2}),
+            "bb": mk("bb", 2.475, {front: 3.0, a2: bb_amp2 * 40}),
+            "spot": mk("spot", 2.475, {front: 90.0, a2: spot_amp2 * 40}),
+            "ref1": mk("ref1", 99.0, {front: 20.0, a2: 1.0}),
+            "ref2": mk("ref2", 2.475, {front: 20.0, a2: 1.0}),
+            "out": mk("out", 27.0, {front: out_total})}
+
+
 def test_noise_known_answer():
-    f = np.linspace(19e3, 21e3, 21)
-    d = np.where(np.arange(21) % 2 == 0, 20e-9, 10e-9)  # rms of 11 x 20 and 10 x 10 nV
-    assert noise.vn_rms_nv(f, d) == pytest.approx(math.sqrt((11 * 400 + 10 * 100) / 21), rel=1e-9)
+    # front end 20 at O1 (amp2's 3 there is taken out), amp2 4 at baseband and 12 at 10 Hz (160 and 480 at its own
+    # input, through k = 0.025): 20.396 and 23.324
+    f = noise.figures(noise_sums(20.0, 3.0, 4.0, 12.0, 24.0))
+    assert f["amp2_ref_k"] == pytest.approx(0.025, rel=1e-9)
+    assert f["fe_nv"] == pytest.approx(20.0, rel=1e-9)
+    assert f["vn_nv"] == pytest.approx(math.hypot(20.0, 4.0), rel=1e-9)
+    assert f["vn_10hz_nv"] == pytest.approx(math.hypot(20.0, 12.0), rel=1e-9)
+    assert f["vn_out_nv"] == pytest.approx(24.0, rel=1e-9)
+    assert f["split_pmos_pair_nv"] == pytest.approx(20.0, rel=1e-9)
+    assert f["split_nmos_pair_nv"] is None  # no such device: a note, never a zero
 
 
-def test_noise_wrong_point_count_fails():
-    f = np.linspace(19e3, 21e3, 11)
+def test_noise_amp2_counted_where_it_stays_either_size():
+    # the figure follows amp2's baseband share, not its share at f_CH, whichever is the larger
+    a = noise.figures(noise_sums(20.0, 9.0, 1.0, 1.0, 24.0))["vn_nv"]
+    b = noise.figures(noise_sums(20.0, 1.0, 9.0, 1.0, 24.0))["vn_nv"]
+    assert a == pytest.approx(math.hypot(20.0, 1.0)) and b == pytest.approx(math.hypot(20.0, 9.0))
+
+
+def test_noise_without_amp2_devices_fails():
+    s = noise_sums(20.0, 3.0, 4.0, 12.0, 24.0)
+    s["spot"] = summary(0, {"n.xopen.xcore.xmpp.nsg13_lv_pmos": 1e-6}, 2.475)
     with pytest.raises(common.MeasureError):
-        noise.vn_rms_nv(f, np.full(11, 1e-8))
+        noise.figures(s)
+
+
+def test_noise_devices_must_add_up():
+    s = noise_sums(20.0, 3.0, 4.0, 12.0, 24.0)["fe"]
+    s["onoise_total"] *= 1.1  # a device the reading missed
+    with pytest.raises(common.MeasureError):
+        noise.devices(s)
+
+
+def test_noise_unparsed_line_fails(tmp_path):
+    (tmp_path / "fe_sum.txt").write_text("onoise_total = 1e-5\ninoise_total = 2e-7\ngarbage here\n")
+    with pytest.raises(common.MeasureError):
+        noise.read_summary(str(tmp_path / "fe_sum.txt"))
 
 
 def test_noise_transient_op_fails():

@@ -1,12 +1,12 @@
 * sc_cmfb_tran: block bench of sc_cmfb closing the CM loop of a stand-in differential stage.
-* Run: export PDK=ihp-sg13g2; cd /tmp/sc_cmfb && ngspice -b /work/main/benches/blocks/sc_cmfb_tran.sp
-*   (the folder needs the kit's .spiceinit: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .)
+* Run from the project's root: make block BENCH=sc_cmfb_tran (a run folder under build/block/ with the kit's
+*   .spiceinit, which finds the corner libraries below; the cell is included relative to this deck).
 * Corner tt_1v20_27c. For the other corners change the three .lib lines, vdd and .temp:
 *   ss_1v08_0c: mos_ss res_wcs cap_wcs, vdd=1.08, .temp 0 ; ff_1v32_70c: mos_ff res_bcs cap_bcs, vdd=1.32, .temp 70
 * Stand-in stage: NMOS pair w=20u l=1u (gates at vdd/2), PMOS loads of 20 PB units each (2 uA a side),
 * NMOS tail of 40 NB units (w=0.5u l=8u, as kedra's stage-1 tail) with its gate at CMC, 1 pF per output.
 * VREF = vdd/2, VBIAS = NB (100 nA into a diode-connected unit), PB likewise.
-* PH1/PH2 20 kHz, 0/vdd, 5 ns edges, 200 ns dead time, PH1 high first. vdd ramps from 0 in 1 us,
+* PH1/PH2 40 kHz, 0/vdd, 5 ns edges, 200 ns dead time, PH1 high first. vdd ramps from 0 in 1 us,
 * uic (all capacitors uncharged), 40 periods.
 * Figures (printed as name = number):
 *   cm_final_mv       mean of CM(SP,SN) - VREF over periods 36-40
@@ -21,11 +21,11 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /work/main/ip/sc_cmfb.spice
+.include ../../ip/sc_cmfb.spice
 
 .param vdd=1.2
 .temp 27
-.param tper=50u
+.param tper=25u
 
 * supplies: VDDS for the stand-in and bias, VDDC for the cell alone (its current is measured)
 VDDS vdds 0 PWL(0 0 1u {vdd})
@@ -50,8 +50,8 @@ CLP sp 0 1p
 CLN sn 0 1p
 
 * clocks 0/vdd (scaled with the ramping supply)
-VU1 u1 0 PULSE(0 1 0 5n 5n 24.79u {tper})
-VU2 u2 0 PULSE(0 1 25u 5n 5n 24.79u {tper})
+VU1 u1 0 PULSE(0 1 0 5n 5n 12.29u {tper})
+VU2 u2 0 PULSE(0 1 12.5u 5n 5n 12.29u {tper})
 BPH1 ph1 0 V = V(vddc)*V(u1)
 BPH2 ph2 0 V = V(vddc)*V(u2)
 
@@ -62,8 +62,8 @@ XCM vddc 0 sp sn cmc vref nb ph1 ph2 sc_cmfb
 
 .control
 set num_threads=1
-tran 20n 2m 0 200n uic
-let tp = 50u
+tran 20n 1m 0 200n uic
+let tp = 25u
 let cm = (v(sp)+v(sn))/2 - v(vref)
 let t0 = 35*tp
 let t1 = 40*tp
@@ -85,7 +85,7 @@ let cmc_mv = cmcavg*1000
 let nb_mv = nbavg*1000
 let icell_na = -icell*1e9
 let ig_tail_pa = igt*1e12
-let cm_leak_pred_mv = igt/(2*121.5e-15*20e3)*1000
+let cm_leak_pred_mv = igt/(2*121.5e-15*40e3)*1000
 * settling: scan back from the last period; stop at the first period mean out of +-2 mV
 let settle = 40
 let k = 39

@@ -1,7 +1,7 @@
 * Frozen set-up of kedra's op-based benches (noise, pm): choppers and CMFB switches held in phase 1 (PH1 high,
 * PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
-*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 1/(2 * 20 kHz * 25 fF) = 1.0 Gohm (design note).
+*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 2/(2 * 40 kHz * 34.6 fF) = 720 Mohm (design note).
 *   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
 *   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
 *   the offset correction (DC) reaches the gates; frozen straight, the OTA would feed the baseband signal back to
@@ -25,7 +25,7 @@ VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VRRLP rrlp 0 0
 VPRE pre 0 0
-.param reff=1.0e9
+.param reff=7.2e8
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
 + rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
@@ -61,5 +61,5 @@ CLN outn 0 2p
 * starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
 .nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(gnp)=0.45 v(gnn)=0.45 v(rrp)=0.45 v(rrn)=0.45
-.nodeset v(gpp)={vdd-0.35} v(gpn)={vdd-0.35} v(rpp)={vdd-0.35} v(rpn)={vdd-0.35}
+.nodeset v(gpp)={vdd-0.5} v(gpn)={vdd-0.5} v(rpp)={vdd-0.5} v(rpn)={vdd-0.5}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28

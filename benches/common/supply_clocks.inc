@@ -1,28 +1,37 @@
-* Supply, bias current and clocks of every chopped kedra bench (included by the decks in benches/).
+* Supply, bias current, input source and clocks of every chopped kedra bench (included by the decks in benches/).
 * Solver settings of the chopped decks: gear, reltol 1e-3 and a 0.5 us maximum step (breakpoints at every clock
 * edge keep the edges resolved); against reltol 1e-4 and 0.2 us, a chop run at tt moved offset_uv by 0.005 uV and
-* ripple_uv from 3.0 to 4.6 uV (pessimistic); a gain run took 182 s against 408 s (design note, "Simulation time").
-* A 1 us step stopped three of ten ss_1v08_0c start-ups on "timestep too small" (docs/failures/ss-startup-timestep.md).
-* f_CH = 20 kHz (T = 50 us). The supply ramps from 0 in 1 us; every clock is scaled by the supply as it ramps, so no
-* switch gate runs above vdd. PH1/PH2: non-overlapping, 5 ns edges, 200 ns dead time, PH1 high in the first half.
-* RRLP: 10 ns pulses (2 ns edges) centred on T/4 and 3T/4, a pair every period (M = 1), the first pair in period
-* 3 (1-based), right after PRE.
-* PRE: high for the first two periods (0 to 100 us).
-* Each clock's current is read through a 0 V source (VM...) for the power figure.
+* ripple_uv from 3.0 to 4.6 uV (pessimistic) in the first cut (doc/design-note.md, "Simulation time").
+* f_CH = 40 kHz (T = 25 us), 100 periods = 2.5 ms. The supply ramps from 0 in 1 us.
+* PH1/PH2: non-overlapping, 5 ns edges, 200 ns dead time, PH1 high in the first half.
+* RRLP: the 20.48 MHz clock's high phase (24.4 ns: 20.4 ns flat, 2 ns edges) starting at T/4 and 3T/4, a pair every
+* second period (M = 2), the first pair in period 5 (1-based), right after PRE (DR13, DR20).
+* PRE: high for the first four periods (0 to 100 us).
+* Each clock reaches the amplifier through a kit standard-cell inverter (sg13g2_inv_1) supplied from vdd (DR14): the
+* timed sources make the complement, scaled by the supply as it ramps, so no gate runs above vdd; the inverters'
+* current is part of vdd's. The sources' own current is read through 0 V sources (VM...) for the power figure.
+* The input source: each input is fed through 1 kohm (an electrode-like source, DR14); the includer sets the
+* source voltages srcp/srcn.
 VDD vdd 0 PWL(0 0 1u {vdd})
 * IBIAS: 200 nA from a reference that comes up with the supply, and 1 pF of pin capacitance
 BIB vdd ibias I = 200n*min(1, max(0, v(vdd)/{vdd}))
 CIB ibias 0 1p
-VPH1I ph1i 0 PULSE(0 1 100n 5n 5n 24.79u 50u)
-VPH2I ph2i 0 PULSE(0 1 25.1u 5n 5n 24.79u 50u)
-VRLAI rrlai 0 PULSE(0 1 112.494u 2n 2n 8n 50u)
-VRLBI rrlbi 0 PULSE(0 1 137.494u 2n 2n 8n 50u)
+RSP srcp inp 1k
+RSN srcn inn 1k
+VPH1I ph1i 0 PULSE(0 1 100n 5n 5n 12.29u 25u)
+VPH2I ph2i 0 PULSE(0 1 12.6u 5n 5n 12.29u 25u)
+VRLAI rrlai 0 PULSE(0 1 106.25u 2n 2n 20.4n 50u)
+VRLBI rrlbi 0 PULSE(0 1 118.75u 2n 2n 20.4n 50u)
 VPREI prei 0 PWL(0 1 100u 1 100.005u 0)
-BPH1 ph1s 0 V = v(ph1i)*v(vdd)
-BPH2 ph2s 0 V = v(ph2i)*v(vdd)
-BRRLP rrlps 0 V = (v(rrlai)+v(rrlbi))*v(vdd)
-BPRE pres 0 V = v(prei)*v(vdd)
-VMPH1 ph1s ph1 0
-VMPH2 ph2s ph2 0
-VMRRLP rrlps rrlp 0
-VMPRE pres pre 0
+BPH1 ph1s 0 V = (1-v(ph1i))*v(vdd)
+BPH2 ph2s 0 V = (1-v(ph2i))*v(vdd)
+BRRLP rrlps 0 V = (1-v(rrlai)-v(rrlbi))*v(vdd)
+BPRE pres 0 V = (1-v(prei))*v(vdd)
+VMPH1 ph1s ph1d 0
+VMPH2 ph2s ph2d 0
+VMRRLP rrlps rrlpd 0
+VMPRE pres pred 0
+XDPH1 ph1 ph1d vdd 0 sg13g2_inv_1
+XDPH2 ph2 ph2d vdd 0 sg13g2_inv_1
+XDRRLP rrlp rrlpd vdd 0 sg13g2_inv_1
+XDPRE pre pred vdd 0 sg13g2_inv_1

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-F_CH = 20e3          # chopping frequency, Hz
+F_CH = 40e3          # chopping frequency, Hz (T = 25 us)
 T_CH = 1.0 / F_CH    # chopping period, s
 F_TONE = F_CH / 20   # gain and PSRR tone, Hz
 GAIN = 100.0         # nominal closed-loop gain, for input referral

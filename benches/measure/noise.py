@@ -1,35 +1,112 @@
 #!/usr/bin/env python3
-"""noise bench (.noise of kedra_open with choppers frozen, PH1 high; noise.txt, spot.txt):
-vn_nv = rms of the input-referred density over the 21 points from 0.95 to 1.05 f_CH, in nV/rtHz; the densities at
-f_CH/20 and f_CH/2 are printed for information. The run fails if ngspice fell back to a transient operating point
-(its .noise would then rest on an op that is not the circuit's)."""
+"""noise bench (.noise of kedra_open with choppers frozen, PH1 high): per-device summaries, each holding ngspice's
+integrated rms noise (onoise_total, inoise_total and onoise_total_<device>[_<source>]):
+  fe_sum.txt   output O1, 0.95 to 1.05 f_CH, input source VIN;     out_sum.txt  output OUT, the same band;
+  bb_sum.txt   output OUT, 0.1 to 2 kHz, input source VA2 (amp2's input);  spot_sum.txt  the same at 9 to 11 Hz;
+  ref2_sum.txt output OUT, 1.9 to 2.1 kHz, source VA2;              ref1_sum.txt the same band, source VIN.
+Where the chopped amplifier puts each source (DR10):
+  fe_nv        the front end (every device but amp2's) referred to the input at O1, 0.95 to 1.05 f_CH;
+  amp2_bb_nv   amp2's own noise over 0.1 to 2 kHz, where it stays, referred to its own input (VA2) and from there
+               to the amplifier's input by the factor k = (VA2 -> OUT)/(VIN -> OUT) at 2 kHz, about (C_S+C_par)/
+               (C_S A1): the frozen loop is the chopped loop there, and not at 10 Hz;
+  vn_nv        sqrt(fe^2 + amp2_bb^2): the noise row's figure;
+  amp2_10hz_nv amp2's share at 10 Hz (its flicker through A1), and vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2), the
+               in-band density at 10 Hz (the project's row vn_10hz);
+  vn_out_nv    the first cut's figure (all devices, output-referred at f_CH), for information;
+  split_*_nv   the front end's device groups referred to the input at O1 (design note's split table).
+Every density is an integrated value over its band divided by the band's square root. The run fails if ngspice fell
+back to a transient op, if a summary is missing, or if its device entries do not add up to its total."""
+import math
 import os
-
-import numpy as np
 
 import common as c
 
+BANDS = {"fe": (0.95 * c.F_CH, 1.05 * c.F_CH), "bb": (100.0, 2000.0), "spot": (9.0, 11.0),
+         "out": (0.95 * c.F_CH, 1.05 * c.F_CH), "ref1": (1900.0, 2100.0), "ref2": (1900.0, 2100.0)}
+GROUPS = [("pmos_pair", (".xcore.xmpp.", ".xcore.xmpn.")), ("nmos_pair", (".xcore.xmnp.", ".xcore.xmnn.")),
+          ("reff_gp", ("_regpp", "_regpn")), ("reff_gn", ("_regnp", "_regnn")), ("ch1", (".xcore.xc1",)),
+          ("tails", (".xcore.xmpt.", ".xcore.xmt.")), ("amp2", (".xamp2.",))]
 
-def vn_rms_nv(freq, inoise, f_lo=0.95 * c.F_CH, f_hi=1.05 * c.F_CH, npts=21):
-    m = (freq >= f_lo * (1 - 1e-9)) & (freq <= f_hi * (1 + 1e-9))
-    if m.sum() != npts:
-        raise c.MeasureError(f"{m.sum()} noise points in {f_lo:.0f}..{f_hi:.0f} Hz, the figure needs {npts}")
-    if np.any(inoise[m] <= 0):
-        raise c.MeasureError("a noise density is zero or negative")
-    return float(np.sqrt(np.mean(inoise[m] ** 2))) * 1e9
+
+def read_summary(path):
+    """name -> value of a `print all` of a .noise summary plot; fails on a missing file or an unparsed line."""
+    if not os.path.exists(path):
+        raise c.MeasureError(f"{path}: missing (did the simulation run?)")
+    out = {}
+    for line in open(path):
+        if not line.strip():
+            continue
+        name, sep, val = line.rpartition(" = ")
+        try:
+            out[name.strip().lower()] = float(val)
+        except ValueError as e:
+            raise c.MeasureError(f"{path}: unparsed line {line.strip()!r}") from e
+        if not sep:
+            raise c.MeasureError(f"{path}: unparsed line {line.strip()!r}")
+    for k in ("onoise_total", "inoise_total"):
+        if k not in out or not out[k] > 0:
+            raise c.MeasureError(f"{path}: no positive {k}")
+    return out
+
+
+def devices(summary):
+    """Each device's total output noise (rms): the onoise_total_<device> entries that are not one source of another
+    entry. Their power must add up to onoise_total within 2 %, which checks the reading."""
+    keys = sorted(k for k in summary if k.startswith("onoise_total_"))
+    dev = {}
+    for k in keys:
+        if not any(k != p and k.startswith(p + "_") for p in keys):
+            dev[k[len("onoise_total_"):]] = summary[k]
+    total = math.sqrt(sum(v * v for v in dev.values()))
+    if abs(total / summary["onoise_total"] - 1) > 0.02:
+        raise c.MeasureError(f"device entries add to {total:.4g} V, onoise_total is {summary['onoise_total']:.4g} V")
+    return dev
+
+
+def referred_nv(summary, band, match=None):
+    """The input-referred density (nV/rtHz) of the devices whose name holds one of `match` (all if None); None when
+    no device name matches (an extracted netlist numbers its devices afresh)."""
+    dev = devices(summary)
+    picked = [v for k, v in dev.items() if match is None or any(m in "_" + k for m in match)]
+    if not picked:
+        return None
+    on = math.sqrt(sum(v * v for v in picked))
+    ratio = summary["inoise_total"] / summary["onoise_total"]
+    return on * ratio / math.sqrt(band[1] - band[0]) * 1e9
+
+
+def gain(summary):
+    """The run's gain from its input source to its output: onoise_total over inoise_total."""
+    return summary["onoise_total"] / summary["inoise_total"]
+
+
+def figures(sums):
+    """All figures from the six summaries (dicts as read_summary gives)."""
+    amp2 = {b: referred_nv(sums[b], BANDS[b], (".xamp2.",)) for b in ("fe", "bb", "spot")}
+    missing = [b for b, v in amp2.items() if v is None]
+    if missing:
+        raise c.MeasureError(f"no device of amp2 in the {', '.join(missing)} summary")
+    fe = math.sqrt(max(referred_nv(sums["fe"], BANDS["fe"]) ** 2 - amp2["fe"] ** 2, 0.0))
+    k = gain(sums["ref2"]) / gain(sums["ref1"])
+    bb = amp2["bb"] * k
+    s10 = amp2["spot"] * k
+    f = {"vn_nv": math.hypot(fe, bb), "fe_nv": fe, "amp2_bb_nv": bb, "vn_10hz_nv": math.hypot(fe, s10),
+         "amp2_10hz_nv": s10, "amp2_ref_k": k,
+         "vn_out_nv": sums["out"]["inoise_total"] / math.sqrt(BANDS["out"][1] - BANDS["out"][0]) * 1e9}
+    for name, match in GROUPS:
+        f[f"split_{name}_nv"] = referred_nv(sums["fe"], BANDS["fe"], match)
+    return f
 
 
 def main():
     d = c.run_dir()
     c.read_log(d)
-    n = c.read_table(os.path.join(d, "noise.txt"), ["frequency", "inoise_spectrum"])
-    c.emit("vn_nv", vn_rms_nv(n["frequency"], n["inoise_spectrum"]), "{:.3f}")
-    s = c.read_table(os.path.join(d, "spot.txt"), ["frequency", "inoise_spectrum"])
-    for f, name in ((c.F_CH / 20, "vn_fch_20_nv"), (c.F_CH / 2, "vn_fch_2_nv")):
-        i = int(np.argmin(np.abs(s["frequency"] - f)))
-        if abs(s["frequency"][i] - f) > 1e-3 * f:
-            raise c.MeasureError(f"no spot noise point at {f} Hz")
-        c.emit(name, s["inoise_spectrum"][i] * 1e9, "{:.3f}")
+    sums = {k: read_summary(os.path.join(d, f"{k}_sum.txt")) for k in BANDS}
+    for name, v in figures(sums).items():
+        if v is None:  # a split group: not a figure, a note (the extracted core's devices have new names)
+            print(f"note: {name} not split: no device of that name in this netlist")
+            continue
+        c.emit(name, v, "{:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""settle bench (power-up, PRE for two periods, 0.2 uA between O1P and O1N; wave.txt):
+"""settle bench (power-up, PRE for four periods, 0.2 uA between O1P and O1N; wave.txt):
 
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
-5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 2
+5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 4
 (PRE still holds GN and GP, nothing is corrected yet) over its mean in periods 91 to 100. Also printed: the final
 RRL correction, rrl_gp_share (GP's differential over GN's at the end), GN's common mode against VGN, GP's
 common-mode drift from period 60 to periods 91-100, and k*S, the share of the error that one RRL pulse corrects,
-from the decay of the error after its peak (it falls by (1 - kS)^2 a pulse pair)."""
+from the decay of the error after its peak (it falls by (1 - kS)^2 a pulse pair), and the V_DS of the stage-1
+devices, least over periods 61 to 100: PMOS tail (vdd - PS), PMOS pair (PS - O1), NMOS pair (O1 - TAIL), NMOS tail
+(TAIL), in mV (DR12, DR18: headroom from the chopped run, not only from the op)."""
 import os
 
 import numpy as np
 
 import common as c
 
-FIRST_PAIR = 3  # 1-based period of the first RRL pulse pair (period 2 when counted from 0): right after PRE
-PAIR_EVERY = 1  # periods between pulse pairs (M)
+FIRST_PAIR = 5  # 1-based period of the first RRL pulse pair: right after PRE's four periods (DR20)
+PAIR_EVERY = 2  # periods between pulse pairs (M)
+PRE_LAST = 4    # 1-based last period of PRE: O1's uncorrected differential
 
 
 def settle_period(per_means, tol=0.05):
@@ -43,19 +46,31 @@ def k_times_s(per_means, ref):
         raise c.MeasureError("fewer than three periods of decaying error: k*S undecided")
     slope = np.polyfit(np.array(idx, dtype=float), np.log(err[idx]), 1)[0]
     per_pair = np.exp(slope * PAIR_EVERY)
-    if per_pair >= 1:
+    if per_pair >= 1 - 1e-6:  # a flat record fits a slope of rounding size, of either sign
         raise c.MeasureError("the error does not decay: k*S undecided")
     return float(1 - np.sqrt(per_pair))
 
 
 def suppression(o1_means):
-    """O1's differential in period 2 (uncorrected) over its mean in periods 91..100."""
+    """O1's differential in the last PRE period (uncorrected) over its mean in periods 91..100."""
     if len(o1_means) < 100:
         raise c.MeasureError(f"{len(o1_means)} periods, the figure needs 100")
     final = float(np.mean(o1_means[90:100]))
     if final == 0:
         raise c.MeasureError("O1's final differential is exactly zero: undecided")
-    return abs(o1_means[1] / final)
+    return abs(o1_means[PRE_LAST - 1] / final)
+
+
+def least_vds_mv(t, nodes):
+    """The least V_DS of each stage-1 device over periods 61..100, in mV; nodes holds vdd, ps, tail, o1p, o1n."""
+    t0, t1 = 60 * c.T_CH, 100 * c.T_CH
+    w = {k: c.window(t, v, t0, t1)[1] for k, v in nodes.items()}
+    o1_hi = np.maximum(w["o1p"], w["o1n"])
+    o1_lo = np.minimum(w["o1p"], w["o1n"])
+    return {"vds_ptail_mv": float(np.min(w["vdd"] - w["ps"])) * 1e3,
+            "vds_ppair_mv": float(np.min(w["ps"] - o1_hi)) * 1e3,
+            "vds_npair_mv": float(np.min(o1_lo - w["tail"])) * 1e3,
+            "vds_ntail_mv": float(np.min(w["tail"])) * 1e3}
 
 
 def gp_share(gp_means, gn_means):
@@ -72,7 +87,7 @@ def gp_share(gp_means, gn_means):
 def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"),
                      ["time", "v(rrp)", "v(rrn)", "v(gnp)", "v(gnn)", "v(gpp)", "v(gpn)", "v(vgn)", "v(o1p)",
-                      "v(o1n)"])
+                      "v(o1n)", "ps", "tail", "v(vdd)"])
     t = w["time"]
     corr = c.periods(t, w["v(rrp)"] - w["v(rrn)"], 1, 100)
     n, ref = settle_period(corr)
@@ -86,6 +101,10 @@ def main():
     gp_cm = c.periods(t, (w["v(gpp)"] + w["v(gpn)"]) / 2, 60, 100)
     c.emit("gp_drift_mv", (float(np.mean(gp_cm[31:])) - gp_cm[0]) * 1e3, "{:.3f}")
     c.emit("k_s", k_times_s(corr, ref), "{:.3f}")
+    vds = least_vds_mv(t, {"vdd": w["v(vdd)"], "ps": w["ps"], "tail": w["tail"], "o1p": w["v(o1p)"],
+                           "o1n": w["v(o1n)"]})
+    for name, v in vds.items():
+        c.emit(name, v, "{:.1f}")
 
 
 if __name__ == "__main__":

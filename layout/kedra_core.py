@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+"""Draws kedra_core (ip/kedra_core.spice) into build/layout/kedra_core.gds.
+
+Run from the project root: $PYTHON_EXE layout/kedra_core.py
+Devices are the kit's PCells (SG13_dev, loaded without the GUI); the script places and wires them by
+instance name. Sizes (w, l, ng, m) are read from the schematic, so a size change there is followed by
+re-running this script.
+
+Floorplan, bottom to top:
+  NMOS row     NMOS devices and the rhigh resistors; P side left, N side mirrored right, the input pair
+               (common centroid, dummies at the ends) in the centre between the two halves of the tail.
+  channel      one Metal4 track a net; every device pin is a Metal3 stub straight to its net's track.
+  PMOS row     the same for the PMOS devices (mirrored in y), the PMOS pair in its own well (PS) in the centre.
+  MIM arrays   left: C_S and C_F from one 8.165 um unit array, C_F in the centre, the two sides' C_S units
+               interleaved (ABBA rows, alternate rows inverted) and a ring of dummy units (both plates on VSS);
+               right: C_INT, the two sides' units interleaved in a common-centroid checkerboard.
+               Top plates are joined by TopMetal2 row strips, bottom plates by Metal4 row strips; collectors
+               at the arrays' sides drop to the channel as Metal5 trunks. The X/Y (input/feedback) collectors
+               are at the far left and the GN collectors between the arrays, so that no Y wire runs next to a
+               GN wire (C_F is only 101 fF).
+"""
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "ip", "kedra_core.spice")
+OUT = os.path.join(ROOT, "build", "layout", "kedra_core.gds")
+
+# ---- the kit's PCell library, outside the GUI ----
+sys.modules["pya"] = db
+_KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [_KIT, os.path.join(_KIT, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+LY = db.Layout()
+LY.dbu = 0.001
+TOP = LY.create_cell("kedra_core")
+L = {name: LY.layer(*num) for name, num in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "M1": (8, 0), "M2": (10, 0), "pSD": (14, 0),
+    "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "NWell": (31, 0), "V3": (49, 0), "M4": (50, 0), "M4txt": (50, 25),
+    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}.items()}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+CUTS = ["V1", "V2", "V3", "V4"]
+
+
+def r5(v):
+    """On the 5 nm grid."""
+    return round(v / 0.005) * 0.005
+
+
+CUT_LAYERS = {"Cont", "V1", "V2", "V3", "V4", "TV1", "TV2"}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    """A rectangle on the 5 nm grid; a cut keeps its size and has its centre snapped."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    if layer in CUT_LAYERS:
+        cx, cy, hx, hy = r5((x1 + x2) / 2), r5((y1 + y2) / 2), (x2 - x1) / 2, (y2 - y1) / 2
+        x1, x2, y1, y2 = cx - hx, cx + hx, cy - hy, cy + hy
+    else:
+        x1, x2, y1, y2 = r5(x1), r5(x2), r5(y1), r5(y2)
+    cell.shapes(L[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def via(cell, x, y, lo, hi, pads=()):
+    """Cuts from metal lo up to metal hi (names M1..M5) at (x, y); pads (0.38 um) on the metals listed."""
+    for i in range(METALS.index(lo), METALS.index(hi)):
+        box(cell, CUTS[i], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for m in pads:
+        box(cell, m, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+# ---- the schematic ----
+def si(text):
+    """A SPICE number in um (lengths) or plain."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text.strip())
+    scale = {"": 1, "u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    return float(m[1]) * scale[m[2].lower()[:1]]
+
+
+def read_schematic(path):
+    lines, ports, devices, inside = [], [], {}, False
+    for raw in open(path):
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == "kedra_core":
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            values = dict(w.split("=") for w in words if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            model = nodes.pop()
+            sizes = {k: si(values[k]) for k in ("w", "l") if k in values}
+            sizes.update(ng=int(si(values.get("ng", "1"))), m=int(si(values.get("m", "1"))))
+            devices[words[0].upper()] = dict(nodes=[n.upper() for n in nodes], model=model, **sizes)
+    return [p.upper() for p in ports], devices
+
+
+PORTS, DEV = read_schematic(SCHEMATIC)
+PCELLS = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:  # one PCell at a time, each variant once
+        PCELLS[key] = LY.create_cell(name, "SG13_dev", {k: (f"{v:.3f}u" if isinstance(v, float) else v) for k, v in params.items()})
+    return PCELLS[key]
+
+
+# ---- devices: each in its own cell, pins facing +y (the channel); pins are (net, x, y) where a Metal3 stub starts ----
+class Part:
+    def __init__(self, name, cell, pins, well=None):
+        self.name, self.cell, self.pins, self.well = name, cell, pins, well
+        bb = cell.dbbox()
+        self.x1, self.x2, self.y1, self.y2 = bb.left, bb.right, bb.bottom, bb.top
+
+
+def mos(name, kind, w_total, l, ng, nets, suffix=""):
+    """One PCell (fingers w_total/ng) with its sources joined below, drains above and gates by a poly strap.
+    nets = (drain, gate, source); drains on the odd contact strips, sources on the even ones."""
+    wf = r5(w_total / ng)
+    if wf < 0.3 - 1e-9 and abs(wf / 0.01 - round(wf / 0.01)) > 1e-6:
+        raise SystemExit(f"{name}: finger {wf} um is under 0.3 um and off the 10 nm grid; the PCell would draw it broken")
+    cell = LY.create_cell(name + suffix)
+    dev = pcell(kind, w=r5(wf * ng), l=l, ng=str(ng))
+    cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
+    strips = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in dev.shapes(L["M1"]).each()})
+    polys = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in dev.shapes(L["GatPoly"]).each()})
+    drain, gate, source = nets
+    # gate: poly strap above the fingers, contact to the left of the first strip
+    ys = wf + 0.18
+    xg = -0.40
+    box(cell, "GatPoly", xg - 0.15, ys, polys[-1][1], ys + 0.30)
+    for a, b in polys:
+        box(cell, "GatPoly", a, wf, b, ys + 0.30)
+    yg = ys + 0.15
+    box(cell, "Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
+    box(cell, "M1", xg - 0.18, yg - 0.13, xg + 0.18, yg + 0.13)
+    via(cell, xg, yg, "M1", "M3", pads=["M2"])
+    pins = [(gate, xg, yg)]
+    # drains: odd strips up to a Metal2 strap above the gate strap
+    yd = ys + 0.30 + 0.45
+    odd, even = strips[1::2], strips[0::2]
+    for x in odd:
+        box(cell, "M1", x - 0.08, wf - 0.01, x + 0.08, yd + 0.145)
+        box(cell, "M1", x - 0.105, yd - 0.145, x + 0.105, yd + 0.145)
+        via(cell, x, yd, "M1", "M2")
+    box(cell, "M2", odd[0] - 0.145, yd - 0.15, odd[-1] + 0.40, yd + 0.15)
+    via(cell, odd[0], yd, "M2", "M3")
+    pins.append((drain, odd[0], yd))
+    # sources: even strips down to a Metal2 strap below the device
+    yb = -0.18 - 0.45
+    for x in even:
+        box(cell, "M1", x - 0.08, yb - 0.145, x + 0.08, 0.01)
+        box(cell, "M1", x - 0.105, yb - 0.145, x + 0.105, yb + 0.145)
+        via(cell, x, yb, "M1", "M2")
+    box(cell, "M2", even[0] - 0.145, yb - 0.15, max(even[-1] + 0.145, even[0] + 0.40), yb + 0.15)
+    via(cell, even[0], yb, "M2", "M3")
+    pins.append((source, even[0], yb))
+    return Part(name + suffix, cell, pins)
+
+
+def resistor(name, w, l, nets, segments=12):
+    """rhigh as straight segments in series joined by Metal1 (LVS merges series resistors); both ends at the top."""
+    seg = r5(l / segments)
+    if abs(seg * segments - l) > 1e-6:
+        raise SystemExit(f"{name}: l={l} does not split into {segments} segments on the 5 nm grid")
+    cell = LY.create_cell(name)
+    dev = pcell("rhigh", w=w, l=seg)
+    pitch = 1.40
+    heads = [s.dbbox() for s in dev.shapes(L["M1"]).each()]
+    lo, hi = min(heads, key=lambda b: b.bottom), max(heads, key=lambda b: b.top)
+    for i in range(segments):
+        cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(i * pitch, 0)))
+    for i in range(segments - 1):  # bottom joins 0-1, 2-3...; top joins 1-2, 3-4...
+        h = lo if i % 2 == 0 else hi
+        box(cell, "M1", i * pitch + h.left, h.bottom, (i + 1) * pitch + h.right, h.top)
+    yc = (hi.bottom + hi.top) / 2
+    pins = []
+    for i, net in ((0, nets[0]), (segments - 1, nets[1])):
+        x = i * pitch + (hi.left + hi.right) / 2
+        via(cell, x, yc, "M1", "M3", pads=["M2"])
+        pins.append((net, x, yc))
+    return Part(name, cell, pins)
+
+
+def tie(name, kind, net, height):
+    """A substrate (ptap1) or well (ntap1, 1 um wide: NBL.a) tie, as tall as the devices beside it."""
+    cell = LY.create_cell(name)
+    h = max(1.0, r5(height))
+    dev = pcell(kind, w=1.0, l=h)
+    cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
+    via(cell, 0.5, h - 0.3, "M1", "M3", pads=["M2"])
+    return Part(name, cell, [(net, 0.5, h - 0.3)])
+
+
+def mos_of(inst, parts=1, part=0, dummy_net=None):
+    """The schematic's device inst, or one of `parts` equal parts of it (its fingers split among them)."""
+    d = DEV[inst]
+    kind = "nmos" if d["model"].endswith("nmos") else "pmos"
+    w, ng = d["w"] * d["m"], d["ng"] * d["m"]
+    if parts > 1:
+        if ng % parts:
+            raise SystemExit(f"{inst}: ng={ng} does not split into {parts} equal parts for the common-centroid layout")
+        w, ng = w / parts, ng // parts
+    # switches: fingers of at most 4 um keep the rows low (LVS adds parallel fingers up)
+    if parts == 1 and w / ng > 4.0:
+        ng = math.ceil(w / 4.0 / ng) * ng
+    nets = (d["nodes"][0], d["nodes"][1], d["nodes"][2])
+    if dummy_net:
+        nets = (dummy_net,) * 3
+    return mos(inst, kind, w, d["l"], ng, nets, suffix=(f"_{part}" if parts > 1 else "") + ("_DUM" if dummy_net else ""))
+
+
+def dummy_of(inst, net, side):
+    """A one-finger dummy of the pair's finger, drain, gate and source on net (LVS drops shorted dummies)."""
+    d = DEV[inst]
+    kind = "nmos" if d["model"].endswith("nmos") else "pmos"
+    wf = d["w"] * d["m"] / (d["ng"] * d["m"])
+    return mos(inst, kind, wf, d["l"], 1, (net, net, net), suffix=f"_DUM{side}")
+
+
+# ---- rows ----
+GAP = 0.9  # between parts in a row: Activ, Metal and stub spacing
+
+
+class Row:
+    """Parts placed symmetrically about x = 0: a centre group, then (left, right) pairs outward."""
+
+    def __init__(self):
+        self.placed = []  # (part, x of local origin, mirrored)
+        self.left, self.right = 0.0, 0.0
+
+    def centre(self, parts):
+        width = sum(p.x2 - p.x1 for p in parts) + GAP * (len(parts) - 1)
+        x = r5(-width / 2)
+        for p in parts:
+            self.placed.append((p, x - p.x1, False))
+            x += p.x2 - p.x1 + GAP
+        self.left, self.right = r5(-width / 2), r5(-width / 2) + width
+
+    def pair(self, left, right, fits=None):
+        """left part to the left of the row, right part mirrored to the right (x -> -x) at the same distance."""
+        shift = 0.0
+        while True:
+            xl = r5(self.left - GAP - shift - left.x2)
+            xr = r5(self.right + GAP + shift + right.x2)  # mirrored: local x maps to xr - x
+            if fits is None or fits(left, xl, False) and fits(right, xr, True):
+                break
+            shift += 0.05
+        self.placed += [(left, xl, False), (right, xr, True)]
+        self.left = xl + left.x1
+        self.right = xr - right.x1
+
+
+def pins_of(part, x0, mirrored, y0, flip):
+    """Pins in top-cell coordinates."""
+    return [(net, x0 - x if mirrored else x0 + x, y0 - y if flip else y0 + y) for net, x, y in part.pins]
+
+
+# ---- the channel: one Metal4 track a net ----
+TRACK_ORDER = ["VSS", "YP", "YN", "FBP", "FBN", "PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB",
+               "INP", "INN", "XP", "XN", "A2P", "A2N", "O1P", "O1N", "CMC1", "TAIL", "RRP", "RRN", "RPP", "RPN",
+               "VGN", "VBP", "RGNPA", "RGNPB", "RGNNA", "RGNNB", "RGPPA", "RGPPB", "RGPNA", "RGPNB", "PS",
+               "GPP", "GNP", "PBT", "GNN", "GPN", "VDD"]  # GNP and GNN apart (a bias net between them)
+PITCH_T = 0.50
+
+
+def build():
+    # --- NMOS row: P side left, N side mirrored right; matched pairs in the centre ---
+    nrow = Row()
+    npair = [dummy_of("XMNP", "VSS", "L"), mos_of("XMNP", 2, 0), mos_of("XMNN", 2, 0),
+             mos_of("XMNN", 2, 1), mos_of("XMNP", 2, 1), dummy_of("XMNP", "VSS", "R")]
+    hpair = max(p.y2 for p in npair)
+    # ABBA: P, N, N, P between dummies, ties at the ends and in the middle (latch-up: LU.b)
+    tiles = [tie("PTAP_NP0", "ptap1", "VSS", hpair - 1)] + npair[:3] + [tie("PTAP_NP1", "ptap1", "VSS", hpair - 1)] \
+        + npair[3:] + [tie("PTAP_NP2", "ptap1", "VSS", hpair - 1)]
+    nrow.centre(tiles)
+    # the tail's two halves either side of the pair, then the switches; P side's device left, N side's right
+    npairs = [("XMT", "XMT")]
+    npairs += [("XRGNP", "XRGNN"), ("XRGPP", "XRGPN"),
+               ("XSGNPC", "XSGNNC"), ("XSGNPA", "XSGNNA"), ("XSGPPC", "XSGPNC"), ("XSGPPA", "XSGPNA"),
+               ("XPGNP", "XPGNN"), ("XPGPP", "XPGPN"),
+               ("XC2AN", "XC2BN"), ("XC2CN", "XC2DN"),
+               ("XC1AN", "XC1BN"), ("XC1DN", "XC1CN"),
+               ("XC3AN", "XC3BN"), ("XC3DN", "XC3CN"),
+               ("XI1N", "XI3N"), ("XI2N", "XI4N")]
+    tie_count = [0]
+
+    def ntie(h):
+        tie_count[0] += 1
+        return tie(f"PTAP{tie_count[0]}", "ptap1", "VSS", h)
+
+    last_tie = 0.0
+    for i, (a, b) in enumerate(npairs):
+        if a == "XMT":
+            pa, pb = mos_of("XMT", 2, 0), mos_of("XMT", 2, 1)
+        elif DEV[a]["model"] == "rhigh":
+            pa = resistor(a, DEV[a]["w"], DEV[a]["l"], DEV[a]["nodes"][:2])
+            pb = resistor(b, DEV[b]["w"], DEV[b]["l"], DEV[b]["nodes"][:2])
+        else:
+            pa, pb = mos_of(a), mos_of(b)
+        nrow.pair(pa, pb)
+        if nrow.right - last_tie > 14 or i == len(npairs) - 1:  # a substrate tie every 14 um or so
+            h = max(pa.y2, 2.0) - 1
+            nrow.pair(ntie(h), ntie(h))
+            last_tie = nrow.right
+    # --- PMOS row: the pair in its own well (PS) ---
+    ppair = [dummy_of("XMPP", "PS", "L"), mos_of("XMPP", 2, 0), mos_of("XMPN", 2, 0),
+             mos_of("XMPN", 2, 1), mos_of("XMPP", 2, 1), dummy_of("XMPP", "PS", "R")]
+    hp = max(p.y2 for p in ppair)
+    ptiles = [tie("NTAP_PS0", "ntap1", "PS", hp - 1)] + ppair[:3] + [tie("NTAP_PS1", "ntap1", "PS", hp - 1)] \
+        + ppair[3:] + [tie("NTAP_PS2", "ntap1", "PS", hp - 1)]
+    ppairs = [("XMPT", "XMPT"),
+              ("XSGNPD", "XSGNND"), ("XSGNPB", "XSGNNB"), ("XSGPPD", "XSGPND"), ("XSGPPB", "XSGPNB"),
+              ("XPGNPP", "XPGNNP"), ("XPGPPP", "XPGPNP"),
+              ("XC2AP", "XC2BP"), ("XC2CP", "XC2DP"),
+              ("XC1AP", "XC1BP"), ("XC1DP", "XC1CP"),
+              ("XC3AP", "XC3BP"), ("XC3DP", "XC3CP"),
+              ("XI1P", "XI3P"), ("XI2P", "XI4P")]
+
+    # vertical plan: NMOS row at y 0 up; channel; PMOS row (flipped) above
+    ytop_n = max(p.y2 for p, *_ in nrow.placed)
+    ch0 = r5(ytop_n + 1.0)
+    track_y = {net: ch0 + 0.3 + i * PITCH_T for i, net in enumerate(TRACK_ORDER)}
+    ch1 = ch0 + 0.6 + len(TRACK_ORDER) * PITCH_T
+    prow = Row()
+    prow.centre(ptiles)
+    ybase_p = ch1 + 1.0 + max(-p.y1 for p in ptiles)  # filled in once all parts are known
+
+    nstubs = []
+    for part, x0, mir in nrow.placed:
+        for net, x, y in pins_of(part, x0, mir, 0.0, False):
+            nstubs.append((net, x, y))
+
+    PMOS_PARTS = {}
+
+    def fits(part, x0, mir):
+        """No stub of this PMOS part crosses an NMOS stub (both are Metal3)."""
+        for net, x, y in pins_of(part, x0, mir, 0.0, True):
+            yb = track_y[net]
+            for n2, x2, y2 in nstubs:
+                if abs(x2 - x) < 0.45 and track_y[n2] + 0.2 > yb - 0.2 and n2 != net:
+                    return False
+        return True
+
+    # centre group of the PMOS row must fit too
+    shift = 0.0
+    while not all(fits(p, x0 + shift, m) for p, x0, m in prow.placed):
+        shift += 0.05
+    prow.placed = [(p, x0 + shift, m) for p, x0, m in prow.placed]
+    prow.left += shift
+    prow.right += shift
+    ps_well = (prow.left, prow.right)
+    wells_vdd = []
+    last_tie = prow.right
+    prow.left -= 4.0  # NW.b1 and NBL.c/d: the PS well apart from the VDD wells
+    prow.right += 4.0
+    pt = [0]
+
+    def ptie(h):
+        pt[0] += 1
+        return tie(f"NTAP{pt[0]}", "ntap1", "VDD", h)
+
+    t0, t1 = ptie(6.0), ptie(6.0)
+    prow.pair(t0, t1, fits)
+    vdd_inner = (prow.left, prow.right)
+    last_tie = prow.right
+    for i, (a, b) in enumerate(ppairs):
+        if a == "XMPT":
+            pa, pb = mos_of("XMPT", 2, 0), mos_of("XMPT", 2, 1)
+        else:
+            pa, pb = mos_of(a), mos_of(b)
+        prow.pair(pa, pb, fits)
+        if prow.right - last_tie > 14 or i == len(ppairs) - 1:
+            h = max(pa.y2, 2.0) - 1
+            prow.pair(ptie(h), ptie(h), fits)
+            last_tie = prow.right
+    ybase_p = r5(ch1 + 1.0 + max(max(p.y2 for p, *_ in prow.placed), 0))
+    # PMOS parts are flipped: local y -> ybase_p - y; their tallest reaches ybase_p + 1.2 (sources' strap)
+    pstubs = []
+    for part, x0, mir in prow.placed:
+        for net, x, y in pins_of(part, x0, mir, ybase_p, True):
+            pstubs.append((net, x, y))
+    # wells: the PS well round the centre group, VDD wells left and right of it
+    ptop = ybase_p + max(-p.y1 for p, *_ in prow.placed) + 0.2
+    pbot = ybase_p - max(p.y2 for p, *_ in prow.placed) - 0.2
+    box(TOP, "NWell", ps_well[0] - 0.6, pbot, ps_well[1] + 0.6, ptop)
+    box(TOP, "NWell", prow.left - 0.6, pbot, ps_well[0] - 4.3, ptop)
+    box(TOP, "NWell", ps_well[1] + 4.3, pbot, prow.right + 0.6, ptop)
+
+    # --- MIM arrays above the PMOS row ---
+    y_arr = r5(ptop + 6.0)
+    x_dev_left = min(nrow.left, prow.left)
+    x_dev_right = max(nrow.right, prow.right)
+    trunks = []  # (net, x, y_top): Metal5 trunks down to the channel
+    cs_x0 = r5(x_dev_left + 2.0 + 5 * 2.0 + 1.0)  # room for the VSS band and the X/Y collectors at the far left
+    right_of_cs = unit_array(cs_x0, y_arr, trunks)
+    cint_x0 = right_of_cs + 8.0
+    right_of_cint = cint_array(cint_x0, y_arr, trunks)
+
+    # --- channel: stubs, trunks and tracks ---
+    extent = {}
+
+    def reach(net, x):
+        a, b = extent.get(net, (x, x))
+        extent[net] = (min(a, x), max(b, x))
+
+    for net, x, y in nstubs:
+        yt = track_y[net]
+        box(TOP, "M3", x - 0.1, y - 0.145, x + 0.1, yt + 0.145)
+        via(TOP, x, yt, "M3", "M4")
+        reach(net, x)
+    for net, x, y in pstubs:
+        yt = track_y[net]
+        box(TOP, "M3", x - 0.1, yt - 0.145, x + 0.1, y + 0.145)
+        via(TOP, x, yt, "M3", "M4")
+        reach(net, x)
+    for net, x, ytop in trunks:
+        yt = track_y[net]
+        box(TOP, "M5", x - 0.5, yt - 0.3, x + 0.5, ytop)
+        via(TOP, x, yt, "M4", "M5")
+        reach(net, x)
+    for net, (a, b) in extent.items():
+        yt = track_y[net]
+        box(TOP, "M4", a - 0.3, yt - 0.1, b + 0.3, yt + 0.1)
+    for net in PORTS:
+        if net not in extent:
+            raise SystemExit(f"port {net} has no pin in the drawing")
+        a, _ = extent[net]
+        TOP.shapes(L["M4txt"]).insert(db.DText(net, db.DTrans(db.DVector(a - 0.2, track_y[net]))))
+    missing = {n for d in DEV.values() for n in d["nodes"][:3]} - set(extent) - {"VSS"}
+    if missing:
+        raise SystemExit(f"nets with no track: {sorted(missing)}")
+
+    # --- place the parts ---
+    for part, x0, mir in nrow.placed:
+        TOP.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DTrans.M90 if mir else db.DTrans.R0, x0, 0)))
+    for part, x0, mir in prow.placed:
+        TOP.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DTrans.R180 if mir else db.DTrans.M0, x0, ybase_p)))
+    return TOP.dbbox()
+
+
+# ---- the C_S / C_F unit array ----
+def unit_array(x0, y0, trunks):
+    """C_S (100 units a side) and C_F (1 unit a side) from one cap_cmim unit, with a ring of dummy units.
+    x0, y0: the lower left of the ring's Metal5. Returns the x right of its collectors."""
+    cs, cf = DEV["XCSP"], DEV["XCFP"]
+    for d in (DEV["XCSN"], DEV["XCFN"]):
+        assert (d["w"], d["l"]) == (cs["w"], cs["l"]), "C_S and C_F must share one unit"
+    assert (cf["w"], cf["l"]) == (cs["w"], cs["l"]), "C_S and C_F must share one unit"
+    u, ms, mf = cs["w"], cs["m"], cf["m"]
+    assert DEV["XCSN"]["m"] == ms and DEV["XCFN"]["m"] == mf
+    p = r5(u + 1.2 + 0.44)  # Metal5 enclosure 0.6 each side (MIM.c) and 0.24 apart (M5.e)
+    nc = 12
+    nr = math.ceil((2 * ms + 2 * mf) / nc)
+    # The sides interleave by rows, ABBA below the centre row and mirrored above it (each side's centroid in the
+    # middle), so that a row needs one top strip and the two sides' top plates meet only at row boundaries (their
+    # coupling loads the differential gate node). The centre row holds C_F (its two middle units) between
+    # A B B A ... A B B A units, and dummies at its ends against the ring.
+    kind = {}
+    rc = nr // 2
+    for r in range(nr):
+        k = r if r < rc else nr - 1 - r
+        for c in range(nc):
+            kind[c, r] = "A" if k % 4 in (0, 3) else "B"
+    for c in range(nc):
+        kind[c, rc] = "A" if (c - 1) % 4 in (0, 3) else "B"
+    kind[nc // 2 - 1, rc], kind[nc // 2, rc] = "FA", "FB"
+    spare = nc * nr - 2 * ms - 2 * mf
+    ends = [(0, rc), (nc - 1, rc)]
+    for c, r in ends[:spare]:
+        kind[c, r] = "D"
+    counts = {k: sum(1 for v in kind.values() if v == k) for k in ("A", "B", "FA", "FB")}
+    if (counts["A"], counts["B"]) != (ms, ms) or spare > 2 or nr % 2 == 0:
+        raise SystemExit(f"unit array: {counts} does not give C_S = {ms} units a side; change the pattern")
+    for c in range(-1, nc + 1):
+        for r in range(-1, nr + 1):
+            if not (0 <= c < nc and 0 <= r < nr):
+                kind[c, r] = "D"
+    unit = pcell("cmim", w=u, l=u)
+    bx = x0 + 0.6  # MIM of column -1
+
+    def org(c, r):
+        return bx + (c + 1) * p, y0 + 0.6 + (r + 1) * p
+
+    top_net = {"A": "GNP", "FA": "GNP", "B": "GNN", "FB": "GNN"}
+    bot_net = {"A": "XP", "B": "XN", "FA": "YP", "FB": "YN"}
+    strip_y = {"XP": 1.0, "XN": 2.0, "YP": 3.0, "YN": 4.0}
+    tm2_y = {"GNP": (0.8, 2.8), "GNN": (u - 2.8, u - 0.8)}
+    # collectors at the far left: VSS band against the ring, then XP XN YP YN (Metal5, 1 um)
+    coll_x = {"XP": x0 - 2.5, "XN": x0 - 4.5, "YP": x0 - 6.5, "YN": x0 - 8.5}
+    xr_right = org(nc, 0)[0] + u  # the ring's right MIM edge
+    ctm1 = xr_right + 2.0  # GNP: TopMetal1 collector (clear of MIM by 0.6, MIM.e)
+    ctm2 = ctm1 + 2.0 + 2.5  # GNN: TopMetal2 collector
+    rows_reach = {}
+    for (c, r), k in kind.items():
+        ox, oy = org(c, r)
+        TOP.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ox, oy)))
+        if k == "D":
+            continue
+        # top plate: TopVia2 to its side's TopMetal2 strip
+        ya = oy + sum(tm2_y[top_net[k]]) / 2
+        for dx in (-1.0, 1.0):
+            xc = ox + u / 2 + dx
+            box(TOP, "TV2", xc - 0.45, ya - 0.45, xc + 0.45, ya + 0.45)
+        # bottom plate: Via4 to its net's Metal4 strip
+        b = bot_net[k]
+        yb = oy + strip_y[b]
+        for i in range(-4, 5):
+            xc = ox + u / 2 + i * 0.6
+            box(TOP, "V4", xc - 0.095, yb - 0.095, xc + 0.095, yb + 0.095)
+        rows_reach[r, b] = max(rows_reach.get((r, b), -1e9), ox + u / 2 + 2.7)
+    for (r, b), xend in rows_reach.items():
+        oy = org(0, r)[1]
+        yb = oy + strip_y[b]
+        xc = coll_x[b]
+        box(TOP, "M4", xc - 0.45, yb - 0.15, xend, yb + 0.15)
+        via(TOP, xc - 0.25, yb, "M4", "M5")
+        via(TOP, xc + 0.25, yb, "M4", "M5")
+    for r in range(nr):
+        oy = org(0, r)[1]
+        for t, (a, b) in tm2_y.items():
+            if not any(kind[c, r] in ("A", "FA") if t == "GNP" else kind[c, r] in ("B", "FB") for c in range(nc)):
+                continue
+            x_end = ctm1 + 2.0 if t == "GNP" else ctm2 + 2.0
+            box(TOP, "TM2", org(-1, r)[0], oy + a, x_end, oy + b)
+            if t == "GNP":  # GNP's strip drops onto its TopMetal1 collector
+                box(TOP, "TV2", ctm1 + 0.55, oy + 1.35, ctm1 + 1.45, oy + 2.25)
+    ylo = y0 + 0.6 + p  # first real row's MIM bottom
+    yhi = y0 + 0.6 + nr * p + u
+    box(TOP, "TM1", ctm1, y0 - 6.0, ctm1 + 2.0, yhi)
+    box(TOP, "TM2", ctm2, y0 - 9.0, ctm2 + 2.0, yhi)
+    for b, xc in coll_x.items():
+        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, ylo + nr * p)
+        trunks.append((b, xc, y0))
+    # dummies: one ring, plates joined by Metal5 and top plates by TopMetal1, tied by TopVia1 in the gaps
+    for (c, r), k in kind.items():
+        if k != "D":
+            continue
+        ox, oy = org(c, r)
+        for dc, dr in ((1, 0), (0, 1)):
+            if kind.get((c + dc, r + dr)) != "D":
+                continue
+            if dc:
+                box(TOP, "M5", ox + u + 0.5, oy - 0.6, ox + p + 0.1, oy + u + 0.6)
+                box(TOP, "TM1", ox + u - 0.5, oy + 2.0, ox + p + 0.5, oy + u - 2.0)
+                xv, yv = ox + u + (p - u) / 2, oy + u / 2
+            else:
+                box(TOP, "M5", ox - 0.6, oy + u + 0.5, ox + u + 0.6, oy + p + 0.1)
+                box(TOP, "TM1", ox + 2.0, oy + u - 0.5, ox + u - 2.0, oy + p + 0.5)
+                xv, yv = ox + u / 2, oy + u + (p - u) / 2
+            box(TOP, "TV1", xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
+    # the ring's Metal5 against the VSS band, which drops to the channel
+    box(TOP, "M5", x0 - 1.2, y0, x0 + 0.1, y0 + 1.2 + (nr + 1) * p + u)
+    trunks.append(("VSS", x0 - 0.7, y0))
+    # GN trunks from the collectors' lower ends
+    for xc, layer in ((ctm1, "TM1"), (ctm2, "TM2")):
+        yv = y0 - 5.0 if layer == "TM1" else y0 - 8.0
+        if layer == "TM2":  # TopVia2 onto a TopMetal1 pad, TopVia1 below it
+            box(TOP, "TV2", xc + 0.55, yv - 0.45, xc + 1.45, yv + 0.45)
+            box(TOP, "TM1", xc, yv - 2.4, xc + 2.0, yv + 1.0)
+            yv -= 1.6
+        box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
+        box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
+        trunks.append(("GNP" if layer == "TM1" else "GNN", xc + 1.0, yv + 0.5))
+    return ctm2 + 2.0
+
+
+def cint_array(x0, y0, trunks):
+    """C_INT: 20 units of 25.8 um a side, the sides interleaved by rows (ABBA ABBA: common centroid), so that each
+    row needs one top strip (GP, TopMetal2) and one bottom strip (GN, Metal4) and the two sides' GN plates meet only
+    at row boundaries, 2 um apart (their sidewall coupling loads the differential gate node)."""
+    d, dn = DEV["XCIP"], DEV["XCIN"]
+    assert (d["w"], d["l"], d["m"]) == (dn["w"], dn["l"], dn["m"])
+    u, m = d["w"], d["m"]
+    p = r5(u + 1.2 + 0.44)  # along a row: same net, 0.24 um between plates
+    py = r5(u + 1.2 + 2.0)  # between rows
+    nc = 5
+    nr = math.ceil(2 * m / nc)
+    if nc * nr != 2 * m or nr % 4:
+        raise SystemExit(f"C_INT: {2 * m} units do not fill {nc} columns in a multiple of 4 rows")
+    unit = pcell("cmim", w=u, l=u)
+    # collectors of the bottom plates (GN) at the left: GNP next to the array, GNN further out
+    coll = {"GNP": x0 + 2.5, "GNN": x0 + 0.5}
+    bx = x0 + 4.0 + 0.6
+    xr = bx + (nc - 1) * p + u
+    ctm1, ctm2 = xr + 2.0, xr + 2.0 + 2.0 + 2.5
+    for r in range(nr):
+        a = r % 4 in (0, 3)
+        t, b = ("GPP", "GNP") if a else ("GPN", "GNN")
+        oy = y0 + 0.6 + r * py
+        for c in range(nc):
+            ox = bx + c * p
+            TOP.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ox, oy)))
+            for i in range(-5, 6):
+                xc = ox + u / 2 + i * 2.0
+                box(TOP, "TV2", xc - 0.45, oy + 2.05, xc + 0.45, oy + 2.95)
+            for i in range(-20, 21):
+                xc = ox + u / 2 + i * 0.6
+                box(TOP, "V4", xc - 0.095, oy + 2.0 - 0.095, xc + 0.095, oy + 2.0 + 0.095)
+        box(TOP, "M4", coll[b] - 0.45, oy + 2.0 - 0.15, bx + (nc - 1) * p + u / 2 + 12.3, oy + 2.0 + 0.15)
+        via(TOP, coll[b] - 0.25, oy + 2.0, "M4", "M5")
+        via(TOP, coll[b] + 0.25, oy + 2.0, "M4", "M5")
+        box(TOP, "TM2", bx, oy + 1.0, (ctm1 if t == "GPP" else ctm2) + 2.0, oy + 4.0)
+        if t == "GPP":
+            box(TOP, "TV2", ctm1 + 0.55, oy + 2.05, ctm1 + 1.45, oy + 2.95)
+    ytop = y0 + 0.6 + (nr - 1) * py + u
+    for b, xc in coll.items():
+        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, ytop)
+        trunks.append((b, xc, y0))
+    box(TOP, "TM1", ctm1, y0 - 6.0, ctm1 + 2.0, ytop)
+    box(TOP, "TM2", ctm2, y0 - 9.0, ctm2 + 2.0, ytop)
+    for xc, layer, net in ((ctm1, "TM1", "GPP"), (ctm2, "TM2", "GPN")):
+        yv = y0 - 5.0 if layer == "TM1" else y0 - 8.0
+        if layer == "TM2":  # TopVia2 onto a TopMetal1 pad, TopVia1 below it
+            box(TOP, "TV2", xc + 0.55, yv - 0.45, xc + 1.45, yv + 0.45)
+            box(TOP, "TM1", xc, yv - 2.4, xc + 2.0, yv + 1.0)
+            yv -= 1.6
+        box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
+        box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
+        trunks.append((net, xc + 1.0, yv + 0.5))
+    return ctm2 + 2.0
+
+
+if __name__ == "__main__":
+    bb = build()
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    LY.write(OUT)
+    print(f"wrote {os.path.relpath(OUT, ROOT)}: {bb.width():.1f} x {bb.height():.1f} um = {bb.width() * bb.height():.0f} um2")

@@ -5,7 +5,7 @@ wearable patch, on IHP SG13G2 with sg13_lv MOS: 40 dB closed-loop gain, at most 
 the chopping frequency, at most 11 uW, from 1.08 to 1.32 V and 0 to 70 C. It follows the push-pull inverter-input
 amplifier with a capacitor-reuse ripple reduction loop (RRL) of Hu, Lin and Gupta, "A 197.1-uW Wireless Sensor
 SoC With an Energy-Efficient Analog Front-End and a Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III,
-moved to one 1.2 V supply (what changed: [docs/design-note.md](docs/design-note.md)).
+moved to one 1.2 V supply (what changed: [doc/design-note.md](doc/design-note.md)).
 
 This is the first cut: every block in transistors, working together at the typical corner, with a bench for every
 transistor row of the specification. The core is not drawn yet; the model, the timing logic and the datasheet
@@ -57,14 +57,14 @@ Made by scripts/results_table.py from the `signoff run signoff/kedra.toml` of th
 What the table says: at every corner the closed-loop gain, residual offset, chopping ripple, PSRR and both phase
 margins meet their limits, and power meets its limit at tt, all on the schematic (the core is not drawn yet, so
 the rows that the specification sets on the extracted core are shown on the schematic). Two rows are unmet:
-noise (25.8 to 31.5 nV/rtHz against 25; docs/failures/noise-over-limit.md) and RRL settling (84 to 94 periods
-against 60; docs/failures/gp-cm-drift.md). Power is met with little margin, for the same reason as the settling
+noise (25.8 to 31.5 nV/rtHz against 25; doc/failures/noise-over-limit.md) and RRL settling (84 to 94 periods
+against 60; doc/failures/gp-cm-drift.md). Power is met with little margin, for the same reason as the settling
 miss (kedra_power_margin). The model rows wait for the model (step 3). All of it, with the
 reasons, is in [signoff/pending](signoff/pending).
 
-![gain bench at tt](docs/plots/gain_tt.png)
-![settle bench at tt](docs/plots/settle_tt.png)
-![loop gains at tt](docs/plots/loops_tt.png)
+![gain bench at tt](doc/plots/gain_tt.png)
+![settle bench at tt](doc/plots/settle_tt.png)
+![loop gains at tt](doc/plots/loops_tt.png)
 
 The plots are made by `scripts/plots.py` (`make plots`) from the same signoff run as the table.
 
@@ -91,5 +91,5 @@ requirements.txt, once). `.ci/run` checks the tools, installs the same packages 
   with their pytest cases in `tests/`; `benches/blocks/`: the block benches that were used to design each block.
 - `signoff/kedra.toml`: cells, benches, the project's own rows (`gain_tt`, `rrl_suppression_tt`,
   `rrl_gp_share_tt`) and the planted faults (`tests/faults/`); `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
-- `docs/design-note.md`: changes from the paper and the derivations; `docs/review.md`: the review table;
-  `docs/failures/`: one note per design failure met.
+- `doc/design-note.md`: changes from the paper and the derivations; `doc/review.md`: the review table;
+  `doc/failures/`: one note per design failure met.

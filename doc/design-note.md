@@ -14,7 +14,7 @@ an estimate says so.
 | supplies | stage 1 at 0.5 V (AVDDL), stage 2 at 1 V (AVDDH) | one supply, 1.08 to 1.32 V | the specification; headroom at ss_1v08_0c, 0 C |
 | second stage | folded cascode, dominant pole at its output, no Miller C | Miller two-stage with a low-gm degenerated input (`ip/amp2.spice`) | a folded cascode does not fit the swing at 1.08 V with a chopper in front; the main-loop crossover is amp2's unity-gain frequency (beta A1 about 1) and must sit at 0.3 to 0.45 f_CH (DR7) |
 | CMFB | not described | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2's sinks) | no static current; the tail is the only current set by a loop, as in the paper's Fig. 4(a) |
-| RRL feedback | integrated error onto the NMOS gates only; PMOS gates to V_BP through switched resistors | the RRL OTA has a second output pair centred on VBP, so GP gets the same differential correction as GN (second review, case 1) | with GP returned to VBP, only gm_N cancels the offset at DC and GP's slow return through R_eff C_INT undoes half of the correction (docs/review.md) |
+| RRL feedback | integrated error onto the NMOS gates only; PMOS gates to V_BP through switched resistors | the RRL OTA has a second output pair centred on VBP, so GP gets the same differential correction as GN (second review, case 1) | with GP returned to VBP, only gm_N cancels the offset at DC and GP's slow return through R_eff C_INT undoes half of the correction (doc/review.md) |
 | R_eff | R/D | R_eff = M/(2 f_CH C_sw), C_sw = t_p/R + C_R,end | the rhigh body capacitance moves charge on every pulse (DR2) |
 | precharge | none | PRE: GN to VGN, GP to VBP for two periods | GN's common mode and GP sit outside every loop (DR1) |
 | f_CH | 20 kHz | 20 kHz | kept |
@@ -31,7 +31,7 @@ C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + 2 C_P2).
 - C_INT = 10 pF a side (100 units). The stage-1 PMOS (w 128 um, l 2 um) has C_gg about 1.1 pF, so
   C_INT/(C_INT + C_P2) = 0.90 (the paper's 2C_P2 counts the differential pair of gates). 10 pF rather than the
   plan's 5 also lowers GP's impedance at f_CH, where R_eff's noise and the PMOS gate-current noise land
-  (docs/failures/noise-over-limit.md).
+  (doc/failures/noise-over-limit.md).
 - The switched resistors: see "RRL" below.
 
 ## Noise (the paper's III-D, with the kit's noise factors)
@@ -44,13 +44,13 @@ v_n^2 = ((C_S + C_F + C_par)/C_S)^2 x [ 2 x 4kT (gamma_N gm_N + gamma_P gm_P) / 
   75 uS, Gm = 69 + 0.9 x 75 = 136 uS; the pair's thermal noise is 2 x 4kT (0.70 x 69u + 1.27 x 75u)/(136u)^2 =
   (15 nV/rtHz)^2 at 27 C (estimate). The kit adds flicker at f_CH about as large as the thermal noise and shot
   noise of the gate tunnelling current; the noise bench at tt attributes 19.1 nV/rtHz to the PMOS pair and 12.6
-  to the NMOS pair (docs/failures/noise-over-limit.md).
+  to the NMOS pair (doc/failures/noise-over-limit.md).
 - CH1 (transmission gates, w 8/16 um): R_on 530 ohm at tt, 200 ohm at ff/70 C, 4.5 kohm at ss/0 C, from a DC
   sweep of one gate at vdd/2: 4.2, 3.5 and 11 nV/rtHz for the two switches in the signal path.
 - RRL: four R_eff of 1.0 Gohm: each puts sqrt(4kT/R_eff) into GN or GP; at f_CH it gives about 3 nV/rtHz a
   resistor on C_S, about 6 nV/rtHz for the four (estimate).
 
-The plan's 2 uA a side gave 18 nV/rtHz for the pair alone and left no room (docs/failures/pmos-flicker-at-fch.md);
+The plan's 2 uA a side gave 18 nV/rtHz for the pair alone and left no room (doc/failures/pmos-flicker-at-fch.md);
 3 uA a side costs 2.4 uW more and keeps the total under 11 uW (power_uw at tt in the README). The noise row is
 still unmet (25.7 nV/rtHz at tt, 31.5 at ff): see the README and signoff/pending.
 
@@ -91,8 +91,8 @@ units, so CMFB1's reference VBIAS is NB itself; amp2's sinks are NMOS units too 
 The op-based benches (noise, pm) replace what only the clocks give at DC (benches/common/frozen.inc): R_eff
 resistors, CM keepers and a 1 Tohm DC path for the main loop. Two departures from the plan, each with its failure
 note: the CM keeper is a gain keeper through 1e15 H rather than a 5e-15 S VCCS
-(docs/failures/cm-keeper-gate-leakage.md), and the gates get a noiseless DC path behind 1e12 H beside R_eff so
-that the op converges (docs/failures/frozen-op-convergence.md). The pm bench breaks each loop by Middlebrook's
+(doc/failures/cm-keeper-gate-leakage.md), and the gates get a noiseless DC path behind 1e12 H beside R_eff so
+that the op converges (doc/failures/frozen-op-convergence.md). The pm bench breaks each loop by Middlebrook's
 double injection, so neither side of a break needs to be ideal.
 
 ## Timing logic (step 3, not built yet): the rule it must keep
@@ -112,7 +112,7 @@ tt_1v20_27c with gear, reltol 1e-3 and a 1 us maximum step, and 408 s with relto
 such runs shared the 8 cores of this machine (`/usr/bin/time` on scratch copies of the deck). The looser setting
 moved gain_db by 0.005 dB and offset_uv by 0.005 uV, and raised ripple_uv on one mismatch sample from 3.0 to 4.6 uV
 (pessimistic), so the chopped decks use it, with the maximum step then cut to 0.5 us for the ss start-ups
-(docs/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
+(doc/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
 check's 66 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
 68 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, and one rerun each for the two faults aimed at gain_tt and
 rrl_suppression_tt) and a few AC and .noise runs. The clean-clone CI run at commit ca1d818 took 1620 s on this 8-core machine (spec

@@ -9,4 +9,4 @@
 - **Fix.** Transmission gates on GN (RRL: NMOS and PMOS w 0.5 um; PRE: 1 um): the PMOS half conducts where the
   NMOS does not. The same ten samples at ss then gave ripple_uv of 4.4 to 15.2 uV for the seven runs that
   finished (`signoff sim signoff/kedra.toml chop --corner ss_1v08_0c`); the other three stopped on a time step
-  at 4 us, see docs/failures/ss-startup-timestep.md.
+  at 4 us, see doc/failures/ss-startup-timestep.md.

@@ -13,7 +13,7 @@
 - **Fix.** Not found yet; the row stays pending. The levers each cost noise: a lower R_eff (faster, smaller I R
   offsets, but its noise on GP and GN grows), smaller input devices (less gate current, more flicker at f_CH).
   Attempts so far, each a full settle run at tt: (1) 50 ns pulses every 5 periods, R_eff 2.2 Gohm: 101 periods
-  (docs/failures/rrl-pulse-every-5.md), behavioural amp2; (2) 10 ns pulses every period, R_eff 1.0 Gohm, GP on
+  (doc/failures/rrl-pulse-every-5.md), behavioural amp2; (2) 10 ns pulses every period, R_eff 1.0 Gohm, GP on
   the VBP-centred RRL pair: 84 periods with a behavioural amp2, 97 with the transistor amp2 (C_c 11.2 pF,
   C_INT 5 pF); (3) the same with GP returned to VBP (the plan's circuit before the second review), behavioural
   amp2: 84 periods, final correction twice as large; (4) the current circuit (C_c 5.6 pF, C_INT 10 pF, PMOS

@@ -10,7 +10,7 @@ or a block bench).
 
 | DR | Finding | Shown by | Result as measured |
 |---|---|---|---|
-| DR1 | GN's common mode and GP sit outside every loop | settle bench (power-up, PRE for two periods, GN common mode and GP drift printed); power row | PRE ties GN to VGN and GP to VBP (transmission gates on GN). settle: GN's common mode 15.7 mV above VGN at tt, -4.7 at ss, 9.7 at ff (gate tunnelling current through R_eff); GP's drift from period 60 to 91-100: -0.6, -1.1, -0.2 mV. Power at tt 10.8 uW, met. The drift still keeps the settle row unmet (84 to 94 periods, docs/failures/gp-cm-drift.md): open |
+| DR1 | GN's common mode and GP sit outside every loop | settle bench (power-up, PRE for two periods, GN common mode and GP drift printed); power row | PRE ties GN to VGN and GP to VBP (transmission gates on GN). settle: GN's common mode 15.7 mV above VGN at tt, -4.7 at ss, 9.7 at ff (gate tunnelling current through R_eff); GP's drift from period 60 to 91-100: -0.6, -1.1, -0.2 mV. Power at tt 10.8 uW, met. The drift still keeps the settle row unmet (84 to 94 periods, doc/failures/gp-cm-drift.md): open |
 | DR2 | a switched rhigh is mostly a switched capacitor | design note (C_sw = t_p/R + C_R,end derived, L chosen to minimise it); noise bench with R_eff in place of the switches; settle bench prints k S | R_eff = 1.0 Gohm from C_sw = 25 fF (10 ns, 790 kohm); R_eff's noise is in the noise bench (about 7 nV/rtHz for GP's pair, 4.5 for GN's at tt, from the bench's per-device noise) |
 | DR3 | the frozen benches leave GN and GP without a DC path | noise and pm benches: R_eff from each gate to its RRL output, op printed, transient-op fallback fails the run (noise.py, pm.py and their pytest case) | both converge with no fallback at tt; the op values are printed by the noise bench. The 2 % comparison of the frozen op with the chopped steady state (risk 5) is open |
 | DR4 | the RRL loop gain has a ceiling | settle row at three corners; settle prints the measured suppression rrl_s and k S | A_RRL = 0.54 (rrl_ota block bench, tt); settle at ss: rrl_s = 34, k_s = 0.048 per pulse (fit of the error's decay), far under 0.5; tt and ff: README table. The settle row itself is unmet (gate-leakage drift, signoff/pending) |
