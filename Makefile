@@ -37,13 +37,11 @@ signoff: $(SETUP)
 tables: $(SETUP)
 	$(PYTHON) scripts/tables.py --out build/tables
 
-# a block bench of benches/blocks/ from the project's root: make block BENCH=sc_cmfb_tran (plain ngspice at tt; the
-# deck names its corner libraries, which the kit's .spiceinit finds, and includes its cell relative to itself)
+# a block bench of benches/blocks/ from the project's root: make block BENCH=sc_cmfb_tran (plain ngspice; the decks
+# load the kit's models from $PDK_ROOT and include their cell by its path from the root)
 block:
 	@test -n "$(BENCH)" && test -f benches/blocks/$(BENCH).sp || { echo "make block: BENCH=name of benches/blocks/NAME.sp" >&2; exit 2; }
-	mkdir -p build/block/$(BENCH)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$(BENCH)/
-	cd build/block/$(BENCH) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp
+	ngspice -b benches/blocks/$(BENCH).sp
 
 plots:
 	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out doc/plots

@@ -14,7 +14,7 @@ XCMFB2 vdd 0 outp outn cmc2 vcm nb ph1 ph2 sc_cmfb
 IOS o1p o1n 200n
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)

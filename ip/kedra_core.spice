@@ -83,9 +83,11 @@ XMT TAIL CMC1 VSS VSS sg13_lv_nmos w=36u l=8u ng=6   $ NMOS tail, 72 units
 * C_INT couples the PMOS gates to GN (and is the RRL's integrating capacitor): 20 units of 1 pF a side, so that
 * C_INT/(C_INT+C_P2) = 0.95 with the 1.1 pF of the PMOS gate, and GP's node, loaded by C_INT in series with GN,
 * is low in impedance at f_CH, where R_eff's and the gate current's noise land (DR17: 22.9 against 23.8 nV/rtHz
-* at ff with 20 pF against 10 pF). Top plate on GP (its parasitic C_P2 divides the PMOS gm), bottom plate on GN.
-XCIP GPP GNP cap_cmim w=25.8u l=25.8u m=20           $ C_INT 20 pF
-XCIN GPN GNN cap_cmim w=25.8u l=25.8u m=20
+* at ff with 20 pF against 10 pF). Top plate on GN, bottom plate (its substrate parasitic, about 0.01 fF/um^2)
+* on GP: there it adds to GP's 5 pF (gate and Miller) and costs 1 % of gm_P, where on GN it would add to the noise
+* divider's C_par (about 130 fF against C_S's 10 pF).
+XCIP GNP GPP cap_cmim w=25.8u l=25.8u m=20           $ C_INT 20 pF
+XCIN GNN GPN cap_cmim w=25.8u l=25.8u m=20
 
 * ---- switched resistors, switched at both ends: rhigh 887 kohm (w=0.5u l=300u, 600 sq). Each 24.4 ns pulse moves
 * C_sw = t_p/R + C_body/4 = 27.5 + 7.1 fF (the body's two halves equalise between pulses and are charged apart

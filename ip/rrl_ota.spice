@@ -9,7 +9,19 @@
 *   PH1/PH2   non-overlapping chopper clocks (40 kHz), 0/vdd; PH1 straight, PH2 crossed (input and both outputs).
 *   NB        NMOS mirror gate (unit w=0.5u l=8u = 100 nA): one unit is the 100 nA tail.
 *   PB        PMOS mirror gate (unit w=1.5u l=8u = 100 nA): fixed sources and the two CM-loop feeds.
-*   @FIGURES@
+*   Measured, benches/blocks/rrl_ota_offset.sp (40 kHz, choppers running, pulse-pair average at T/4 and 3T/4),
+*   tt_1v20_27c / ss_1v08_0c / ff_1v32_70c (VGN 0.40/0.51/0.27, VBP 0.75/0.53/0.87):
+*     A_RRL 1.45/1.44/1.29 (OUT) and 1.36/1.38/1.33 (OP); supply current 0.240/0.237/0.249 uA (inverters in);
+*     output CM error at zero input 0.22/0.08/0.12 mV (OUT), 0.12/0.12/0.41 mV (OP), <= 1.02 mV with 10 mV in;
+*     pulse-pair residue of a 5 mV internal offset 0.5/0.6/2.1 uV (OUT), 1.5/4.1/1.2 uV (OP), input-referred;
+*     35 fF pulse share 0.73/0.68/0.80 %; a DC input is back within 1 % of its value 3.9/3.5/4.1 us (OUT) and
+*     0.75/0/1.1 us (OP) after a chopper swap; an offset step (2*A*5 mV) is not within 1 % by 3T/4 (tau ~4 us).
+*   Headroom (V_DS - V_DSsat, PSP vdss, run 2 at T/4): >= 52 mV at tt, >= 104 mV at ss, >= 53 mV at ss with
+*   VBP 0.45/VGN 0.60. Not met at ff: the B-loop mirror's output cascode XDBT sits at -6 mV (-11 mV with VBP
+*   0.95), the 4T bottom XDB1 at -24 mV (its V_DS is held equal to the diode side's), and with VGN 0.20 the G
+*   replicas at -6 mV; the output CM there is still within 0.5 mV of VBP/VGN.
+*   Mismatch, benches/blocks/rrl_ota_cm_mc.sp (tt, seeds 1-10): output CM worst 1.32 mV (OUT), 0.35 mV (OP);
+*   pulse-pair residue of the cell's own offset worst 10.8 uV (OUT), 3.7 uV (OP), input-referred.
 *
 * How it works. Between the input chopper and the two output choppers sits an NMOS pair (100 nA tail) with
 * PMOS diode loads. Gain is a ratio of like devices in weak inversion:

@@ -9,15 +9,15 @@ re-running this script.
 Floorplan, bottom to top:
   NMOS row     NMOS devices and the rhigh resistors; P side left, N side mirrored right, the input pair
                (common centroid, dummies at the ends) in the centre between the two halves of the tail.
-  channel      one Metal4 track a net; every device pin is a Metal3 stub straight to its net's track.
+  channel      Metal4 tracks (see TRACK_ORDER); every device pin is a Metal3 stub straight to its net's track.
+               Clocks at the edges behind supply shields; P/N pairs nested between VSS shields (layout/coupling.py).
   PMOS row     the same for the PMOS devices (mirrored in y), the PMOS pair in its own well (PS) in the centre.
   MIM arrays   left: C_S and C_F from one 8.165 um unit array, C_F in the centre, the two sides' C_S units
-               interleaved (ABBA rows, alternate rows inverted) and a ring of dummy units (both plates on VSS);
-               right: C_INT, the two sides' units interleaved in a common-centroid checkerboard.
+               interleaved by rows (see unit_array) and a ring of dummy units (both plates on VSS); right: C_INT,
+               top plate on GN, the two sides' rows interleaved ABBA BAAB (common centroid).
                Top plates are joined by TopMetal2 row strips, bottom plates by Metal4 row strips; collectors
-               at the arrays' sides drop to the channel as Metal5 trunks. The X/Y (input/feedback) collectors
-               are at the far left and the GN collectors between the arrays, so that no Y wire runs next to a
-               GN wire (C_F is only 101 fF).
+               at the arrays' sides drop to the channel as Metal5 trunks: X/Y (input/feedback) at the far left,
+               GN between the arrays (no Y wire beside a GN wire: C_F is only 101 fF), GP at the far right.
 """
 import math
 import os
@@ -268,11 +268,43 @@ def pins_of(part, x0, mirrored, y0, flip):
     return [(net, x0 - x if mirrored else x0 + x, y0 - y if flip else y0 + y) for net, x, y in part.pins]
 
 
-# ---- the channel: one Metal4 track a net ----
-TRACK_ORDER = ["VSS", "YP", "YN", "FBP", "FBN", "PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB",
-               "INP", "INN", "XP", "XN", "A2P", "A2N", "O1P", "O1N", "CMC1", "TAIL", "RRP", "RRN", "RPP", "RPN",
-               "VGN", "VBP", "RGNPA", "RGNPB", "RGNNA", "RGNNB", "RGPPA", "RGPPB", "RGPNA", "RGPNB", "PS",
-               "GPP", "GNP", "PBT", "GNN", "GPN", "VDD"]  # GNP and GNN apart (a bias net between them)
+# ---- the channel: one Metal4 track a net, and supply shields ----
+# Bottom (NMOS row) to top (PMOS row). The clocks of NMOS gates run at the bottom, those of PMOS gates at the top,
+# each group fenced off by a supply shield (VSS below, VDD above), so that a clock track has no sensitive neighbour
+# and its gate stubs stay short; only the four clock inverters' stubs cross the channel. The sensitive tracks sit
+# in groups between VSS shields, each group nested P..N (outer P, inner P, inner N, outer N), so that the two
+# members of a pair have mirrored neighbours (the same kinds of net at the same distances). GNP and GNN have a VSS
+# shield between them. Every track is drawn over the mirror image of its pair partner's reach too, so that the two
+# members of a pair are equally long and cross the same stubs at mirrored places.
+TRACK_ORDER = ["VSS",                                     # main VSS (the ties' stubs end here)
+               "PH1", "PH2", "RRLP", "PRE",               # NMOS gates' clocks
+               "PH1B", "PH2B", "RRLPB", "PREB",           # the NMOS halves of the clock inverters
+               "VSS",
+               "FBP", "YP", "YN", "FBN",
+               "VSS",
+               "INP", "XP", "XN", "INN",
+               "VSS",
+               "O1P", "A2P", "A2N", "O1N",
+               "VSS",
+               "CMC1", "TAIL", "VGN", "VBP",
+               "VSS",
+               "RRP", "RPP", "RGNPA", "RGNPB", "RGPPA", "RGPPB", "RGPNB", "RGPNA", "RGNNB", "RGNNA", "RPN", "RRN",
+               "VSS",
+               "GPP", "GNP", "VSS", "GNN", "GPN",
+               "VSS",
+               "PS", "PBT",
+               "VDD",
+               "PRE^", "RRLP^", "PH2^", "PH1^",           # the PMOS halves of the clock inverters
+               "PREB^", "RRLPB^", "PH2B^", "PH1B^",       # PMOS gates' clocks
+               "VDD"]                                     # main VDD (the PMOS row's ties)
+# A clock has a track in each clock group (NET for the NMOS row's stubs, NET^ for the PMOS row's), joined by a
+# Metal3 riser beyond the channel's end on the side of its inverter: no clock stub crosses the sensitive tracks.
+CLOCKS = ["PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB"]
+RISER_SIDE = {"PH1": -1, "PH1B": -1, "PH2": -1, "PH2B": -1, "RRLP": 1, "RRLPB": 1, "PRE": 1, "PREB": 1}
+MAIN_TRACK = {"VSS": 0, "VDD": len(TRACK_ORDER) - 1}      # the other VSS and VDD tracks are shields
+PAIRS = [("FBP", "FBN"), ("YP", "YN"), ("INP", "INN"), ("XP", "XN"), ("O1P", "O1N"), ("A2P", "A2N"),
+         ("RRP", "RRN"), ("RPP", "RPN"), ("RGNPA", "RGNNA"), ("RGNPB", "RGNNB"), ("RGPPA", "RGPNA"),
+         ("RGPPB", "RGPNB"), ("GPP", "GPN"), ("GNP", "GNN")]
 PITCH_T = 0.50
 
 
@@ -332,8 +364,15 @@ def build():
     # vertical plan: NMOS row at y 0 up; channel; PMOS row (flipped) above
     ytop_n = max(p.y2 for p, *_ in nrow.placed)
     ch0 = r5(ytop_n + 1.0)
-    track_y = {net: ch0 + 0.3 + i * PITCH_T for i, net in enumerate(TRACK_ORDER)}
+    track_y = {net: ch0 + 0.3 + i * PITCH_T for i, net in enumerate(TRACK_ORDER) if net not in MAIN_TRACK}
+    track_y.update({net: ch0 + 0.3 + i * PITCH_T for net, i in MAIN_TRACK.items()})
+    shields = [(net, ch0 + 0.3 + i * PITCH_T) for i, net in enumerate(TRACK_ORDER)
+               if net in MAIN_TRACK and i != MAIN_TRACK[net]]
     ch1 = ch0 + 0.6 + len(TRACK_ORDER) * PITCH_T
+
+    def up(net):
+        """The track of net that the PMOS row's stubs and the MIM trunks reach."""
+        return net + "^" if net in CLOCKS else net
     prow = Row()
     prow.centre(ptiles)
     ybase_p = ch1 + 1.0 + max(-p.y1 for p in ptiles)  # filled in once all parts are known
@@ -348,7 +387,7 @@ def build():
     def fits(part, x0, mir):
         """No stub of this PMOS part crosses an NMOS stub (both are Metal3)."""
         for net, x, y in pins_of(part, x0, mir, 0.0, True):
-            yb = track_y[net]
+            yb = track_y[up(net)]
             for n2, x2, y2 in nstubs:
                 if abs(x2 - x) < 0.45 and track_y[n2] + 0.2 > yb - 0.2 and n2 != net:
                     return False
@@ -422,15 +461,44 @@ def build():
         via(TOP, x, yt, "M3", "M4")
         reach(net, x)
     for net, x, y in pstubs:
-        yt = track_y[net]
+        yt = track_y[up(net)]
         box(TOP, "M3", x - 0.1, yt - 0.145, x + 0.1, y + 0.145)
         via(TOP, x, yt, "M3", "M4")
-        reach(net, x)
+        reach(up(net), x)
     for net, x, ytop in trunks:
-        yt = track_y[net]
+        yt = track_y[up(net)]
         box(TOP, "M5", x - 0.5, yt - 0.3, x + 0.5, ytop)
         via(TOP, x, yt, "M4", "M5")
-        reach(net, x)
+        reach(up(net), x)
+    # each track over its own reach and the mirror image of its partner's (or its own): see TRACK_ORDER
+    mirror = {}
+    for p, n in PAIRS:
+        mirror[p], mirror[n] = n, p
+    reach_sym = {}
+    for net, (a, b) in extent.items():  # mirrored reach held within the device rows (GP's trunks are far right)
+        pa, pb = extent.get(mirror.get(net, net), (a, b))
+        reach_sym[net] = (min(a, max(-pb, x_dev_left)), max(b, min(-pa, x_dev_right)))
+    extent = reach_sym
+    # supplies: main tracks and shields over the whole channel, joined at both ends by Metal3 ladders
+    xl = min(a for a, _ in extent.values()) - 1.5
+    xr = max(b for _, b in extent.values()) + 1.5
+    for i, net in enumerate(CLOCKS):  # the clocks' risers, outside the ladders
+        side = RISER_SIDE[net]
+        x = r5(xl - 1.0 - 0.5 * i) if side < 0 else r5(xr + 1.0 + 0.5 * i)
+        ya, yb = sorted((track_y[net], track_y[net + "^"]))
+        box(TOP, "M3", x - 0.1, ya - 0.145, x + 0.1, yb + 0.145)
+        for key in (net, net + "^"):
+            via(TOP, x, track_y[key], "M3", "M4")
+            reach(key, x)
+    for net in MAIN_TRACK:
+        extent[net] = (xl, xr)
+        ys = [track_y[net]] + [y for n, y in shields if n == net]
+        for y in ys[1:]:
+            box(TOP, "M4", xl - 0.3, y - 0.1, xr + 0.3, y + 0.1)
+        for x in (xl, xr):
+            box(TOP, "M3", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+            for y in ys:
+                via(TOP, x, y, "M3", "M4")
     for net, (a, b) in extent.items():
         yt = track_y[net]
         box(TOP, "M4", a - 0.3, yt - 0.1, b + 0.3, yt + 0.1)
@@ -439,7 +507,7 @@ def build():
             raise SystemExit(f"port {net} has no pin in the drawing")
         a, _ = extent[net]
         TOP.shapes(L["M4txt"]).insert(db.DText(net, db.DTrans(db.DVector(a - 0.2, track_y[net]))))
-    missing = {n for d in DEV.values() for n in d["nodes"][:3]} - set(extent) - {"VSS"}
+    missing = {n for d in DEV.values() for n in d["nodes"][:3]} - {k.rstrip("^") for k in extent} - {"VSS"}
     if missing:
         raise SystemExit(f"nets with no track: {sorted(missing)}")
 
@@ -464,16 +532,22 @@ def unit_array(x0, y0, trunks):
     p = r5(u + 1.2 + 0.44)  # Metal5 enclosure 0.6 each side (MIM.c) and 0.24 apart (M5.e)
     nc = 12
     nr = math.ceil((2 * ms + 2 * mf) / nc)
-    # The sides interleave by rows, ABBA below the centre row and mirrored above it (each side's centroid in the
-    # middle), so that a row needs one top strip and the two sides' top plates meet only at row boundaries (their
-    # coupling loads the differential gate node). The centre row holds C_F (its two middle units) between
-    # A B B A ... A B B A units, and dummies at its ends against the ring.
+    # The sides interleave by rows, AABBBBAA below the centre row (each side's centroid in the middle), so that a
+    # row needs one top strip and the two sides' top plates meet only at two row boundaries (their coupling loads
+    # the differential gate node). Above the centre row the pattern is mirrored and inverted (BBAAAABB): the row
+    # against the ring's bottom is A and the row against its top is B, so that both sides have one row edge on
+    # the dummies (their plates' coupling to VSS is then equal). The centre row holds C_F (its two middle units)
+    # between A B B A ... A B B A units, and dummies at its ends against the ring.
     kind = {}
     rc = nr // 2
     for r in range(nr):
         k = r if r < rc else nr - 1 - r
+        a_row = (k % 8 in (0, 1, 6, 7)) != (r > rc)
         for c in range(nc):
-            kind[c, r] = "A" if k % 4 in (0, 3) else "B"
+            kind[c, r] = "A" if a_row else "B"
+    rows_of = {s: [r for r in range(nr) if r != rc and kind[0, r] == s] for s in "AB"}
+    if sum(rows_of["A"]) != sum(rows_of["B"]) or len(rows_of["A"]) != len(rows_of["B"]):
+        raise SystemExit(f"unit array: the sides' rows {rows_of} are not common-centroid")
     for c in range(nc):
         kind[c, rc] = "A" if (c - 1) % 4 in (0, 3) else "B"
     kind[nc // 2 - 1, rc], kind[nc // 2, rc] = "FA", "FB"
@@ -496,13 +570,32 @@ def unit_array(x0, y0, trunks):
 
     top_net = {"A": "GNP", "FA": "GNP", "B": "GNN", "FB": "GNN"}
     bot_net = {"A": "XP", "B": "XN", "FA": "YP", "FB": "YN"}
-    strip_y = {"XP": 1.0, "XN": 2.0, "YP": 3.0, "YN": 4.0}
-    tm2_y = {"GNP": (0.8, 2.8), "GNN": (u - 2.8, u - 0.8)}
-    # collectors at the far left: VSS band against the ring, then XP XN YP YN (Metal5, 1 um)
-    coll_x = {"XP": x0 - 2.5, "XN": x0 - 4.5, "YP": x0 - 6.5, "YN": x0 - 8.5}
+    # Metal4 strips of the bottom plates: 1 um from the unit's lower edge below the centre row and from its upper
+    # edge above it (mirror images, P and N exchanged); the centre row has all four, X outside, Y inside.
+    strip_y = {"XP": 1.0, "YP": 2.0, "YN": u - 2.0, "XN": u - 1.0}
+    low, high = (0.8, 2.8), (u - 2.8, u - 0.8)
+
+    def row_net(r):
+        return "GNP" if kind[0, r] == "A" else "GNN"
+
+    # A row's TopMetal2 strip lies along the edge that faces a row of its own side (or the ring), so that no two
+    # strips of GNP and GNN (thick metal, the gate nodes) face each other across a row boundary. The centre row has
+    # GNP's strip low and GNN's high.
+    tm2_rows = {rc: {"GNP": low, "GNN": high}}
+    for r in range(nr):
+        if r == rc:
+            continue
+        n = row_net(r)
+        above = "GNP" if r + 1 == rc else (row_net(r + 1) if r + 1 < nr else None)
+        below = "GNN" if r - 1 == rc else (row_net(r - 1) if r > 0 else None)
+        up = above == n or (below != n and r == nr - 1)
+        tm2_rows[r] = {n: high if up else low}
+    # collectors at the far left: the VSS band against the ring, then XP YP YN XN and a VSS strip (Metal5, 1 um),
+    # nested so that the P and N collectors have mirrored neighbours
+    coll_x = {"XP": x0 - 2.5, "YP": x0 - 4.5, "YN": x0 - 6.5, "XN": x0 - 8.5}
     xr_right = org(nc, 0)[0] + u  # the ring's right MIM edge
     ctm1 = xr_right + 2.0  # GNP: TopMetal1 collector (clear of MIM by 0.6, MIM.e)
-    ctm2 = ctm1 + 2.0 + 2.5  # GNN: TopMetal2 collector
+    ctm2 = ctm1 + 2.0 + 2.5  # GNN: TopMetal1 collector too (GNN's strips cross GNP's on TopMetal2)
     rows_reach = {}
     for (c, r), k in kind.items():
         ox, oy = org(c, r)
@@ -510,40 +603,43 @@ def unit_array(x0, y0, trunks):
         if k == "D":
             continue
         # top plate: TopVia2 to its side's TopMetal2 strip
-        ya = oy + sum(tm2_y[top_net[k]]) / 2
+        ya = oy + sum(tm2_rows[r][top_net[k]]) / 2
         for dx in (-1.0, 1.0):
             xc = ox + u / 2 + dx
             box(TOP, "TV2", xc - 0.45, ya - 0.45, xc + 0.45, ya + 0.45)
         # bottom plate: Via4 to its net's Metal4 strip
         b = bot_net[k]
-        yb = oy + strip_y[b]
+        yb = oy + (strip_y[b] if r == rc else 1.0 if r < rc else u - 1.0)
         for i in range(-4, 5):
             xc = ox + u / 2 + i * 0.6
             box(TOP, "V4", xc - 0.095, yb - 0.095, xc + 0.095, yb + 0.095)
         rows_reach[r, b] = max(rows_reach.get((r, b), -1e9), ox + u / 2 + 2.7)
     for (r, b), xend in rows_reach.items():
         oy = org(0, r)[1]
-        yb = oy + strip_y[b]
+        yb = oy + (strip_y[b] if r == rc else 1.0 if r < rc else u - 1.0)
         xc = coll_x[b]
-        box(TOP, "M4", xc - 0.45, yb - 0.15, xend, yb + 0.15)
+        # P's and N's strips equally long: each starts at the outer collector of its pair (X or Y)
+        x_start = min(coll_x[n] for n in (("XP", "XN") if b[0] == "X" else ("YP", "YN"))) - 0.45
+        box(TOP, "M4", x_start, yb - 0.15, xend, yb + 0.15)
         via(TOP, xc - 0.25, yb, "M4", "M5")
         via(TOP, xc + 0.25, yb, "M4", "M5")
     for r in range(nr):
         oy = org(0, r)[1]
-        for t, (a, b) in tm2_y.items():
-            if not any(kind[c, r] in ("A", "FA") if t == "GNP" else kind[c, r] in ("B", "FB") for c in range(nc)):
-                continue
-            x_end = ctm1 + 2.0 if t == "GNP" else ctm2 + 2.0
-            box(TOP, "TM2", org(-1, r)[0], oy + a, x_end, oy + b)
-            if t == "GNP":  # GNP's strip drops onto its TopMetal1 collector
-                box(TOP, "TV2", ctm1 + 0.55, oy + 1.35, ctm1 + 1.45, oy + 2.25)
+        for t, (a, b) in tm2_rows[r].items():
+            xc = ctm1 if t == "GNP" else ctm2
+            box(TOP, "TM2", org(-1, r)[0], oy + a, xc + 2.0, oy + b)
+            box(TOP, "TV2", xc + 0.55, oy + (a + b) / 2 - 0.45, xc + 1.45, oy + (a + b) / 2 + 0.45)
     ylo = y0 + 0.6 + p  # first real row's MIM bottom
     yhi = y0 + 0.6 + nr * p + u
     box(TOP, "TM1", ctm1, y0 - 6.0, ctm1 + 2.0, yhi)
-    box(TOP, "TM2", ctm2, y0 - 9.0, ctm2 + 2.0, yhi)
+    box(TOP, "TM1", ctm2, y0 - 6.0, ctm2 + 2.0, yhi)
+    y_centre_top = org(0, rc)[1] + u - 1.5  # the Y collectors reach only the centre row (C_F)
     for b, xc in coll_x.items():
-        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, ylo + nr * p)
+        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, y_centre_top if b in ("YP", "YN") else ylo + nr * p)
         trunks.append((b, xc, y0))
+    xv = x0 - 10.3  # the outer VSS strip, 0.8 um from XN as the band is from XP
+    box(TOP, "M5", xv - 0.5, y0 - 0.5, xv + 0.5, ylo + nr * p)
+    trunks.append(("VSS", xv, y0))
     # dummies: one ring, plates joined by Metal5 and top plates by TopMetal1, tied by TopVia1 in the gaps
     for (c, r), k in kind.items():
         if k != "D":
@@ -565,72 +661,72 @@ def unit_array(x0, y0, trunks):
     box(TOP, "M5", x0 - 1.2, y0, x0 + 0.1, y0 + 1.2 + (nr + 1) * p + u)
     trunks.append(("VSS", x0 - 0.7, y0))
     # GN trunks from the collectors' lower ends
-    for xc, layer in ((ctm1, "TM1"), (ctm2, "TM2")):
-        yv = y0 - 5.0 if layer == "TM1" else y0 - 8.0
-        if layer == "TM2":  # TopVia2 onto a TopMetal1 pad, TopVia1 below it
-            box(TOP, "TV2", xc + 0.55, yv - 0.45, xc + 1.45, yv + 0.45)
-            box(TOP, "TM1", xc, yv - 2.4, xc + 2.0, yv + 1.0)
-            yv -= 1.6
+    for xc, net in ((ctm1, "GNP"), (ctm2, "GNN")):
+        yv = y0 - 5.0
         box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
         box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
-        trunks.append(("GNP" if layer == "TM1" else "GNN", xc + 1.0, yv + 0.5))
+        trunks.append((net, xc + 1.0, yv + 0.5))
     return ctm2 + 2.0
 
 
 def cint_array(x0, y0, trunks):
-    """C_INT: 20 units of 25.8 um a side, the sides interleaved by rows (ABBA ABBA: common centroid), so that each
-    row needs one top strip (GP, TopMetal2) and one bottom strip (GN, Metal4) and the two sides' GN plates meet only
-    at row boundaries, 2 um apart (their sidewall coupling loads the differential gate node)."""
+    """C_INT: 20 units of 25.8 um a side, top plate (PLUS) on GN, bottom plate (MINUS) on GP; the sides
+    interleaved by rows (ABBA BAAB: common centroid, one edge row each), so that each row needs one top strip
+    (GN, TopMetal2) and one bottom strip (GP, Metal4) and the two sides' GN plates meet only at row boundaries,
+    2 um apart (their coupling loads the differential gate node). The GN collectors (TopMetal1) are at the left,
+    next to C_S's, the GP collectors (Metal5) at the right; x0 is the left edge. Returns the x right of them."""
     d, dn = DEV["XCIP"], DEV["XCIN"]
     assert (d["w"], d["l"], d["m"]) == (dn["w"], dn["l"], dn["m"])
+    assert d["nodes"][:2] == ["GNP", "GPP"] and dn["nodes"][:2] == ["GNN", "GPN"], "C_INT: top plate on GN"
     u, m = d["w"], d["m"]
     p = r5(u + 1.2 + 0.44)  # along a row: same net, 0.24 um between plates
     py = r5(u + 1.2 + 2.0)  # between rows
     nc = 5
     nr = math.ceil(2 * m / nc)
-    if nc * nr != 2 * m or nr % 4:
-        raise SystemExit(f"C_INT: {2 * m} units do not fill {nc} columns in a multiple of 4 rows")
+    if nc * nr != 2 * m or nr % 8:
+        raise SystemExit(f"C_INT: {2 * m} units do not fill {nc} columns in a multiple of 8 rows")
     unit = pcell("cmim", w=u, l=u)
-    # collectors of the bottom plates (GN) at the left: GNP next to the array, GNN further out
-    coll = {"GNP": x0 + 2.5, "GNN": x0 + 0.5}
-    bx = x0 + 4.0 + 0.6
+    ctm = {"GNN": x0, "GNP": x0 + 4.5}  # TopMetal1, 2 um; GNN's strips cross GNP's collector
+    bx = x0 + 4.5 + 2.0 + 2.0  # MIM of column 0 (clear of TopMetal1 by 0.6, MIM.e)
     xr = bx + (nc - 1) * p + u
-    ctm1, ctm2 = xr + 2.0, xr + 2.0 + 2.0 + 2.5
+    coll = {"GPP": xr + 2.1, "GPN": xr + 4.1}  # Metal5 collectors of the bottom plates, GPP next to the array
+
+    def row_net(r):  # ABBA in the lower half, BAAB in the upper: the two edge rows are one of each side
+        return "GNP" if (r % 4 in (0, 3)) != (r >= nr // 2) else "GNN"
+
     for r in range(nr):
-        a = r % 4 in (0, 3)
-        t, b = ("GPP", "GNP") if a else ("GPN", "GNN")
+        t = row_net(r)
+        b = "GPP" if t == "GNP" else "GPN"
+        # the strips lie along the edge that faces a row of the same side (see unit_array)
+        up = (r + 1 < nr and row_net(r + 1) == t) or (r == nr - 1 and row_net(r - 1) != t)
         oy = y0 + 0.6 + r * py
+        ya = oy + (u - 2.5 if up else 2.5)  # TopMetal2 strip (3 um) centre
+        yb = oy + (u - 2.0 if up else 2.0)  # Metal4 strip centre
         for c in range(nc):
             ox = bx + c * p
             TOP.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ox, oy)))
             for i in range(-5, 6):
                 xc = ox + u / 2 + i * 2.0
-                box(TOP, "TV2", xc - 0.45, oy + 2.05, xc + 0.45, oy + 2.95)
+                box(TOP, "TV2", xc - 0.45, ya - 0.45, xc + 0.45, ya + 0.45)
             for i in range(-20, 21):
                 xc = ox + u / 2 + i * 0.6
-                box(TOP, "V4", xc - 0.095, oy + 2.0 - 0.095, xc + 0.095, oy + 2.0 + 0.095)
-        box(TOP, "M4", coll[b] - 0.45, oy + 2.0 - 0.15, bx + (nc - 1) * p + u / 2 + 12.3, oy + 2.0 + 0.15)
-        via(TOP, coll[b] - 0.25, oy + 2.0, "M4", "M5")
-        via(TOP, coll[b] + 0.25, oy + 2.0, "M4", "M5")
-        box(TOP, "TM2", bx, oy + 1.0, (ctm1 if t == "GPP" else ctm2) + 2.0, oy + 4.0)
-        if t == "GPP":
-            box(TOP, "TV2", ctm1 + 0.55, oy + 2.05, ctm1 + 1.45, oy + 2.95)
+                box(TOP, "V4", xc - 0.095, yb - 0.095, xc + 0.095, yb + 0.095)
+        box(TOP, "M4", bx + u / 2 - 12.3, yb - 0.15, coll["GPN"] + 0.45, yb + 0.15)  # equal for GPP and GPN
+        via(TOP, coll[b] - 0.25, yb, "M4", "M5")
+        via(TOP, coll[b] + 0.25, yb, "M4", "M5")
+        box(TOP, "TM2", ctm[t], ya - 1.5, xr, ya + 1.5)
+        box(TOP, "TV2", ctm[t] + 0.55, ya - 0.45, ctm[t] + 1.45, ya + 0.45)
     ytop = y0 + 0.6 + (nr - 1) * py + u
     for b, xc in coll.items():
         box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, ytop)
         trunks.append((b, xc, y0))
-    box(TOP, "TM1", ctm1, y0 - 6.0, ctm1 + 2.0, ytop)
-    box(TOP, "TM2", ctm2, y0 - 9.0, ctm2 + 2.0, ytop)
-    for xc, layer, net in ((ctm1, "TM1", "GPP"), (ctm2, "TM2", "GPN")):
-        yv = y0 - 5.0 if layer == "TM1" else y0 - 8.0
-        if layer == "TM2":  # TopVia2 onto a TopMetal1 pad, TopVia1 below it
-            box(TOP, "TV2", xc + 0.55, yv - 0.45, xc + 1.45, yv + 0.45)
-            box(TOP, "TM1", xc, yv - 2.4, xc + 2.0, yv + 1.0)
-            yv -= 1.6
+    for net, xc in ctm.items():
+        box(TOP, "TM1", xc, y0 - 6.0, xc + 2.0, ytop)
+        yv = y0 - 5.0
         box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
         box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
         trunks.append((net, xc + 1.0, yv + 0.5))
-    return ctm2 + 2.0
+    return coll["GPN"] + 0.5
 
 
 if __name__ == "__main__":

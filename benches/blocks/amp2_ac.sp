@@ -15,14 +15,15 @@
 *              the CM down): DC gain, the unity crossing (highest), its phase margin, number of crossings
 *   cin_ff     input capacitance a side at 10 kHz (it loads stage 1's output O1 through CH2)
 *   idd_ua     amp2's supply current; vocm_v output CM; cmc_nb_mv CMC - NB at rest
-*   headroom_min_mv  min over the saturated devices (the drain-end device of each stack) of VDS - VDSsat,
+*   headroom_min_mv  min over the saturated devices (the drain-end device of each stack, the load-bias diode MD
+*              and its feeder MF included) of VDS - VDSsat,
 *              with the output difference held at +0.46 V and at -0.46 V (+-0.23 V a side)
 .control
 set num_threads=1
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 * the saturated devices (drain-end device of each stack); edit with amp2.spice
-set devs = ( xm0_1.nsg13_lv_nmos xm1a.nsg13_lv_nmos xm1b.nsg13_lv_nmos xm3a_1.nsg13_lv_pmos xm3b_1.nsg13_lv_pmos xmc_1.nsg13_lv_nmos xm11.nsg13_lv_pmos xm6a.nsg13_lv_pmos xm6b.nsg13_lv_pmos xm7a.nsg13_lv_nmos xm7b.nsg13_lv_nmos )
+set devs = ( xm0_1.nsg13_lv_nmos xm1a.nsg13_lv_nmos xm1b.nsg13_lv_nmos xm3a_1.nsg13_lv_pmos xm3b_1.nsg13_lv_pmos xmc_1.nsg13_lv_nmos xm11.nsg13_lv_pmos xm6a.nsg13_lv_pmos xm6b.nsg13_lv_pmos xm7a.nsg13_lv_nmos xm7b.nsg13_lv_nmos xmf_1.nsg13_lv_nmos xmd_1.nsg13_lv_pmos )
 foreach c tt ss ff
   source benches/blocks/amp2_{$c}.cir
   setplot new

@@ -3,8 +3,10 @@
 * Circuits: benches/blocks/amp2_{tt,ss,ff}.cir with the fixture benches/blocks/amp2_fixture.inc (operating point
 * as amp2_ac.sp; VID is the differential input INP-INN).  The bench's bias units and feedback network add
 * only common-mode noise (the ideal sources and B/E sources are noiseless).
-* Why: in the chopped amplifier amp2's noise stays at baseband and is divided by stage 1's gain A1 (55 to 70),
-* so its flicker at 10 Hz counts in band (target <= 0.6 uV/rtHz at every corner).
+* Why: in the chopped amplifier amp2's noise stays at baseband and reaches the input divided by about 40 (stage 1's
+* gain through the capacitor network), so its flicker at 10 Hz counts in band (target <= 330 nV/rtHz at 10 Hz at
+* every corner, so that amp2's share of the 10 Hz row stays at or under about 8.5 nV/rtHz; 1 kHz no worse than
+* step 2's 163 / 149 / 186).
 * Figures, "<corner>: name = value" (nV/rtHz, differential, referred to INP-INN):
 *   vn10_nv, vn100_nv, vn1k_nv, vn10k_nv   densities at 10 Hz, 100 Hz, 1 kHz, 10 kHz
 *   vn_rms_uv   rms over 1 Hz to 1 kHz (uV)

@@ -1,7 +1,8 @@
 * amp2 block bench: input-referred offset over 10 fixed-seed mismatch samples (seeds 1..10) at the three corners.
 * Run from the project's root:  ngspice -b benches/blocks/amp2_offset.sp
-* Circuits: benches/blocks/amp2_mm_{tt,ss,ff}.cir (the kit's MOS mismatch libraries, mos_<corner>_mismatch,
-* with res/cap at the corner), each including the fixture benches/blocks/amp2_fixture.inc.
+* Circuits: benches/blocks/amp2_mm_{tt,ss,ff}.cir (the kit's MOS mismatch libraries, mos_<corner>_mismatch, and
+* its resistor mismatch libraries, res_<corner>_mismatch: amp2's load currents rest on matched rhigh source
+* resistors; cap at the corner), each including the fixture benches/blocks/amp2_fixture.inc.
 * Method: the fixture's DC unity feedback makes the output difference equal the input-referred offset (times
 * A/(1+A), A > 2000).  Each sample re-reads the circuit with a new seed (setseed, then mc_source), so every
 * device draws anew, the bench's two bias units included (they move NB/PB only).

@@ -1,6 +1,6 @@
 * sc_cmfb_tran: block bench of sc_cmfb closing the CM loop of a stand-in differential stage.
-* Run from the project's root: make block BENCH=sc_cmfb_tran (a run folder under build/block/ with the kit's
-*   .spiceinit, which finds the corner libraries below; the cell is included relative to this deck).
+* Run from the project's root: make block BENCH=sc_cmfb_tran (ngspice -b benches/blocks/sc_cmfb_tran.sp; the kit's
+*   models come from $PDK_ROOT, which ngspice expands in .lib, and its OSDI modules are loaded in .control).
 * Corner tt_1v20_27c. For the other corners change the three .lib lines, vdd and .temp:
 *   ss_1v08_0c: mos_ss res_wcs cap_wcs, vdd=1.08, .temp 0 ; ff_1v32_70c: mos_ff res_bcs cap_bcs, vdd=1.32, .temp 70
 * Stand-in stage: NMOS pair w=20u l=1u (gates at vdd/2), PMOS loads of 20 PB units each (2 uA a side),
@@ -18,10 +18,10 @@
 *   cm_leak_pred_mv   ig_tail/(2*C2*f_CH) with C2 = 121.5 fF: predicted leakage part of cm_final_mv
 *   icell_na          mean VDD current of the cell over periods 36-40 (inverters, switching, leakage)
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../ip/sc_cmfb.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ip/sc_cmfb.spice
 
 .param vdd=1.2
 .temp 27
@@ -61,14 +61,15 @@ XCM vddc 0 sp sn cmc vref nb ph1 ph2 sc_cmfb
 .save v(sp) v(sn) v(vref) v(cmc) v(nb) i(vddc) i(vig)
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 tran 20n 1m 0 200n uic
 let tp = 25u
 let cm = (v(sp)+v(sn))/2 - v(vref)
 let t0 = 35*tp
 let t1 = 40*tp
-let te1 = 39*tp + 24.7u
-let te2 = 39*tp + 25.5u
+let te1 = 39*tp + 12.2u
+let te2 = 39*tp + 13.0u
 meas tran cmavg avg cm from=$&t0 to=$&t1
 meas tran cmmax max cm from=$&t0 to=$&t1
 meas tran cmmin min cm from=$&t0 to=$&t1

@@ -60,6 +60,14 @@ CLP outp 0 2p
 CLN outn 0 2p
 * starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
 .nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.nodeset v(gnp)=0.45 v(gnn)=0.45 v(rrp)=0.45 v(rrn)=0.45
-.nodeset v(gpp)={vdd-0.5} v(gpn)={vdd-0.5} v(rpp)={vdd-0.5} v(rpn)={vdd-0.5}
+* VGN and VBP move with the corner's process and temperature as much as with its supply; the three corners' op
+* values (0.60/0.48/0.34 V and 0.40/0.64/0.90 V at ss/tt/ff) lie near the lines vgnx and vbpx of vdd
+.param vgnx={0.601-1.09*(vdd-1.08)} vbpx={0.397+2.1*(vdd-1.08)}
+.nodeset v(gnp)={vgnx} v(gnn)={vgnx} v(rrp)={vgnx} v(rrn)={vgnx} v(vgn)={vgnx}
+.nodeset v(gpp)={vbpx} v(gpn)={vbpx} v(rpp)={vbpx} v(rpn)={vbpx} v(vbp)={vbpx}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28
+* and inside the RRL OTA, whose two CM loops Newton does not find from zero at ff_1v32_70c (its op alone converges
+* by gmin stepping; in the whole frozen amplifier it fell back to a transient op until these were given)
+.nodeset v(xopen.xrrl.srcp)={vbpx+0.15} v(xopen.xrrl.srcg)={vgnx+0.12} v(xopen.xrrl.drt)=0.3 v(xopen.xrrl.drg)=0.2
+.nodeset v(xopen.xrrl.ebt)=0.25 v(xopen.xrrl.eg)=0.15 v(xopen.xrrl.xb)={vbpx} v(xopen.xrrl.yb)={vbpx}
+.nodeset v(xopen.xrrl.xg)={vgnx} v(xopen.xrrl.yg)={vgnx}
