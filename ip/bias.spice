@@ -39,7 +39,8 @@ XCPBT VDD PBT cap_cmim w=10u l=10u                    $ 150 fF: PBT follows VDD,
 XRV VDD SV VSS rhigh w=0.5u l=662u                    $ 1.8 Mohm (1360 ohm/sq, 1324 sq): the tail's 0.18 V
 XMPV VBP VBP SV SV sg13_lv_pmos w=3.56u l=2u          $ 1/36 replica of the stage-1 PMOS, gm/ID 24
 XMNV VBP NB VSS VSS sg13_lv_nmos w=0.5u l=8u         $ NMOS unit, 100 nA out of the replica
-XCVBP VDD VBP cap_cmim w=20u l=20u                    $ 600 fF: VBP follows VDD as the stage-1 PMOS source does
+XCVBP1 VDD VBP cap_cmim w=57.7u l=57.7u                $ 2 x 5 pF: VBP follows VDD as the stage-1 PMOS source does, and
+XCVBP2 VDD VBP cap_cmim w=57.7u l=57.7u                $ holds against the RRL OTA's replica gates (about 1.2 pF), which fed its CM loop back
 * VGN: replica of one stage-1 NMOS side (w=27u l=4u at 3 uA, 110 nA/um, gm/ID 23) at 1/10: w=2.7u l=4u at
 * 300 nA, diode-connected, its source lifted by 667 kohm rhigh (0.2 V, the tail's VDS: VDSsat 0.13 V + margin).
 * 300 nA (not 100) keeps VGN's output resistance near 700 kohm, so PRE settles the 2 x 15 pF of GN onto it with
@@ -47,7 +48,8 @@ XCVBP VDD VBP cap_cmim w=20u l=20u                    $ 600 fF: VBP follows VDD 
 XMPG VGN PB VDD VDD sg13_lv_pmos w=4.5u l=8u         $ three PMOS units, 300 nA into the replica
 XMNG VGN VGN XS VSS sg13_lv_nmos w=2.7u l=4u         $ 1/10 replica of the stage-1 NMOS, gm/ID 23
 XRG XS VSS VSS rhigh w=0.5u l=225u                    $ 667 kohm (1360 ohm/sq, 490 sq): 0.2 V for the tail's VDS
-XCVGN VGN VSS cap_cmim w=20u l=20u                    $ 600 fF: holds VGN through PRE and RRL charge sharing
+XCVGN1 VGN VSS cap_cmim w=57.7u l=57.7u                $ 2 x 5 pF: holds VGN through PRE and against the RRL OTA's replica
+XCVGN2 VGN VSS cap_cmim w=57.7u l=57.7u                $ gates (about 1.2 pF): with 600 fF VGN followed them and the OTA's CM loop rang at 70 kHz
 * VCM = vdd/2: two equal rhigh of 8 Mohm, 75 nA at 1.2 V (power: the 11 uW limit)
 XRC1 VDD VCM VSS rhigh w=0.5u l=2706u                 $ 8 Mohm upper half of the divider
 XRC2 VCM VSS VSS rhigh w=0.5u l=2706u                 $ 8 Mohm lower half
