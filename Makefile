@@ -43,7 +43,7 @@ block:
 	@test -n "$(BENCH)" && test -f benches/blocks/$(BENCH).sp || { echo "make block: BENCH=name of benches/blocks/NAME.sp" >&2; exit 2; }
 	ngspice -b benches/blocks/$(BENCH).sp
 
-plots:
+plots: $(SETUP)
 	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out doc/plots
 
 results:
@@ -51,7 +51,7 @@ results:
 
 # the drawn core: layout/kedra_core.py (kit PCells through the klayout module) into build/layout/kedra_core.gds, and
 # its PNG (doc/plots/kedra_core_layout.png, committed) from that GDS
-core:
+core: $(SETUP)
 	$(PYTHON) layout/kedra_core.py
 	$(PYTHON) layout/plot_core.py
 

@@ -6,7 +6,8 @@
 *   ideal driver makes zero); x is the driving side, y the loaded side.
 * Loops: main (between OUT and FB, differential), cm1 (CMFB1's CMC net to the stage-1 tail), cm2 (CMFB2's CMC net to
 * amp2). Figures (benches/measure/pm.py): pm_amp2_deg, pm_cmfb_deg (the lower CMFB loop) and every crossing above
-* 100 Hz; a loop with other than one crossing fails.
+* 100 Hz; a loop with other than one crossing fails. Also the stage-1 gain A1 = (O1P-O1N)/(GNP-GNN) from the first
+* run, and fo1_khz, its -3 dB frequency against its value at 1 kHz: the stage-1 output pole (at least 4 f_CH, DR10).
 .include ip/kedra.spice
 .include benches/common/frozen.inc
 VINCM inn 0 {vdd/2}
@@ -39,6 +40,7 @@ alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = -0.5
 ac dec 40 10 10meg
 let tv = -(v(xp)-v(xn))/(v(fbp)-v(fbn))
+let a1 = (v(o1p)-v(o1n))/(v(gnp)-v(gnn))
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @izp[acmag] = 0.5
@@ -76,8 +78,9 @@ let cm1_db = db(ac4.tcm1)
 let cm1_ph = 180/pi*cph(ac4.tcm1)
 let cm2_db = db(tcm2)
 let cm2_ph = 180/pi*cph(tcm2)
+let a1_db = db(ac1.a1)
 set wr_singlescale
 set wr_vecnames
-wrdata loops.txt main_db main_ph cm1_db cm1_ph cm2_db cm2_ph
+wrdata loops.txt main_db main_ph cm1_db cm1_ph cm2_db cm2_ph a1_db
 .endc
 .end

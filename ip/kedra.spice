@@ -9,7 +9,7 @@
 
 .subckt kedra_open VDD VSS INP INN FBP FBN OUTP OUTN IBIAS PH1 PH2 RRLP PRE O1P O1N GNP GNN GPP GPN
 + RRP RRN RPP RPN CMC1 CMC2 VCM NB VBP VGN
-XBIAS VDD VSS IBIAS NB PB PBT VBP VGN VCM bias
+XBIAS VDD VSS IBIAS PRE NB PB PBT VBP VGN VCM bias
 XCORE VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN PBT CMC1 PH1 PH2 RRLP PRE GNP GNN GPP GPN
 + kedra_core
 XRRL VDD VSS O1P O1N RRP RRN VGN RPP RPN VBP PH1 PH2 NB PB rrl_ota

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""The README's table of results, made from a signoff run's spec/values.csv.
+"""The README's table of results, made from signoff runs' spec/values.csv.
 
-For each row of the specification (and the project's own rows) it prints the limit and, at each corner, the worst
+For each row of the specification and the project's own rows (signoff/kedra.toml, then the drawn core's
+signoff/kedra_core.toml) it prints the limit, the netlist the figure was simulated on, and, at each corner, the worst
 value that the run measured (over the mismatch samples where the row has them), marking a value outside its limit.
-The table names the run folder and the commit it was made from; the README says that this script made it.
+The table names the run folders and the commit it was made from; the README says that this script made it.
 
-Usage: python3 scripts/results_table.py [--run build/signoff/kedra] [--commit HASH]
+Usage: python3 scripts/results_table.py [--run build/signoff/kedra] [--core-run build/signoff/kedra_core] [--commit H]
 """
 import argparse
 import csv
@@ -42,17 +43,15 @@ def limit_text(r):
     return (t + f" {u}").strip() + (" (stretch)" if r.get("stretch") else "")
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--run", default="build/signoff/kedra")
-    ap.add_argument("--config", default="signoff/kedra.toml")
-    ap.add_argument("--commit", default=None)
-    a = ap.parse_args()
-    path = os.path.join(a.run, "spec", "values.csv")
+# the netlist each configuration's rows are simulated on
+NETLIST = {"signoff/kedra.toml": "core extracted, other blocks schematic",
+           "signoff/kedra_core.toml": "core extracted"}
+
+
+def read_values(run):
+    path = os.path.join(run, "spec", "values.csv")
     if not os.path.exists(path):
         sys.exit(f"results_table: {path} is missing: run signoff first")
-    commit = a.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                        text=True).stdout.strip()
     values = {}
     with open(path) as f:
         for v in csv.DictReader(f):
@@ -62,25 +61,43 @@ def main():
             except ValueError:
                 continue
             values.setdefault((v["row"], corner), []).append(x)
-    print(f"| Row | Limit | {' | '.join(CORNERS)} |")
-    print("|---|---|" + "---|" * len(CORNERS))
-    for r in rows_and_limits(a.config):
-        cells = []
-        for c in CORNERS:
-            xs = values.get((r["name"], c))
-            if not xs:
-                cells.append("not run" if r.get("corners") is None or c in r.get("corners", []) else "-")
-                continue
-            worst = max(xs) if r.get("max") is not None and r.get("min") is None else min(xs)
-            if r.get("min") is not None and r.get("max") is not None:
-                worst = max(xs, key=lambda x: max(r["min"] - x, x - r["max"]))
-            bad = (r.get("max") is not None and worst > r["max"]) or (r.get("min") is not None and worst < r["min"])
-            n = f" ({len(xs)} samples)" if len(xs) > 1 else ""
-            cells.append(f"{'**' if bad else ''}{worst:.4g}{' unmet**' if bad else ''}{n}")
-        print(f"| {r['name']} | {limit_text(r)} | {' | '.join(cells)} |")
-    print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) at commit {commit};"
-          " schematic netlists (the core is not drawn yet). Worst value over the mismatch samples where a row has"
-          " them; **unmet** marks a value outside its limit.")
+    return values
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default="build/signoff/kedra")
+    ap.add_argument("--core-run", default="build/signoff/kedra_core")
+    ap.add_argument("--commit", default=None)
+    a = ap.parse_args()
+    commit = a.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                        text=True).stdout.strip()
+    print(f"| Row | Limit | Netlist | {' | '.join(CORNERS)} |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
+    for config, run in (("signoff/kedra.toml", a.run), ("signoff/kedra_core.toml", a.core_run)):
+        values = read_values(run)
+        for r in rows_and_limits(config):
+            print_row(r, values, NETLIST[config])
+    print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) and `signoff run"
+          f" signoff/kedra_core.toml` ({a.core_run}) at commit {commit}. Worst value over the mismatch samples where a"
+          " row has them; **unmet** marks a value outside its limit.")
+
+
+def print_row(r, values, netlist):
+    """One row of the table: the worst value at each corner."""
+    cells = []
+    for c in CORNERS:
+        xs = values.get((r["name"], c))
+        if not xs:
+            cells.append("not run" if r.get("corners") is None or c in r.get("corners", []) else "-")
+            continue
+        worst = max(xs) if r.get("max") is not None and r.get("min") is None else min(xs)
+        if r.get("min") is not None and r.get("max") is not None:
+            worst = max(xs, key=lambda x: max(r["min"] - x, x - r["max"]))
+        bad = (r.get("max") is not None and worst > r["max"]) or (r.get("min") is not None and worst < r["min"])
+        n = f" ({len(xs)} samples)" if len(xs) > 1 else ""
+        cells.append(f"{'**' if bad else ''}{worst:.4g}{' unmet**' if bad else ''}{n}")
+    print(f"| {r['name']} | {limit_text(r)} | {netlist} | {' | '.join(cells)} |")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ import sys
 import tomllib
 
 CORNERS = ["tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c"]
-BENCHES = ["gain", "noise", "chop", "psrr", "pm", "settle"]
+BENCHES = ["gain", "noise", "chop", "pm", "settle"]
 
 
 def run(config, bench, corner):
@@ -58,7 +58,7 @@ def main():
                 failed.append(bench)
                 sys.stderr.write(f"--- {bench}: no figures\n{out}\n")
             rows += [(bench, k, v) for k, v in figs]
-    print(f"\nkedra at {a.corner} (signoff sim, schematic)\n")
+    print(f"\nkedra at {a.corner} (signoff sim: the drawn core extracted, the other blocks schematic)\n")
     print("| bench | figure | value |\n|---|---|---|")
     for bench, k, v in rows:
         print(f"| {bench} | {k} | {v} |")

@@ -337,3 +337,17 @@ def test_pm_worst_pick_in_both_orders():
 
 def test_pm_missing_input_fails(tmp_path):
     assert run_script("pm.py", tmp_path).returncode != 0
+
+
+def test_pm_stage1_pole_known_answer():
+    # a single pole at 200 kHz on 36 dB: -3 dB at 200 kHz (1 kHz reference), to 1 %
+    f = np.logspace(1, 7, 241)
+    mag = 36.0 - 10 * np.log10(1 + (f / 200e3) ** 2)
+    a1, fo1 = pm.pole_khz(f, mag)
+    assert a1 == pytest.approx(36.0, abs=1e-3) and fo1 == pytest.approx(200.0, rel=0.01)
+
+
+def test_pm_stage1_pole_outside_sweep_fails():
+    f = np.logspace(1, 5, 161)
+    with pytest.raises(common.MeasureError):
+        pm.pole_khz(f, np.full_like(f, 36.0))

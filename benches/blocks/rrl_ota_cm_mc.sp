@@ -26,8 +26,9 @@ ipb  pb 0 100n
 xpb  pb pb vddb vddb sg13_lv_pmos w=1.5u l=8u
 vgn  vgn 0 {vgn_v}
 vbp  vbp 0 {vbp_v}
-vph1 ph1 0 pulse({vdd} 0 12.4u 5n 5n 12.7u 25u)
-vph2 ph2 0 pulse(0 {vdd} 12.6u 5n 5n 12.3u 25u)
+* PWL repeated, not PULSE: ngspice 45 drops PULSE breakpoints (doc/failures/pulse-breakpoints.md)
+vph1 ph1 0 pwl(0 {vdd} 12.4u {vdd} 12.405u 0 25.105u 0 25.11u {vdd} 37.4u {vdd}) r=12.4u
+vph2 ph2 0 pwl(0 0 12.6u 0 12.605u {vdd} 24.905u {vdd} 24.91u 0 37.6u 0) r=12.6u
 vcm  cm 0 {vdd/2}
 x1 vdd 0 cm cm outp outn vgn opp opn vbp ph1 ph2 nb pb rrl_ota
 .control

@@ -54,12 +54,13 @@ vgn  vgn 0 {vgn_v}
 vbp  vbp 0 {vbp_v}
 * clocks: PH1 high from t=0 (so the op has the choppers closed) to 12.4 us, then 25.11-37.4 us, ...;
 * PH2 high 12.605-24.905 us, ...; period 25 us, 195 ns between one edge's end and the next edge's start
-vph1 ph1 0 pulse({vdd} 0 12.4u 5n 5n 12.7u 25u)
-vph2 ph2 0 pulse(0 {vdd} 12.6u 5n 5n 12.3u 25u)
+* PWL repeated, not PULSE: ngspice 45 drops PULSE breakpoints (doc/failures/pulse-breakpoints.md)
+vph1 ph1 0 pwl(0 {vdd} 12.4u {vdd} 12.405u 0 25.105u 0 25.11u {vdd} 37.4u {vdd}) r=12.4u
+vph2 ph2 0 pwl(0 0 12.6u 0 12.605u {vdd} 24.905u {vdd} 24.91u 0 37.6u 0) r=12.6u
 * input: CM vdd/2, vid DC differential, vos chopped offset equivalent in series with INP (edges in the dead time)
 vcm  cm 0 {vdd/2}
 vip  inpa cm {vid/2}
-vos  inp inpa pulse({vos} {-vos} 12.5u 5n 5n 12.495u 25u)
+vos  inp inpa pwl(0 {vos} 12.5u {vos} 12.505u {-vos} 25u {-vos} 25.005u {vos} 37.5u {vos}) r=12.5u
 vin  inn cm {-vid/2}
 
 x1 vdd 0 inp inn outp outn vgn opp opn vbp ph1 ph2 nb pb rrl_ota

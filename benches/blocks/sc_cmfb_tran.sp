@@ -50,8 +50,8 @@ CLP sp 0 1p
 CLN sn 0 1p
 
 * clocks 0/vdd (scaled with the ramping supply)
-VU1 u1 0 PULSE(0 1 0 5n 5n 12.29u {tper})
-VU2 u2 0 PULSE(0 1 12.5u 5n 5n 12.29u {tper})
+VU1 u1 0 PWL(0 0 5n 1 12.295u 1 12.3u 0 25u 0) r=0   $ PWL repeated: ngspice 45 drops PULSE breakpoints (doc/failures/pulse-breakpoints.md)
+VU2 u2 0 PWL(0 0 12.5u 0 12.505u 1 24.795u 1 24.8u 0 25u 0) r=0
 BPH1 ph1 0 V = V(vddc)*V(u1)
 BPH2 ph2 0 V = V(vddc)*V(u2)
 

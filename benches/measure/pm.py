@@ -2,9 +2,11 @@
 """pm bench (AC, choppers frozen; loops.txt): for each loop, the loop gain L = -return/injected in dB and its
 continuous phase in degrees. Every unity crossing above 100 Hz is printed; a loop with other than exactly one
 crossing fails the run, and so does a transient-op fallback. pm_amp2_deg is the main loop's margin (broken between OUT and FB), pm_cmfb_deg the lower
-of the two CMFB loops' margins (each broken at its CMC net); fc_main_hz is the main loop's crossover."""
+of the two CMFB loops' margins (each broken at its CMC net); fc_main_hz is the main loop's crossover. a1_db is the
+stage-1 gain at 1 kHz and fo1_khz the frequency where it has fallen by 3 dB (the stage-1 output pole)."""
 import os
 
+import numpy as np
 
 import common as c
 
@@ -37,6 +39,19 @@ def margin(freq, mag_db, ph_deg, name):
     return cr[0]
 
 
+def pole_khz(freq, mag_db, f_ref=1e3, drop_db=3.0):
+    """(gain at f_ref in dB, the first frequency above f_ref where the gain is drop_db under it, in kHz)."""
+    i0 = int(np.argmin(np.abs(freq - f_ref)))
+    if abs(freq[i0] / f_ref - 1) > 0.1:
+        raise c.MeasureError(f"no point near {f_ref} Hz")
+    ref = mag_db[i0]
+    for i in range(i0, len(freq) - 1):
+        if mag_db[i + 1] <= ref - drop_db:
+            x = (mag_db[i] - (ref - drop_db)) / (mag_db[i] - mag_db[i + 1])
+            return float(ref), float(freq[i] * (freq[i + 1] / freq[i]) ** x) / 1e3
+    raise c.MeasureError(f"the gain does not fall {drop_db} dB below its {f_ref:g} Hz value in the sweep")
+
+
 def worst(margins):
     """The lowest margin of several loops (the pm_cmfb figure)."""
     if not margins:
@@ -46,7 +61,7 @@ def worst(margins):
 
 def main():
     c.read_log(c.run_dir())
-    names = ["frequency"] + [f"{k}_{q}" for k in LOOPS for q in ("db", "ph")]
+    names = ["frequency"] + [f"{k}_{q}" for k in LOOPS for q in ("db", "ph")] + ["a1_db"]
     w = c.read_table(os.path.join(c.run_dir(), "loops.txt"), names)
     f = w["frequency"]
     fc, pm_main = margin(f, w["main_db"], w["main_ph"], "amp2")
@@ -57,6 +72,9 @@ def main():
     c.emit("pm_cmfb1_deg", pm1, "{:.2f}")
     c.emit("pm_cmfb2_deg", pm2, "{:.2f}")
     c.emit("pm_cmfb_deg", worst([pm1, pm2]), "{:.2f}")
+    a1, fo1 = pole_khz(f, w["a1_db"])
+    c.emit("a1_db", a1, "{:.2f}")
+    c.emit("fo1_khz", fo1, "{:.1f}")
 
 
 if __name__ == "__main__":
