@@ -17,7 +17,7 @@
 *   PBT              PMOS tail gate from the bias block: the tail sets the stage-1 current
 *   CMC1             NMOS tail gate, driven by CMFB1 (nominal level NB: the tail is 72 NMOS units)
 *   PH1 PH2          chopping clocks, f_CH = 40 kHz, non-overlapping, PH1 high in the first half period
-*   RRLP             RRL pulses: the 20.48 MHz clock's high phase (24.4 ns) at T/4 and 3T/4 of every second period
+*   RRLP             RRL pulses: the 20.48 MHz clock's high phase (24.4 ns) at T/4 and 3T/4 of every period
 *   PRE              precharge, high for the first four periods after release
 *   GNP GNN GPP GPN  the pair's gates, for the op-based benches only (kedra leaves them internal)
 *
@@ -89,29 +89,32 @@ XMT TAIL CMC1 VSS VSS sg13_lv_nmos w=36u l=8u ng=6   $ NMOS tail, 72 units
 XCIP GNP GPP cap_cmim w=25.8u l=25.8u m=20           $ C_INT 20 pF
 XCIN GNN GPN cap_cmim w=25.8u l=25.8u m=20
 
-* ---- switched resistors, switched at both ends: rhigh 887 kohm (w=0.5u l=300u, 600 sq). Each 24.4 ns pulse moves
-* C_sw = t_p/R + C_body/4 = 27.5 + 7.1 fF (the body's two halves equalise between pulses and are charged apart
-* again at each pulse; one switched end would pump C_body/2). A pulse pair every second period (M = 2):
-* R_eff = M/(2 f_CH C_sw) = 720 Mohm, over the 600 Mohm that R_eff's noise allows (DR17).
+* ---- switched resistors, switched at both ends: rhigh 1.74 Mohm (w=0.5u l=588u, 1176 sq), a pulse pair every period
+* (M = 1). Each 24.4 ns pulse moves C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: the body's two halves equalise
+* between pulses and are charged apart again at each pulse (one switched end would pump C_body/2), and 588 um is
+* the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm. A pair every second period
+* (L = 300 um, 720 Mohm) met DR17's 600 Mohm but not the settle row at ff_1v32_70c: the gates' tunnelling current
+* between pairs made a sawtooth that moved the per-period residual by +-4 to 5.5 % against its 5 % band
+* (doc/failures/rrl-pair-every-second-period.md); R_eff's noise at 446 Mohm is in the noise row.
 * GN sits near VGN (0.45 V at tt, 0.60 V at ss/0C) and GP near VBP (0.45 to 0.8 V): transmission gates on both.
 XSGNPA RRP RRLP RGNPA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL end, RRL to GNP
 XSGNPB RRP RRLPB RGNPA VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGNP RGNPA RGNPB VSS rhigh w=0.5u l=300u               $ 887 kohm
+XRGNP RGNPA RGNPB VSS rhigh w=0.5u l=588u               $ 1.74 Mohm
 XSGNPC RGNPB RRLP GNP VSS sg13_lv_nmos w=0.5u l=0.13u  $ gate end
 XSGNPD RGNPB RRLPB GNP VDD sg13_lv_pmos w=0.5u l=0.13u
 XSGNNA RRN RRLP RGNNA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL to GNN
 XSGNNB RRN RRLPB RGNNA VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGNN RGNNA RGNNB VSS rhigh w=0.5u l=300u
+XRGNN RGNNA RGNNB VSS rhigh w=0.5u l=588u
 XSGNNC RGNNB RRLP GNN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSGNND RGNNB RRLPB GNN VDD sg13_lv_pmos w=0.5u l=0.13u
 XSGPPA RPP RRLP RGPPA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL (VBP-centred) to GPP
 XSGPPB RPP RRLPB RGPPA VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGPP RGPPA RGPPB VSS rhigh w=0.5u l=300u
+XRGPP RGPPA RGPPB VSS rhigh w=0.5u l=588u
 XSGPPC RGPPB RRLP GPP VSS sg13_lv_nmos w=0.5u l=0.13u
 XSGPPD RGPPB RRLPB GPP VDD sg13_lv_pmos w=0.5u l=0.13u
 XSGPNA RPN RRLP RGPNA VSS sg13_lv_nmos w=0.5u l=0.13u  $ RRL (VBP-centred) to GPN
 XSGPNB RPN RRLPB RGPNA VDD sg13_lv_pmos w=0.5u l=0.13u
-XRGPN RGPNA RGPNB VSS rhigh w=0.5u l=300u
+XRGPN RGPNA RGPNB VSS rhigh w=0.5u l=588u
 XSGPNC RGPNB RRLP GPN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSGPND RGPNB RRLPB GPN VDD sg13_lv_pmos w=0.5u l=0.13u
 

@@ -1,7 +1,7 @@
 * Frozen set-up of kedra's op-based benches (noise, pm): choppers and CMFB switches held in phase 1 (PH1 high,
 * PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
-*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 2/(2 * 40 kHz * 34.6 fF) = 720 Mohm (design note).
+*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 1/(2 * 40 kHz * 28 fF) = 446 Mohm (design note).
 *   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
 *   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
 *   the offset correction (DC) reaches the gates; frozen straight, the OTA would feed the baseband signal back to
@@ -25,7 +25,7 @@ VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VRRLP rrlp 0 0
 VPRE pre 0 0
-.param reff=7.2e8
+.param reff=4.46e8
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
 + rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
@@ -58,6 +58,11 @@ BK2 k2 0 V = v(nb) + 0.2*tanh(50*((v(outp)+v(outn))/2 - v(vcm)))
 LK2 k2 cmc2s 1e15
 CLP outp 0 2p
 CLN outn 0 2p
+* a 1e12 ohm shunt from every node to ground (ngspice's rshunt: a conductance on the matrix diagonal, no device and no
+* noise): with RRLP low each switched rhigh floats between two open switches, and the extracted core's islands made
+* the matrix singular in source stepping at ss_1v08_0c (doc/failures/frozen-op-rrl-cm-loops.md); 1e12 ohm is
+* three decades above every bias path it sits beside and 1e4 above GN's impedance at f_CH
+.options rshunt=1e12
 * starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
 .nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 * VGN and VBP move with the corner's process and temperature as much as with its supply; the three corners' op

@@ -16,7 +16,7 @@ import numpy as np
 import common as c
 
 FIRST_PAIR = 5  # 1-based period of the first RRL pulse pair: right after PRE's four periods (DR20)
-PAIR_EVERY = 2  # periods between pulse pairs (M)
+PAIR_EVERY = 1  # periods between pulse pairs (M)
 PRE_LAST = 4    # 1-based last period of PRE: O1's uncorrected differential
 
 

@@ -13,3 +13,7 @@
 - **Still open.** At the crossings ff transistors with 1.08 V and 70 C, and ff with wcs passives (build/ scratch
   configuration, outside CI), pm's later AC runs (each solves the op again) fall back to a transient op; noise
   converges there. Listed in signoff/pending (kedra_frozen_op_crossings).
+- **Then.** With the RRL resistors switched at both ends and the core extracted, noise at ss_1v08_0c stopped again:
+  "singular matrix: check nodes xopen.xcore.net_..." in source stepping, on the islands of rhigh between two open
+  switches (RRLP is low in the frozen benches). frozen.inc now sets `.options rshunt=1e12`: a 1e12 ohm conductance
+  from every node to ground on the matrix diagonal, three decades above every bias path it sits beside.
