@@ -107,6 +107,7 @@ def read_schematic(path):
 
 
 PORTS, DEV = read_schematic(SCHEMATIC)
+PROBED = ["PS", "TAIL"]  # inner nets the benches probe
 PCELLS = {}
 
 
@@ -502,9 +503,11 @@ def build():
     for net, (a, b) in extent.items():
         yt = track_y[net]
         box(TOP, "M4", a - 0.3, yt - 0.1, b + 0.3, yt + 0.1)
-    for net in PORTS:
+    # labels: every port, and the two tail nodes that the settle bench probes for headroom (a probe of an inner net
+    # survives a layout fault only where the net is labelled in the top cell)
+    for net in PORTS + PROBED:
         if net not in extent:
-            raise SystemExit(f"port {net} has no pin in the drawing")
+            raise SystemExit(f"net {net} has no pin in the drawing")
         a, _ = extent[net]
         TOP.shapes(L["M4txt"]).insert(db.DText(net, db.DTrans(db.DVector(a - 0.2, track_y[net]))))
     missing = {n for d in DEV.values() for n in d["nodes"][:3]} - {k.rstrip("^") for k in extent} - {"VSS"}

@@ -77,7 +77,8 @@ def main():
     for config, run in (("signoff/kedra.toml", a.run), ("signoff/kedra_core.toml", a.core_run)):
         values = read_values(run)
         for r in rows_and_limits(config):
-            print_row(r, values, NETLIST[config])
+            model = r["figure"].startswith("model.")
+            print_row(r, values, "model (step 3)" if model else NETLIST[config])
     print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) and `signoff run"
           f" signoff/kedra_core.toml` ({a.core_run}) at commit {commit}. Worst value over the mismatch samples where a"
           " row has them; **unmet** marks a value outside its limit.")

@@ -66,8 +66,8 @@ CLN outn 0 2p
 * starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
 .nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 * VGN and VBP move with the corner's process and temperature as much as with its supply; the three corners' op
-* values (0.60/0.48/0.34 V and 0.40/0.64/0.90 V at ss/tt/ff) lie near the lines vgnx and vbpx of vdd
-.param vgnx={0.601-1.09*(vdd-1.08)} vbpx={0.397+2.1*(vdd-1.08)}
+* values (0.606/0.483/0.343 V and 0.311/0.563/0.849 V at ss/tt/ff) lie near the lines vgnx and vbpx of vdd
+.param vgnx={0.606-1.095*(vdd-1.08)} vbpx={0.311+2.243*(vdd-1.08)}
 .nodeset v(gnp)={vgnx} v(gnn)={vgnx} v(rrp)={vgnx} v(rrn)={vgnx} v(vgn)={vgnx}
 .nodeset v(gpp)={vbpx} v(gpn)={vbpx} v(rpp)={vbpx} v(rpn)={vbpx} v(vbp)={vbpx}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28

@@ -1,0 +1,213 @@
+kedra: design review table
+==========================
+
+Every finding of kedra's design reviews, in the project's own words: the failing case, its severity, the fix, and
+the test or run that shows it with its result as measured. Three reviews were held: one of the plan before any
+circuit existed (DR1 to DR9), one of the first cut (DR10 to DR16) and one of the revision of the plan that
+followed it (DR17 to DR20); a second reading of the first cut added two cases (S1, S2).
+
+Severity: *blocking* means a locked row of the specification fails or cannot be measured without the fix; *major*
+means a row is at risk or a figure would be wrong; *minor* means a margin, a cost or a document.
+
+Where a result names "the CI run" it is the signoff run whose results table is in the README (the drawn core
+extracted, the other blocks schematic). "signoff sim" is ``signoff sim signoff/kedra.toml BENCH --corner C`` on the
+same netlists. A "scratch run" is a copy of a bench's deck changed as the row says, run by hand outside CI.
+
+.. list-table:: Review of the plan
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR1
+     - GN's common mode and GP sit outside every loop: a start from 0 V leaves them tens of mV off, the settle
+       figure misses and, with GP on the PMOS sources' gate, the stage-1 current moves.
+     - blocking
+     - PRE ties GN to VGN and GP to VBP after power-up (four periods at 40 kHz, DR20), with a start-up boost of
+       both references (doc/failures/pre-bias-too-weak.md); the PMOS tail takes the current off GP (DR12).
+     - settle bench: gn_cm_err_mv and gp_drift_mv printed; settle row; power row.
+     - GN's common mode against VGN over periods 91 to 100: see gn_cm_err_mv in the CI run's settle figures (-23.6,
+       -40.1 and -3.9 mV at tt, ss and ff in signoff sim settle). The settle row and the power row are met
+       (README).
+   * - DR2
+     - A switched rhigh is mostly a switched capacitor: its body moves charge at each pulse, so R_eff is far under
+       R/D and its noise far over plan.
+     - blocking
+     - C_sw = t_p/R + C_body/4 with the resistor switched at both ends; R and L chosen for the least C_sw
+       (design note, "RRL").
+     - noise bench with R_eff = 1/(2 f_CH C_sw) in place of the switches; settle bench prints k S.
+     - R_eff = 446 Mohm (l 588 um, 1.74 Mohm, 28 fF). Its noise: split_reff 4.2 (GP) and 3.4 (GN) nV/rtHz at tt,
+       5.0 and 4.0 at ff (signoff sim noise); k S 0.107 to 0.165 (signoff sim settle).
+   * - DR3
+     - The frozen benches leave GN and GP without a DC path: the op lands anywhere, or ngspice falls back to a
+       transient op without saying so.
+     - blocking
+     - R_eff resistors and a noiseless DC path behind 1e12 H, bounded CM keepers, nodesets, rshunt 1e12 for the
+       islands of the switched resistors; noise.py and pm.py fail the run on a transient-op fallback.
+     - noise and pm benches at three corners; pytest ``test_noise_transient_op_fails``.
+     - Both converge at the three corners with no fallback (CI run). The comparison of the frozen op with the
+       chopped steady state within 2 % (risk 5) is not done: signoff/pending, kedra_frozen_op_check.
+   * - DR4
+     - The RRL loop gain has a ceiling: a high-gain OTA slams GN every pulse.
+     - blocking
+     - A_RRL as a device ratio; k S between 0.1 and 0.5 (DR11).
+     - settle row at three corners; settle bench prints rrl_s and k_s.
+     - A_RRL 1.45/1.36 at tt (benches/blocks/rrl_ota_offset.sp); rrl_s 93 to 107, k_s 0.107 to 0.165 (signoff sim
+       settle); settle row met at three corners (README).
+   * - DR5
+     - The RRL OTA's own offset escapes S, and the ripple is triangular, not a sine.
+     - major
+     - rrl_ota chopped at input and output, so its offset alternates between the two samples and cancels;
+       ripple budgeted as a triangle.
+     - ripple row, three corners, ten mismatch samples each; rrl_ota block bench with 5 mV at its input.
+     - Block bench: 5 mV of OTA offset leaves 0.5 to 4.1 uV in the pulse-pair average over corners
+       (benches/blocks/rrl_ota_offset.sp). Ripple row: README (CI run).
+   * - DR6
+     - The CM keeper of the op-based benches resonates and gives false unity crossings.
+     - major
+     - Bounded gain keeper through 1e15 H; loops broken by Middlebrook's double injection; the pm script searches
+       above 100 Hz and fails a loop with other than one crossing.
+     - pm bench; pytest ``test_pm_two_crossings_fail``.
+     - One crossing per loop at the three corners (CI run); the pytest case passes.
+   * - DR7
+     - amp2's bandwidth has no upper bound: past the stage-1 pole the main loop has no margin.
+     - blocking
+     - amp2's unity-gain frequency set so the main loop crosses near 0.3 to 0.45 f_CH.
+     - pm bench prints fc_main_hz at three corners.
+     - 11.9, 10.2 and 12.8 kHz at tt, ss and ff (0.30, 0.26, 0.32 f_CH) with 88, 94 and 82 deg (signoff sim pm).
+       ss is under 0.3 f_CH: signoff/pending, kedra_main_loop_fc_ss.
+   * - DR8
+     - The offset budget at ff is 28 uV, not 21: amp2's offset through 0.83 A1.
+     - major
+     - sigma(V_os2) at most 0.45 mV; stage-1 output pole at least 4 f_CH.
+     - offset row (three corners, ten samples); amp2 block mismatch run; pm bench prints the stage-1 pole.
+     - amp2: sigma 0.31 mV at tt, 0.32 at ff, ten seeds (benches/blocks/amp2_offset.sp). Stage-1 pole 211 to
+       308 kHz (signoff sim pm). A1 is 37.3 dB at ff, under the 40 dB the budget assumed; the offset row: README.
+   * - DR9
+     - Smaller corrections: the PSRR limit at the output, CH1's noise at 70 C, CI time.
+     - minor
+     - The chop bench prints its DFT floor; CH1 sized for 5.2 nV/rtHz; .ci/run prints its times.
+     - chop bench; noise bench; CI log.
+     - psrr_floor_uv in the CI run's chop figures; split_ch1 3.2 nV/rtHz at ff, 11.5 at ss (R_on at 0 C);
+       the CI log's wall and summed times (README).
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR10
+     - The noise is set by the gates (flicker, tunnelling-current shot noise), and amp2 is counted at the wrong
+       frequency: noise 31.5 nV/rtHz at ff in the first cut.
+     - blocking
+     - f_CH = 40 kHz; the noise figure refers the front end at O1 around f_CH and adds amp2's baseband noise
+       through A1; amp2 re-sized for its in-band flicker; the project row vn_10hz.
+     - noise row at three corners, schematic and extracted; device split per corner (design note); row vn_10hz.
+     - Noise row met at three corners on the extracted core (README). vn_10hz: 25.07 at ff against 25 in
+       signoff sim noise (signoff/pending, with three attempts in doc/failures/amp2-flicker-10hz.md); CI run:
+       README.
+   * - DR11
+     - The settle figure asks for 0.2 % of the first error, and the loop was too slow (k S 0.048).
+     - blocking
+     - A_RRL 1.45; k S between 0.1 and 0.5; a pulse pair every period.
+     - settle row at three corners; k S printed.
+     - Settle row met at three corners (README). On the way, two causes of a wandering residual were found and
+       fixed: ngspice's PULSE sources skipped RRL pulses (doc/failures/pulse-breakpoints.md), and the RRL OTA's CM
+       loop rang through VGN (doc/failures/rrl-cm-loop-rang-on-vgn.md).
+   * - DR12
+     - The stage-1 current follows GP, a gate held through a gigaohm: power moved from 9.5 to 10.8 uW over a run.
+     - blocking
+     - A PMOS tail from the mirror tree sets the current; CMFB1 on the NMOS tail; VBP's replica with the tail's
+       drop.
+     - A 240-period settle run at tt outside CI: the stage-1 current within 2 % from period 60 to 240; power row;
+       headroom printed at ss and ff.
+     - 240-period scratch run at tt (design note, "Stage-1 current over 240 periods"): the PMOS tail's current
+       stays within 0.057 % of 6.94 uA from period 60 to 240 while GP's common mode drifts 6.4 mV. Power row met
+       (README); vds_*_mv in the CI run's settle figures.
+   * - DR13
+     - The timing logic cannot make a 10 ns RRL pulse from a 20.48 MHz clock.
+     - blocking
+     - RRLP is the clock's high phase, 24.4 ns, at T/4 and 3T/4; the switched resistor re-derived for it.
+     - settle and noise benches with 24.4 ns pulses.
+     - All chopped benches use 24.4 ns (benches/common/supply_clocks.inc); R_eff 446 Mohm for it (DR2).
+   * - DR14
+     - The benches drive the amplifier from ideal sources: no source impedance, ideal clock edges.
+     - major
+     - 1 kohm a side at the input (noiseless in the noise figure); each clock through sg13g2_inv_1 from vdd.
+     - every chopped bench; the gain row with them.
+     - Gain row met at three corners with them (README).
+   * - DR15
+     - Files that only run on one machine, a review table that points outside the project, plots that need a
+       package the set-up does not install.
+     - minor
+     - Block benches run from the project's root (``make block BENCH=...``); this table; matplotlib and klayout
+       in requirements.txt.
+     - a clean clone running ``make block`` and ``make plots``.
+     - ``make block BENCH=sc_cmfb_tran`` runs from the root (cm_final_mv 3.79); ``make plots`` made the README's
+       plots from the CI run's folder.
+   * - DR16
+     - CI time on a 2-core machine: 3.2 CPU-hours of chopped runs in the first cut.
+     - major
+     - 2.5 ms runs; one mismatch run serves offset, ripple and PSRR (DR19); .ci/run prints wall and summed time.
+     - the CI log.
+     - README (wall and summed run time of the CI run).
+   * - S1
+     - GP's bias resistors undo half of the RRL's correction (second reading of the first cut).
+     - major
+     - The RRL OTA's second output pair, centred on VBP, drives GP's switched resistors.
+     - Project row rrl_gp_share_tt (GP's final differential over GN's, at least 0.8).
+     - 1.43 at tt in signoff sim settle; CI run: README.
+   * - S2
+     - The timing logic has no input that tells it when to start PRE.
+     - major
+     - rst_n holds PRE high and RRLP low; PRE counted four periods from the release (design note, "Timing logic").
+     - the timing logic's bench (step 3).
+     - Not built yet: signoff/pending, kedra_timing_reset.
+
+.. list-table:: Review of the revision for step 2
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR17
+     - At ff the revised noise estimate still misses once R_eff and amp2 are counted as built (25.0 to 25.2).
+     - blocking
+     - More stage-1 current (3.6 uA a side) and C_INT at 20 pF; R_eff kept as high as the settle row allows; the
+       device split redone at three corners.
+     - device split at three corners (design note); noise row, schematic and extracted.
+     - Noise row met at three corners, extracted (README). R_eff is 446 Mohm, under the 600 Mohm asked for: with
+       720 Mohm the settle row failed at ff (doc/failures/rrl-pair-every-second-period.md).
+   * - DR18
+     - A lower VBP starves GP's PMOS switches and the RRL OTA's VBP-referred stack at ss.
+     - major
+     - Transmission gates on GP (RRL and PRE); the tail's drop sized for V_DSsat + 50 mV; rrl_ota's stack re-checked.
+     - headroom printed from the chopped run at ss (settle bench, periods 61 to 100).
+     - vds_ptail_mv 366 at ss, 205 at ff (signoff sim settle); rrl_ota least V_DS - V_DSsat 104 mV at ss,
+       -6 mV at ff on a cascode device (benches/blocks/rrl_ota_offset.sp); CI run: README.
+   * - DR19
+     - 40 kHz does not shorten a chopped run: 68 runs stay near 3 CPU-hours.
+     - major
+     - The chop bench carries the supply tone and gives offset, ripple and PSRR from one mismatch run; amp2's
+       series stacks thinned (83 devices to 32).
+     - the CI log.
+     - 38 chopped runs; the CI run's times: README.
+   * - DR20
+     - Two periods of PRE at 40 kHz leave GN unsettled.
+     - blocking
+     - PRE for four periods; first pulse pair in period 5; the references boosted during PRE.
+     - GN's common mode against VGN printed by the settle bench at three corners.
+     - gn_cm_err_mv in the CI run's settle figures (DR1).

@@ -4,117 +4,185 @@ What kedra changes from the published design it follows, and the capacitor netwo
 re-derived from the noise and loop-gain equations, with the numbers that the blocks in `ip/` use. The published
 design is Hu, Lin and Gupta, "A 197.1-uW Wireless Sensor SoC With an Energy-Efficient Analog Front-End and a
 Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III (cited below as "the paper"; III-B is the circuit,
-III-C the capacitor-network model, III-D the noise analysis). Figures measured here name the run that made them;
-an estimate says so.
+III-C the capacitor-network model, III-D the noise analysis). Figures measured here name the run that made them:
+"signoff sim" is `signoff sim signoff/kedra.toml BENCH --corner C` on this step's netlists with the drawn core
+extracted (capacitance) and the other blocks schematic; "CI run" is the signoff run whose table is in the README;
+a "scratch run" is a copy of a bench's deck, changed as it says, run by hand outside CI; an estimate says so.
 
 ## What changed from the paper
 
 | | the paper (130 nm) | kedra (IHP SG13G2, sg13_lv) | why |
 |---|---|---|---|
 | supplies | stage 1 at 0.5 V (AVDDL), stage 2 at 1 V (AVDDH) | one supply, 1.08 to 1.32 V | the specification; headroom at ss_1v08_0c, 0 C |
-| second stage | folded cascode, dominant pole at its output, no Miller C | Miller two-stage with a low-gm degenerated input (`ip/amp2.spice`) | a folded cascode does not fit the swing at 1.08 V with a chopper in front; the main-loop crossover is amp2's unity-gain frequency (beta A1 about 1) and must sit at 0.3 to 0.45 f_CH (DR7) |
-| CMFB | not described | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2's sinks) | no static current; the tail is the only current set by a loop, as in the paper's Fig. 4(a) |
-| RRL feedback | integrated error onto the NMOS gates only; PMOS gates to V_BP through switched resistors | the RRL OTA has a second output pair centred on VBP, so GP gets the same differential correction as GN (second review, case 1) | with GP returned to VBP, only gm_N cancels the offset at DC and GP's slow return through R_eff C_INT undoes half of the correction (doc/review.md) |
-| R_eff | R/D | R_eff = M/(2 f_CH C_sw), C_sw = t_p/R + C_R,end | the rhigh body capacitance moves charge on every pulse (DR2) |
-| precharge | none | PRE: GN to VGN, GP to VBP for two periods | GN's common mode and GP sit outside every loop (DR1) |
-| f_CH | 20 kHz | 20 kHz | kept |
-| RRL OTA | chopped amplifiers (paper Fig. 5) | chopped at input and output by PH1/PH2, gain about 0.55 as a device ratio | its own offset cancels in the pulse pair (DR5); A_RRL bounded so that k S stays small (DR4) |
+| f_CH | 20 kHz | 40 kHz (T = 25 us; 20.48 MHz / 512) | the gates' flicker and tunnelling-current noise at f_CH fall with 1/f_CH (DR10) |
+| stage-1 current | NMOS tail under the pair, PMOS sources on the supply (III-B) | a PMOS tail above the PMOS pair sets the current from the mirror tree; CMFB1 trims the NMOS tail | GP hangs on R_eff; its common mode, moved by gate tunnelling current, set the current (DR12) |
+| second stage | folded cascode, dominant pole at its output, no Miller C | Miller two-stage, NMOS input in weak inversion, degenerated PMOS loads (`ip/amp2.spice`) | a folded cascode does not fit the swing at 1.08 V with a chopper in front; the main-loop crossover is about beta A1 times amp2's unity-gain frequency and must sit near 0.3 to 0.45 f_CH (DR7); amp2's flicker stays at baseband (DR10) |
+| CMFB | not described | switched-capacitor CMFB, on O1 (into the NMOS tail) and on the output (into amp2's CMC) | no static current |
+| RRL feedback | integrated error onto the NMOS gates only; PMOS gates to V_BP through switched resistors | the RRL OTA has a second output pair centred on VBP, so GP gets the same differential correction as GN | with GP returned to VBP, GP's slow return through R_eff undoes half of the correction (second review, case 1) |
+| R_eff | R/D | R_eff = 1/(2 f_CH C_sw), C_sw = t_p/R + C_body/4, rhigh switched at both ends | the rhigh body moves charge on every pulse (DR2); a pulse is the logic clock's high phase, 24.4 ns (DR13) |
+| precharge | none | PRE: GN to VGN and GP to VBP for four periods, with a start-up boost of both references | GN's and GP's common modes sit outside every loop (DR1, DR20) |
+| RRL OTA | chopped amplifiers (paper Fig. 5) | chopped at input and output, A_RRL about 1.4 as a current ratio | its own offset cancels in the pulse pair (DR5); k S between 0.1 and 0.5 (DR11) |
+
+## Chopping frequency and the RRL pulse
+
+f_CH = 40 kHz: PH1 high in the first half period, PH2 in the second, 5 ns edges and 200 ns between them. The gain
+and PSRR tone is f_CH/20 = 2 kHz, and a chopped bench runs 100 periods, 2.5 ms. RRLP is the 20.48 MHz clock's high
+phase, 24.4 ns, at T/4 and 3T/4 of every period from period 5 (the first after PRE's four). The benches make the
+clocks from PWL sources repeated with r=0: ngspice 45 dropped the breakpoints of PULSE sources and stepped over 17
+of 96 RRL pulses and 15 of 100 PH1 edges in a bare deck (doc/failures/pulse-breakpoints.md). Each clock reaches
+the amplifier through a kit inverter, sg13g2_inv_1, supplied from vdd, and each input through 1 kohm (DR14).
 
 ## Capacitor network
 
 The paper's model (III-C): the input sees C_S, C_F and C_P1 at GN; the PMOS gate couples through C_INT against
-C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + 2 C_P2).
+C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + C_P2).
 
-- Gain C_S/C_F = 100: one cap_cmim unit of 8.165 x 8.165 um (101 fF, measured in an AC run of the kit's model)
-  is C_F; C_S is 100 units (10.1 pF). The noise divider (C_S + C_F + C_par)/C_S with C_par = C_gg,N (0.3 pF)
-  plus 60 fF of wire load is 1.04.
-- C_INT = 10 pF a side (100 units). The stage-1 PMOS (w 128 um, l 2 um) has C_gg about 1.1 pF, so
-  C_INT/(C_INT + C_P2) = 0.90 (the paper's 2C_P2 counts the differential pair of gates). 10 pF rather than the
-  plan's 5 also lowers GP's impedance at f_CH, where R_eff's noise and the PMOS gate-current noise land
-  (doc/failures/noise-over-limit.md).
-- The switched resistors: see "RRL" below.
+- Gain C_S/C_F = 100 from one cap_cmim unit of 8.165 x 8.165 um (101 fF): C_F is one unit a side, C_S 100. The
+  drawn core's row core_cs_cf_ratio measures 100.3 on the extracted core at the three corners (CI run).
+- C_INT = 20 pF a side (20 units of 25.8 um). DR17's ff levers: 22.87 nV/rtHz with 20 pF against 23.75 with
+  10 pF (at O1, 40 kHz, first cut). Its top plate is on GN and its bottom plate (the substrate parasitic) on GP,
+  where it adds to GP's 5 pF (gate and Miller) rather than to the noise divider on GN.
+- GP's coupling: C_INT/(C_INT + C_P2) is 0.79, not the 0.95 that the PMOS gate alone gives: the PMOS pair's
+  gate-drain overlap is multiplied by A1 (Miller), about 4 pF on GP. Measured in a scratch AC run of the frozen
+  deck at 2 kHz, tt: (GPP-GPN)/(GNP-GNN) = 0.787 and A1 = 66.7.
 
-## Noise (the paper's III-D, with the kit's noise factors)
+## Stage 1
 
-v_n^2 = ((C_S + C_F + C_par)/C_S)^2 x [ 2 x 4kT (gamma_N gm_N + gamma_P gm_P) / Gm^2 + CH1 + RRL + flicker ]
+Push-pull pair at 3.6 uA a side, set by a PMOS tail (72 units of w 1.33 um, l 2 um at PBT, 7.2 uA) above the PMOS
+pair; the NMOS tail below (72 units of w 0.5 um, l 8 um) is driven by CMFB1, which keeps O1's common mode at vdd/2.
+The PMOS pair sits in its own well on its source node PS. NMOS w 30 um, l 4 um (120 nA/um, gm/ID about 23); PMOS
+w 128 um, l 2 um (28 nA/um, gm/ID about 24). The published design has a tail on the NMOS side only (III-B); the
+PMOS tail is added because GP's common mode moves with gate current through R_eff (DR12), and it lifts PSRR.
 
-- The kit's thermal noise factor, from the `gamma` column of `make tables`: 0.70 (NMOS) and 1.27 (PMOS) in weak
-  inversion, so the PMOS half is the noisier.
-- At 3 uA a side (tables, L = 4 um NMOS at gm/ID 23, L = 2 um PMOS at gm/ID 25): gm_N about 69 uS, gm_P about
-  75 uS, Gm = 69 + 0.9 x 75 = 136 uS; the pair's thermal noise is 2 x 4kT (0.70 x 69u + 1.27 x 75u)/(136u)^2 =
-  (15 nV/rtHz)^2 at 27 C (estimate). The kit adds flicker at f_CH about as large as the thermal noise and shot
-  noise of the gate tunnelling current; the noise bench at tt attributes 19.1 nV/rtHz to the PMOS pair and 12.6
-  to the NMOS pair (doc/failures/noise-over-limit.md).
-- CH1 (transmission gates, w 8/16 um): R_on 530 ohm at tt, 200 ohm at ff/70 C, 4.5 kohm at ss/0 C, from a DC
-  sweep of one gate at vdd/2: 4.2, 3.5 and 11 nV/rtHz for the two switches in the signal path.
-- RRL: four R_eff of 1.0 Gohm: each puts sqrt(4kT/R_eff) into GN or GP; at f_CH it gives about 3 nV/rtHz a
-  resistor on C_S, about 6 nV/rtHz for the four (estimate).
+Device values from a scratch op of the frozen noise deck, schematic, tt: gm_N 79.2 uS, gds_N 2.08 uS, gm_P 90.8 uS,
+gds_P 0.18 uS, C_gg 0.46 pF (NMOS) and 1.0 pF (PMOS). The pm bench prints A1 and the stage-1 output pole:
+36.2 dB and 263 kHz at tt, 34.6 dB and 308 kHz at ss, 37.3 dB and 211 kHz at ff (signoff sim pm), the pole over
+4 f_CH = 160 kHz at every corner (DR10).
 
-The plan's 2 uA a side gave 18 nV/rtHz for the pair alone and left no room (doc/failures/pmos-flicker-at-fch.md);
-3 uA a side costs 2.4 uW more and keeps the total under 11 uW (power_uw at tt in the README). The noise row is
-still unmet (25.7 nV/rtHz at tt, 31.5 at ff): see the README and signoff/pending.
+Headroom. VBP is a replica of the PMOS pair at its density with its source 2.4 Mohm x 100 nA = 0.24 V under VDD
+(0.30 V at wcs, 0.18 V at bcs): that is the PMOS tail's V_SD when GP sits at VBP. With 1.8 Mohm the tail kept only
+131 mV at ff_1v32_70c (bcs), against a V_DSsat of about 120 mV hot. VGN is a replica of the NMOS at its density
+over 667 kohm x 300 nA = 0.2 V, the NMOS tail's V_DS. The settle bench prints each stage-1 device's least V_DS over
+periods 61 to 100 of the chopped run (DR18); the figures at the three corners are in the CI run (vds_*_mv).
 
-## Stage-1 gain, RRL and S
+### Stage-1 current over 240 periods (DR12)
 
-A1 = Gm/(gds_N + gds_P). The NMOS sets it: gm/gds 55 at L = 4 um and VDS = 0.6 V in the tables, about 36 at the
-0.3 V it sees in the circuit; the PMOS (gm/gds 640) hardly counts. A1 is therefore about 70 at tt (op of a
-scratch copy of the noise bench with the first cut's w 64 um PMOS, device values printed by ngspice: gm_N 69 uS,
-gds_N 1.9 uS, gm_P 71 uS, gds_P 0.11 uS).
+A scratch copy of the settle deck at tt_1v20_27c with the core schematic (so that the tails' currents can be
+probed by device name) and the transient stretched to 6 ms, 240 periods: the PMOS tail's current over periods 60 to
+240 stays between 6.9406 and 6.9446 uA, a spread of 0.057 % against DR12's 2 %, while GP's common mode drifts from
+570.9 to 577.2 mV (gate tunnelling current through R_eff). The NMOS tail carries the same current (CMFB1), and O1's
+common mode stays within 0.1 mV. The current is 6.94 uA rather than the 7.2 uA of 72 tail units: the tail sits at
+0.29 V of V_SD against its diode's 0.5 V.
 
-S = 1 + A1 A_RRL, A_RRL = 0.54 (rrl_ota, benches/blocks/rrl_ota_offset.sp): S is about 39 by this estimate, below
-the plan's 60 to 100; the settle bench measures the suppression of O1's differential directly (rrl_s, about 34
-at ss). S bounds the ripple through v_e = V_os1/S; the ripple row holds with it (README).
+## Noise: where the chopped amplifier puts each source
 
-RRL pulses: 10 ns at T/4 and 3T/4 of every period (M = 1). C_sw = t_p/R + C_R,end. For rhigh of w 0.5 um the body
-is about 0.095 fF per um of length (0.09 fF/um^2 area and 0.025 fF/um edge), half of it at the switch end, and R
-is 2957 ohm per um; C_sw(L) = t_p/(2957 L) + 0.0475 fF L is least at L = sqrt(t_p/(2957 x 0.0475f)) = 267 um for
-10 ns: R = 790 kohm, C_sw = 12.7 + 12.7 = 25 fF, R_eff = 1/(2 f_CH C_sw) = 1.0 Gohm. Per pulse the RRL corrects
-k S of the error with k = C_sw/C_eff (C_eff about 15 pF at GN): k = 0.0017 and k S about 0.07, far under the
-0.5 of DR4.
+In the chopped amplifier every source ahead of CH2 is demodulated from around f_CH, while amp2's noise stays at
+baseband and is divided by A1 (DR10). The noise bench (`benches/noise.sp`, choppers frozen in PH1) therefore runs
+`.noise` with per-device summaries and benches/measure/noise.py combines them:
+
+- fe_nv: the front end (every device but amp2's) referred to the input at O1 over 0.95 to 1.05 f_CH;
+- amp2_bb_nv: amp2's own noise over 0.1 to 2 kHz, referred to its own input by a second input source (the 0 V
+  source VA2 in series with amp2's input in kedra_open), then to the amplifier's input by k = (VA2 -> OUT)/
+  (VIN -> OUT) at 2 kHz (0.024 to 0.029, so 1/k is about 40);
+- vn_nv = sqrt(fe^2 + amp2_bb^2), the noise row's figure; vn_out_nv, the first cut's output-referred figure, for
+  information;
+- vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2), the in-band density at 10 Hz with amp2's flicker, the project's row
+  vn_10hz. Its limit is the specification's 25 nV/rtHz: the specification's floor is the amplifier's headline
+  density, and a biopotential signal lives at 0.5 to 150 Hz, so the floor must hold in band as well as at f_CH.
+  At 10 Hz the frozen loop is not the chopped one (the gates' tunnelling conductance cuts its beta A1 below a few
+  tens of hertz), hence the referral through VA2 (doc/failures/amp2-10hz-frozen-loop.md).
+
+The 1 kohm source resistors are noiseless in this bench (DR14).
+
+Device split, referred to the input at O1 over 38 to 42 kHz (nV/rtHz), from signoff sim noise with the core
+schematic (`--schematic`, where device names survive) at the three corners: see the table "Noise split" at the end
+of this note. The extracted core adds about 1 nV/rtHz at every corner, through GN's wire load (450 fF a side,
+100 fF between GNP and GNN) and the Miller of the pair.
+
+amp2's input is an NMOS pair (the kit's NMOS has 0.6 of the PMOS's flicker voltage per root area at 10 Hz) of
+640 um^2, and its PMOS loads are degenerated by 800 um of rhigh, which cut their flicker share at 10 Hz from
+51 % to 6 % at tt: 290, 285 and 312 nV/rtHz at its input at 10 Hz at tt, ss and ff (benches/blocks/amp2_noise.sp).
+
+## RRL: A_RRL, S, the switched resistor, k S
+
+S = 1 + A1 A_RRL. rrl_ota gives A_RRL = 1.45 (OUT pair, centred on VGN) and 1.36 (OP pair, centred on VBP) at tt,
+1.29 to 1.44 over corners (benches/blocks/rrl_ota_offset.sp): each side's 50 nA splits into a fixed 20 nA and
+30 nA in the diode load, so the gain is a current ratio of like devices in weak inversion. The settle bench
+measures S as rrl_s (O1's differential in the last PRE period over its final value): 107 at tt, 93 at ss, 100 at
+ff (signoff sim settle).
+
+Switched resistor: rhigh of w 0.5 um, l 588 um (1.74 Mohm) with a transmission gate at each end, a pair of 24.4 ns
+pulses every period. C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: between pulses the body's two lumped halves
+equalise through R and each pulse charges them apart again (with one end switched, C_body/2 would be pumped), and
+588 um is the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm. This is under DR17's
+600 Mohm: a pair every second period with 300 um (720 Mohm) met it but not the settle row at ff, where the gates'
+tunnelling current made a sawtooth between pairs that moved the per-period residual by 4 to 5.5 % against its
+5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise at 446 Mohm is in the noise row: split_reff
+5.0 (GP) and 4.0 (GN) nV/rtHz at ff (signoff sim noise).
+
+k S, printed by the settle bench from the error's decay: 0.121 at tt, 0.107 at ss, 0.165 at ff (signoff sim
+settle), inside DR11's 0.1 to 0.5. GP's correction counts twice as much as C_sw/C_S suggests: GP sees C_INT in
+series with GN and only its own 5 pF to ground, so the OP pair moves the stage-1 current as much as the OUT pair.
 
 ## Main loop and amp2
 
-beta = C_F/(C_S + C_F + C_par) = 1/104, beta A1 about 0.5 to 0.7; the loop gain is beta A1 A2(f) and crosses at
-about beta A1 f_u2. amp2's unity-gain frequency is therefore 15 kHz (C_c = 5.6 pF on its 0.5 uS input), above the
-0.3 to 0.45 f_CH window: the pm bench measures the crossover at 6.9 kHz at tt, 6.3 at ss and 7.2 at ff
-(0.32 to 0.36 f_CH, DR7), with 91 to 94 degrees of margin. With C_c = 11.2 pF it crossed at 3.7 kHz.
+beta = C_F/(C_S + C_F + C_par) with C_par including C_INT in series with GP's 5 pF; beta A1 about 0.42 at tt (the
+VA2 factor). amp2's unity-gain frequency is 31 kHz (C_c 8.44 pF a side on a 1.6 uS input), so the main loop
+crosses at 11.9 kHz at tt, 10.2 at ss and 12.8 at ff (0.26 to 0.32 f_CH) with 88, 94 and 82 degrees of margin
+(signoff sim pm). At ss the crossover is under the plan's 0.3 f_CH (signoff/pending, kedra_main_loop_fc_ss); the
+gain row holds there.
 
-## Bias
+## Bias and start-up
 
-IBIAS (200 nA) into two NMOS units (w 0.5 um, l 8 um, 100 nA each): NB. One NMOS unit into a PMOS unit
-(w 1.5 um, l 8 um): PB. VBP: a 1/30 replica of the stage-1 PMOS at 100 nA. VGN: a 1/10 replica of the stage-1
-NMOS at 300 nA over a 667 kohm rhigh (0.2 V, the tail's VDS). VCM: two 4 Mohm rhigh. The stage-1 tail is 60 NMOS
-units, so CMFB1's reference VBIAS is NB itself; amp2's sinks are NMOS units too (CMFB2's VBIAS = NB).
+IBIAS (200 nA) into two NMOS units (w 0.5 um, l 8 um): NB. One NMOS unit into a PMOS unit (w 1.5 um, l 8 um): PB.
+PBT: one NMOS unit into a diode unit of the PMOS tail. VBP and VGN: replicas as under "Stage 1". VCM: two 8 Mohm
+rhigh (75 nA). VGN and VBP have 10 pF each: with 600 fF, VGN followed the RRL OTA's replica gates (1.2 pF) and the
+OTA's CM loop rang at 70 kHz in the whole amplifier (doc/failures/rrl-cm-loop-rang-on-vgn.md).
+
+PRE ties GN (C_S and C_INT, about 30 pF a side) to VGN and GP (about 21 pF a side) to VBP for the first four
+periods. The 300 nA and 100 nA replicas could not charge that in 100 us (VBP 150 mV off at ss when PRE ended;
+doc/failures/pre-bias-too-weak.md), so during PRE N copies of each replica branch (m = N of the branch's own
+devices: 6 for VGN, 8 for VBP, 1.8 and 0.8 uA) join it through a transmission gate. The settle bench prints GN's
+common mode against VGN over periods 91 to 100 (gn_cm_err_mv: -23.6, -40.1 and -3.9 mV at tt, ss and ff, signoff sim
+settle): the rest is the gate tunnelling current through R_eff and PRE's charge injection, outside every loop.
 
 ## Benches that stand in for the clocks
 
 The op-based benches (noise, pm) replace what only the clocks give at DC (benches/common/frozen.inc): R_eff
-resistors, CM keepers and a 1 Tohm DC path for the main loop. Two departures from the plan, each with its failure
-note: the CM keeper is a gain keeper through 1e15 H rather than a 5e-15 S VCCS
-(doc/failures/cm-keeper-gate-leakage.md), and the gates get a noiseless DC path behind 1e12 H beside R_eff so
-that the op converges (doc/failures/frozen-op-convergence.md). The pm bench breaks each loop by Middlebrook's
-double injection, so neither side of a break needs to be ideal.
+resistors (446 Mohm), bounded CM keepers through 1e15 H, a noiseless DC path for the gates behind 1e12 H, nodesets
+on lines of vdd through the three corners' op values (VGN, VBP and the RRL OTA's inner CM nodes), and a 1e12 ohm
+rshunt for the switched-resistor islands that float between open switches
+(doc/failures/frozen-op-convergence.md, doc/failures/frozen-op-rrl-cm-loops.md). The pm bench breaks each loop by
+Middlebrook's double injection.
+
+## The drawn core
+
+`layout/kedra_core.py` (`make core`) reads the device sizes from ip/kedra_core.spice and draws every device from
+the kit's PCells through the klayout module, placed and wired by the script: an NMOS row and a PMOS row (P side
+left, N side mirrored right; the input pairs common-centroid ABBA with dummies, the tails split on both sides),
+a wiring channel between them with the clocks in two groups behind VSS and VDD shields and the sensitive pairs
+nested P..N between shields, the C_S/C_F unit array (C_F in the centre, rows AABBBBAA, a dummy ring) and the C_INT
+array (rows ABBA BAAB). Each rhigh is 12 straight segments in series. `layout/coupling.py` checks the extracted
+netlist: every clock's coupling to the two members of each sensitive pair within 0.5 fF of each other. The first
+drawing had 40 fF from PH1 to FBN only, which kicked the output by 21 mV at every PH1 edge and made the ripple and
+offset rows fail by 4 (before the shields: 186 to 204 uV of ripple at tt, ten samples, signoff sim chop; after:
+2.2 to 18.3). The core is 324.5 x 337.5 um (0.110 mm^2); DRC clean and LVS matched (CI run).
 
 ## Timing logic (step 3, not built yet): the rule it must keep
 
-`rtl/kedra_timing.sv` will make PH1, PH2, RRLP and PRE from the 20.48 MHz clock. It gets an active-low reset
-input `rst_n` (second review, case 2): while `rst_n` is low, PRE is high and RRLP low (PH1/PH2 may run or rest
-with PH1 high). The user releases `rst_n` only with vdd in range (at least 1.08 V) and the clock running; PRE
-stays high for two whole chopping periods counted from the release, and the first RRL pulse pair follows in the
-next period. Flip-flops that power up in any state must therefore still give a full PRE after the release. Until
-it is built, the benches drive PRE from an ideal source (benches/common/supply_clocks.inc) and the case stands in
-signoff/pending.
+`rtl/kedra_timing.sv` will make PH1, PH2, RRLP and PRE from the 20.48 MHz clock (512 cycles a period). It gets an
+active-low reset input `rst_n` (second review, case 2): while `rst_n` is low, PRE is high and RRLP low (PH1/PH2
+may run or rest with PH1 high). The user releases `rst_n` only with vdd in range (at least 1.08 V) and the clock
+running; PRE stays high for four whole chopping periods counted from the release (DR20), and the first RRL pulse
+pair follows in the next period, then a pair every period: the clock's high phase starting at cycles 128 and 384
+of the period. Flip-flops that power up in any state must still give a full PRE after the release. The benches
+drive the clocks from timed sources (benches/common/supply_clocks.inc) until the logic is built.
 
 ## Simulation time
 
-A chopped bench (100 periods from power-up, every transistor of the amplifier) took 182 s for the gain deck at
-tt_1v20_27c with gear, reltol 1e-3 and a 1 us maximum step, and 408 s with reltol 1e-4 and 0.2 us, both while six
-such runs shared the 8 cores of this machine (`/usr/bin/time` on scratch copies of the deck). The looser setting
-moved gain_db by 0.005 dB and offset_uv by 0.005 uV, and raised ripple_uv on one mismatch sample from 3.0 to 4.6 uV
-(pessimistic), so the chopped decks use it, with the maximum step then cut to 0.5 us for the ss start-ups
-(doc/failures/ss-startup-timestep.md; an ss chop sample took 153 s). In the first full `signoff run` the spec
-check's 66 chopped runs took 125 to 187 s each, 26 minutes in all on 8 cores. The locked rows and the faults need
-68 chopped runs (gain 3 + chop 30 + psrr 30 + settle 3, and one rerun each for the two faults aimed at gain_tt and
-rrl_suppression_tt) and a few AC and .noise runs. The clean-clone CI run at commit ca1d818 took 1620 s on this 8-core machine (spec
-check 1437 s, faults 178 s). The chopped runs hold about 68 x 170 s = 3.2 CPU-hours, so a 2-core machine needs
-about 100 minutes: inside CI's 2 hours, but not by much (listed as kedra_ci_time in signoff/pending); `.ci/run` prints the total of each CI run.
+A chopped run is about 2.5 ms of simulated time with every clock edge resolved. In this step's signoff sim runs a
+gain or chop run took 3 to 4 minutes, a settle run (reltol 1e-4, which its 5 % band on a residual of about 2.5 mV
+needs) about 8 minutes, on this 8-core machine with other runs sharing it. The locked rows and the faults need
+38 chopped runs (gain 3, chop 30 with offset, ripple and PSRR from one mismatch run (DR19), settle 3, and the two
+faults aimed at gain_tt and rrl_suppression_tt); `.ci/run` prints the wall time and the summed run time of the
+simulations (DR16), and the CI run's are in the README.
