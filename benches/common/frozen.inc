@@ -63,6 +63,11 @@ CLN outn 0 2p
 * the matrix singular in source stepping at ss_1v08_0c (doc/failures/frozen-op-rrl-cm-loops.md); 1e12 ohm is
 * three decades above every bias path it sits beside and 1e4 above GN's impedance at f_CH
 .options rshunt=1e12
+* gmin 1e-11 S (ngspice's default is 1e-12) beside every junction: with it the op converges by Newton at the three
+* corners with the core schematic as well as extracted; without it the schematic noise run at ff_1v32_70c fell back
+* to a transient op in its later analyses (each .noise and .ac solves the op again). 1e-11 S is 100 Gohm, 0.5 % of
+* R_eff's conductance on GN and noiseless
+.options gmin=1e-11
 * starting guesses for the op (Newton does not find it from zero through the high-gain CM and RRL loops)
 .nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 * VGN and VBP move with the corner's process and temperature as much as with its supply; the three corners' op

@@ -186,3 +186,49 @@ needs) about 8 minutes, on this 8-core machine with other runs sharing it. The l
 38 chopped runs (gain 3, chop 30 with offset, ripple and PSRR from one mismatch run (DR19), settle 3, and the two
 faults aimed at gain_tt and rrl_suppression_tt); `.ci/run` prints the wall time and the summed run time of the
 simulations (DR16), and the CI run's are in the README.
+
+## Noise split
+
+Referred to the input at O1 over 38 to 42 kHz, nV/rtHz, from `signoff sim signoff/kedra.toml noise --corner C
+--schematic` (the core schematic, where device names survive; this step's netlists). The tails are common mode
+and give nothing to the differential output. amp2 is listed twice: as the frozen bench sees it at f_CH (not in the
+figure) and at baseband through A1 (in the figure). The last two lines are the noise row's figure on the
+schematic core and on the extracted core (`signoff sim ... noise`, the same build).
+
+| source | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| stage-1 PMOS pair | 14.84 | 13.64 | 17.50 |
+| stage-1 NMOS pair | 10.55 | 9.81 | 11.97 |
+| R_eff on GP (446 Mohm, two) | 4.25 | 3.69 | 5.04 |
+| R_eff on GN (446 Mohm, two) | 3.39 | 2.94 | 4.02 |
+| CH1 | 4.73 | 11.46 | 3.22 |
+| front end, fe_nv (all but amp2) | 19.58 | 20.88 | 22.43 |
+| amp2 at f_CH, frozen (not counted) | 2.19 | 2.18 | 2.30 |
+| amp2 at baseband through A1, amp2_bb_nv | 3.12 | 3.23 | 3.10 |
+| vn_nv, schematic core | 19.83 | 21.13 | 22.65 |
+| vn_nv, extracted core | 21.09 | 23.12 | 24.00 |
+| vn_10hz_nv, schematic core | 20.92 | 22.39 | 23.63 |
+
+The schematic target of 22.5 (DR17) is met at tt and ss and missed by 0.15 at ff, where the PMOS pair's channel
+noise (the kit's PMOS noise factor of 1.27) and R_eff at 446 Mohm (under DR17's 600, for the settle row) sit; the
+limit of 25 holds on the extracted core at every corner. At ss CH1's on-resistance at 0 C (4.5 kohm) is the
+second source.
+
+## The corners' crossings (outside CI)
+
+The specification's ranges allow crossings of the three corners; each was run once with the amplifier's short
+benches (pm, noise) and its gain bench, through a scratch configuration that includes signoff/kedra.toml and adds
+these corners (build/crossings.toml, not committed: `signoff sim build/crossings.toml BENCH --corner C`), core
+extracted. The block benches (benches/blocks/) run at the three corners only.
+
+| crossing | gain_db | power_uw | noise vn_nv | vn_10hz_nv | pm_amp2_deg | pm_cmfb_deg | fc_main_hz |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C, typical passives | 39.81 | 9.41 | 23.42 | 24.62 | 89.7 | 90.4 | 11863 |
+| ss, 1.08 V, 0 C, bcs passives | 39.87 | 9.39 | 23.85 | 24.99 | 85.0 | 87.9 | 13555 |
+| ff, 1.08 V, 70 C, bcs passives | 39.89 | 9.32 | op failed | op failed | op failed | op failed | - |
+| ff, 1.32 V, 70 C, wcs passives | 39.83 | 11.90 | op failed | op failed | op failed | op failed | - |
+
+Every chopped gain run meets the gain row. At the two ff crossings the frozen benches' op falls back to a transient
+one (their nodesets follow the three corners' op values along vdd, and these crossings leave those lines), so their
+noise and margins are not measured: signoff/pending, kedra_frozen_op_crossings. Power at ff with wcs passives is
+11.9 uW; the power row is set at the typical corner only.

@@ -17,3 +17,8 @@
   "singular matrix: check nodes xopen.xcore.net_..." in source stepping, on the islands of rhigh between two open
   switches (RRLP is low in the frozen benches). frozen.inc now sets `.options rshunt=1e12`: a 1e12 ohm conductance
   from every node to ground on the matrix diagonal, three decades above every bias path it sits beside.
+- **And then.** With the core schematic (the noise bench's device split at ff_1v32_70c), the first op converged by
+  source stepping but the later .noise analyses, each of which solves the op again, fell back to a transient op.
+  frozen.inc sets gmin to 1e-11 S (ngspice's default 1e-12): every analysis then converges by Newton (a scratch
+  copy of the deck at ff: 13 analyses, no fallback; with itl1 raised, or more gmin and source steps, it still fell
+  back).
