@@ -21,6 +21,7 @@ setup: $(SETUP)
 
 sim: $(SETUP)
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown CORNER '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2;; esac
+	$(PYTHON) layout/kedra_core.py
 	$(PYTHON) scripts/sim.py --corner $(CORNER)
 
 test: pytest signoff
