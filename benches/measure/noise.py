@@ -51,11 +51,13 @@ def read_summary(path):
 
 def devices(summary):
     """Each device's total output noise (rms): the onoise_total_<device> entries that are not one source of another
-    entry. Their power must add up to onoise_total within 2 %, which checks the reading."""
-    keys = sorted(k for k in summary if k.startswith("onoise_total_"))
+    entry (no shorter entry is a prefix of it up to an underscore). Their power must add up to onoise_total within
+    2 %, which checks the reading."""
+    keys = {k for k in summary if k.startswith("onoise_total_")}
     dev = {}
     for k in keys:
-        if not any(k != p and k.startswith(p + "_") for p in keys):
+        cuts = [i for i, ch in enumerate(k) if ch == "_" and i > len("onoise_total")]
+        if not any(k[:i] in keys for i in cuts):
             dev[k[len("onoise_total_"):]] = summary[k]
     total = math.sqrt(sum(v * v for v in dev.values()))
     if abs(total / summary["onoise_total"] - 1) > 0.02:
