@@ -14,16 +14,16 @@ are step 3 (all listed in [signoff/pending](signoff/pending)).
 ## Block diagram
 
 ```
-        PH1 PH2 (f_CH = 40 kHz)     PBT ─[PMOS tail 7.2 uA]─┐   RRLP (24.4 ns at T/4, 3T/4)   PRE (4 periods)
- INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS]─┐                          │                                      PH1 PH2
- INN ─1k─[CH1]─C_S─┤  │          ├─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller 2-stage, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
-                   │  C_INT ─ GP─[PMOS]┘ │                                              │        ▲ CMC2
-                   │  (20 pF)   [NMOS tail, CMC1]                                        │        │
-                   │                     ├─► rrl_ota (chopped, A 1.4) ─┬─ R_sw ─► GN     ├─► sc_cmfb2
-                   │                     │                             └─ R_sw ─► GP     │
-                   │                     └─► sc_cmfb1 ─► CMC1 (NMOS tail)               │
-                   └─ C_F ─[CH3]◄────────────────────────────────────────────────────────┘
- IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
+                                PBT ─[PMOS tail, 7.2 uA]
+                                            │ PS
+    PH1 PH2 (f_CH 40 kHz)       GP ─[PMOS pair]─┐           RRLP: 24.4 ns at T/4, 3T/4       PH1 PH2
+ INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS pair]───────────┴─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
+ INN ─1k─[CH1]─C_S─┤  └─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
+                   │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
+                   │                                   │                            └─ R_sw ─► GP │
+                   │                                   └─► sc_cmfb1 ─► CMC1                       │
+                   └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┘
+ PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
 ```
 
 | Block (file) | What it is |
@@ -42,8 +42,31 @@ wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from
 
 ## Results
 
-The table is made by `scripts/results_table.py` (`make results`) from the clean-clone CI run of this step;
-until that run has finished it stands here without figures.
+| Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|---|---|
+| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic | 39.88 | 39.74 | 39.92 |
+| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.09 | 23.12 | 24 |
+| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.09 unmet** | **23.12 unmet** | **24 unmet** |
+| offset | <= 30 uV | core extracted, other blocks schematic | 21.65 (10 samples) | 23.26 (10 samples) | 20.7 (10 samples) |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 17.36 (10 samples) | 19.78 (10 samples) | 8.096 (10 samples) |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 99.53 (10 samples) | 99.98 (10 samples) | 101 (10 samples) |
+| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 88.33 | 93.82 | 82.26 |
+| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.85 | 92.95 | 85.25 |
+| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 17 | 16 | 16 |
+| power | <= 11 uW | core extracted, other blocks schematic | 10.71 | - | - |
+| model_gain | <= 0.2 dB | model (step 3) | not run | not run | not run |
+| model_thd | >= 51 dB (stretch) | model (step 3) | not run | not run | not run |
+| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic | 39.88 | - | - |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.3 | - | - |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.425 | - | - |
+| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.28 | 24.43 | **25.07 unmet** |
+| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |
+
+Made by scripts/results_table.py (`make results`) from the `signoff run` of signoff/kedra.toml and
+signoff/kedra_core.toml in the clean-clone CI run (`.ci/run`, SIGNOFF OPEN and SIGNOFF PASS) at commit 0fcbea1.
+Netlist: the drawn core extracted (capacitance, Magic through signoff) in every bench; rrl_ota, amp2, sc_cmfb and
+bias schematic (not drawn yet). Worst value over the ten mismatch samples where a row has them; **unmet** marks a
+value outside its limit. The model rows are step 3.
 
 What the table says: on the drawn core, extracted, every locked transistor row of the specification is met at its
 corners: closed-loop gain, noise (the estimate from .noise with the choppers frozen, around f_CH, with amp2's
@@ -92,7 +115,7 @@ time of the simulations.
   signoff as `post`), with their pytest cases in `tests/`; `benches/blocks/`: the block benches used to design
   each block (`make block`).
 - `signoff/kedra.toml`: cells (the core with its layout, extracted), benches, the project's own rows (`gain_tt`,
-  `rrl_suppression_tt`, `rrl_gp_share_tt`, `vn_10hz`) and the planted faults (`tests/faults/`);
+  `pm_amp2_tt`, `rrl_suppression_tt`, `rrl_gp_share_tt`, `vn_10hz`) and the planted faults (`tests/faults/`);
   `signoff/kedra_core.toml`: the drawn core alone (DRC, LVS, its C_S/C_F row, a planted layout fault);
   `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
 - `doc/design-note.md`: changes from the paper and the derivations; `doc/design_review.rst`: the review table;
