@@ -159,7 +159,8 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - major
      - 2.5 ms runs; one mismatch run serves offset, ripple and PSRR (DR19); .ci/run prints wall and summed time.
      - the CI log.
-     - README (wall and summed run time of the CI run).
+     - The CI run: 2150 s of wall time on 8 cores, 48 simulations summing 3.10 CPU-hours (about 95 minutes on
+       2 cores against 120): signoff/pending, kedra_ci_time.
    * - S1
      - GP's bias resistors undo half of the RRL's correction (second reading of the first cut).
      - major
@@ -204,7 +205,7 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The chop bench carries the supply tone and gives offset, ripple and PSRR from one mismatch run; amp2's
        series stacks thinned (83 devices to 32).
      - the CI log.
-     - 38 chopped runs; the CI run's times: README.
+     - 38 chopped runs; the CI run: 2150 s wall, 3.10 CPU-hours.
    * - DR20
      - Two periods of PRE at 40 kHz leave GN unsettled.
      - blocking

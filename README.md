@@ -57,13 +57,15 @@ wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from
 | model_gain | <= 0.2 dB | model (step 3) | not run | not run | not run |
 | model_thd | >= 51 dB (stretch) | model (step 3) | not run | not run | not run |
 | gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic | 39.88 | - | - |
+| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 88.33 | - | - |
 | rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.3 | - | - |
 | rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.425 | - | - |
 | vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.28 | 24.43 | **25.07 unmet** |
 | core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |
 
 Made by scripts/results_table.py (`make results`) from the `signoff run` of signoff/kedra.toml and
-signoff/kedra_core.toml in the clean-clone CI run (`.ci/run`, SIGNOFF OPEN and SIGNOFF PASS) at commit 0fcbea1.
+signoff/kedra_core.toml in the clean-clone CI run (`.ci/run`: SIGNOFF OPEN and SIGNOFF PASS, the four faults
+caught, 2150 s of wall time on 8 cores, 3.10 CPU-hours of simulation) at commit bddb645.
 Netlist: the drawn core extracted (capacitance, Magic through signoff) in every bench; rrl_ota, amp2, sc_cmfb and
 bias schematic (not drawn yet). Worst value over the ten mismatch samples where a row has them; **unmet** marks a
 value outside its limit. The model rows are step 3.
