@@ -22,7 +22,9 @@ Floorplan, bottom to top:
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -34,7 +36,16 @@ OUT = os.path.join(ROOT, "build", "layout", "kedra_core.gds")
 sys.modules["pya"] = db
 _KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [_KIT, os.path.join(_KIT, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+# The library writes each preprocessed PCell module to <tmp>/<name>_pre.py and deletes it after loading: two runs
+# at once (the planted faults' builds) removed each other's files. A private temporary folder per run
+# (doc/failures/pcell-tmp-race.md).
+_PCELL_TMP = tempfile.mkdtemp(prefix="kedra_pcells_")
+tempfile.tempdir = _PCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 LY = db.Layout()
 LY.dbu = 0.001
