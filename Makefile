@@ -56,8 +56,9 @@ core: $(SETUP)
 	$(PYTHON) layout/kedra_core.py
 	$(PYTHON) layout/plot_core.py
 
-model datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending (key kedra_$@)" >&2; exit 1
+# the datasheet, doc/datasheet.md, from the last signoff runs of `make test` (scripts/datasheet.py simulates nothing)
+datasheet: $(SETUP)
+	$(PYTHON) scripts/datasheet.py --run build/signoff/kedra --core-run build/signoff/kedra_core
 
 clean:
 	rm -rf build

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* chop.sp: offset, ripple and PSRR from one chopped run
+* ======================================================================================================================
 * kedra chop bench: residual offset, chopping ripple and PSRR from one run (DR19): zero differential input and a
 * 20 mV peak supply tone at f_CH/20 (2 kHz), chopped transient from power-up.
 * kedra at the corner's supply with the tone, 200 nA IBIAS, 2 pF loads, clocks through standard-cell inverters on

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* core_ratio.sp: C_S/C_F of the drawn core alone
+* ======================================================================================================================
 * kedra core_ratio bench: C_S/C_F of the core alone (the drawn core after extraction), in chopper phase 1.
 * PH1 = vdd (CH1: INP -> XP -> C_S -> GNP; CH3: FBN -> YP -> C_F -> GNP), PH2 = RRLP = PRE = 0. GNP's AC response at
 * 1 kHz to the input (INP-INN) over its response to the feedback (FBN-FBP in phase 1's sign) is C_S/C_F: both divide

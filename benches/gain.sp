@@ -1,12 +1,17 @@
-* kedra gain bench: closed-loop gain at f_CH/20 and the amplifier's power, chopped transient from power-up
-* The whole amplifier (kedra) at the corner's supply, 200 nA into IBIAS, 2 pF from each output to VSS, clocks through
-* standard-cell inverters, input through 1 kohm a side (benches/common/supply_clocks.inc).
-* Input: 1 mV peak differential at 2 kHz (f_CH/20) on a vdd/2 common mode. 100 chopping periods (2.5 ms); the
-* figures use periods 61 to 100 (1.5 to 2.5 ms, two tone periods, coherent).
+* ======================================================================================================================
+* gain.sp: closed-loop gain and power, clocked by the timing logic
+* ======================================================================================================================
+* The whole amplifier (kedra) at the corner's supply, 200 nA into IBIAS, 2 pF from each output to VSS, input through
+* 1 kohm a side (benches/common/supply.inc). PH1, PH2, RRLP and PRE come from rtl/kedra_timing.sv running in Icarus
+* through d_cosim (benches/common/logic_clocks.inc), through standard-cell inverters (clock_drivers.inc).
+* Input: 1 mV peak differential at 2 kHz (f_CH/20) on a vdd/2 common mode. 2.5 ms (the logic's first period starts
+* at 1.589 us, so 99.9 periods); the figures use 1.5 to 2.5 ms (40 periods, two tone periods, coherent).
 *   gain_db  = 20 log10(out/in) at the tone, single-bin DFT of OUTP-OUTN (benches/measure/gain.py)
 *   power_uw = mean over 1.5-2.5 ms of vdd*I(VDD) (which includes the 200 nA IBIAS and the clock inverters, fed from
 *              vdd here) plus the mean power that the PH1, PH2, RRLP and PRE sources deliver to the inverters
-.include benches/common/supply_clocks.inc
+.include benches/common/supply.inc
+.include benches/common/logic_clocks.inc
+.include benches/common/clock_drivers.inc
 .include ip/kedra.spice
 .param vincm={vdd/2}
 VINP srcp 0 DC {vincm} SIN({vincm} 0.5m 2k)
@@ -17,6 +22,9 @@ CLN outn 0 2p
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
+* the timing logic for d_cosim, compiled into the run's folder (a failed compile leaves no kedra_timing.vvp and
+* d_cosim then stops the run)
+shell iverilog -g2012 -o kedra_timing.vvp $ROOT/benches/common/kedra_timing_cosim.sv $ROOT/rtl/kedra_timing.sv
 save v(outp) v(outn) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
 tran 100n 2.5m 0 0.5u uic
 let psup = -v(vdd)*i(vdd)

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* noise.sp: input-referred noise, choppers frozen
+* ======================================================================================================================
 * kedra noise bench: input-referred noise of the chopped amplifier, from .noise with the choppers frozen in phase 1
 * kedra_open in the frozen set-up of benches/common/frozen.inc (R_eff resistors, CM keepers), FB tied to OUT, the
 * source VIN between srcp and srcn on a vdd/2 common mode, each input through 1 kohm made noiseless (DR14).

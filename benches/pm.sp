@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* pm.sp: phase margins of the main and CMFB loops
+* ======================================================================================================================
 * kedra pm bench: loop gains with the choppers frozen in phase 1 (benches/common/frozen.inc), by Middlebrook's
 * double injection at each break, so neither side's impedance needs to be ideal:
 *   T_v = -v_x/v_y (series source from x to y), T_i = -i_S/i_L (current injected at the junction; i_S flows from

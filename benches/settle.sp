@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* settle.sp: RRL settling from power-up
+* ======================================================================================================================
 * kedra settle bench: RRL settling from power-up with a 2 mV-class stage-1 offset.
 * kedra built from kedra_open and its two sc_cmfb cells (as ip/kedra.spice does) so that O1 is reachable; 0.2 uA DC
 * from O1P to O1N (about 1.2 mV input-referred at Gm = 165 uS), zero input through 1 kohm, 200 nA IBIAS, 2 pF loads,

@@ -11,6 +11,7 @@ Usage: python3 scripts/results_table.py [--run build/signoff/kedra] [--core-run 
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -43,9 +44,45 @@ def limit_text(r):
     return (t + f" {u}").strip() + (" (stretch)" if r.get("stretch") else "")
 
 
-# the netlist each configuration's rows are simulated on
-NETLIST = {"signoff/kedra.toml": "core extracted, other blocks schematic",
-           "signoff/kedra_core.toml": "core extracted"}
+# what each bench's figures are simulated on
+BENCH_NETLIST = {
+    "gain":       "core extracted, other blocks schematic; clocks from the timing logic (d_cosim)",
+    "model":      "model (Icarus) against transistors (core extracted)",
+    "logic":      "RTL (Icarus)",
+    "flow":       "routed logic (OpenROAD)",
+    "core_ratio": "core extracted",
+}
+DEFAULT_NETLIST = "core extracted, other blocks schematic"
+
+
+def run_figures(run, bench):
+    """{corner: {name: value}} from the `name = number` lines of a bench's runs (run.log and post.log)."""
+    base = os.path.join(run, "spec", bench)
+    out = {}
+    if not os.path.isdir(base):
+        return out
+    for corner in sorted(os.listdir(base)):
+        figs = {}
+        for root, _, files in os.walk(os.path.join(base, corner)):
+            for f in ("run.log", "post.log"):
+                if f in files:
+                    for line in open(os.path.join(root, f), errors="replace"):
+                        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                        if m:
+                            try:
+                                figs.setdefault(m.group(1), float(m.group(2)))
+                            except ValueError:
+                                pass
+        out[corner] = figs
+    return out
+
+
+def model_cell(r, model):
+    """The model's column: the model's own figure for a row that the model predicts (the closed-loop gain)."""
+    if r["figure"] != "gain.gain_db":
+        return ""
+    xs = [model.get(c, {}).get("model_gain_db") for c in CORNERS if r.get("corners") is None or c in r["corners"]]
+    return " / ".join("not run" if x is None else f"{x:.4g}" for x in xs)
 
 
 def read_values(run):
@@ -72,20 +109,22 @@ def main():
     a = ap.parse_args()
     commit = a.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                         text=True).stdout.strip()
-    print(f"| Row | Limit | Netlist | {' | '.join(CORNERS)} |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    model = run_figures(a.run, "model")
+    print(f"| Row | Limit | Netlist | {' | '.join(CORNERS)} | Model |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for config, run in (("signoff/kedra.toml", a.run), ("signoff/kedra_core.toml", a.core_run)):
         values = read_values(run)
         for r in rows_and_limits(config):
-            model = r["figure"].startswith("model.")
-            print_row(r, values, "model (step 3)" if model else NETLIST[config])
+            bench = "core_ratio" if config.endswith("kedra_core.toml") else r["figure"].split(".")[0]
+            print_row(r, values, BENCH_NETLIST.get(bench, DEFAULT_NETLIST), model_cell(r, model))
     print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) and `signoff run"
           f" signoff/kedra_core.toml` ({a.core_run}) at commit {commit}. Worst value over the mismatch samples where a"
-          " row has them; **unmet** marks a value outside its limit.")
+          " row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the"
+          " corners the row is judged at (the model bench), beside the transistors'.")
 
 
-def print_row(r, values, netlist):
-    """One row of the table: the worst value at each corner."""
+def row_cells(r, values):
+    """The worst value at each corner of one row, as table cells."""
     cells = []
     for c in CORNERS:
         xs = values.get((r["name"], c))
@@ -98,8 +137,11 @@ def print_row(r, values, netlist):
         bad = (r.get("max") is not None and worst > r["max"]) or (r.get("min") is not None and worst < r["min"])
         n = f" ({len(xs)} samples)" if len(xs) > 1 else ""
         cells.append(f"{'**' if bad else ''}{worst:.4g}{' unmet**' if bad else ''}{n}")
-    print(f"| {r['name']} | {limit_text(r)} | {netlist} | {' | '.join(cells)} |")
+    return cells
 
+
+def print_row(r, values, netlist, model_cell):
+    print(f"| {r['name']} | {limit_text(r)} | {netlist} | {' | '.join(row_cells(r, values))} | {model_cell} |")
 
 if __name__ == "__main__":
     main()

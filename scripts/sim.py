@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# sim.py: every kedra bench at one corner, with progress
+# ======================================================================================================================
 """`make sim`: every kedra bench at one corner through `signoff sim`, printed as one table.
 
 Runs the benches of signoff/kedra.toml in parallel (one ngspice thread each, at most as many as there are cores),
-collects the `figure = value` lines that signoff prints for each bench, and prints them. Exits non-zero if a bench
-gave no figures or signoff reported an error; an unmet figure is printed, not hidden (the rows' verdicts are
-signoff run's, in `make test`).
+prints a progress line as each bench's run finishes (runs done of runs planned, the bench, its time and figures),
+and closes with one table that names the netlist behind each figure. Exits non-zero if a bench gave no figures or
+signoff reported an error; an unmet figure is printed, not hidden (the rows' verdicts are signoff run's, in
+`make test`).
 
 Usage: python3 scripts/sim.py [--corner tt_1v20_27c] [--config signoff/kedra.toml] [bench ...]
 """
@@ -14,10 +18,22 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 
 CORNERS = ["tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c"]
-BENCHES = ["gain", "noise", "chop", "pm", "settle"]
+BENCHES = ["gain", "noise", "chop", "pm", "settle", "model", "logic", "flow"]
+# what each bench's figures were simulated on
+NETLIST = {
+    "gain":   "transistors: core extracted, other blocks schematic; clocks from the timing logic (d_cosim)",
+    "noise":  "transistors: core extracted, other blocks schematic",
+    "chop":   "transistors: core extracted, other blocks schematic; 10 mismatch samples",
+    "pm":     "transistors: core extracted, other blocks schematic",
+    "settle": "transistors: core extracted, other blocks schematic",
+    "model":  "model (Icarus) fitted from block runs, and a transistor run (core extracted)",
+    "logic":  "RTL in Icarus (no corner)",
+    "flow":   "routed logic, OpenROAD at its slow and fast corners (no corner of the amplifier)",
+}
 
 
 def run(config, bench, corner):
@@ -52,16 +68,27 @@ def main():
     workers = max(1, min(len(benches), os.cpu_count() or 1))
     failed = []
     rows = []
+    t0 = time.monotonic()
+    print(f"sim: {len(benches)} bench runs planned at {a.corner}: {', '.join(benches)}", flush=True)
+    done = 0
     with cf.ThreadPoolExecutor(workers) as ex:
-        for bench, rc, figs, out in ex.map(lambda b: run(a.config, b, a.corner), benches):
+        futures = [ex.submit(run, a.config, b, a.corner) for b in benches]
+        for fut in cf.as_completed(futures):
+            bench, rc, figs, out = fut.result()
+            done += 1
             if not figs:
                 failed.append(bench)
                 sys.stderr.write(f"--- {bench}: no figures\n{out}\n")
+            shown = ", ".join(f"{k}={v}" for k, v in figs) or "no figures"
+            print(f"sim: [{done}/{len(benches)}] {bench} done after {time.monotonic() - t0:.0f} s: {shown}",
+                  flush=True)
             rows += [(bench, k, v) for k, v in figs]
-    print(f"\nkedra at {a.corner} (signoff sim: the drawn core extracted, the other blocks schematic)\n")
-    print("| bench | figure | value |\n|---|---|---|")
+    order = {b: i for i, b in enumerate(benches)}
+    rows.sort(key=lambda r: order[r[0]])
+    print(f"\nkedra at {a.corner} (signoff sim)\n")
+    print("| bench | figure | value | simulated on |\n|---|---|---|---|")
     for bench, k, v in rows:
-        print(f"| {bench} | {k} | {v} |")
+        print(f"| {bench} | {k} | {v} | {NETLIST.get(bench, '')} |")
     if failed:
         sys.exit(f"sim: no figures from {', '.join(failed)}")
 

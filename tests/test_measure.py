@@ -14,6 +14,7 @@ import gain
 import noise
 import pm
 import settle
+import zin_cmrr
 
 HERE = os.path.dirname(__file__)
 MEASURE = os.path.join(HERE, "..", "benches", "measure")
@@ -351,3 +352,43 @@ def test_pm_stage1_pole_outside_sweep_fails():
     f = np.logspace(1, 5, 161)
     with pytest.raises(common.MeasureError):
         pm.pole_khz(f, np.full_like(f, 36.0))
+
+
+# ---- zin_cmrr (input impedance and CMRR) ----
+def zin_signals(t, a_dm=100.0, a_cm=1e-3, zin=1.5e6, floor=0.0):
+    """Outputs and inputs of a known amplifier: A_dm at 2 kHz, A_cm at 1 kHz, Zin at 2 kHz, a 2 mV chopping
+    ripple (a triangle at f_CH) and, where asked, a tone in an empty bin that sets the DFT floor."""
+    vd = 1e-3 * np.sin(2 * math.pi * 2e3 * t)
+    vcm = 10e-3 * np.sin(2 * math.pi * 1e3 * t)
+    vod = a_dm * vd + a_cm * vcm + tri(t, 2e-3) + floor * np.sin(2 * math.pi * 5e3 * t)
+    isrc = -vd / zin   # VINP's branch current: out of the source's + terminal is negative
+    return 0.6 + vod / 2, 0.6 - vod / 2, 0.6 + vcm + vd / 2, 0.6 + vcm - vd / 2, isrc
+
+
+def test_zin_cmrr_known_answer():
+    t = np.linspace(0, 100 * T, 200001)
+    f = zin_cmrr.figures(t, *zin_signals(t))
+    assert f["zin_mohm"] == pytest.approx(1.5, rel=1e-3)
+    assert f["cmrr_db"] == pytest.approx(100.0, abs=0.05)   # 40 dB - (-60 dB)
+    assert f["cmrr_floor_limited"] == 0.0
+
+
+def test_zin_cmrr_under_the_floor_is_a_lower_bound():
+    # a common-mode response far under the floor must not read as a large CMRR
+    t = np.linspace(0, 100 * T, 200001)
+    f = zin_cmrr.figures(t, *zin_signals(t, a_cm=0.0, floor=3e-5))
+    assert f["cmrr_floor_limited"] == 1.0
+    # floor: 3e-5/3 a bin on average, taken at three times that: A_cm = 3e-5/10 mV, CMRR = 40 - 20 log10(3e-3)
+    assert f["cmrr_db"] == pytest.approx(40 - 20 * math.log10(3e-3), abs=0.1)
+
+
+def test_zin_cmrr_no_input_current_fails():
+    t = np.linspace(0, 100 * T, 20001)
+    outp, outn, inp, inn, _ = zin_signals(t)
+    with pytest.raises(common.MeasureError):
+        zin_cmrr.figures(t, outp, outn, inp, inn, np.zeros_like(t))
+
+
+def test_zin_cmrr_missing_input_fails(tmp_path):
+    r = run_script("zin_cmrr.py", tmp_path)
+    assert r.returncode != 0 and "missing" in r.stdout

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* amp2_ac.sp: amp2 AC gain, margins, CM loop, headroom
+* ======================================================================================================================
 * amp2 block bench: open-loop differential AC gain, unity-gain frequency, phase margin, the CM (CMC) loop,
 * supply current and headroom at full swing, at the three corners in one run.
 * Run from the project's root:  ngspice -b benches/blocks/amp2_ac.sp

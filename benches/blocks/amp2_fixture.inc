@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* amp2_fixture.inc: amp2 block-bench fixture
+* ======================================================================================================================
 * amp2 block-bench fixture, shared by amp2_ac.sp, amp2_noise.sp and amp2_offset.sp through the corner files
 * amp2_{tt,ss,ff}.cir (nominal models) and amp2_mm_{tt,ss,ff}.cir (the kit's MOS mismatch models).
 * Paths are relative to this file (ngspice looks beside the including file first).

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* amp2_noise.sp: amp2 input-referred noise at three corners
+* ======================================================================================================================
 * amp2 block bench: input-referred noise density of OUTP-OUTN, at the three corners in one run.
 * Run from the project's root:  ngspice -b benches/blocks/amp2_noise.sp
 * Circuits: benches/blocks/amp2_{tt,ss,ff}.cir with the fixture benches/blocks/amp2_fixture.inc (operating point

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* amp2_offset.sp: amp2 offset over ten mismatch samples
+* ======================================================================================================================
 * amp2 block bench: input-referred offset over 10 fixed-seed mismatch samples (seeds 1..10) at the three corners.
 * Run from the project's root:  ngspice -b benches/blocks/amp2_offset.sp
 * Circuits: benches/blocks/amp2_mm_{tt,ss,ff}.cir (the kit's MOS mismatch libraries, mos_<corner>_mismatch, and

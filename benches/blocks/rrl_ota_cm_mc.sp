@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* rrl_ota_cm_mc.sp: rrl_ota output common mode under mismatch
+* ======================================================================================================================
 * rrl_ota_cm_mc: output common mode and pulse-pair offset residue of rrl_ota under mismatch, tt_1v20_27c,
 * fixed seeds 1 to 10 (setseed N, then mc_source re-reads this deck with new draws of the kit's MOS mismatch).
 * Run from the project's root: ngspice -b benches/blocks/rrl_ota_cm_mc.sp

@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* rrl_ota_offset.sp: rrl_ota gain, offset and current
+* ======================================================================================================================
 * rrl_ota_offset: block bench for rrl_ota (architecture DR5, step-2 revision), tt_1v20_27c
 * Run from the project's root: ngspice -b benches/blocks/rrl_ota_offset.sp
 *   Models come from $PDK_ROOT (ngspice expands it in .lib) and the PSP OSDI module is loaded by pre_osdi,

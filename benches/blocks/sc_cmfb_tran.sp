@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* sc_cmfb_tran.sp: sc_cmfb closing a stand-in CM loop
+* ======================================================================================================================
 * sc_cmfb_tran: block bench of sc_cmfb closing the CM loop of a stand-in differential stage.
 * Run from the project's root: make block BENCH=sc_cmfb_tran (ngspice -b benches/blocks/sc_cmfb_tran.sp; the kit's
 *   models come from $PDK_ROOT, which ngspice expands in .lib, and its OSDI modules are loaded in .control).

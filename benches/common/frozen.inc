@@ -1,3 +1,6 @@
+* ======================================================================================================================
+* frozen.inc: frozen set-up of the op-based benches
+* ======================================================================================================================
 * Frozen set-up of kedra's op-based benches (noise, pm): choppers and CMFB switches held in phase 1 (PH1 high,
 * PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean

@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+# ======================================================================================================================
+# datasheet.py: doc/datasheet.md from the last signoff runs
+# ======================================================================================================================
+"""`make datasheet`: writes doc/datasheet.md from the last `signoff run` of signoff/kedra.toml and
+signoff/kedra_core.toml (their spec/values.csv and each run's printed figures), the netlists' port lists,
+signoff/pending and the committed plots. It simulates nothing: every figure names the run that made it. It fails
+if a run, a file or a port's description is missing.
+
+Usage: python3 scripts/datasheet.py [--run build/signoff/kedra] [--core-run build/signoff/kedra_core]
+                                    [--commit H] [--out doc/datasheet.md]
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(__file__))
+import results_table as rt  # noqa: E402
+
+CORNERS = rt.CORNERS
+
+# ---- words that the netlists do not hold ---------------------------------------------------------------------------
+# kedra's ports (ip/kedra.spice, .subckt kedra); every port of the netlist must be described here
+KEDRA_PORTS = {
+    "VDD":   ("supply", "1.08 to 1.32 V"),
+    "VSS":   ("supply", "ground"),
+    "INP":   ("input", "differential input, common mode vdd/2 from the source (capacitively coupled: any level in the rails)"),
+    "INN":   ("input", "differential input, the other side"),
+    "OUTP":  ("output", "differential output, common mode vdd/2 (CMFB2); +-0.2 V a side at full scale"),
+    "OUTN":  ("output", "differential output, the other side"),
+    "IBIAS": ("input", "bias current, 200 nA into the pin (an NMOS diode to VSS)"),
+    "PH1":   ("input", "chopping clock, phase 1 (from kedra_timing), high in the first half period"),
+    "PH2":   ("input", "chopping clock, phase 2, non-overlapping with PH1"),
+    "RRLP":  ("input", "RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing)"),
+    "PRE":   ("input", "precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it"),
+}
+TIMING_PORTS = {
+    "clk":   "20.48 MHz clock (512 cycles a chopping period)",
+    "rst_n": "active-low reset; release with vdd in range and clk running",
+    "ph1":   "high in cycles 2 to 253 of each period",
+    "ph2":   "high in cycles 258 to 509",
+    "rrlp":  "clk's high phase in cycles 128 and 384, every period once pre is low",
+    "pre":   "high in reset and for 2048 cycles (four periods) from the release",
+}
+CONDITIONS = [
+    ("Supply VDD", "1.08", "1.20", "1.32", "V"),
+    ("Temperature", "0", "27", "70", "C"),
+    ("Bias current into IBIAS", "", "200", "", "nA"),
+    ("Clock of kedra_timing", "", "20.48", "", "MHz"),
+    ("Chopping frequency f_CH (clock / 512)", "", "40", "", "kHz"),
+    ("Load on each output", "", "2", "", "pF"),
+    ("Source resistance, each input (benches)", "", "1", "", "kohm"),
+    ("Input common mode (benches)", "", "vdd/2", "", "V"),
+]
+# the netlist each bench's figures were simulated on
+NETLIST = {
+    "gain":     "transistors (core extracted, other blocks schematic), clocks from rtl/kedra_timing.sv through d_cosim",
+    "chop":     "transistors (core extracted, other blocks schematic), timed clocks",
+    "settle":   "transistors (core extracted, other blocks schematic), timed clocks",
+    "zin_cmrr": "transistors (core extracted, other blocks schematic), timed clocks",
+    "noise":    "transistors (core extracted, other blocks schematic), choppers frozen",
+    "pm":       "transistors (core extracted, other blocks schematic), choppers frozen",
+    "model":    "model (Icarus) against a transistor run (core extracted)",
+    "logic":    "RTL (Icarus)",
+    "flow":     "routed logic (OpenROAD, its slow and fast corners)",
+    "core_ratio": "core extracted",
+}
+DIAGRAM = r"""
+                                PBT ─[PMOS tail, 7.2 uA]
+                                            │ PS
+    PH1 PH2 (f_CH 40 kHz)       GP ─[PMOS pair]─┐           RRLP: 24.4 ns at T/4, 3T/4       PH1 PH2
+ INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS pair]───────────┴─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
+ INN ─1k─[CH1]─C_S─┤  └─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
+                   │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
+                   │                                   │                            └─ R_sw ─► GP │
+                   │                                   └─► sc_cmfb1 ─► CMC1                       │
+                   └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┘
+ PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
+ clk 20.48 MHz, rst_n ─[kedra_timing]─► PH1, PH2, RRLP, PRE
+"""
+PLOTS = [
+    ("kedra_core_layout.png", "The drawn core (layout/plot_core.py from `make core`'s GDS)."),
+    ("kedra_timing_layout.png", "The routed timing logic (flow/, from `make flow`'s GDS)."),
+    ("gain_tt.png", "The gain bench at tt, from power-up (scripts/plots.py, from the signoff run)."),
+    ("settle_tt.png", "RRL settling at tt (scripts/plots.py, from the signoff run)."),
+    ("loops_tt.png", "Loop gains at tt, choppers frozen (scripts/plots.py, from the signoff run)."),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ---- reading ---------------------------------------------------------------------------------------------------------
+def subckt_ports(path, name):
+    text = open(path).read()
+    m = re.search(rf"^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
+    if not m:
+        raise DatasheetError(f"{path}: no .subckt {name}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def module_ports(path, name):
+    text = open(path).read()
+    m = re.search(rf"module\s+{name}\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise DatasheetError(f"{path}: no module {name}")
+    ports = []
+    for line in m.group(1).splitlines():
+        p = re.match(r"\s*(input|output)\s+(?:logic|wire)?\s*(?:\[[^]]*\])?\s*(\w+)", line)
+        if p:
+            ports.append((p.group(2), p.group(1)))
+    return ports
+
+
+def limits_rows():
+    with open("signoff/kedra.limits.toml", "rb") as f:
+        return tomllib.load(f).get("spec", [])
+
+
+def pending_rows():
+    rows = []
+    for line in open("signoff/pending"):
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def fmt(x, digits=4):
+    return "-" if x is None else f"{x:.{digits}g}"
+
+
+# ---- writing ---------------------------------------------------------------------------------------------------------
+def results_section(lines, config, run, bench_of):
+    values = rt.read_values(run)
+    lines.append("| Row | Limit | Simulated on | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|---|---|" + "---|" * len(CORNERS))
+    for r in rt.rows_and_limits(config):
+        bench = r["figure"].split(".")[0]
+        cells = rt.row_cells(r, values)
+        lines.append(f"| {r['name']} | {rt.limit_text(r)} | {NETLIST.get(bench_of(bench), bench)} | "
+                     + " | ".join(cells) + " |")
+
+
+def build(a):
+    for path in (a.run, a.core_run):
+        if not os.path.exists(os.path.join(path, "spec", "values.csv")):
+            raise DatasheetError(f"{path}/spec/values.csv is missing: run `make test` (signoff run) first")
+    report = json.load(open(os.path.join(a.run, "report.json")))
+    core_report = json.load(open(os.path.join(a.core_run, "report.json")))
+    commit = a.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                        text=True).stdout.strip()
+    run_name = (f"`signoff run signoff/kedra.toml` ({a.run}, verdict SIGNOFF {report['verdict']}) and `signoff run "
+                f"signoff/kedra_core.toml` ({a.core_run}, verdict SIGNOFF {core_report['verdict']}), commit {commit}")
+    L = []
+    L += ["# kedra datasheet", "",
+          f"Generated by scripts/datasheet.py (`make datasheet`) from {run_name}. Every figure below comes from that "
+          "run unless its table names another; the script simulates nothing. Do not edit this file by hand.", ""]
+
+    # 1
+    L += ["## 1. Description", "",
+          "kedra is a chopper-stabilised, capacitively coupled instrumentation amplifier for the biopotential front "
+          "end of a wearable patch, on IHP SG13G2 with sg13_lv MOS: 40 dB closed-loop gain (C_S/C_F = 100), at most "
+          "25 nV/rtHz input-referred around the chopping frequency, at most 11 uW at 1.2 V, from 1.08 to 1.32 V and "
+          "0 to 70 C. It follows the push-pull inverter-input amplifier with a capacitor-reuse ripple reduction loop "
+          "(RRL) of Hu, Lin and Gupta, \"A 197.1-uW Wireless Sensor SoC With an Energy-Efficient Analog Front-End "
+          "and a Harmonic Injection-Locked OOK TX\", IEEE TCSI 2021, section III. The timing logic kedra_timing "
+          "makes the chopping clocks, the RRL pulses and the precharge from a 20.48 MHz clock. The block diagram:",
+          "", "```" + DIAGRAM + "```", "",
+          "The signal enters through CH1 and C_S onto the NMOS gates GN; C_INT couples GN to the PMOS gates GP, so "
+          "both devices of the push-pull pair amplify it; CH2 demodulates stage 1's output O1 into amp2, and CH3 "
+          "returns the output through C_F. The RRL OTA senses O1's up-modulated offset and corrects GN and GP through "
+          "switched rhigh resistors. Two switched-capacitor CMFB loops set O1's and the output's common mode.", ""]
+
+    # 2
+    L += ["## 2. Ports", "", "The amplifier's ports, from `.subckt kedra` in ip/kedra.spice:", "",
+          "| Port | Direction | Description |", "|---|---|---|"]
+    for p in subckt_ports("ip/kedra.spice", "kedra"):
+        if p not in KEDRA_PORTS:
+            raise DatasheetError(f"port {p} of kedra has no description in scripts/datasheet.py")
+        d, text = KEDRA_PORTS[p]
+        L.append(f"| {p} | {d} | {text} |")
+    L += ["", "The timing logic's ports, from `module kedra_timing` in rtl/kedra_timing.sv:", "",
+          "| Port | Direction | Description |", "|---|---|---|"]
+    for p, d in module_ports("rtl/kedra_timing.sv", "kedra_timing"):
+        if p not in TIMING_PORTS:
+            raise DatasheetError(f"port {p} of kedra_timing has no description in scripts/datasheet.py")
+        L.append(f"| {p} | {d} | {TIMING_PORTS[p]} |")
+    L.append("")
+
+    # 3
+    L += ["## 3. Operating conditions", "",
+          "The conditions under which the results of section 4 hold; the three corners are tt_1v20_27c (typical "
+          "devices and passives), ss_1v08_0c (slow devices, wcs resistors and capacitors) and ff_1v32_70c (fast, "
+          "bcs):", "", "| Parameter | Min | Typ | Max | Unit |", "|---|---|---|---|---|"]
+    L += [f"| {n} | {lo} | {ty} | {hi} | {u} |" for n, lo, ty, hi, u in CONDITIONS]
+    L.append("")
+
+    # 4
+    L += ["## 4. Results", "",
+          "Each row of the specification and of the project at each corner it is judged at, the worst value over the "
+          "mismatch samples where a row has them (**unmet** marks a value outside its limit, - a corner the row is "
+          "not judged at). The column \"Simulated on\" names the netlist: the drawn core is extracted (capacitance) "
+          "in every transistor bench; the other blocks are schematic.", ""]
+    results_section(L, "signoff/kedra.toml", a.run, lambda b: b)
+    L += ["", "The drawn core's own row (signoff/kedra_core.toml, the extracted core alone):", ""]
+    results_section(L, "signoff/kedra_core.toml", a.core_run, lambda b: "core_ratio")
+    L.append("")
+
+    # 5
+    model = rt.run_figures(a.run, "model")
+    L += ["## 5. Transistors against the model", "",
+          "The model bench fits model/kedra.sv from block runs at each corner, runs it in Icarus and runs the "
+          "transistors' chopped closed-loop gain itself (the same stimulus as the gain bench, timed clocks); "
+          "gain_err_db is their difference at the 2 kHz tone, thd_db the model's THD on a 54 Hz full-scale tone:",
+          "", "| Corner | Transistors (dB) | Model (dB) | gain_err_db | thd_db |", "|---|---|---|---|---|"]
+    for c in CORNERS:
+        f = model.get(c, {})
+        L.append(f"| {c} | {fmt(f.get('tr_gain_db'), 5)} | {fmt(f.get('model_gain_db'), 5)} | "
+                 f"{fmt(f.get('gain_err_db'), 3)} | {fmt(f.get('thd_db'), 4)} |")
+    if os.path.exists("doc/model_long.md"):
+        L += ["", "Model runs too long for CI (`make model-long`), recorded in doc/model_long.md by the run that "
+              "made them:", "", open("doc/model_long.md").read().strip()]
+    L.append("")
+
+    # 6
+    z = rt.run_figures(a.run, "zin_cmrr").get("tt_1v20_27c", {})
+    L += ["## 6. Input impedance and CMRR", "",
+          "From the zin_cmrr bench at tt_1v20_27c in the same run (nominal devices, the drawn core extracted, timed "
+          "clocks): a 1 mV differential tone at 2 kHz and a 10 mV common-mode tone at 1 kHz at once.", "",
+          "| Figure | Value | Unit |", "|---|---|---|",
+          f"| Differential input impedance at 2 kHz | {fmt(z.get('zin_mohm'))} | Mohm |",
+          f"| Differential gain at 2 kHz | {fmt(z.get('a_dm_db'))} | dB |",
+          f"| Common-mode to differential gain at 1 kHz | {fmt(z.get('a_cm_db'))} | dB |",
+          f"| CMRR | {fmt(z.get('cmrr_db'))} | dB |", ""]
+    if z.get("cmrr_floor_limited"):
+        L += ["The common-mode response lies under three times the DFT floor: the CMRR is a lower bound.", ""]
+
+    # 7
+    logic = rt.run_figures(a.run, "logic")
+    flow = rt.run_figures(a.run, "flow")
+    lg = next(iter(logic.values()), {})
+    fl = next(iter(flow.values()), {})
+    L += ["## 7. Timing logic", "",
+          "rtl/kedra_timing.sv, checked by its Icarus bench and reset test (bench logic) and taken through the kit's "
+          "OpenROAD flow for ihp-sg13g2 (bench flow), both in the same run. The gain bench runs the logic itself "
+          "during the chopped transient (ngspice d_cosim with Icarus, its outputs through bridges and kit inverters "
+          "into the amplifier) at every corner; the chop, settle and zin_cmrr benches keep timed sources with the "
+          "logic's timing (benches/common/timed_clocks.inc), and the noise and pm benches freeze the choppers.", "",
+          "| Figure | Value |", "|---|---|"]
+    for k, v in sorted(lg.items()):
+        L.append(f"| logic: {k} | {fmt(v, 6)} |")
+    for k, v in sorted(fl.items()):
+        L.append(f"| flow: {k} | {fmt(v, 6)} |")
+    if "power_uw" in fl:
+        L += ["", f"The logic's power at 20.48 MHz, estimated by the flow: {fmt(fl['power_uw'])} uW, apart from the "
+              "amplifier's (the power row counts the amplifier and its clock inverters only)."]
+    L.append("")
+
+    # 8
+    L += ["## 8. Limits held and open items", "",
+          "The specification's limits, held unchanged (signoff/kedra.limits.toml, an equal copy of the locked "
+          "file):", "", "| Row | Figure | Limit | Corners |", "|---|---|---|---|"]
+    for r in limits_rows():
+        L.append(f"| {r['name']} | {r['figure']} | {rt.limit_text(r)} | {', '.join(r.get('corners', CORNERS))} |")
+    L += ["", "What is not met or not built yet, from signoff/pending (rows with a colon are read by signoff):", "",
+          "| Key | Reason |", "|---|---|"]
+    for k, reason in pending_rows():
+        L.append(f"| {k} | {reason.replace('|', '/')} |")
+    L.append("")
+
+    # 9
+    L += ["## 9. Layout and curves", ""]
+    for png, caption in PLOTS:
+        if not os.path.exists(os.path.join("doc", "plots", png)):
+            raise DatasheetError(f"doc/plots/{png} is missing")
+        L += [f"![{png}](plots/{png})", "", caption, ""]
+    return "\n".join(L) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default="build/signoff/kedra")
+    ap.add_argument("--core-run", default="build/signoff/kedra_core")
+    ap.add_argument("--commit", default=None)
+    ap.add_argument("--out", default="doc/datasheet.md")
+    a = ap.parse_args()
+    try:
+        text = build(a)
+    except (DatasheetError, OSError, KeyError, ValueError) as e:
+        sys.exit(f"datasheet: {e}")
+    with open(a.out, "w") as f:
+        f.write(text)
+    print(f"datasheet: wrote {a.out}")
+
+
+if __name__ == "__main__":
+    main()
