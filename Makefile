@@ -9,7 +9,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
-.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup block
+.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup block logic flow
 
 # set-up on a fresh machine: the Python packages the scripts and tests import (once; build/ holds the stamp)
 SETUP := build/.setup-done
@@ -55,6 +55,15 @@ results:
 core: $(SETUP)
 	$(PYTHON) layout/kedra_core.py
 	$(PYTHON) layout/plot_core.py
+
+# the timing logic's Icarus benches (function over many releases, reset from X and random states, model gain at 2 kHz)
+logic:
+	bash rtl/run_logic.sh
+
+# the timing logic from RTL to checked GDS through the kit's flow (flow/), its figures, and its layout PNG
+flow:
+	bash flow/run.sh
+	$(PYTHON) flow/plot_layout.py
 
 # the datasheet, doc/datasheet.md, from the last signoff runs of `make test` (scripts/datasheet.py simulates nothing)
 datasheet: $(SETUP)

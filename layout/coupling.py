@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# coupling.py: clock coupling and P/N symmetry of the extracted core
+# ======================================================================================================================
 """Clock coupling and P/N symmetry of the extracted core (build/extracted/kedra_core.spice).
 
 Run from the project root after `signoff extract signoff/kedra_core.toml kedra_core`:

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# kedra_core.py: draws kedra_core into build/layout/kedra_core.gds
+# ======================================================================================================================
 """Draws kedra_core (ip/kedra_core.spice) into build/layout/kedra_core.gds.
 
 Run from the project root: $PYTHON_EXE layout/kedra_core.py

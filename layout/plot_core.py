@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# plot_core.py: renders the drawn core's GDS to a PNG
+# ======================================================================================================================
 """Renders build/layout/kedra_core.gds (made by layout/kedra_core.py) to a PNG with KLayout's LayoutView.
 
 Run from the project root: $PYTHON_EXE layout/plot_core.py [--out doc/plots/kedra_core_layout.png]

@@ -3,8 +3,8 @@
 // =====================================================================================================================
 // One chopping period is 512 cycles of clk (f_CH = 20.48 MHz / 512 = 40 kHz). Cycle c of a period is the clock
 // cycle that starts at the c-th rising edge of the period (c = 0 .. 511).
-//   ph1   high in cycles   2 .. 253  (the first half less a 4-cycle dead time, 195 ns, at each end)
-//   ph2   high in cycles 258 .. 509  (the second half, likewise)
+//   ph1   high in cycles   2 .. 253  (the first half, less 2 cycles at each end)
+//   ph2   high in cycles 258 .. 509  (the second half, likewise): 4 cycles (195 ns) between the phases
 //   rrlp  clk's high phase in cycles 128 and 384 (T/4 and 3T/4), every period once pre is low
 //   pre   high while rst_n is low and for four whole periods (2048 cycles) counted from the release
 // rst_n is asserted asynchronously and released through a two-stage synchroniser, so every flip-flop, whatever

@@ -193,6 +193,14 @@ def build(a):
         L.append(f"| {p} | {d} | {TIMING_PORTS[p]} |")
     L.append("")
 
+    # 2b: how each block works (doc/blocks.md, the text that the netlists' headers held)
+    if not os.path.exists("doc/blocks.md"):
+        raise DatasheetError("doc/blocks.md is missing")
+    blocks = open("doc/blocks.md").read().strip()
+    blocks = re.sub(r"^(#+) ", r"##\1 ", blocks, flags=re.M)   # its sections sit under "The blocks"
+    L += ["### The blocks", "", "How each block of ip/ works, with its ports and the figures of its own block benches "
+          "(doc/blocks.md, which names the bench or run behind each figure):", "", blocks, ""]
+
     # 3
     L += ["## 3. Operating conditions", "",
           "The conditions under which the results of section 4 hold; the three corners are tt_1v20_27c (typical "

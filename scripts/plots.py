@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# plots.py: kedra's main curves as small PNGs for the README
+# ======================================================================================================================
 """kedra's main curves, as small PNGs for the README, from the run folders of a `signoff run` (or `signoff sim`).
 
     gain_tt.png    OUTP-OUTN of the gain bench at tt_1v20_27c, from power-up to the end of the 100 periods

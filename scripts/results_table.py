@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# results_table.py: the README's table of results from signoff runs
+# ======================================================================================================================
 """The README's table of results, made from signoff runs' spec/values.csv.
 
 For each row of the specification and the project's own rows (signoff/kedra.toml, then the drawn core's

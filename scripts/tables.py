@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# tables.py: gm/ID tables of sg13_lv NMOS and PMOS
+# ======================================================================================================================
 """gm/ID tables of sg13_lv NMOS and PMOS, swept in ngspice on the kit's own models.
 
 For each device and corner, one deck holds a 10 um wide transistor at each channel length, drain at

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# chop.py: offset, ripple and PSRR from the chop bench's run
+# ======================================================================================================================
 """chop bench, zero differential input and a 20 mV peak supply tone at f_CH/20, over periods 61 to 100 of OUTP-OUTN
 (wave.txt). One mismatch run serves three rows (DR19):
   psrr_db   = 20 log10(100 * 0.02 / out at the tone), single-bin DFT over the two tone periods of the window;

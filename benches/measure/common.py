@@ -1,3 +1,6 @@
+# ======================================================================================================================
+# common.py: shared reading and signal helpers of the measurement scripts
+# ======================================================================================================================
 """Shared reading and signal helpers of kedra's measurement scripts (benches/measure/*.py).
 
 Every script reads what its deck wrote with ngspice's wrdata (wr_singlescale, wr_vecnames) in the run folder

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# gain.py: closed-loop gain at f_CH/20 from the gain bench
+# ======================================================================================================================
 """gain bench: gain_db = 20 log10(out/in) at f_CH/20 over periods 61 to 100, from OUTP-OUTN (wave.txt)."""
 import math
 import os

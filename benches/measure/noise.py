@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# noise.py: input-referred noise figures from the noise bench's summaries
+# ======================================================================================================================
 """noise bench (.noise of kedra_open with choppers frozen, PH1 high): per-device summaries, each holding ngspice's
 integrated rms noise (onoise_total, inoise_total and onoise_total_<device>[_<source>]):
   fe_sum.txt   output O1, 0.95 to 1.05 f_CH, input source VIN;     out_sum.txt  output OUT, the same band;

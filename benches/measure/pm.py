@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# pm.py: loop gains, crossovers and phase margins (pm bench)
+# ======================================================================================================================
 """pm bench (AC, choppers frozen; loops.txt): for each loop, the loop gain L = -return/injected in dB and its
 continuous phase in degrees. Every unity crossing above 100 Hz is printed; a loop with other than exactly one
 crossing fails the run, and so does a transient-op fallback. pm_amp2_deg is the main loop's margin (broken between OUT and FB), pm_cmfb_deg the lower

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ======================================================================================================================
+# settle.py: RRL settling, suppression and headroom from the settle bench
+# ======================================================================================================================
 """settle bench (power-up, PRE for four periods, 0.2 uA between O1P and O1N; wave.txt):
 
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within

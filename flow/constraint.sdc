@@ -1,0 +1,60 @@
+# ======================================================================================================================
+# flow/constraint.sdc: kedra_timing's clocks, ports and derates
+# ======================================================================================================================
+# Read by the flow at each step and by flow/report.tcl at each corner on its own. Units: ns and pF (Liberty's).
+
+current_design kedra_timing
+
+# ---- clocks ----------------------------------------------------------------------------------------------------------
+set clk_period  48.828                                             ;# 20.48 MHz
+set io_budget   [expr {0.2 * $clk_period}]                         ;# each port's share of the period outside
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.20 [get_clocks clk]                 ;# jitter of the outside oscillator
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# rrlp = clk & rrl_en leaves as a clock: a generated clock on its port lets STA trace it through the AND gate
+# (-combinational: never through rrl_en's register); the gate's own checks follow below
+create_generated_clock -name rrlp -source [get_ports clk] -combinational [get_ports rrlp]
+
+# ---- the RRL clock gate: rrlp = clk & rrl_en -------------------------------------------------------------------------
+# OpenSTA infers a clock-gating check only where the gated clock reaches a register, and rrlp reaches only its port,
+# so the gate's two checks are written out: rrl_en steady from clk's rise at the gate to clk's fall there. The gate
+# is the one AND cell in rrlp's fan-in (behind the port's buffer); its clock pin is the input that carries clk.
+set rrl_gate {}
+foreach cell [get_fanin -to [get_ports rrlp] -only_cells -flat] {
+    if {[string match sg13g2_and2_* [get_property $cell ref_name]]} { lappend rrl_gate $cell }
+}
+if {[llength $rrl_gate] != 1} { error "constraint.sdc: [llength $rrl_gate] AND cells before rrlp, 1 expected" }
+set rrl_gate_clk {}
+set rrl_gate_en  {}
+foreach pin [get_pins -of_objects [lindex $rrl_gate 0] -filter "direction == input"] {
+    if {[llength [get_property $pin clocks]] > 0} { lappend rrl_gate_clk $pin } else { lappend rrl_gate_en $pin }
+}
+if {[llength $rrl_gate_clk] != 1 || [llength $rrl_gate_en] != 1} { error "constraint.sdc: no clock and enable pin" }
+
+set_data_check -rise_from $rrl_gate_clk -to $rrl_gate_en -setup 0.0  ;# rrl_en set up before clk rises at the gate
+set_data_check -fall_from $rrl_gate_clk -to $rrl_gate_en -hold  0.0  ;# rrl_en held until clk has fallen there
+# A data check is a zero-cycle check: these two move its edges so that rrl_en, launched at clk's fall, is checked
+# against the next rise (setup) and against the same fall that launched it (hold). OpenSTA warns that the pin is
+# no valid end point (STA-1551) and applies them all the same: report.tcl's gate_* figures show the two checks.
+set_multicycle_path -setup  1 -to $rrl_gate_en                    ;# setup: the rise after the launching fall
+set_multicycle_path -hold  -1 -to $rrl_gate_en                    ;# hold: the launching fall itself
+
+# ---- ports -----------------------------------------------------------------------------------------------------------
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]               ;# an ordinary on-chip driver, clock included
+set_load         0.02 [all_outputs]                                ;# an sg13g2_inv_1 in the core and its wire
+
+# ph1, ph2 and pre change with clk's rising edge and must settle within a fifth of the period
+set_output_delay -max $io_budget -clock clk [get_ports {ph1 ph2 pre}]
+set_output_delay -min 0.0        -clock clk [get_ports {ph1 ph2 pre}]
+
+# rst_n is asynchronous: asserted at any time and released through the two-stage synchroniser, so its only
+# bound is a maximum delay to the flip-flops' clear pins; its hold (removal) check has no meaning
+set_input_delay  0.0 -clock clk [get_ports rst_n]
+set_max_delay    $io_budget -ignore_clock_latency -from [get_ports rst_n]  ;# asynchronous input: a bound only
+set_false_path   -hold -from [get_ports rst_n]                             ;# asynchronous input: no hold check
+
+# ---- derates ---------------------------------------------------------------------------------------------------------
+set_timing_derate -early 0.95                                      ;# 5 % on cells and nets, on early paths
+set_timing_derate -late  1.05                                      ;# and on late ones

@@ -59,8 +59,10 @@ gds_P 0.18 uS, C_gg 0.46 pF (NMOS) and 1.0 pF (PMOS). The pm bench prints A1 and
 36.2 dB and 263 kHz at tt, 34.6 dB and 308 kHz at ss, 37.3 dB and 211 kHz at ff (signoff sim pm), the pole over
 4 f_CH = 160 kHz at every corner (DR10).
 
-Headroom. VBP is a replica of the PMOS pair at its density with its source 2.4 Mohm x 100 nA = 0.24 V under VDD
-(0.30 V at wcs, 0.18 V at bcs): that is the PMOS tail's V_SD when GP sits at VBP. With 1.8 Mohm the tail kept only
+Headroom. VBP is a replica of the PMOS pair at its density with its source 2.86 Mohm x 100 nA = 0.29 V under VDD (the
+rhigh of l 882 um from an op of the kit's model at 27 C, 0.1 V across: 3.57 Mohm wcs, 2.14 bcs; it was derived as
+2.4 Mohm and 0.24 V from 1360 ohm/sq over the drawn width: doc/failures/rhigh-values-in-comments.md), about
+0.36 V at wcs and 0.21 V at bcs: that is the PMOS tail's V_SD when GP sits at VBP. With 1.8 Mohm the tail kept only
 131 mV at ff_1v32_70c (bcs), against a V_DSsat of about 120 mV hot. VGN is a replica of the NMOS at its density
 over 667 kohm x 300 nA = 0.2 V, the NMOS tail's V_DS. The settle bench prints each stage-1 device's least V_DS over
 periods 61 to 100 of the chopped run (DR18); the figures at the three corners are in the CI run (vds_*_mv).
@@ -111,10 +113,11 @@ S = 1 + A1 A_RRL. rrl_ota gives A_RRL = 1.45 (OUT pair, centred on VGN) and 1.36
 measures S as rrl_s (O1's differential in the last PRE period over its final value): 107 at tt, 93 at ss, 100 at
 ff (signoff sim settle).
 
-Switched resistor: rhigh of w 0.5 um, l 588 um (1.74 Mohm) with a transmission gate at each end, a pair of 24.4 ns
+Switched resistor: rhigh of w 0.5 um, l 588 um (1.90 Mohm at tt from an op; sized as 1.74 Mohm) with a transmission gate at each end, a pair of 24.4 ns
 pulses every period. C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: between pulses the body's two lumped halves
 equalise through R and each pulse charges them apart again (with one end switched, C_body/2 would be pumped), and
-588 um is the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm. This is under DR17's
+588 um is the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm as derived; with the
+model's 1.90 Mohm, t_p/R is 12.8 fF and R_eff 466 Mohm (the frozen benches keep 446 Mohm, the noisier side). This is under DR17's
 600 Mohm: a pair every second period with 300 um (720 Mohm) met it but not the settle row at ff, where the gates'
 tunnelling current made a sawtooth between pairs that moved the per-period residual by 4 to 5.5 % against its
 5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise at 446 Mohm is in the noise row: split_reff
@@ -168,15 +171,30 @@ drawing had 40 fF from PH1 to FBN only, which kicked the output by 21 mV at ever
 offset rows fail by 4 (before the shields: 186 to 204 uV of ripple at tt, ten samples, signoff sim chop; after:
 2.2 to 18.3). The core is 324.5 x 337.5 um (0.110 mm^2); DRC clean and LVS matched (CI run).
 
-## Timing logic (step 3, not built yet): the rule it must keep
+## Timing logic
 
-`rtl/kedra_timing.sv` will make PH1, PH2, RRLP and PRE from the 20.48 MHz clock (512 cycles a period). It gets an
-active-low reset input `rst_n` (second review, case 2): while `rst_n` is low, PRE is high and RRLP low (PH1/PH2
-may run or rest with PH1 high). The user releases `rst_n` only with vdd in range (at least 1.08 V) and the clock
-running; PRE stays high for four whole chopping periods counted from the release (DR20), and the first RRL pulse
-pair follows in the next period, then a pair every period: the clock's high phase starting at cycles 128 and 384
-of the period. Flip-flops that power up in any state must still give a full PRE after the release. The benches
-drive the clocks from timed sources (benches/common/supply_clocks.inc) until the logic is built.
+`rtl/kedra_timing.sv` makes PH1, PH2, RRLP and PRE from the 20.48 MHz clock (512 cycles a period) and an active-low
+reset `rst_n` (second review, case 2). rst_n is asserted asynchronously and released through a two-stage
+synchroniser, so flip-flops that power up in any state restart from one state. While `rst_n` is low, PRE is high and
+RRLP, PH1 and PH2 low. A period starts on the second clock edge after the release; PH1 is high in cycles 2 to 253,
+PH2 in 258 to 509 (four cycles, 195 ns, between them, where the timed sources had 200 ns); PRE stays high for four
+whole periods (DR20) and the first RRL pulse pair follows in the next period, then a pair every period: the clock's
+high phase in cycles 128 and 384 (T/4 and 3T/4), made by gating the clock with an enable that a falling-edge
+flip-flop changes only while the clock is low (no glitch). The user releases `rst_n` only with vdd in range and
+the clock running.
+
+The logic's bench (`rtl/tb/`, `make logic`, the command bench logic) checks every output twice a cycle over 469
+periods and 13 releases at seeded random times (runs cut inside PRE and near its end, a reset in the middle of an RRL
+pulse), and a reset bench starts ten instances from unknown and random power-up states; both print their failure
+counts (rows logic_failures and reset_failures). The same bench drives the real-number model from the logic and
+checks that its output reaches its gain at 2 kHz.
+
+The gain bench runs the logic itself during the chopped transient: ngspice's d_cosim with Icarus
+(benches/common/logic_clocks.inc), the 20.48 MHz clock an XSPICE digital oscillator, the outputs through DAC bridges
+and the kit's inverters into the amplifier, at every corner. A breakpoint 2 ns before each clock edge at which an
+output can change keeps d_cosim from running ahead of a step that ngspice later shortens
+(doc/failures/cosim-time-reversal.md). The chop, settle and zin_cmrr benches keep timed sources with the logic's
+timing (benches/common/timed_clocks.inc, period start at t = 0); noise and pm freeze the choppers.
 
 ## Simulation time
 
