@@ -137,8 +137,13 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The timing logic cannot make a 10 ns RRL pulse from a 20.48 MHz clock.
      - blocking
      - RRLP is the clock's high phase, 24.4 ns, at T/4 and 3T/4; the switched resistor re-derived for it.
-     - settle and noise benches with 24.4 ns pulses.
-     - All chopped benches use 24.4 ns (benches/common/supply_clocks.inc); R_eff 446 Mohm for it (DR2).
+     - settle and noise benches with 24.4 ns pulses; the timing logic's bench; the gain bench with the logic in
+       the loop.
+     - All chopped benches use 24.4 ns (benches/common/timed_clocks.inc); R_eff 446 Mohm as derived (466 with the
+       rhigh's modelled value, doc/failures/rhigh-values-in-comments.md). rtl/kedra_timing.sv makes the pulse as
+       the clock's high phase gated by a falling-edge enable: the logic bench checks every pulse's place and width
+       (24.414 ns), logic_failures 0; the gain bench runs the logic through d_cosim at the three corners (CI run:
+       README).
    * - DR14
      - The benches drive the amplifier from ideal sources: no source impedance, ideal clock edges.
      - major
@@ -171,8 +176,11 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The timing logic has no input that tells it when to start PRE.
      - major
      - rst_n holds PRE high and RRLP low; PRE counted four periods from the release (design note, "Timing logic").
-     - the timing logic's bench (step 3).
-     - Not built yet: signoff/pending, kedra_timing_reset.
+     - the timing logic's reset bench: ten instances from unknown and random power-up states, each released
+       once; the logic bench: 13 releases at seeded random times (runs cut inside PRE and near its end).
+     - rtl/kedra_timing.sv: asynchronous reset, release through a two-stage synchroniser. reset_failures 0 and
+       logic_failures 0 (rows of the same names, CI run: README); a planted overlap of PH1 and PH2
+       (tests/faults/logic_phases_overlap.patch) is caught by logic_failures.
 
 .. list-table:: Review of the revision for step 2
    :header-rows: 1

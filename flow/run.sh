@@ -2,14 +2,16 @@
 # ======================================================================================================================
 # flow/run.sh: kedra_timing from RTL to checked GDS
 # ======================================================================================================================
-# Runs the kit's stock flow on flow/config.mk into build/flow (nothing else is written), then flow/report.py, which
+# Runs the kit's stock flow on flow/config.mk into build/flow, or $SIGNOFF_DIR/flow under signoff (nothing else is
+# written), then flow/report.py, which
 # prints the figures as `name = number`. Exits non-zero if any step fails or a figure can't be read.
 # Usage, from anywhere: bash flow/run.sh [--no-klayout]   (--no-klayout skips the KLayout DRC of the routed GDS)
 set -euo pipefail
 
 # ---- paths -----------------------------------------------------------------------------------------------------------
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-WORK="$ROOT/build/flow"                                            # WORK_HOME: every output of the flow
+# WORK_HOME, every output of the flow: the signoff run's own folder when signoff runs it, else build/flow
+if [ -n "${SIGNOFF_DIR:-}" ]; then WORK="$SIGNOFF_DIR/flow"; else WORK="$ROOT/build/flow"; fi
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of the kit}"
 export TMPDIR=/tmp                                                 # yosys-abc hangs under a long TMPDIR
 

@@ -31,7 +31,7 @@ NETLIST = {
     "pm":     "transistors: core extracted, other blocks schematic",
     "settle": "transistors: core extracted, other blocks schematic",
     "model":  "model (Icarus) fitted from block runs, and a transistor run (core extracted)",
-    "logic":  "RTL in Icarus (no corner)",
+    "logic":  "RTL and model in Icarus (no corner)",
     "flow":   "routed logic, OpenROAD at its slow and fast corners (no corner of the amplifier)",
 }
 

@@ -4,7 +4,11 @@
 * Frozen set-up of kedra's op-based benches (noise, pm): choppers and CMFB switches held in phase 1 (PH1 high,
 * PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
-*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) = 1/(2 * 40 kHz * 28 fF) = 446 Mohm (design note).
+*   conductance and its average noise, R_eff = M/(2 f_CH C_sw) with C_sw the charge per RRLP pulse and volt of the
+*   switched rhigh as the model bench measures it at each corner (its block run csw: GN's 478, 601 and 385 Mohm,
+*   GP's 482, 537 and 390 Mohm at tt, ss and ff), set here by vdd through the three corners (quadratics reffn and
+*   reffp, exact at 1.20, 1.08 and 1.32 V); the first derivation, 446 Mohm at every corner, read low at ss and high
+*   at ff, where R_eff's noise counts most (doc/failures/reff-per-corner.md).
 *   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
 *   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
 *   the offset correction (DC) reaches the gates; frozen straight, the OTA would feed the baseband signal back to
@@ -28,7 +32,9 @@ VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VRRLP rrlp 0 0
 VPRE pre 0 0
-.param reff=4.46e8
+* R_eff of GN's and GP's switched resistors by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff), from the model bench's csw runs
+.param reffn={4.78e8 - 9.00e8*(vdd-1.2) + 1.0417e9*(vdd-1.2)*(vdd-1.2)}
+.param reffp={4.82e8 - 6.125e8*(vdd-1.2) - 1.2847e9*(vdd-1.2)*(vdd-1.2)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
 + rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
@@ -43,16 +49,16 @@ LDGPP gpp ldgpp 1e12
 RDGPP ldgpp vbp 1e6 noisy=0
 LDGPN gpn ldgpn 1e12
 RDGPN ldgpn vbp 1e6 noisy=0
-REGNP gnp hrrp {reff}
+REGNP gnp hrrp {reffn}
 LHRRP rrp hrrp 1e15
 CHRRP hrrp 0 1
-REGNN gnn hrrn {reff}
+REGNN gnn hrrn {reffn}
 LHRRN rrn hrrn 1e15
 CHRRN hrrn 0 1
-REGPP gpp hrpp {reff}
+REGPP gpp hrpp {reffp}
 LHRPP rpp hrpp 1e15
 CHRPP hrpp 0 1
-REGPN gpn hrpn {reff}
+REGPN gpn hrpn {reffp}
 LHRPN rpn hrpn 1e15
 CHRPN hrpn 0 1
 BK1 k1 0 V = v(nb) + 0.2*tanh(50*((v(o1p)+v(o1n))/2 - v(vcm)))

@@ -117,11 +117,13 @@ Switched resistor: rhigh of w 0.5 um, l 588 um (1.90 Mohm at tt from an op; size
 pulses every period. C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: between pulses the body's two lumped halves
 equalise through R and each pulse charges them apart again (with one end switched, C_body/2 would be pumped), and
 588 um is the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm as derived; with the
-model's 1.90 Mohm, t_p/R is 12.8 fF and R_eff 466 Mohm (the frozen benches keep 446 Mohm, the noisier side). This is under DR17's
-600 Mohm: a pair every second period with 300 um (720 Mohm) met it but not the settle row at ff, where the gates'
+model's 1.90 Mohm, t_p/R is 12.8 fF and R_eff 466 Mohm. The model bench measures the charge per pulse of the
+switched resistor with its gates at each corner (block run csw): GN's R_eff is 478, 601 and 385 Mohm and GP's 482,
+537 and 390 Mohm at tt, ss and ff; the frozen benches take these by corner (doc/failures/reff-per-corner.md). At
+tt and ff this is under DR17's 600 Mohm: a pair every second period with 300 um (720 Mohm) met it but not the settle row at ff, where the gates'
 tunnelling current made a sawtooth between pairs that moved the per-period residual by 4 to 5.5 % against its
-5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise at 446 Mohm is in the noise row: split_reff
-5.0 (GP) and 4.0 (GN) nV/rtHz at ff (signoff sim noise).
+5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise is in the noise row: split_reff 5.35 (GP) and
+4.29 (GN) nV/rtHz at ff with R_eff by corner (signoff sim noise; 5.0 and 4.0 with 446 Mohm).
 
 k S, printed by the settle bench from the error's decay: 0.121 at tt, 0.107 at ss, 0.165 at ff (signoff sim
 settle), inside DR11's 0.1 to 0.5. GP's correction counts twice as much as C_sw/C_S suggests: GP sees C_INT in
@@ -152,11 +154,20 @@ settle): the rest is the gate tunnelling current through R_eff and PRE's charge 
 ## Benches that stand in for the clocks
 
 The op-based benches (noise, pm) replace what only the clocks give at DC (benches/common/frozen.inc): R_eff
-resistors (446 Mohm), bounded CM keepers through 1e15 H, a noiseless DC path for the gates behind 1e12 H, nodesets
+resistors (R_eff by corner, 385 to 601 Mohm), bounded CM keepers through 1e15 H, a noiseless DC path for the gates behind 1e12 H, nodesets
 on lines of vdd through the three corners' op values (VGN, VBP and the RRL OTA's inner CM nodes), and a 1e12 ohm
 rshunt for the switched-resistor islands that float between open switches
 (doc/failures/frozen-op-convergence.md, doc/failures/frozen-op-rrl-cm-loops.md). The pm bench breaks each loop by
 Middlebrook's double injection.
+
+The frozen op against the chopped steady state (risk 5, DR3), read from the folders of the CI run at bddb645 (no
+simulation of its own): the supply current of the frozen op (noise bench, op_idd_ua: 8.820, 8.641 and 8.864 uA at
+tt, ss and ff) is within 1.0 to 1.3 % of the chopped run's (gain bench, mean supply power over 1.5 to 2.5 ms over
+vdd: 8.924, 8.729 and 8.980 uA), so the stage-1 current that sets Gm and the noise matches inside the plan's 2 %.
+GN's common mode does not: the frozen benches hold it at VGN, while in the chopped run it sits 23.6, 40.1 and
+3.9 mV under VGN (settle bench, gn_cm_err_mv), 5 to 7 % at tt and ss, through the gates' tunnelling current across
+R_eff and PRE's injection. It moves the NMOS tail's V_DS, not the current the tails set; it stays in
+signoff/pending (kedra_frozen_op_check) until a frozen bench reproduces it.
 
 ## The drawn core
 
@@ -230,6 +241,9 @@ schematic core and on the extracted core (`signoff sim ... noise`, the same buil
 | vn_nv, schematic core | 19.83 | 21.13 | 22.65 |
 | vn_nv, extracted core | 21.09 | 23.12 | 24.00 |
 | vn_10hz_nv, schematic core | 20.92 | 22.39 | 23.63 |
+
+This split was made with R_eff at 446 Mohm at every corner. With R_eff by corner (above), the extracted core gives
+vn_nv 21.04, 23.03 and 24.13 and vn_10hz_nv 22.23, 24.34 and 25.19 nV/rtHz (signoff sim noise).
 
 The schematic target of 22.5 (DR17) is met at tt and ss and missed by 0.15 at ff, where the PMOS pair's channel
 noise (the kit's PMOS noise factor of 1.27) and R_eff at 446 Mohm (under DR17's 600, for the settle row) sit; the

@@ -1,0 +1,19 @@
+# The frozen benches held R_eff at 446 Mohm at every corner
+
+**What failed.** The noise and pm benches stand in for the RRL's switched resistors with a resistor R_eff
+(benches/common/frozen.inc), 446 Mohm at every corner, from R_eff = 1/(2 f_CH C_sw) with C_sw = t_p/R + C_body/4
+worked out once with a hand value of R. The model bench (step 3) measures C_sw at each corner (block run csw: the
+switched rhigh with its transmission gates, four 24.4 ns pulses between fixed ends 20 mV apart, both ways): GN's
+R_eff is 478, 601 and 385 Mohm and GP's 482, 537 and 390 Mohm at tt, ss and ff (signoff sim model, this step). At
+ff_1v32_70c the rhigh's bcs sheet resistance lets more charge through each pulse, so R_eff is 14 % under the
+stand-in and its noise was counted low: the noise figure at ff read 24.00 nV/rtHz (CI run at bddb645).
+
+**Cause.** One hand-derived R_eff for all corners, with R from 1360 ohm/sq over the drawn width
+(doc/failures/rhigh-values-in-comments.md), where C_sw follows the resistor's corner and the switches' charge.
+
+**Fix.** frozen.inc sets reffn (GN) and reffp (GP) by vdd through the three corners' measured values, the way its
+nodesets already follow the corners. signoff sim noise afterwards: vn_nv 21.04, 23.03 and 24.13 nV/rtHz at tt, ss
+and ff (met; split_reff_gp_nv 5.35 and split_reff_gn_nv 4.29 at ff, from 5.0 and 4.0), vn_10hz_nv 22.23, 24.34 and
+25.19 (the project row vn_10hz misses at ff by more than before, 25.19 against 25.07: signoff/pending). At the
+corners' crossings (outside CI) the line through vdd picks the R_eff of the corner with that supply, not of its
+resistors.
