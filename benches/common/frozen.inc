@@ -6,8 +6,8 @@
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
 *   conductance and its average noise, R_eff = M/(2 f_CH C_sw) with C_sw the charge per RRLP pulse and volt of the
 *   switched rhigh as the model bench measures it at each corner (its block run csw: GN's 478, 601 and 385 Mohm,
-*   GP's 482, 537 and 390 Mohm at tt, ss and ff), set here by vdd through the three corners (quadratics reffn and
-*   reffp, exact at 1.20, 1.08 and 1.32 V); the first derivation, 446 Mohm at every corner, read low at ss and high
+*   GP's 482, 537 and 390 Mohm at tt, ss and ff), picked here by vdd (reffn, reffp: 480/600/390 and 480/540/390
+*   Mohm); the first derivation, 446 Mohm at every corner, read low at ss and high
 *   at ff, where R_eff's noise counts most (doc/failures/reff-per-corner.md).
 *   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
 *   by 1 F. In operation the RRL samples at T/4 and 3T/4, so the chopped signal cancels in each pulse pair and only
@@ -32,9 +32,11 @@ VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VRRLP rrlp 0 0
 VPRE pre 0 0
-* R_eff of GN's and GP's switched resistors by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff), from the model bench's csw runs
-.param reffn={4.78e8 - 9.00e8*(vdd-1.2) + 1.0417e9*(vdd-1.2)*(vdd-1.2)}
-.param reffp={4.82e8 - 6.125e8*(vdd-1.2) - 1.2847e9*(vdd-1.2)*(vdd-1.2)}
+* R_eff of GN's and GP's switched resistors by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff), the model bench's csw values to
+* two figures: the pm bench's op at ff failed (NaN in gmin and source stepping) with 385/390 Mohm and converged with
+* 390/390 and with 446/446, so exact values are chosen rather than a curve through vdd
+.param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
+.param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
 + rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb

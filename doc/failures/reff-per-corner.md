@@ -11,9 +11,13 @@ stand-in and its noise was counted low: the noise figure at ff read 24.00 nV/rtH
 **Cause.** One hand-derived R_eff for all corners, with R from 1360 ohm/sq over the drawn width
 (doc/failures/rhigh-values-in-comments.md), where C_sw follows the resistor's corner and the switches' charge.
 
-**Fix.** frozen.inc sets reffn (GN) and reffp (GP) by vdd through the three corners' measured values, the way its
-nodesets already follow the corners. signoff sim noise afterwards: vn_nv 21.04, 23.03 and 24.13 nV/rtHz at tt, ss
-and ff (met; split_reff_gp_nv 5.35 and split_reff_gn_nv 4.29 at ff, from 5.0 and 4.0), vn_10hz_nv 22.23, 24.34 and
-25.19 (the project row vn_10hz misses at ff by more than before, 25.19 against 25.07: signoff/pending). At the
-corners' crossings (outside CI) the line through vdd picks the R_eff of the corner with that supply, not of its
-resistors.
+**Fix.** frozen.inc picks reffn (GN) and reffp (GP) by vdd, the way its nodesets already follow the corners:
+480, 600 and 390 Mohm for GN and 480, 540 and 390 Mohm for GP at tt, ss and ff (the measured values to two
+figures). A first cut took quadratics through the exact values; the pm bench's op at ff then failed (NaN through
+gmin and source stepping) with 385/390 Mohm and converged with 390/390 and 446/446 (scratch copies of pm.sp at
+ff), so the frozen op stays on a knife edge there (signoff/pending, kedra_frozen_op_crossings) and the values are
+now exact constants. signoff sim noise afterwards: vn_nv 21.04, 23.03 and 24.12 nV/rtHz at tt, ss and ff (met;
+split_reff_gp_nv 5.35 and split_reff_gn_nv 4.29 at ff, from 5.0 and 4.0), vn_10hz_nv 22.23, 24.34 and 25.19 (the
+project row vn_10hz misses at ff by more than before, 25.19 against 25.07: signoff/pending); signoff sim pm: the
+same margins as before to 0.03 deg. At the corners' crossings (outside CI) the pick by vdd takes the R_eff of the
+corner with that supply, not of its resistors.
