@@ -9,7 +9,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
-.PHONY: sim test pytest signoff tables plots results core model datasheet clean setup block logic flow
+.PHONY: sim test pytest signoff tables plots results core model model-long datasheet clean setup block logic flow
 
 # set-up on a fresh machine: the Python packages the scripts and tests import (once; build/ holds the stamp)
 SETUP := build/.setup-done
@@ -55,6 +55,17 @@ results:
 core: $(SETUP)
 	$(PYTHON) layout/kedra_core.py
 	$(PYTHON) layout/plot_core.py
+
+# the real-number model at one corner: block runs, fit, the model in Icarus and the transistors' chopped gain
+model: $(SETUP)
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: unknown CORNER '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2;; esac
+	$(PYTHON) layout/kedra_core.py
+	signoff sim signoff/kedra.toml model --corner $(CORNER)
+
+# the model's long runs (not in CI, about 16 min): linearity over amplitude, an 8192-point spectrum, RRL settling,
+# from the last make model's fit at CORNER, into doc/model_long_$(CORNER).md
+model-long: $(SETUP)
+	$(PYTHON) model/long.py --corner $(CORNER) --fit build/signoff/kedra.sim.model/spec/model/$(CORNER)/kedra_fit.svh
 
 # the timing logic's Icarus benches (function over many releases, reset from X and random states, model gain at 2 kHz)
 logic:

@@ -11,6 +11,7 @@ Usage: python3 scripts/datasheet.py [--run build/signoff/kedra] [--core-run buil
                                     [--commit H] [--out doc/datasheet.md]
 """
 import argparse
+import glob
 import json
 import os
 import re
@@ -231,9 +232,12 @@ def build(a):
         f = model.get(c, {})
         L.append(f"| {c} | {fmt(f.get('tr_gain_db'), 5)} | {fmt(f.get('model_gain_db'), 5)} | "
                  f"{fmt(f.get('gain_err_db'), 3)} | {fmt(f.get('thd_db'), 4)} |")
-    if os.path.exists("doc/model_long.md"):
-        L += ["", "Model runs too long for CI (`make model-long`), recorded in doc/model_long.md by the run that "
-              "made them:", "", open("doc/model_long.md").read().strip()]
+    longs = sorted(glob.glob("doc/model_long_*.md"))
+    if not longs:
+        raise DatasheetError("no doc/model_long_*.md: run make model-long (the model's runs too long for CI)")
+    for path in longs:
+        L += ["", f"Model runs too long for CI (`make model-long`), recorded in {path} by the run that made them:",
+              "", re.sub(r"^(#+) ", r"###\1 ", open(path).read().strip(), flags=re.M)]
     L.append("")
 
     # 6

@@ -5,8 +5,8 @@
 * PH2, RRLP and PRE low), the real sc_cmfb cells, and in place of what only the clocks provide at DC:
 * - R_eff from each gate to its RRL output (GN to RRP/RRN, GP to RPP/RPN): the clocked switched resistor's mean
 *   conductance and its average noise, R_eff = M/(2 f_CH C_sw) with C_sw the charge per RRLP pulse and volt of the
-*   switched rhigh as the model bench measures it at each corner (its block run csw: GN's 478, 601 and 385 Mohm,
-*   GP's 482, 537 and 390 Mohm at tt, ss and ff), picked here by vdd (reffn, reffp: 480/600/390 and 480/540/390
+*   switched rhigh as the model bench measures it at each corner (its block run csw: GN's 481, 600 and 386 Mohm,
+*   GP's 485, 539 and 392 Mohm at tt, ss and ff), picked here by vdd (reffn, reffp: 480/600/390 and 480/540/390
 *   Mohm); the first derivation, 446 Mohm at every corner, read low at ss and high
 *   at ff, where R_eff's noise counts most (doc/failures/reff-per-corner.md).
 *   R_eff meets the RRL output at a hold node (hrrp...): equal to the output at DC through 1e15 H, grounded for AC
@@ -32,9 +32,10 @@ VPH1 ph1 0 {vdd}
 VPH2 ph2 0 0
 VRRLP rrlp 0 0
 VPRE pre 0 0
-* R_eff of GN's and GP's switched resistors by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff), the model bench's csw values to
-* two figures: the pm bench's op at ff failed (NaN in gmin and source stepping) with 385/390 Mohm and converged with
-* 390/390 and with 446/446, so exact values are chosen rather than a curve through vdd
+* R_eff of GN's and GP's switched resistors by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff): the model bench's csw values
+* to two figures (its first method's 478/601/385 and 482/537/390 Mohm, within 1 % of the final ones). A curve through
+* vdd with 385/390 Mohm at ff left the pm bench's op failing there (NaN in gmin and source stepping) where 390/390 and
+* 446/446 converged, so the values are exact constants
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn

@@ -6,10 +6,13 @@ the chopping frequency, at most 11 uW, from 1.08 to 1.32 V and 0 to 70 C. It fol
 amplifier with a capacitor-reuse ripple reduction loop (RRL) of Hu, Lin and Gupta, "A 197.1-uW Wireless Sensor
 SoC With an Energy-Efficient Analog Front-End and a Harmonic Injection-Locked OOK TX", IEEE TCSI 2021, section III,
 moved to one 1.2 V supply and a 40 kHz chopping frequency (what changed: [doc/design-note.md](doc/design-note.md)).
+Its timing logic makes the chopping clocks, the RRL pulses and the precharge from a 20.48 MHz clock, and a fitted
+real-number model carries the long records. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-This is step 2: every block in transistors, the input core drawn (DRC clean, LVS matched) and simulated extracted
-in every bench, every locked transistor row at its three corners. The model, the timing logic and the datasheet
-are step 3 (all listed in [signoff/pending](signoff/pending)).
+This is step 3: every block in transistors with the input core drawn (DRC clean, LVS matched) and simulated
+extracted in every bench; the timing logic (`rtl/kedra_timing.sv`) checked in Icarus, taken through the kit's
+OpenROAD flow, and running inside the gain bench through ngspice's d_cosim; the real-number model
+(`model/kedra.sv`) fitted from block runs at each corner and compared with the transistors; the datasheet.
 
 ## Block diagram
 
@@ -24,16 +27,19 @@ are step 3 (all listed in [signoff/pending](signoff/pending)).
                    │                                   └─► sc_cmfb1 ─► CMC1                       │
                    └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┘
  PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
+ clk 20.48 MHz, rst_n ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE
 ```
 
 | Block (file) | What it is |
 |---|---|
-| `ip/kedra_core.spice` (drawn: `layout/kedra_core.py`) | CH1, C_S (10.1 pF), C_F (101 fF), CH3, the push-pull pair (3.6 uA a side) between a PMOS tail and an NMOS tail, C_INT (20 pF), the four rhigh resistors of 1.74 Mohm switched at both ends, PRE switches, CH2, clock inverters |
+| `ip/kedra_core.spice` (drawn: `layout/kedra_core.py`) | CH1, C_S (10.1 pF), C_F (101 fF), CH3, the push-pull pair (3.6 uA a side) between a PMOS tail and an NMOS tail, C_INT (20 pF), the four rhigh resistors of 1.90 Mohm switched at both ends, PRE switches, CH2, clock inverters |
 | `ip/rrl_ota.spice` | RRL amplifier, chopped at input and output, two output pairs (centred on VGN for GN, A 1.45, and on VBP for GP, A 1.36) |
 | `ip/amp2.spice` | Miller two-stage second amplifier, NMOS input in weak inversion, degenerated PMOS loads, unity gain near 31 kHz |
 | `ip/sc_cmfb.spice` | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2) |
 | `ip/bias.spice` | mirror tree from the 200 nA IBIAS: NB, PB, PBT, VBP, VGN, VCM, and a start-up boost of VBP and VGN during PRE |
 | `ip/kedra.spice` | `kedra_open` (core, RRL OTA, amp2, bias) and `kedra` (with both CMFB loops): not a signoff cell |
+| `rtl/kedra_timing.sv` (flow: `flow/`) | the timing logic: PH1/PH2 with 195 ns between them, RRLP as the clock's high phase at T/4 and 3T/4, PRE four periods from the release of `rst_n` |
+| `model/kedra.sv` | the real-number model: chopped front end with Gm and the C_S/C_F/C_INT network, RRL integrator, amp2's DC curve, main loop |
 
 ![the drawn core](doc/plots/kedra_core_layout.png)
 
@@ -87,38 +93,51 @@ The plots are made by `scripts/plots.py` (`make plots`) from the same signoff ru
 
 ## Use
 
-Tools the project needs, as on this machine: ngspice 45, Python 3.11 with the packages of requirements.txt
-(NumPy, pytest, matplotlib, klayout), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (which
-signoff runs for the core's DRC, extraction and LVS), and **signoff**, the project's sign-off tool. signoff's last
-line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails is on the pending
-list.
+Tools the project needs, as on this machine: ngspice 45 (with its XSPICE d_cosim and Icarus shim), Icarus Verilog,
+Python 3.11 with the packages of requirements.txt (NumPy, pytest, matplotlib, klayout), the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout, Magic and Netgen (which signoff runs for the core's DRC, extraction and LVS),
+OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys (the timing logic's flow), and **signoff**, the
+project's sign-off tool. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that all that fails is on the pending list.
 
-    make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, as a table
+    make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, a progress line per bench, then a table
     make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
     make test                  # pytest, the drawn core, then signoff run of signoff/kedra_core.toml and signoff/kedra.toml
     make core                  # the drawn core into build/layout/kedra_core.gds, and its PNG
+    make model                 # the real-number model at CORNER: block runs, fit, Icarus, and the transistors' gain beside it
+    make model-long            # the model's runs too long for CI (linearity, 8192-point spectrum), into doc/model_long_CORNER.md
+    make logic                 # the timing logic's Icarus bench and reset test
+    make flow                  # the timing logic through the kit's OpenROAD flow for ihp-sg13g2, its figures and layout PNG
+    make datasheet             # doc/datasheet.md from the last signoff runs of make test
     make block BENCH=sc_cmfb_tran   # a block bench of benches/blocks/, from the project's root
     make tables                # gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
     make results               # the results table above, from the last signoff runs (scripts/results_table.py)
     make plots                 # the PNGs above, from the last signoff run
 
 `make sim` and `make test` each do all the set-up on a fresh machine first (the Python packages of
-requirements.txt, once), and both build the drawn core's GDS that signoff extracts. `.ci/run` checks the tools,
+requirements.txt, once), and both build the drawn core's GDS that signoff extracts. `make sim` runs for tens of
+minutes (the chop bench's ten mismatch samples); it prints each bench as it finishes. `.ci/run` checks the tools,
 installs the same packages and runs `make test`, then prints the pending list, the wall time and the summed run
 time of the simulations.
 
 ## Where things are
 
-- `ip/`: the five blocks and `kedra.spice`; `layout/`: the core's drawing script (`kedra_core.py`), its PNG script
-  and `coupling.py`, a design-time check of the extracted core's clock coupling (run after `signoff extract
-  signoff/kedra_core.toml kedra_core`; not part of CI).
-- `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle) and the core's own
-  (core_ratio), with the shared stimulus in `benches/common/`; `benches/measure/`: the measurement scripts (run by
-  signoff as `post`), with their pytest cases in `tests/`; `benches/blocks/`: the block benches used to design
-  each block (`make block`).
-- `signoff/kedra.toml`: cells (the core with its layout, extracted), benches, the project's own rows (`gain_tt`,
-  `pm_amp2_tt`, `rrl_suppression_tt`, `rrl_gp_share_tt`, `vn_10hz`) and the planted faults (`tests/faults/`);
-  `signoff/kedra_core.toml`: the drawn core alone (DRC, LVS, its C_S/C_F row, a planted layout fault);
-  `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not built.
-- `doc/design-note.md`: changes from the paper and the derivations; `doc/design_review.rst`: the review table;
-  `doc/failures/`: one note per design failure met.
+- `ip/`: the five blocks and `kedra.spice`; how each works, with its ports, is in `doc/blocks.md` (also in the
+  datasheet). `layout/`: the core's drawing script (`kedra_core.py`), its PNG script and `coupling.py`, a
+  design-time check of the extracted core's clock coupling (run after `signoff extract signoff/kedra_core.toml
+  kedra_core`; not part of CI).
+- `rtl/kedra_timing.sv`: the timing logic; `rtl/tb/` and `rtl/run_logic.sh`: its bench and reset test; `flow/`:
+  its OpenROAD flow (config, SDC, report, layout PNG).
+- `model/`: the real-number model (`kedra.sv`), its Icarus bench, the fit-and-compare command (`run.py`) and the
+  long runs (`long.py`).
+- `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle, zin_cmrr) and the
+  core's own (core_ratio), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
+  timing logic through d_cosim, `logic_clocks.inc`; the other chopped benches use timed sources with the logic's
+  timing, `timed_clocks.inc`); `benches/measure/`: the measurement scripts (run by signoff as `post`), with their
+  pytest cases in `tests/`; `benches/blocks/`: the block benches used to design each block (`make block`).
+- `signoff/kedra.toml`: cells (the core with its layout, extracted), benches, the project's own rows and the
+  planted faults (`tests/faults/`); `signoff/kedra_core.toml`: the drawn core alone (DRC, LVS, its C_S/C_F row, a
+  planted layout fault); `signoff/kedra.limits.toml`: the locked rows; `signoff/pending`: what is not met or not
+  built.
+- `doc/datasheet.md`: the datasheet (generated by `make datasheet`); `doc/design-note.md`: changes from the paper
+  and the derivations; `doc/design_review.rst`: the review table; `doc/failures/`: one note per design failure met.

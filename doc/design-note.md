@@ -118,8 +118,8 @@ pulses every period. C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: between pulses th
 equalise through R and each pulse charges them apart again (with one end switched, C_body/2 would be pumped), and
 588 um is the length that makes C_sw least for 24.4 ns. R_eff = 1/(2 f_CH C_sw) = 446 Mohm as derived; with the
 model's 1.90 Mohm, t_p/R is 12.8 fF and R_eff 466 Mohm. The model bench measures the charge per pulse of the
-switched resistor with its gates at each corner (block run csw): GN's R_eff is 478, 601 and 385 Mohm and GP's 482,
-537 and 390 Mohm at tt, ss and ff; the frozen benches take these by corner (doc/failures/reff-per-corner.md). At
+switched resistor with its gates at each corner (block run csw): GN's R_eff is 481, 600 and 386 Mohm and GP's 485,
+539 and 392 Mohm at tt, ss and ff; the frozen benches take these by corner (doc/failures/reff-per-corner.md). At
 tt and ff this is under DR17's 600 Mohm: a pair every second period with 300 um (720 Mohm) met it but not the settle row at ff, where the gates'
 tunnelling current made a sawtooth between pairs that moved the per-period residual by 4 to 5.5 % against its
 5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise is in the noise row: split_reff 5.35 (GP) and

@@ -4,7 +4,7 @@
 (benches/common/frozen.inc), 446 Mohm at every corner, from R_eff = 1/(2 f_CH C_sw) with C_sw = t_p/R + C_body/4
 worked out once with a hand value of R. The model bench (step 3) measures C_sw at each corner (block run csw: the
 switched rhigh with its transmission gates, four 24.4 ns pulses between fixed ends 20 mV apart, both ways): GN's
-R_eff is 478, 601 and 385 Mohm and GP's 482, 537 and 390 Mohm at tt, ss and ff (signoff sim model, this step). At
+R_eff is 481, 600 and 386 Mohm and GP's 485, 539 and 392 Mohm at tt, ss and ff (signoff sim model, this step). At
 ff_1v32_70c the rhigh's bcs sheet resistance lets more charge through each pulse, so R_eff is 14 % under the
 stand-in and its noise was counted low: the noise figure at ff read 24.00 nV/rtHz (CI run at bddb645).
 
