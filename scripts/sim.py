@@ -22,7 +22,7 @@ import time
 import tomllib
 
 CORNERS = ["tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c"]
-BENCHES = ["gain", "noise", "chop", "pm", "settle", "model", "logic", "flow"]
+BENCHES = ["gain", "noise", "chop", "pm", "settle", "zin_cmrr", "model", "logic", "flow"]
 # what each bench's figures were simulated on
 NETLIST = {
     "gain":   "transistors: core extracted, other blocks schematic; clocks from the timing logic (d_cosim)",
@@ -30,6 +30,7 @@ NETLIST = {
     "chop":   "transistors: core extracted, other blocks schematic; 10 mismatch samples",
     "pm":     "transistors: core extracted, other blocks schematic",
     "settle": "transistors: core extracted, other blocks schematic",
+    "zin_cmrr": "transistors: core extracted, other blocks schematic",
     "model":  "model (Icarus) fitted from block runs, and a transistor run (core extracted)",
     "logic":  "RTL and model in Icarus (no corner)",
     "flow":   "routed logic, OpenROAD at its slow and fast corners (no corner of the amplifier)",

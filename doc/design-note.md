@@ -207,6 +207,35 @@ output can change keeps d_cosim from running ahead of a step that ngspice later 
 (doc/failures/cosim-time-reversal.md). The chop, settle and zin_cmrr benches keep timed sources with the logic's
 timing (benches/common/timed_clocks.inc, period start at t = 0); noise and pm freeze the choppers.
 
+## The real-number model
+
+`model/kedra.sv` models the differential mode only (the CMFB loops ideal) and is driven by the timing logic's
+phases: CH1, CH2 and CH3 as sign changes with the dead time open; charge conservation on GN and GP with C_S, C_F,
+C_INT, KAPPA (GP over GN) and the parasitic C_PAR; stage 1 as Gm into R_O = A1/Gm with O1's capacitance; amp2 as
+a Miller integrator whose leak is the input that its DC transfer curve needs (a table from a block DC sweep), with
+its zero and two poles; the RRL as A_RRL and the OTA's pole, each RRLP pulse moving C_sw times the error onto GN and
+GP. The capacitors are the design's (ip/kedra_core.spice, the kit's model at the corner), so a slip in the drawn
+capacitors shows as a difference between the model and the transistors: the planted fault
+tests/faults/model_cs_row_open.patch (twelve C_S units of side P left unconnected) moves the transistors' gain by
+-0.55 dB and the model's by +0.01 (a hand check at tt). Everything else comes from block runs at the corner
+(model/run.py): the frozen core's op and four AC excitations, amp2's DC sweep, the switched resistor's charge per
+pulse.
+
+The model bench compares the model with a chopped transistor run of its own (the gain bench's circuit with timed
+sources): gain_err_db 0.0002, 0.052 and 0.003 dB at tt, ss and ff, and THD on the 54 Hz full-scale tone (4 mV peak
+in, 0.4 V peak out, 2048 points) of 105 to 109 dB (signoff sim model in the helper's trial configuration; the CI
+run's figures are in the README). The 0.05 dB at ss is not explained (doc/failures/model-gain-ss-amp2-zero.md).
+The model's RRL settles much more slowly than the transistors' on the settle bench's stimulus (89 against 17
+periods, doc/failures/model-rrl-settling.md; signoff/pending, kedra_model_rrl_settle); its gain and THD do not
+depend on it. The runs too long for CI (`make model-long`: linearity over amplitude, an 8192-point spectrum) are in
+the datasheet.
+
+The timing logic's own power, estimated by the flow at 20.48 MHz (report_power at the typical corner, 0.1 toggles a
+cycle on each register): about 33 uW, three times the amplifier's 10.7 uW; with the registers' data held still
+the same report gives 29.7 uW, so most of it goes with the clock (the flow helper's runs). The specification's power row counts the amplifier; the datasheet states the logic's
+apart. A divider that clocks the period counter from a slower clock and keeps 20.48 MHz only for the RRL gate
+would cut it; not built.
+
 ## Simulation time
 
 A chopped run is about 2.5 ms of simulated time with every clock edge resolved. In this step's signoff sim runs a
