@@ -92,25 +92,28 @@ def deck_head(run, title):
 
 
 def spice_start(run, name, text):
-    """Writes NAME.sp in the run folder and starts ngspice on it (log NAME.log); returns the process."""
+    """Writes NAME.sp in the run folder and starts ngspice on it (output NAME.log, messages NAME.err: one file for
+    both let ngspice's unbuffered messages land inside a buffered `name = value` line); returns the process."""
     deck = run.path(name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
     log = open(run.path(name + ".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=run.dir, stdout=log, stderr=subprocess.STDOUT)
+    err = open(run.path(name + ".err"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=run.dir, stdout=log, stderr=err)
 
 
 def spice_finish(run, name, proc, true_op=False):
     """Waits for ngspice; fails on a non-zero exit, an error line or (true_op) a transient-op fallback."""
     rc = proc.wait()
     text = open(run.path(name + ".log"), errors="replace").read()
+    both = text + "\n" + open(run.path(name + ".err"), errors="replace").read()
     if rc != 0:
-        raise MeasureError(f"{name}: ngspice exited with {rc} (see {name}.log)")
-    bad = ERROR_LINES.search(text)
+        raise MeasureError(f"{name}: ngspice exited with {rc} (see {name}.log and {name}.err)")
+    bad = ERROR_LINES.search(both)
     if bad:
-        raise MeasureError(f"{name}: ngspice reported '{bad.group(0).strip()}' (see {name}.log)")
+        raise MeasureError(f"{name}: ngspice reported '{bad.group(0).strip()}' (see {name}.log and {name}.err)")
     if true_op:
-        m.c.check_true_op(text)
+        m.c.check_true_op(both)
     return text
 
 

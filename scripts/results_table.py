@@ -59,7 +59,7 @@ DEFAULT_NETLIST = "core extracted, other blocks schematic"
 
 
 def run_figures(run, bench):
-    """{corner: {name: value}} from the `name = number` lines of a bench's runs (run.log and post.log)."""
+    """{corner: {name: value}} from the `name = number` lines of a bench's runs (run.log, post.log, command.log)."""
     base = os.path.join(run, "spec", bench)
     out = {}
     if not os.path.isdir(base):
@@ -67,7 +67,7 @@ def run_figures(run, bench):
     for corner in sorted(os.listdir(base)):
         figs = {}
         for root, _, files in os.walk(os.path.join(base, corner)):
-            for f in ("run.log", "post.log"):
+            for f in ("run.log", "post.log", "command.log"):
                 if f in files:
                     for line in open(os.path.join(root, f), errors="replace"):
                         m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
