@@ -58,6 +58,13 @@ BENCH_NETLIST = {
 DEFAULT_NETLIST = "core extracted, other blocks schematic"
 
 
+def run_label(path):
+    """A run folder as the project names it (build/signoff/NAME), whichever clone it lies in."""
+    path = os.path.normpath(path)
+    i = path.find("build" + os.sep)
+    return path[i:] if i >= 0 else path
+
+
 def run_figures(run, bench):
     """{corner: {name: value}} from the `name = number` lines of a bench's runs (run.log, post.log, command.log)."""
     base = os.path.join(run, "spec", bench)
@@ -120,8 +127,8 @@ def main():
         for r in rows_and_limits(config):
             bench = "core_ratio" if config.endswith("kedra_core.toml") else r["figure"].split(".")[0]
             print_row(r, values, BENCH_NETLIST.get(bench, DEFAULT_NETLIST), model_cell(r, model))
-    print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({a.run}) and `signoff run"
-          f" signoff/kedra_core.toml` ({a.core_run}) at commit {commit}. Worst value over the mismatch samples where a"
+    print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({run_label(a.run)}) and `signoff"
+          f" run signoff/kedra_core.toml` ({run_label(a.core_run)}) at commit {commit}. Worst value over the mismatch samples where a"
           " row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the"
           " corners the row is judged at (the model bench), beside the transistors'.")
 
