@@ -164,8 +164,9 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - major
      - 2.5 ms runs; one mismatch run serves offset, ripple and PSRR (DR19); .ci/run prints wall and summed time.
      - the CI log.
-     - The CI run: 2150 s of wall time on 8 cores, 48 simulations summing 3.10 CPU-hours (about 95 minutes on
-       2 cores against 120): signoff/pending, kedra_ci_time.
+     - The CI run at 4ae7b27 (step 3: the model at three corners, the logic, the flow and a fifth fault added):
+       2636 s of wall time on 8 cores, under the 60 minutes asked; 58 simulations and command benches summing
+       4.62 CPU-hours, about 138 minutes a core on 2 cores, over CI's 120: signoff/pending, kedra_ci_time.
    * - S1
      - GP's bias resistors undo half of the RRL's correction (second reading of the first cut).
      - major

@@ -48,48 +48,70 @@ wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from
 
 ## Results
 
-| Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
-|---|---|---|---|---|---|
-| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic | 39.88 | 39.74 | 39.92 |
-| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.09 | 23.12 | 24 |
-| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.09 unmet** | **23.12 unmet** | **24 unmet** |
-| offset | <= 30 uV | core extracted, other blocks schematic | 21.65 (10 samples) | 23.26 (10 samples) | 20.7 (10 samples) |
-| ripple | <= 50 uV | core extracted, other blocks schematic | 17.36 (10 samples) | 19.78 (10 samples) | 8.096 (10 samples) |
-| psrr | >= 70 dB | core extracted, other blocks schematic | 99.53 (10 samples) | 99.98 (10 samples) | 101 (10 samples) |
-| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 88.33 | 93.82 | 82.26 |
-| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.85 | 92.95 | 85.25 |
-| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 17 | 16 | 16 |
-| power | <= 11 uW | core extracted, other blocks schematic | 10.71 | - | - |
-| model_gain | <= 0.2 dB | model (step 3) | not run | not run | not run |
-| model_thd | >= 51 dB (stretch) | model (step 3) | not run | not run | not run |
-| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic | 39.88 | - | - |
-| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 88.33 | - | - |
-| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.3 | - | - |
-| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.425 | - | - |
-| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.28 | 24.43 | **25.07 unmet** |
-| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |
+| Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Model |
+|---|---|---|---|---|---|---|
+| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.86 | 39.74 | 39.91 | 39.88 / 39.8 / 39.92 |
+| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.04 | 23.02 | 24.12 |  |
+| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.04 unmet** | **23.02 unmet** | **24.12 unmet** |  |
+| offset | <= 30 uV | core extracted, other blocks schematic | 21.65 (10 samples) | 23.26 (10 samples) | 20.7 (10 samples) |  |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 17.36 (10 samples) | 19.78 (10 samples) | 8.096 (10 samples) |  |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 99.53 (10 samples) | 99.98 (10 samples) | 101 (10 samples) |  |
+| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 88.31 | 93.77 | 82.29 |  |
+| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.85 | 92.95 | 85.25 |  |
+| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 17 | 16 | 16 |  |
+| power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.71 | - | - |  |
+| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0002 | 0.0518 | 0.0031 |  |
+| model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 107.8 | 105.2 | 109.4 |  |
+| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.86 | - | - | 39.88 |
+| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 88.31 | - | - |  |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.3 | - | - |  |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.425 | - | - |  |
+| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.23 | 24.34 | **25.18 unmet** |  |
+| zin_tt | >= 1 Mohm | core extracted, other blocks schematic | 5.138 | - | - |  |
+| cmrr_tt | >= 80 dB | core extracted, other blocks schematic | 88.43 | - | - |  |
+| logic_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
+| reset_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
+| flow_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
+| flow_final_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
+| flow_antenna | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
+| flow_klayout_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
+| flow_setup_slow | >= 0 ns | routed logic (OpenROAD) | 9.402 | - | - |  |
+| flow_hold_slow | >= 0 ns | routed logic (OpenROAD) | 0.3569 | - | - |  |
+| flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.617 | - | - |  |
+| flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1195 | - | - |  |
+| flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1227 | - | - |  |
+| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |  |
 
-Made by scripts/results_table.py (`make results`) from the `signoff run` of signoff/kedra.toml and
-signoff/kedra_core.toml in the clean-clone CI run (`.ci/run`: SIGNOFF OPEN and SIGNOFF PASS, the four faults
-caught, 2150 s of wall time on 8 cores, 3.10 CPU-hours of simulation) at commit bddb645.
-Netlist: the drawn core extracted (capacitance, Magic through signoff) in every bench; rrl_ota, amp2, sc_cmfb and
-bias schematic (not drawn yet). Worst value over the ten mismatch samples where a row has them; **unmet** marks a
-value outside its limit. The model rows are step 3.
+Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 4ae7b27. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
 
-What the table says: on the drawn core, extracted, every locked transistor row of the specification is met at its
-corners: closed-loop gain, noise (the estimate from .noise with the choppers frozen, around f_CH, with amp2's
-noise counted at baseband where the chopped amplifier puts it: doc/design-note.md, "Noise"), residual offset,
-chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL settling and power at
-tt. The stretch noise row (18 nV/rtHz) is not reached. The project's own row for the in-band density at 10 Hz
-misses at ff by a few hundredths, with its attempts in doc/failures/amp2-flicker-10hz.md. The model rows wait for
-the model (step 3). Everything that is not met or not built is in [signoff/pending](signoff/pending), with its
+From the clean-clone CI run (`.ci/run`, SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS for
+signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.toml, one in signoff/kedra_core.toml), 2636 s of wall time on 8 cores, 58 simulations and
+command benches summing 4.62 CPU-hours) at commit 4ae7b27; the same run's figures fill the datasheet,
+[doc/datasheet.md](doc/datasheet.md). Netlist: the drawn core extracted (capacitance, Magic through signoff) in
+every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not drawn). The gain bench's clocks come from
+the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle and zin_cmrr benches use timed
+sources with the logic's timing; noise and pm freeze the choppers. Worst value over the ten mismatch samples where a
+row has them; **unmet** marks a value outside its limit.
+
+What the table says: every locked row of the specification is met at its corners on the drawn, extracted core:
+closed-loop gain, noise (the estimate from .noise with the choppers frozen, around f_CH, with amp2's noise counted
+at baseband where the chopped amplifier puts it, and R_eff by corner: doc/design-note.md, "Noise"), residual
+offset, chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL settling, power
+at tt, and the model's closed-loop gain against the transistors' at every corner; the model's THD (stretch) is far
+over its 51 dB. The stretch noise row (18 nV/rtHz) is not reached. The project's own row for the in-band density
+at 10 Hz misses at ff by 0.19 nV/rtHz, with its attempts in doc/failures/amp2-flicker-10hz.md. The timing logic
+passes its bench and reset test, and its flow is routed with no DRC or antenna violation and positive slack at the
+slow and fast corners. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its
 reason.
 
 ![gain bench at tt](doc/plots/gain_tt.png)
 ![settle bench at tt](doc/plots/settle_tt.png)
 ![loop gains at tt](doc/plots/loops_tt.png)
 
-The plots are made by `scripts/plots.py` (`make plots`) from the same signoff run as the table.
+The plots are made by `scripts/plots.py` (`make plots`) from the same signoff run as the table. The routed timing
+logic (`flow/plot_layout.py`, from `make flow`'s GDS):
+
+![the routed timing logic](doc/plots/kedra_timing_layout.png)
 
 ## Use
 

@@ -243,9 +243,9 @@ gain or chop run took 3 to 4 minutes, a settle run (reltol 1e-4, which its 5 % b
 needs) about 8 minutes, on this 8-core machine with other runs sharing it. The locked rows and the faults need
 38 chopped runs (gain 3, chop 30 with offset, ripple and PSRR from one mismatch run (DR19), settle 3, and the two
 faults aimed at gain_tt and rrl_suppression_tt); `.ci/run` prints the wall time and the summed run time of the
-simulations (DR16). The clean-clone CI run at commit bddb645 took 2150 s of wall time on this 8-core machine, with
-48 simulations summing 11168 s (3.10 CPU-hours): on a 2-core machine about 95 minutes against CI's 120
-(signoff/pending, kedra_ci_time). In the run before it (commit 0fcbea1) the amp2 fault's pm run at ff_1v32_70c did not finish in 10 minutes
+simulations (DR16). The clean-clone CI run at commit 4ae7b27 took 2636 s of wall time on this 8-core machine, with
+58 simulations and command benches summing 16614 s (4.62 CPU-hours): on a 2-core machine that is about 138 minutes
+of run time a core, over CI's 120, and within the plan's 60 minutes on 8 cores (signoff/pending, kedra_ci_time). In the run before it (commit 0fcbea1) the amp2 fault's pm run at ff_1v32_70c did not finish in 10 minutes
 (its op fell back to a transient one), so the fault now aims at the typical-corner row pm_amp2_tt, as the CH3 fault
 aims at gain_tt.
 
