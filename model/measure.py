@@ -20,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "measure"))
 import common as c  # noqa: E402  (the benches' shared readers: read_table, tone, MeasureError)
+import gain as bench_gain  # noqa: E402  (the gain bench's measurement)
 
 MeasureError = c.MeasureError
 
@@ -37,11 +38,9 @@ V_GAIN  = 1e-3      # V: the gain tone's input, peak differential (benches/gain.
 
 # ---- gain at the tone ------------------------------------------------------------------------------------------------
 def gain_db(t, vod, vin_peak=V_GAIN):
-    """20 log10(output at the gain tone / input), over chopping periods 61 to 100 (benches/gain.sp's window)."""
-    amp = c.tone(t, vod, c.F_TONE, 60 * c.T_CH, 100 * c.T_CH)
-    if not amp > 0:
-        raise MeasureError("no output at the tone")
-    return 20.0 * math.log10(amp / vin_peak)
+    """20 log10(output at the gain tone / input), over chopping periods 61 to 100: the gain bench's own measurement
+    (benches/measure/gain.py), so that the model and the transistors are read alike."""
+    return bench_gain.gain_db(t, vod, vin_peak)
 
 
 def read_wave(path, tname, vnames):
