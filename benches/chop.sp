@@ -14,7 +14,7 @@ VINP srcp 0 {vdd/2}
 VINN srcn 0 {vdd/2}
 * the tone rides on the ramped supply: node vdd from the include (clock inverters, IBIAS), the amplifier on vdda
 VTONE vdda vdd DC 0 SIN(0 20m 2k)
-XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
+XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
 .options method=gear reltol=1e-3

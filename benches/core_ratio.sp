@@ -35,8 +35,9 @@ RGNP gnp vgn 1e10
 RGNN gnn vgn 1e10
 RGPP gpp vbp 1e10
 RGPN gpn vbp 1e10
+* BST low (the boost's gates open, C_B on a floating node), its drive and C_D's plates at vdd/2
 XDUT vdd 0 inp inn fbp fbn o1p o1n a2p a2n rrp rrn rpp rpn vbp vgn pbt cmc1 ph1 ph2 rrlp pre gnp gnn gpp gpn
-+ kedra_core
++ 0 cm cm cm cm kedra_core
 .control
 set num_threads=1
 op

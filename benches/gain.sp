@@ -16,7 +16,7 @@
 .param vincm={vdd/2}
 VINP srcp 0 DC {vincm} SIN({vincm} 0.5m 2k)
 VINN srcn 0 DC {vincm} SIN({vincm} -0.5m 2k)
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
+XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
 .options method=gear reltol=1e-3

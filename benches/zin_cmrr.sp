@@ -15,7 +15,7 @@
 VCMT cmt  0   DC {vincm} SIN({vincm} 10m 1k)
 VINP srcp cmt DC 0 SIN(0 0.5m 2k)
 VINN srcn cmt DC 0 SIN(0 -0.5m 2k)
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
+XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
 CLP  outp 0 2p
 CLN  outn 0 2p
 .options method=gear reltol=1e-3

@@ -4,7 +4,7 @@
 * Follows the push-pull LNIA with capacitor-reuse RRL of Hu, Lin, Gupta, IEEE TCSI 2021, section III-B (Fig. 4a);
 * the changes are in doc/design-note.md (full reference in doc/blocks.md).
 .subckt kedra_core VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN PBT CMC1 PH1 PH2 RRLP PRE
-+ GNP GNN GPP GPN
++ GNP GNN GPP GPN BST BOP BON DP DN
 
 * ---- clock inverters -------------------------------------------------------------------------------------------------
 * Minimum sg13_lv inverters: they drive only switch gates.
@@ -16,6 +16,8 @@ XI3N RRLPB RRLP VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ inverter: RRLPB for the P
 XI3P RRLPB RRLP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI4N PREB  PRE  VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ inverter: PREB for the PMOS halves of the PRE switches
 XI4P PREB  PRE  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XI5N BSTB  BST  VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ inverter: BSTB for the PMOS halves of the boost's gates
+XI5P BSTB  BST  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * ---- CH1: input chopper ----------------------------------------------------------------------------------------------
 * Transmission gates at vdd/2. Wn=8u Wp=16u l=0.13u: R_on 530 ohm at tt, 200 at ff/70C (4.2 and 3.5 nV/rtHz
@@ -30,13 +32,16 @@ XC1CP INP PH2B XN VDD sg13_lv_pmos w=16u l=0.13u
 XC1DN INN PH2  XP VSS sg13_lv_nmos w=8u  l=0.13u  $ PH2: INN -> XP
 XC1DP INN PH2B XP VDD sg13_lv_pmos w=16u l=0.13u
 
-* ---- C_S and C_F -----------------------------------------------------------------------------------------------------
-* From one 101 fF unit (cap_cmim 8.165u x 8.165u): C_S = 100 units, C_F = 1 unit (gain 100). Top plate (PLUS) on GN,
-* bottom plate on the low-impedance chopper side.
-XCSP GNP XP cap_cmim w=8.165u l=8.165u m=100  $ C_S 10.1 pF: sets the noise divider (C_S+C_F+C_par)/C_S
-XCSN GNN XN cap_cmim w=8.165u l=8.165u m=100
-XCFP GNP YP cap_cmim w=8.165u l=8.165u        $ C_F 101 fF: one unit, gain C_S/C_F = 100
-XCFN GNN YN cap_cmim w=8.165u l=8.165u
+* ---- C_S, C_F and the servo's C_D -----------------------------------------------------------------------------------
+* From one 129.5 fF unit (cap_cmim 9.24u x 9.24u: 1.5 fF/um^2 and 0.04 fF/um of edge): C_S = 100 units, C_F = 1 unit
+* (gain 100), C_D = 8 units. The unit is 28 % larger than step 3's 101 fF so that C_D's 1.04 pF on GN costs the noise
+* divider nothing against step 3 (DR30). Top plate (PLUS) on GN, bottom plate on the low-impedance side.
+XCSP GNP XP cap_cmim w=9.24u l=9.24u m=100  $ C_S 12.95 pF: sets the noise divider (C_S+C_F+C_D+C_par)/C_S
+XCSN GNN XN cap_cmim w=9.24u l=9.24u m=100
+XCFP GNP YP cap_cmim w=9.24u l=9.24u        $ C_F 129.5 fF: one unit, gain C_S/C_F = 100
+XCFN GNN YN cap_cmim w=9.24u l=9.24u
+XCDP GNP DP cap_cmim w=9.24u l=9.24u m=8    $ C_D 1.04 pF: +-50 mV at the input is C_S x 50 mV / C_D = 0.62 V differential
+XCDN GNN DN cap_cmim w=9.24u l=9.24u m=8    $ from the servo (step 5), chopped in step with CH1; tied to VCM until then
 
 * ---- CH3: feedback chopper -------------------------------------------------------------------------------------------
 * At the output (vdd/2 +- 0.2 V), into C_F; small TGs (101 fF load).
@@ -131,5 +136,27 @@ XC2CN O1P PH2  A2P VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: O1P -> A2P
 XC2CP O1P PH2B A2P VDD sg13_lv_pmos w=2u l=0.13u
 XC2DN O1N PH2  A2N VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: O1N -> A2N
 XC2DP O1N PH2B A2N VDD sg13_lv_pmos w=2u l=0.13u
+
+* ---- boost: C_B from the output onto the X nodes, chopped in step with CH1 (BST high) ---------------------------------
+* The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt from the source; C_B returns it from the output, whose chopped
+* image has the input's sign and G = C_S/C_F times its size: C_B (G - 1) = C_S + C_p cancels it. Loop gain with the
+* inputs open G C_B / (C_S + C_p + C_B): C_B is one unit and a matched trim for about 0.93 (zin about 10 to 14 times
+* the unboosted figure; at most 0.95, DR29). BST low opens the series gates and C_B hangs from X on a floating node.
+XBSPN BOP   BST  BQP VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BOP -> BQP (the output, vdd/2 +- 0.2 V)
+XBSPP BOP   BSTB BQP VDD sg13_lv_pmos w=2u l=0.13u
+XBSNN BON   BST  BQN VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BON -> BQN
+XBSNP BON   BSTB BQN VDD sg13_lv_pmos w=2u l=0.13u
+XCBAN BQP   PH1  ZP  VSS sg13_lv_nmos w=1u l=0.13u  $ PH1: BQP -> ZP (as CH1 puts INP on XP)
+XCBAP BQP   PH1B ZP  VDD sg13_lv_pmos w=2u l=0.13u
+XCBBN BQN   PH1  ZN  VSS sg13_lv_nmos w=1u l=0.13u  $ PH1: BQN -> ZN
+XCBBP BQN   PH1B ZN  VDD sg13_lv_pmos w=2u l=0.13u
+XCBCN BQP   PH2  ZN  VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: BQP -> ZN
+XCBCP BQP   PH2B ZN  VDD sg13_lv_pmos w=2u l=0.13u
+XCBDN BQN   PH2  ZP  VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: BQN -> ZP
+XCBDP BQN   PH2B ZP  VDD sg13_lv_pmos w=2u l=0.13u
+XCBP  XP    ZP   cap_cmim w=9.24u l=9.24u           $ C_B: one unit, matched to C_S and C_F
+XCBN  XN    ZN   cap_cmim w=9.24u l=9.24u
+XCBTP XP    ZP   cap_cmim w=2.1u  l=2.1u            $ C_B trim, 7 fF: loop gain about 0.93 (to be fitted)
+XCBTN XN    ZN   cap_cmim w=2.1u  l=2.1u
 
 .ends kedra_core

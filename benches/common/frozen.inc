@@ -39,7 +39,7 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn kedra_open
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd outp outn kedra_open  $ BST high, the boost from the output
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
