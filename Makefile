@@ -1,21 +1,29 @@
 # kedra: chopper-stabilised capacitively coupled instrumentation amplifier on IHP SG13G2 (sg13_lv)
-# make sim [CORNER=...]  every bench at one corner through signoff sim, as a table (default tt_1v20_27c)
+# make sim [CORNER=...]  every bench at one corner through signoff sim: the rows judged there, then every figure
+#                        (default tt_1v20_27c)
 # make test              pytest of the measurement scripts, then the drawn core and signoff run of both configurations
 #                        (only SIGNOFF PASS is signed off)
-# make core              the drawn core (gdstk-free klayout.db script on the kit's PCells) into build/layout, and its PNG
+# make core              the drawn core (klayout.db script on the kit's PCells) into build/layout, and its PNG
 # make tables            gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
-# make results, plots    the README's table and PNGs from the last signoff run (plots need matplotlib)
-PYTHON ?= python3
+# make results, plots    the README's table and PNGs from the last signoff run
+# Python: a virtual environment in build/venv, made from PY3 with the packages of requirements.txt, first on PATH for
+# every recipe (signoff's posts and command benches call python3), so that a system Python that refuses pip (an
+# externally managed one) does not matter.
+PY3 ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1v20_27c
 CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
 
 .PHONY: sim test pytest signoff tables plots results core model model-long datasheet clean setup block logic flow
 
-# set-up on a fresh machine: the Python packages the scripts and tests import (once; build/ holds the stamp)
-SETUP := build/.setup-done
+# set-up on a fresh machine: the venv and the Python packages the scripts and tests import (once; the stamp is in it)
+SETUP := $(VENV)/.setup-done
 $(SETUP): requirements.txt
+	$(PY3) -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
-	mkdir -p build && touch $(SETUP)
+	touch $(SETUP)
 
 setup: $(SETUP)
 
@@ -47,7 +55,7 @@ block:
 plots: $(SETUP)
 	$(PYTHON) scripts/plots.py --run build/signoff/kedra --out doc/plots
 
-results:
+results: $(SETUP)
 	$(PYTHON) scripts/results_table.py --run build/signoff/kedra
 
 # the drawn core: layout/kedra_core.py (kit PCells through the klayout module) into build/layout/kedra_core.gds, and
@@ -68,11 +76,11 @@ model-long: $(SETUP)
 	$(PYTHON) model/long.py --corner $(CORNER) --fit build/signoff/kedra.sim.model/spec/model/$(CORNER)/kedra_fit.svh
 
 # the timing logic's Icarus benches (function over many releases, reset from X and random states, model gain at 2 kHz)
-logic:
+logic: $(SETUP)
 	bash rtl/run_logic.sh
 
 # the timing logic from RTL to checked GDS through the kit's flow (flow/), its figures, and its layout PNG
-flow:
+flow: $(SETUP)
 	bash flow/run.sh
 	$(PYTHON) flow/plot_layout.py
 

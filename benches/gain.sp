@@ -25,7 +25,7 @@ set num_threads=1
 * the timing logic for d_cosim, compiled into the run's folder (a failed compile leaves no kedra_timing.vvp and
 * d_cosim then stops the run)
 shell iverilog -g2012 -o kedra_timing.vvp $ROOT/benches/common/kedra_timing_cosim.sv $ROOT/rtl/kedra_timing.sv
-save v(outp) v(outn) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
+save v(outp) v(outn) v(ph1) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
 tran 100n 2.5m 0 0.5u uic
 let psup = -v(vdd)*i(vdd)
 let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre)
@@ -35,9 +35,9 @@ let power_uw = (psup_avg + pclk_avg)*1e6
 let pclk_uw = pclk_avg*1e6
 echo "power_uw = $&power_uw"
 echo "clock_power_uw = $&pclk_uw"
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(ph1)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(outp) v(outn)
+wrdata wave.txt v(outp) v(outn) v(ph1)
 .endc
 .end

@@ -65,13 +65,54 @@ def test_gain_missing_column_fails(tmp_path):
     assert r.returncode != 0 and "no column" in r.stdout
 
 
+def spiky_output(t, k_spike=0.25, tau=0.3e-6, ripple=1e-3):
+    """A 100 mV tone at f_CH/20 with, after each PH1 edge (PH1 high over the first half of each period; it switches
+    between two record points, so its edge reads 50 ns before the point where the spike starts), a spike of k_spike times the tone's value at the edge decaying with tau, and a triangular
+    ripple at f_CH; and PH1 itself (0/1.2 V)."""
+    w = 2 * math.pi * common.F_TONE
+    v = 0.1 * np.sin(w * t) + tri(t, ripple)
+    for e in 0.5 * T * np.arange(1, 200):
+        after = t >= e
+        v[after] += k_spike * 0.1 * math.sin(w * e) * np.exp(-(t[after] - e) / tau)
+    ph1 = np.where(((t + 0.05e-6) % T) < 0.5 * T, 1.2, 0.0)
+    return v, ph1
+
+
+def test_gain_spikes_known_answer():
+    # the largest edge falls on the tone's peak: 0.25 of the amplitude; a tenth of a spike is reached after
+    # tau ln 10 = 0.69 us, so the last 100 ns point over it is 0.6 us after the spike's start, 0.65 us after PH1's edge
+    t = np.linspace(0, 100 * T, 25001)
+    v, ph1 = spiky_output(t)
+    frac, peak, width = gain.spikes(t, v, ph1)
+    assert frac == pytest.approx(0.25, rel=0.03)
+    assert peak == pytest.approx(0.025, rel=0.03)
+    assert width == pytest.approx(0.65e-6, abs=0.105e-6)   # the 100 ns print step
+
+
+def test_gain_spikes_none_reads_small():
+    # no spikes: only the ripple's deviation from a straight line over the first half, far under 0.25
+    t = np.linspace(0, 100 * T, 25001)
+    v, ph1 = spiky_output(t, k_spike=0.0)
+    frac, _, _ = gain.spikes(t, v, ph1)
+    assert frac < 0.03
+
+
+def test_gain_spikes_without_ph1_edges_fails():
+    t = np.linspace(0, 100 * T, 25001)
+    v, _ = spiky_output(t)
+    with pytest.raises(common.MeasureError):
+        gain.spikes(t, v, np.full_like(t, 1.2))
+
+
 def test_gain_script_end_to_end(tmp_path):
     t = np.linspace(0, 100 * T, 20001)
     s = 0.05 * np.sin(2 * math.pi * common.F_TONE * t)
-    write_wave(tmp_path / "wave.txt", t, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s})
+    ph1 = np.where((t % T) < 0.5 * T, 1.2, 0.0)
+    write_wave(tmp_path / "wave.txt", t, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s, "v(ph1)": ph1})
     r = run_script("gain.py", tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "gain_db = 40.0000" in r.stdout
+    assert "spike_peak_frac = " in r.stdout
 
 
 # ---- chop (offset, ripple and PSRR from one run) ----
@@ -354,28 +395,60 @@ def test_pm_stage1_pole_outside_sweep_fails():
         pm.pole_khz(f, np.full_like(f, 36.0))
 
 
-# ---- zin_cmrr (input impedance and CMRR) ----
-def zin_signals(t, a_dm=100.0, a_cm=1e-3, zin=1.5e6, floor=0.0):
-    """Outputs and inputs of a known amplifier: A_dm at 2 kHz, A_cm at 1 kHz, Zin at 2 kHz, a 2 mV chopping
-    ripple (a triangle at f_CH) and, where asked, a tone in an empty bin that sets the DFT floor."""
+# ---- zin_cmrr (gain, input impedance and CMRR of the electrode and zin_low benches) ----
+def spike_train_integrals(t, c_s=10e-12, tau=10e-9, vd_peak=1e-3):
+    """Running integrals (qin, fin) of a chopped capacitor's input: at each chopping edge (0.1 us after each half
+    period starts) INP delivers C_S v_d and INN -C_S v_d, as spikes of time constant tau (1 kohm x 10 pF); v_d is a
+    2 kHz tone at the pins. Both integrals are exact at the record's points, as ngspice's integ gives them before
+    resampling. The known answer: a differential input impedance of 1/(2 f_CH C_S)."""
+    w = 2 * math.pi * 2e3
+    tk = 0.5 * T * np.arange(int(t[-1] / (0.5 * T)) + 1) + 0.1e-6
+    qin = np.zeros_like(t)
+    for k in tk:
+        after = t > k
+        qin[after] += 2 * c_s * vd_peak * math.sin(w * k) * (1 - np.exp(-(t[after] - k) / tau))
+    fin = vd_peak * (1 - np.cos(w * t)) / w
+    return qin, fin
+
+
+def zin_signals(t, a_dm=100.0, a_cm=1e-3, c_s=10e-12, floor=0.0):
+    """Outputs of a known amplifier (A_dm at 2 kHz for 1 mV at the source, A_cm at 1 kHz, a 2 mV chopping ripple,
+    and where asked a tone in an empty bin that sets the DFT floor) and the integrals of a chopped C_S's input."""
     vd = 1e-3 * np.sin(2 * math.pi * 2e3 * t)
     vcm = 10e-3 * np.sin(2 * math.pi * 1e3 * t)
     vod = a_dm * vd + a_cm * vcm + tri(t, 2e-3) + floor * np.sin(2 * math.pi * 5e3 * t)
-    isrc = -vd / zin   # VINP's branch current: out of the source's + terminal is negative
-    return 0.6 + vod / 2, 0.6 - vod / 2, 0.6 + vcm + vd / 2, 0.6 + vcm - vd / 2, isrc
+    qin, fin = spike_train_integrals(t, c_s)
+    return 0.6 + vod / 2, 0.6 - vod / 2, qin, fin
 
 
 def test_zin_cmrr_known_answer():
-    t = np.linspace(0, 100 * T, 200001)
+    t = np.linspace(0, 100 * T, 25001)   # 100 ns, the decks' print step: ten times the spikes' time constant
     f = zin_cmrr.figures(t, *zin_signals(t))
-    assert f["zin_mohm"] == pytest.approx(1.5, rel=1e-3)
+    assert f["zin_mohm"] == pytest.approx(1 / (2 * common.F_CH * 10e-12) / 1e6, rel=2e-3)   # 1.25 Mohm
+    assert f["gain_db"] == pytest.approx(40.0, abs=0.01)
     assert f["cmrr_db"] == pytest.approx(100.0, abs=0.05)   # 40 dB - (-60 dB)
     assert f["cmrr_floor_limited"] == 0.0
 
 
+def test_zin_from_the_resampled_current_would_read_high():
+    # the reason for the integrals (DR21): the current itself, sampled every 100 ns, misses the 10 ns spikes
+    t = np.linspace(0, 100 * T, 25001)
+    qin, fin = spike_train_integrals(t)
+    # the current's own value at each 100 ns point (spikes of 10 ns, as spike_train_integrals makes them)
+    w, tau = 2 * math.pi * 2e3, 10e-9
+    i_sampled = np.zeros_like(t)
+    for k in 0.5 * T * np.arange(201) + 0.1e-6:
+        after = t > k
+        i_sampled[after] += 2 * 10e-12 * 1e-3 * math.sin(w * k) / tau * np.exp(-(t[after] - k) / tau)
+    t0, t1 = 60 * T, 100 * T
+    v = 1e-3 * np.sin(w * t)
+    zin_wrong = common.tone(t, v, 2e3, t0, t1) / (0.5 * common.tone(t, i_sampled, 2e3, t0, t1))
+    assert zin_wrong > 2 * zin_cmrr.zin_ohm(t, qin, fin)
+
+
 def test_zin_cmrr_under_the_floor_is_a_lower_bound():
     # a common-mode response far under the floor must not read as a large CMRR
-    t = np.linspace(0, 100 * T, 200001)
+    t = np.linspace(0, 100 * T, 25001)
     f = zin_cmrr.figures(t, *zin_signals(t, a_cm=0.0, floor=3e-5))
     assert f["cmrr_floor_limited"] == 1.0
     # floor: 3e-5/3 a bin on average, taken at three times that: A_cm = 3e-5/10 mV, CMRR = 40 - 20 log10(3e-3)
@@ -383,10 +456,16 @@ def test_zin_cmrr_under_the_floor_is_a_lower_bound():
 
 
 def test_zin_cmrr_no_input_current_fails():
-    t = np.linspace(0, 100 * T, 20001)
-    outp, outn, inp, inn, _ = zin_signals(t)
+    t = np.linspace(0, 100 * T, 25001)
+    outp, outn, _, fin = zin_signals(t)
     with pytest.raises(common.MeasureError):
-        zin_cmrr.figures(t, outp, outn, inp, inn, np.zeros_like(t))
+        zin_cmrr.figures(t, outp, outn, np.zeros_like(t), fin)
+
+
+def test_zin_cmrr_short_record_fails():
+    t = np.linspace(0, 90 * T, 22501)
+    with pytest.raises(common.MeasureError):
+        zin_cmrr.figures(t, *zin_signals(t))
 
 
 def test_zin_cmrr_missing_input_fails(tmp_path):

@@ -1,0 +1,29 @@
+* ======================================================================================================================
+* electrode.sp: gain, input impedance and CMRR behind an electrode's source resistance, boost on
+* ======================================================================================================================
+* kedra behind the ECG standards' electrode imbalance network's resistance, 51 kohm in each input (1 kohm of
+* supply.inc and 50 kohm here; the network's 47 nF would pass the 2 kHz tone, and in the ECG band the signal sees the
+* 51 kohm: DR22), BST high (the product's mode), the two tones of benches/common/two_tones.inc, 100 periods.
+* Figures (benches/measure/zin_cmrr.py) over periods 61 to 100:
+*   gain_db   20 log10(out/in) at 2 kHz, with the 1 mV at the source: what the electrode's resistance leaves
+*   zin_mohm  differential input impedance at 2 kHz at the pins, from the charge the sources deliver: the pins'
+*             voltage and the current are integrated here before any resampling (the current is a train of spikes
+*             of 51 kohm x C_S that a resampled record steps over: DR21), then fitted at 2 kHz
+*   cmrr_db   20 log10(A_dm/A_cm), A_cm = differential output at 1 kHz over the 10 mV common-mode tone
+.param rextra=50k bst={vdd}
+.include benches/common/two_tones.inc
+.include ip/kedra.spice
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) i(vinp) i(vinn)
+tran 100n 2.5m 0 0.5u uic
+* integrals on ngspice's own time points, before the resampling of linearize
+let qin = integ(i(vinp) - i(vinn))
+let fin = integ(v(inp) - v(inn))
+linearize v(outp) v(outn) qin fin
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp) v(outn) qin fin
+.endc
+.end
