@@ -2,9 +2,10 @@ kedra: design review table
 ==========================
 
 Every finding of kedra's design reviews, in the project's own words: the failing case, its severity, the fix, and
-the test or run that shows it with its result as measured. Three reviews were held: one of the plan before any
-circuit existed (DR1 to DR9), one of the first cut (DR10 to DR16) and one of the revision of the plan that
-followed it (DR17 to DR20); a second reading of the first cut added two cases (S1, S2).
+the test or run that shows it with its result as measured. The reviews: one of the plan before any circuit existed
+(DR1 to DR9), one of the first cut (DR10 to DR16), one of the revision of the plan that followed it (DR17 to DR20),
+one of steps 2 and 3 as built (DR21 to DR27) and a reading of the revision for steps 4 to 6 (DR28 to DR32); a second
+reading of the first cut added two cases (S1, S2). A finding that step 5 builds says so in its result.
 
 Severity: *blocking* means a locked row of the specification fails or cannot be measured without the fix; *major*
 means a row is at risk or a figure would be wrong; *minor* means a margin, a cost or a document.
@@ -221,3 +222,97 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - PRE for four periods; first pulse pair in period 5; the references boosted during PRE.
      - GN's common mode against VGN printed by the settle bench at three corners.
      - gn_cm_err_mv in the CI run's settle figures (DR1).
+
+.. list-table:: Review of steps 2 and 3, and reading of the revision for steps 4 to 6
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR21
+     - The printed input impedance was four times too high: 5.14 Mohm from a current resampled between the
+       chopper's 10 ns charge spikes; about 1.1 Mohm from the charge.
+     - major
+     - The electrode and zin_low decks integrate the pins' current and voltage on ngspice's own time points before
+       resampling; benches/measure/zin_cmrr.py takes each half period's charge (its mean current) and fits the
+       2 kHz tone; the row zin_tt gave way to zin (BST high, every corner) and zin_bst_low_tt.
+     - pytest ``test_zin_cmrr_known_answer`` (a chopped 10 pF's spike train, 1.25 Mohm known) and
+       ``test_zin_from_the_resampled_current_would_read_high``; rows zin and zin_bst_low_tt.
+     - @@DR21
+   * - DR22
+     - 51 kohm of electrode resistance in each input costs the gain row: 39.05 dB at tt with the unboosted input.
+     - blocking (for a patch on a person)
+     - The boost (BST high): C_B, one unit of the C_S array and a matched trim, from the output through a chopper
+       in step with CH1 onto the X nodes, returns the charge that C_S and C_p draw.
+     - electrode bench at every corner: rows electrode_gain and zin; zin_low at tt (BST low).
+     - @@DR22
+   * - DR23
+     - Ten millivolts of differential electrode offset saturate the output (CH1 chops a DC like the signal).
+     - blocking (for a patch on a person)
+     - Step 5: the electrode-offset servo. Step 4 draws its capacitor C_D (8 units a side on GN, its plates on the
+       core's ports DP/DN, tied to VCM) so that the noise row carries its cost now (DR30); the datasheet's INP row
+       states the differential DC the output allows today (about +-4 mV).
+     - step 5 (edo and hpf benches); now the noise row with C_D in and the datasheet's INP row.
+     - step 5. C_D is drawn and on GN in every bench of this step.
+   * - DR24
+     - Power holds only at nominal: 10.09 to 11.18 uW over five mismatch samples at tt.
+     - major
+     - Step 5: the bias diodes as arrays of the mirror unit; nominal under 10.3 uW.
+     - step 5 (power at every chop sample, row power_mc).
+     - step 5.
+   * - DR25
+     - The timing logic burns three times the amplifier's power (33 uW at 20.48 MHz); no power-down.
+     - major
+     - Step 5: the counter on a slower clock, under 2 uW; a power-down pin.
+     - step 5 (flow bench's power, pd bench).
+     - step 5.
+   * - DR26
+     - Signal-dependent spikes of about 25 mV on a 100 mV output after each chopping edge are not stated.
+     - minor
+     - The gain bench prints them at every corner (spike_peak_frac, spike_peak_mv, spike_width_us); the datasheet
+       states them with a plot of one period (doc/plots/spikes_tt.png). No design change was taken for them.
+     - gain bench, every corner; pytest ``test_gain_spikes_known_answer``.
+     - @@DR26
+   * - DR27
+     - CI does not fit a 2-core machine: 4.62 CPU-hours summed.
+     - blocking (no submission lands on 2 cores)
+     - The levers of DR28, each measured (doc/design-note.md, "Simulation time").
+     - the summed run time that .ci/run prints.
+     - @@DR27
+   * - DR28
+     - 3.0 CPU-hours cannot come from shorter chopped runs: the specification fixes 100 periods.
+     - blocking
+     - Faults aimed at the shortest row that shows them, each run's cost cut (solver settings measured against the
+       figures), benches merged (zin, gain and CMRR from the electrode run's charge).
+     - the summed run time that .ci/run prints; each lever's before and after in the design note.
+     - @@DR28
+   * - DR29
+     - One 101 fF unit cannot give the boost 10 Mohm with a safe loop: one unit gives 8.4 to 9.6 Mohm, two latch.
+     - blocking
+     - C_B = one unit of the new 129.5 fF array and a matched trim; the open-input loop gain held at most 0.95 by a
+       frozen AC row.
+     - rows zin (every corner) and boost_loop_open (every corner).
+     - @@DR29
+   * - DR30
+     - The servo's C_D on GN spends the noise row (about 25.3 at ff); the lever that pays moves the unit.
+     - blocking
+     - The unit grows 28 % (8.165 to 9.24 um, 101 to 129.5 fF): C_S 12.95 pF, so C_D's 1.04 pF costs the divider
+       what 0.81 pF cost before; C_D drawn now, tied to VCM; the noise bench prints the divider.
+     - noise row at every corner on the redrawn, extracted core with C_D in.
+     - @@DR30
+   * - DR31
+     - The servo's own noise lands in band and no figure counts it.
+     - major
+     - Step 5: the noise bench counts the servo's baseband density in vn_nv and vn_10hz.
+     - step 5.
+     - step 5.
+   * - DR32
+     - Power-down cannot be measured or left without the logic.
+     - major
+     - Step 5: the pd bench with IBIAS's source turned down with PD; the logic takes PD and FS.
+     - step 5.
+     - step 5.

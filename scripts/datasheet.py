@@ -29,7 +29,11 @@ CORNERS = rt.CORNERS
 KEDRA_PORTS = {
     "VDD":   ("supply", "1.08 to 1.32 V"),
     "VSS":   ("supply", "ground"),
-    "INP":   ("input", "differential input, common mode vdd/2 from the source (capacitively coupled: any level in the rails)"),
+    "INP":   ("input", "differential input through CH1 and C_S. Differential DC: at most about +-4 mV, which the output's "
+                       "+-0.4 V full scale over the gain of 100 allows (CH1 chops a DC like the signal; 10 mV drives "
+                       "the output to 0.99 V, DR23; the electrode-offset servo of step 5 widens it). Common mode: run "
+                       "at vdd/2 with a 10 mV peak common-mode tone (electrode and zin_low benches); no other level "
+                       "was simulated"),
     "INN":   ("input", "differential input, the other side"),
     "OUTP":  ("output", "differential output, common mode vdd/2 (CMFB2); +-0.2 V a side at full scale"),
     "OUTN":  ("output", "differential output, the other side"),
@@ -38,6 +42,9 @@ KEDRA_PORTS = {
     "PH2":   ("input", "chopping clock, phase 2, non-overlapping with PH1"),
     "RRLP":  ("input", "RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing)"),
     "PRE":   ("input", "precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it"),
+    "BST":   ("input", "boost: high (the product's mode, every bench but zin_low) returns the charge that C_S draws "
+                       "from the output through C_B, for an input impedance over 10 Mohm; low leaves the chopped C_S "
+                       "alone (about 1 Mohm). A static level (0 or vdd)"),
 }
 TIMING_PORTS = {
     "clk":   "20.48 MHz clock (512 cycles a chopping period)",
@@ -54,7 +61,7 @@ CONDITIONS = [
     ("Clock of kedra_timing", "", "20.48", "", "MHz"),
     ("Chopping frequency f_CH (clock / 512)", "", "40", "", "kHz"),
     ("Load on each output", "", "2", "", "pF"),
-    ("Source resistance, each input (benches)", "", "1", "", "kohm"),
+    ("Source resistance, each input (benches; electrode bench 51)", "", "1", "", "kohm"),
     ("Input common mode (benches)", "", "vdd/2", "", "V"),
 ]
 # the netlist each bench's figures were simulated on
@@ -62,7 +69,9 @@ NETLIST = {
     "gain":     "transistors (core extracted, other blocks schematic), clocks from rtl/kedra_timing.sv through d_cosim",
     "chop":     "transistors (core extracted, other blocks schematic), timed clocks",
     "settle":   "transistors (core extracted, other blocks schematic), timed clocks",
-    "zin_cmrr": "transistors (core extracted, other blocks schematic), timed clocks",
+    "electrode": "transistors (core extracted, other blocks schematic), timed clocks, 51 kohm a side, BST high",
+    "zin_low":  "transistors (core extracted, other blocks schematic), timed clocks, BST low",
+    "boost":    "transistors (core extracted, other blocks schematic), choppers frozen, inputs open",
     "noise":    "transistors (core extracted, other blocks schematic), choppers frozen",
     "pm":       "transistors (core extracted, other blocks schematic), choppers frozen",
     "model":    "model (Icarus) against a transistor run (core extracted)",
@@ -87,6 +96,8 @@ PLOTS = [
     ("kedra_core_layout.png", "The drawn core (layout/plot_core.py from `make core`'s GDS)."),
     ("kedra_timing_layout.png", "The routed timing logic (flow/, from `make flow`'s GDS)."),
     ("gain_tt.png", "The gain bench at tt, from power-up (scripts/plots.py, from the signoff run)."),
+    ("spikes_tt.png", "One chopping period of the gain bench's output at tt, with the tone fitted out (scripts/plots.py, "
+                      "from the signoff run)."),
     ("settle_tt.png", "RRL settling at tt (scripts/plots.py, from the signoff run)."),
     ("loops_tt.png", "Loop gains at tt, choppers frozen (scripts/plots.py, from the signoff run)."),
 ]
@@ -242,17 +253,43 @@ def build(a):
     L.append("")
 
     # 6
-    z = rt.run_figures(a.run, "zin_cmrr").get("tt_1v20_27c", {})
-    L += ["## 6. Input impedance and CMRR", "",
-          "From the zin_cmrr bench at tt_1v20_27c in the same run (nominal devices, the drawn core extracted, timed "
-          "clocks): a 1 mV differential tone at 2 kHz and a 10 mV common-mode tone at 1 kHz at once.", "",
-          "| Figure | Value | Unit |", "|---|---|---|",
-          f"| Differential input impedance at 2 kHz | {fmt(z.get('zin_mohm'))} | Mohm |",
-          f"| Differential gain at 2 kHz | {fmt(z.get('a_dm_db'))} | dB |",
-          f"| Common-mode to differential gain at 1 kHz | {fmt(z.get('a_cm_db'))} | dB |",
-          f"| CMRR | {fmt(z.get('cmrr_db'))} | dB |", ""]
-    if z.get("cmrr_floor_limited"):
-        L += ["The common-mode response lies under three times the DFT floor: the CMRR is a lower bound.", ""]
+    el = rt.run_figures(a.run, "electrode")
+    zl = rt.run_figures(a.run, "zin_low").get("tt_1v20_27c", {})
+    L += ["## 6. Input impedance, the electrode and CMRR", "",
+          "From the electrode bench at every corner (BST high, 51 kohm in each input: the resistance of the ECG "
+          "standards' electrode imbalance network, which the ECG band sees) and the zin_low bench at tt_1v20_27c (BST "
+          "low, 1 kohm a side), in the same run: a 1 mV differential tone at 2 kHz at the source and a 10 mV "
+          "common-mode tone at 1 kHz at once. The input impedance comes from the charge the sources deliver, "
+          "integrated before any resampling (the chopper's input current is a train of spikes: DR21).", "",
+          "| Figure | BST | " + " | ".join(CORNERS) + " | Unit |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for key, name, unit in (("zin_mohm", "Differential input impedance at 2 kHz", "Mohm"),
+                            ("gain_db", "Gain at 2 kHz behind 51 kohm a side", "dB"),
+                            ("a_cm_db", "Common-mode to differential gain at 1 kHz", "dB"),
+                            ("cmrr_db", "CMRR", "dB")):
+        L.append(f"| {name} | high | " + " | ".join(fmt(el.get(c, {}).get(key)) for c in CORNERS) + f" | {unit} |")
+    L.append(f"| Differential input impedance at 2 kHz, 1 kohm a side | low | {fmt(zl.get('zin_mohm'))} | - | - | Mohm |")
+    L.append("")
+    if any(f.get("cmrr_floor_limited") for f in el.values()):
+        L += ["At a corner the common-mode response lies under three times the DFT floor: its CMRR is a lower bound.",
+              ""]
+    L += ["With an electrode off (an input open) and BST high, the boost loop's gain with the inputs open (row "
+          "boost_loop_open, frozen AC) stays under 1, so the loop does not latch; what the output then does is stated "
+          "in doc/design-note.md, \"Boost and C_D\", from the run named there.", ""]
+
+    # 6b
+    g = rt.run_figures(a.run, "gain")
+    L += ["### Chopping-edge spikes", "",
+          "After each chopping edge the output carries a spike while stage 1 settles at O1 and amp2 integrates "
+          "(DR26). From the gain bench at every corner (1 mV peak at 2 kHz, about 100 mV out): the tone and the mean "
+          "fitted out, each half period's residual taken against a line through its settled second half. The "
+          "spikes scale with the signal, so spike_peak_frac holds at any level below full scale: an ADC that samples "
+          "the output should do so late in each half period.", "",
+          "| Figure | " + " | ".join(CORNERS) + " | Unit |", "|---|" + "---|" * len(CORNERS) + "---|"]
+    for key, name, unit in (("spike_peak_frac", "Largest spike over the output's amplitude", ""),
+                            ("spike_peak_mv", "Largest spike at 1 mV in", "mV"),
+                            ("spike_width_us", "Width: the edge to the last tenth of a spike (median)", "us")):
+        L.append(f"| {name} | " + " | ".join(fmt(g.get(c, {}).get(key)) for c in CORNERS) + f" | {unit} |")
+    L.append("")
 
     # 7
     logic = rt.run_figures(a.run, "logic")
@@ -263,7 +300,7 @@ def build(a):
           "rtl/kedra_timing.sv, checked by its Icarus bench and reset test (bench logic) and taken through the kit's "
           "OpenROAD flow for ihp-sg13g2 (bench flow), both in the same run. The gain bench runs the logic itself "
           "during the chopped transient (ngspice d_cosim with Icarus, its outputs through bridges and kit inverters "
-          "into the amplifier) at every corner; the chop, settle and zin_cmrr benches keep timed sources with the "
+          "into the amplifier) at every corner; the chop, settle, electrode and zin_low benches keep timed sources with the "
           "logic's timing (benches/common/timed_clocks.inc), and the noise and pm benches freeze the choppers.", "",
           "| Figure | Value |", "|---|---|"]
     for k, v in sorted(lg.items()):

@@ -5,6 +5,8 @@
 """kedra's main curves, as small PNGs for the README, from the run folders of a `signoff run` (or `signoff sim`).
 
     gain_tt.png    OUTP-OUTN of the gain bench at tt_1v20_27c, from power-up to the end of the 100 periods
+    spikes_tt.png  one chopping period of the gain bench's output at tt, around the largest chopping-edge spike, with
+                   the tone fitted out (the residual that benches/measure/gain.py measures)
     settle_tt.png  per-period mean of RRP-RRN in the settle bench at tt, with the 5 % band of the settle row
     loops_tt.png   the pm bench's loop gains (main loop and both CMFB loops) at tt, magnitude and phase
 
@@ -23,6 +25,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "measure"))
 import common as c  # noqa: E402
+import gain as gain_measure  # noqa: E402
 import settle  # noqa: E402
 
 CORNER = "tt_1v20_27c"
@@ -39,6 +42,33 @@ def gain(run, out):
     ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     fig.savefig(os.path.join(out, "gain_tt.png"))
+
+
+def spikes(run, out):
+    w = c.read_table(os.path.join(run, "spec", "gain", CORNER, "wave.txt"), ["time", "v(outp)", "v(outn)", "v(ph1)"])
+    t, vod = c.window(w["time"], w["v(outp)"] - w["v(outn)"], 60 * c.T_CH, 100 * c.T_CH)
+    _, ph1 = c.window(w["time"], w["v(ph1)"], 60 * c.T_CH, 100 * c.T_CH)
+    om = 2 * np.pi * c.F_TONE
+    basis = np.column_stack([np.ones_like(t), np.sin(om * t), np.cos(om * t)])
+    coef, *_ = np.linalg.lstsq(basis, vod, rcond=None)
+    r = vod - basis @ coef
+    frac, peak, width = gain_measure.spikes(w["time"], w["v(outp)"] - w["v(outn)"], w["v(ph1)"])
+    e = gain_measure.edges(t, ph1)
+    # the edge with the largest residual in the microsecond after it; one period from 1 us before it
+    k = max(range(len(e) - 2), key=lambda i: np.max(np.abs(r[(t >= e[i]) & (t < e[i] + 1e-6)]), initial=0))
+    m = (t >= e[k] - 1e-6) & (t <= e[k] - 1e-6 + c.T_CH)
+    fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
+    ax.plot((t[m] - e[k]) * 1e6, (vod[m] - coef[0]) * 1e3, lw=0.8, label="OUTP-OUTN less its mean")
+    ax.plot((t[m] - e[k]) * 1e6, r[m] * 1e3, lw=0.8, label="with the 2 kHz tone fitted out")
+    for x in e[k:k + 3] - e[k]:
+        ax.axvline(x * 1e6, color="0.6", lw=0.5, ls="--")
+    ax.set_xlabel("time from a PH1 edge (us)")
+    ax.set_ylabel("mV")
+    ax.set_title(f"gain bench, tt, 1 mV in: edge spikes, largest {frac:.2f} of the tone, width {width * 1e6:.2g} us",
+                 fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "spikes_tt.png"))
 
 
 def settling(run, out):
@@ -83,9 +113,10 @@ def main():
     a = ap.parse_args()
     os.makedirs(a.out, exist_ok=True)
     gain(a.run, a.out)
+    spikes(a.run, a.out)
     settling(a.run, a.out)
     loops(a.run, a.out)
-    print(f"plots: wrote gain_tt.png, settle_tt.png, loops_tt.png in {a.out}")
+    print(f"plots: wrote gain_tt.png, spikes_tt.png, settle_tt.png, loops_tt.png in {a.out}")
 
 
 if __name__ == "__main__":

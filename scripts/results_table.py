@@ -54,6 +54,8 @@ BENCH_NETLIST = {
     "logic":      "RTL (Icarus)",
     "flow":       "routed logic (OpenROAD)",
     "core_ratio": "core extracted",
+    "electrode":  "core extracted, other blocks schematic; 51 kohm a side, BST high",
+    "zin_low":    "core extracted, other blocks schematic; BST low",
 }
 DEFAULT_NETLIST = "core extracted, other blocks schematic"
 
