@@ -21,11 +21,12 @@ from collections import defaultdict
 
 ROOT = __import__("os").path.dirname(__import__("os").path.dirname(__import__("os").path.abspath(__file__)))
 NETLIST = sys.argv[1] if len(sys.argv) > 1 else f"{ROOT}/build/extracted/kedra_core.spice"
-CLOCKS = ["PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB"]
+CLOCKS = ["PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB", "BST", "BSTB"]
 PAIRS = [("FBP", "FBN"), ("YP", "YN"), ("GNP", "GNN"), ("GPP", "GPN"), ("XP", "XN"), ("INP", "INN"),
-         ("O1P", "O1N"), ("A2P", "A2N"), ("RRP", "RRN"), ("RPP", "RPN")]
+         ("O1P", "O1N"), ("A2P", "A2N"), ("RRP", "RRN"), ("RPP", "RPN"),
+         ("ZP", "ZN"), ("BQP", "BQN"), ("BOP", "BON"), ("DP", "DN")]  # the boost's chopper and C_D's plates
 HIGH_Z = {"FBP", "YP", "GNP", "GPP", "O1P", "A2P"}  # first members of the pairs held to 5 fF from any clock
-VSS_PAIRS = [("GNP", "GNN"), ("XP", "XN"), ("YP", "YN"), ("FBP", "FBN"), ("O1P", "O1N")]
+VSS_PAIRS = [("GNP", "GNN"), ("XP", "XN"), ("YP", "YN"), ("FBP", "FBN"), ("O1P", "O1N"), ("ZP", "ZN")]
 MAX_ASYM, MAX_CLOCK, MAX_VSS_ASYM = 0.5, 5.0, 3.0
 RES_ENDS = [(("RGNPA", "RGNPB"), ("RGNNA", "RGNNB")), (("RGPPA", "RGPPB"), ("RGPNA", "RGPNB"))]
 

@@ -15,12 +15,17 @@ Floorplan, bottom to top:
   channel      Metal4 tracks (see TRACK_ORDER); every device pin is a Metal3 stub straight to its net's track.
                Clocks at the edges behind supply shields; P/N pairs nested between VSS shields (layout/coupling.py).
   PMOS row     the same for the PMOS devices (mirrored in y), the PMOS pair in its own well (PS) in the centre.
-  MIM arrays   left: C_S and C_F from one 8.165 um unit array, C_F in the centre, the two sides' C_S units
-               interleaved by rows (see unit_array) and a ring of dummy units (both plates on VSS); right: C_INT,
-               top plate on GN, the two sides' rows interleaved ABBA BAAB (common centroid).
+  MIM arrays   left: C_S, C_F, C_D and C_B from one unit array (the unit read from the schematic, 9.24 um),
+               with a ring of dummy units (both plates on VSS): the two sides' C_S rows interleaved for common
+               centroid (UNIT_ROWS), C_D at the right end of two rows of each side (CD_ROWS, common centroid),
+               and the centre row with C_F in the middle, C_B next to it on each side, a bay beyond each C_B
+               holding its trim (a small cap_cmim, its size read from the schematic) and the stack that joins
+               C_B's top plate (X) to its X strip; right: C_INT, top plate on GN, the two sides' rows
+               interleaved ABBA BAAB (common centroid).
                Top plates are joined by TopMetal2 row strips, bottom plates by Metal4 row strips; collectors
-               at the arrays' sides drop to the channel as Metal5 trunks: X/Y (input/feedback) at the far left,
-               GN between the arrays (no Y wire beside a GN wire: C_F is only 101 fF), GP at the far right.
+               at the arrays' sides drop to the channel as Metal5 trunks: X/Y/Z (input, feedback, boost) at the
+               far left, GN and then D (C_D's bottom plates, ports DP/DN) between the arrays (no Y wire beside a
+               GN wire: C_F is one unit), GP at the far right.
 """
 import math
 import os
@@ -56,7 +61,7 @@ TOP = LY.create_cell("kedra_core")
 L = {name: LY.layer(*num) for name, num in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "M1": (8, 0), "M2": (10, 0), "pSD": (14, 0),
     "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "NWell": (31, 0), "V3": (49, 0), "M4": (50, 0), "M4txt": (50, 25),
-    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}.items()}
+    "V4": (66, 0), "M5": (67, 0), "MIM": (36, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}.items()}
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 CUTS = ["V1", "V2", "V3", "V4"]
 
@@ -277,6 +282,20 @@ class Row:
         self.left = xl + left.x1
         self.right = xr - right.x1
 
+    def one(self, part, side, fits=None):
+        """A part with no partner at one end of the row: left (side -1) as is, right (side 1) mirrored."""
+        shift = 0.0
+        while True:
+            x = r5(self.left - GAP - shift - part.x2) if side < 0 else r5(self.right + GAP + shift + part.x2)
+            if fits is None or fits(part, x, side > 0):
+                break
+            shift += 0.05
+        self.placed.append((part, x, side > 0))
+        if side < 0:
+            self.left = x + part.x1
+        else:
+            self.right = x - part.x1
+
 
 def pins_of(part, x0, mirrored, y0, flip):
     """Pins in top-cell coordinates."""
@@ -292,10 +311,12 @@ def pins_of(part, x0, mirrored, y0, flip):
 # shield between them. Every track is drawn over the mirror image of its pair partner's reach too, so that the two
 # members of a pair are equally long and cross the same stubs at mirrored places.
 TRACK_ORDER = ["VSS",                                     # main VSS (the ties' stubs end here)
-               "PH1", "PH2", "RRLP", "PRE",               # NMOS gates' clocks
-               "PH1B", "PH2B", "RRLPB", "PREB",           # the NMOS halves of the clock inverters
+               "PH1", "PH2", "RRLP", "PRE", "BST",        # NMOS gates' clocks (BST: the boost's mode)
+               "PH1B", "PH2B", "RRLPB", "PREB", "BSTB",   # the NMOS halves of the clock inverters
                "VSS",
                "FBP", "YP", "YN", "FBN",
+               "VSS",
+               "BOP", "BQP", "ZP", "ZN", "BQN", "BON",    # the boost: output, series gates, CHB into C_B
                "VSS",
                "INP", "XP", "XN", "INN",
                "VSS",
@@ -307,19 +328,21 @@ TRACK_ORDER = ["VSS",                                     # main VSS (the ties' 
                "VSS",
                "GPP", "GNP", "VSS", "GNN", "GPN",
                "VSS",
+               "DP", "DN",                                # C_D's bottom plates (ports; pads at their trunks)
                "PS", "PBT",
                "VDD",
-               "PRE^", "RRLP^", "PH2^", "PH1^",           # the PMOS halves of the clock inverters
-               "PREB^", "RRLPB^", "PH2B^", "PH1B^",       # PMOS gates' clocks
+               "BSTB^", "PRE^", "RRLP^", "PH2^", "PH1^",  # the PMOS halves of the clock inverters
+               "BST^", "PREB^", "RRLPB^", "PH2B^", "PH1B^",  # PMOS gates' clocks
                "VDD"]                                     # main VDD (the PMOS row's ties)
 # A clock has a track in each clock group (NET for the NMOS row's stubs, NET^ for the PMOS row's), joined by a
 # Metal3 riser beyond the channel's end on the side of its inverter: no clock stub crosses the sensitive tracks.
-CLOCKS = ["PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB"]
-RISER_SIDE = {"PH1": -1, "PH1B": -1, "PH2": -1, "PH2B": -1, "RRLP": 1, "RRLPB": 1, "PRE": 1, "PREB": 1}
+CLOCKS = ["PH1", "PH2", "PH1B", "PH2B", "RRLP", "RRLPB", "PRE", "PREB", "BST", "BSTB"]
+RISER_SIDE = {"PH1": -1, "PH1B": -1, "PH2": -1, "PH2B": -1, "RRLP": 1, "RRLPB": 1, "PRE": 1, "PREB": 1,
+              "BST": 1, "BSTB": 1}
 MAIN_TRACK = {"VSS": 0, "VDD": len(TRACK_ORDER) - 1}      # the other VSS and VDD tracks are shields
 PAIRS = [("FBP", "FBN"), ("YP", "YN"), ("INP", "INN"), ("XP", "XN"), ("O1P", "O1N"), ("A2P", "A2N"),
          ("RRP", "RRN"), ("RPP", "RPN"), ("RGNPA", "RGNNA"), ("RGNPB", "RGNNB"), ("RGPPA", "RGPNA"),
-         ("RGPPB", "RGPNB"), ("GPP", "GPN"), ("GNP", "GNN")]
+         ("RGPPB", "RGPNB"), ("GPP", "GPN"), ("GNP", "GNN"), ("BOP", "BON"), ("BQP", "BQN"), ("ZP", "ZN")]
 PITCH_T = 0.50
 
 
@@ -341,7 +364,8 @@ def build():
                ("XC2AN", "XC2BN"), ("XC2CN", "XC2DN"),
                ("XC1AN", "XC1BN"), ("XC1DN", "XC1CN"),
                ("XC3AN", "XC3BN"), ("XC3DN", "XC3CN"),
-               ("XI1N", "XI3N"), ("XI2N", "XI4N")]
+               ("XBSPN", "XBSNN"), ("XCBAN", "XCBBN"), ("XCBDN", "XCBCN"),
+               (None, "XI5N"), ("XI1N", "XI3N"), ("XI2N", "XI4N")]
     tie_count = [0]
 
     def ntie(h):
@@ -350,17 +374,24 @@ def build():
 
     last_tie = 0.0
     for i, (a, b) in enumerate(npairs):
-        if a == "XMT":
+        if a is None:  # BST's inverter: one part, at the right end (BST's riser side)
+            pa = pb = mos_of(b)
+            nrow.one(pb, 1)
+        elif a == "XMT":
             pa, pb = mos_of("XMT", 2, 0), mos_of("XMT", 2, 1)
         elif DEV[a]["model"] == "rhigh":
             pa = resistor(a, DEV[a]["w"], DEV[a]["l"], DEV[a]["nodes"][:2])
             pb = resistor(b, DEV[b]["w"], DEV[b]["l"], DEV[b]["nodes"][:2])
         else:
             pa, pb = mos_of(a), mos_of(b)
-        nrow.pair(pa, pb)
+        if a is not None:
+            nrow.pair(pa, pb)
         if nrow.right - last_tie > 14 or i == len(npairs) - 1:  # a substrate tie every 14 um or so
             h = max(pa.y2, 2.0) - 1
-            nrow.pair(ntie(h), ntie(h))
+            if a is None:  # after a lone part: a tie on its side only
+                nrow.one(ntie(h), 1)
+            else:
+                nrow.pair(ntie(h), ntie(h))
             last_tie = nrow.right
     # --- PMOS row: the pair in its own well (PS) ---
     ppair = [dummy_of("XMPP", "PS", "L"), mos_of("XMPP", 2, 0), mos_of("XMPN", 2, 0),
@@ -374,7 +405,8 @@ def build():
               ("XC2AP", "XC2BP"), ("XC2CP", "XC2DP"),
               ("XC1AP", "XC1BP"), ("XC1DP", "XC1CP"),
               ("XC3AP", "XC3BP"), ("XC3DP", "XC3CP"),
-              ("XI1P", "XI3P"), ("XI2P", "XI4P")]
+              ("XBSPP", "XBSNP"), ("XCBAP", "XCBBP"), ("XCBDP", "XCBCP"),
+              (None, "XI5P"), ("XI1P", "XI3P"), ("XI2P", "XI4P")]
 
     # vertical plan: NMOS row at y 0 up; channel; PMOS row (flipped) above
     ytop_n = max(p.y2 for p, *_ in nrow.placed)
@@ -431,14 +463,21 @@ def build():
     vdd_inner = (prow.left, prow.right)
     last_tie = prow.right
     for i, (a, b) in enumerate(ppairs):
-        if a == "XMPT":
+        if a is None:
+            pa = pb = mos_of(b)
+            prow.one(pb, 1, fits)
+        elif a == "XMPT":
             pa, pb = mos_of("XMPT", 2, 0), mos_of("XMPT", 2, 1)
         else:
             pa, pb = mos_of(a), mos_of(b)
-        prow.pair(pa, pb, fits)
+        if a is not None:
+            prow.pair(pa, pb, fits)
         if prow.right - last_tie > 14 or i == len(ppairs) - 1:
             h = max(pa.y2, 2.0) - 1
-            prow.pair(ptie(h), ptie(h), fits)
+            if a is None:
+                prow.one(ptie(h), 1, fits)
+            else:
+                prow.pair(ptie(h), ptie(h), fits)
             last_tie = prow.right
     ybase_p = r5(ch1 + 1.0 + max(max(p.y2 for p, *_ in prow.placed), 0))
     # PMOS parts are flipped: local y -> ybase_p - y; their tallest reaches ybase_p + 1.2 (sources' strap)
@@ -458,7 +497,7 @@ def build():
     x_dev_left = min(nrow.left, prow.left)
     x_dev_right = max(nrow.right, prow.right)
     trunks = []  # (net, x, y_top): Metal5 trunks down to the channel
-    cs_x0 = r5(x_dev_left + 2.0 + 5 * 2.0 + 1.0)  # room for the VSS band and the X/Y collectors at the far left
+    cs_x0 = r5(x_dev_left + 2.0 + 8 * 2.0 + 1.0)  # room for the VSS band and the X/Y/Z collectors at the far left
     right_of_cs = unit_array(cs_x0, y_arr, trunks)
     cint_x0 = right_of_cs + 8.0
     right_of_cint = cint_array(cint_x0, y_arr, trunks)
@@ -515,6 +554,9 @@ def build():
             for y in ys:
                 via(TOP, x, y, "M3", "M4")
     for net, (a, b) in extent.items():
+        if b - a < 1.0:  # a pad at a lone trunk (DP, DN): Metal4's minimum area (M4.d)
+            a, b = a - 0.5, b + 0.5
+            extent[net] = (a, b)
         yt = track_y[net]
         box(TOP, "M4", a - 0.3, yt - 0.1, b + 0.3, yt + 0.1)
     # labels: every port, and the two tail nodes that the settle bench probes for headroom (a probe of an inner net
@@ -536,45 +578,67 @@ def build():
     return TOP.dbbox()
 
 
-# ---- the C_S / C_F unit array ----
+# ---- the unit array: C_S, C_F, C_D and C_B ----
+# Rows of the unit array below and above the centre row (A: side P's units, top plates on GNP; B: side N's), bottom
+# to top. 9 rows a side hold C_S (100 units) and C_D (8 units). Chosen for common centroid (the A rows' and the B
+# rows' numbers sum alike, so both sides' centroids are on the centre row), one edge row on the ring for each side
+# (row 0 A, the top row B), an A row under the centre row and a B row over it (the centre row's GNP strip is low
+# and its GNN strip high), and few A/B row boundaries (four: the two sides' top plates meet there).
+UNIT_ROWS = "AABBBBBAA" + "C" + "BAAAAABBB"
+# C_D: half a side's units at the right end (the last columns) of each of two rows of its side, rows chosen so that
+# C_D's two sides have one centroid (7 + 11 = 2 + 16: the centre row, in the last columns); its bottom-plate strips
+# run to collectors at the array's right, so that no X strip runs under a C_D plate.
+CD_ROWS = {"A": (7, 11), "B": (2, 16)}
+
+
 def unit_array(x0, y0, trunks):
-    """C_S (100 units a side) and C_F (1 unit a side) from one cap_cmim unit, with a ring of dummy units.
+    """C_S (100 units a side), C_F (1 unit a side), C_D (8 units a side) and C_B (1 unit a side) from one cap_cmim
+    unit, with a ring of dummy units, and C_B's trims (small cap_cmim) beside their C_B units.
     x0, y0: the lower left of the ring's Metal5. Returns the x right of its collectors."""
-    cs, cf = DEV["XCSP"], DEV["XCFP"]
-    for d in (DEV["XCSN"], DEV["XCFN"]):
-        assert (d["w"], d["l"]) == (cs["w"], cs["l"]), "C_S and C_F must share one unit"
-    assert (cf["w"], cf["l"]) == (cs["w"], cs["l"]), "C_S and C_F must share one unit"
-    u, ms, mf = cs["w"], cs["m"], cf["m"]
-    assert DEV["XCSN"]["m"] == ms and DEV["XCFN"]["m"] == mf
-    p = r5(u + 1.2 + 0.44)  # Metal5 enclosure 0.6 each side (MIM.c) and 0.24 apart (M5.e)
+    for a, b, top, bot in (("XCSP", "XCSN", "GN", "X"), ("XCFP", "XCFN", "GN", "Y"), ("XCDP", "XCDN", "GN", "D"),
+                           ("XCBP", "XCBN", "X", "Z"), ("XCBTP", "XCBTN", "X", "Z")):
+        da, dn = DEV[a], DEV[b]
+        if (da["w"], da["l"], da["m"]) != (dn["w"], dn["l"], dn["m"]):
+            raise SystemExit(f"unit array: {a} and {b} differ")
+        if da["nodes"][:2] != [top + "P", bot + "P"] or dn["nodes"][:2] != [top + "N", bot + "N"]:
+            raise SystemExit(f"unit array: {a}/{b} are not on {top}P {bot}P / {top}N {bot}N (top plate first)")
+    cs, cf, cd, cb, ct = (DEV[k] for k in ("XCSP", "XCFP", "XCDP", "XCBP", "XCBTP"))
+    for d in (cf, cd, cb):
+        if (d["w"], d["l"]) != (cs["w"], cs["l"]):
+            raise SystemExit("unit array: C_S, C_F, C_D and C_B must share one unit")
+    u, ms, md = cs["w"], cs["m"], cd["m"]
+    if cf["m"] != 1 or cb["m"] != 1 or ct["m"] != 1:
+        raise SystemExit("unit array: C_F, C_B and the trim are drawn as one unit a side")
+    if not (1.5 <= ct["w"] <= 5.0 and 1.5 <= ct["l"] <= 5.0):
+        raise SystemExit(f"unit array: the trim {ct['w']} x {ct['l']} um is outside the 1.5 to 5 um it is drawn for")
+    p = r5(u + 1.2 + 0.44)  # Metal5 enclosure 0.6 each side (MIM.c) and 0.44 apart
     nc = 12
-    nr = math.ceil((2 * ms + 2 * mf) / nc)
-    # The sides interleave by rows, AABBBBAA below the centre row (each side's centroid in the middle), so that a
-    # row needs one top strip and the two sides' top plates meet only at two row boundaries (their coupling loads
-    # the differential gate node). Above the centre row the pattern is mirrored and inverted (BBAAAABB): the row
-    # against the ring's bottom is A and the row against its top is B, so that both sides have one row edge on
-    # the dummies (their plates' coupling to VSS is then equal). The centre row holds C_F (its two middle units)
-    # between A B B A ... A B B A units, and dummies at its ends against the ring.
+    nr = len(UNIT_ROWS)
+    rc = UNIT_ROWS.index("C")
+    side_rows = {s: [r for r in range(nr) if UNIT_ROWS[r] == s] for s in "AB"}
+    nd = md // 2  # C_D units in each of its rows
+    if (ms + md != nc * len(side_rows["A"]) or len(side_rows["A"]) != len(side_rows["B"]) or md % 2
+            or sum(side_rows["A"]) != sum(side_rows["B"]) or sum(CD_ROWS["A"]) != sum(CD_ROWS["B"])
+            or any(UNIT_ROWS[r] != s for s in "AB" for r in CD_ROWS[s]) or UNIT_ROWS[0] != "A"):
+        raise SystemExit(f"unit array: rows {UNIT_ROWS} do not hold C_S = {ms} and C_D = {md} units a side in "
+                         f"common centroid; change UNIT_ROWS and CD_ROWS")
     kind = {}
-    rc = nr // 2
     for r in range(nr):
-        k = r if r < rc else nr - 1 - r
-        a_row = (k % 8 in (0, 1, 6, 7)) != (r > rc)
         for c in range(nc):
-            kind[c, r] = "A" if a_row else "B"
-    rows_of = {s: [r for r in range(nr) if r != rc and kind[0, r] == s] for s in "AB"}
-    if sum(rows_of["A"]) != sum(rows_of["B"]) or len(rows_of["A"]) != len(rows_of["B"]):
-        raise SystemExit(f"unit array: the sides' rows {rows_of} are not common-centroid")
-    for c in range(nc):
-        kind[c, rc] = "A" if (c - 1) % 4 in (0, 3) else "B"
-    kind[nc // 2 - 1, rc], kind[nc // 2, rc] = "FA", "FB"
-    spare = nc * nr - 2 * ms - 2 * mf
-    ends = [(0, rc), (nc - 1, rc)]
-    for c, r in ends[:spare]:
-        kind[c, r] = "D"
-    counts = {k: sum(1 for v in kind.values() if v == k) for k in ("A", "B", "FA", "FB")}
-    if (counts["A"], counts["B"]) != (ms, ms) or spare > 2 or nr % 2 == 0:
-        raise SystemExit(f"unit array: {counts} does not give C_S = {ms} units a side; change the pattern")
+            s = UNIT_ROWS[r]
+            if s == "C":
+                kind[c, r] = "D"
+            else:
+                kind[c, r] = ("D" + s) if r in CD_ROWS[s] and c >= nc - nd else s
+    # The centre row: C_F in the middle (FA FB), C_B next to it on each side (BA, BB), then a bay for each side
+    # (EA, EB: no unit; C_B's trim, and the Via4/TopVia1 stack that joins C_B's top plate to its X strip), and
+    # dummies to the ring. Side N's centre-row drawing is side P's turned by 180 degrees about the row's centre.
+    cfa, cfb = nc // 2 - 1, nc // 2
+    for c, k in ((cfa, "FA"), (cfb, "FB"), (cfa - 1, "BA"), (cfb + 1, "BB"), (cfa - 2, "EA"), (cfb + 2, "EB")):
+        kind[c, rc] = k
+    counts = {k: sum(1 for v in kind.values() if v == k) for k in ("A", "B", "DA", "DB")}
+    if (counts["A"], counts["B"], counts["DA"], counts["DB"]) != (ms, ms, md, md):
+        raise SystemExit(f"unit array: {counts} does not give C_S = {ms} and C_D = {md} units a side")
     for c in range(-1, nc + 1):
         for r in range(-1, nr + 1):
             if not (0 <= c < nc and 0 <= r < nr):
@@ -585,15 +649,15 @@ def unit_array(x0, y0, trunks):
     def org(c, r):
         return bx + (c + 1) * p, y0 + 0.6 + (r + 1) * p
 
-    top_net = {"A": "GNP", "FA": "GNP", "B": "GNN", "FB": "GNN"}
-    bot_net = {"A": "XP", "B": "XN", "FA": "YP", "FB": "YN"}
+    top_net = {"A": "GNP", "FA": "GNP", "DA": "GNP", "B": "GNN", "FB": "GNN", "DB": "GNN"}
+    bot_net = {"A": "XP", "B": "XN", "FA": "YP", "FB": "YN", "DA": "DP", "DB": "DN", "BA": "ZP", "BB": "ZN"}
     # Metal4 strips of the bottom plates: 1 um from the unit's lower edge below the centre row and from its upper
-    # edge above it (mirror images, P and N exchanged); the centre row has all four, X outside, Y inside.
-    strip_y = {"XP": 1.0, "YP": 2.0, "YN": u - 2.0, "XN": u - 1.0}
+    # edge above it (mirror images, P and N exchanged); the centre row has six, X outside, then Y, then Z.
+    strip_y = {"XP": 1.0, "YP": 2.0, "ZP": 3.0, "ZN": u - 3.0, "YN": u - 2.0, "XN": u - 1.0}
     low, high = (0.8, 2.8), (u - 2.8, u - 0.8)
 
     def row_net(r):
-        return "GNP" if kind[0, r] == "A" else "GNN"
+        return {"A": "GNP", "B": "GNN"}[UNIT_ROWS[r]]
 
     # A row's TopMetal2 strip lies along the edge that faces a row of its own side (or the ring), so that no two
     # strips of GNP and GNN (thick metal, the gate nodes) face each other across a row boundary. The centre row has
@@ -607,37 +671,83 @@ def unit_array(x0, y0, trunks):
         below = "GNN" if r - 1 == rc else (row_net(r - 1) if r > 0 else None)
         up = above == n or (below != n and r == nr - 1)
         tm2_rows[r] = {n: high if up else low}
-    # collectors at the far left: the VSS band against the ring, then XP YP YN XN and a VSS strip (Metal5, 1 um),
-    # nested so that the P and N collectors have mirrored neighbours
-    coll_x = {"XP": x0 - 2.5, "YP": x0 - 4.5, "YN": x0 - 6.5, "XN": x0 - 8.5}
+    # collectors at the far left: the VSS band against the ring, then XP YP YN XN, a VSS strip, ZP ZN and a VSS
+    # strip (Metal5, 1 um), nested so that the P and N collectors have mirrored neighbours; C_D's (DP, DN) at the
+    # right
+    coll_x = {"XP": x0 - 2.5, "YP": x0 - 4.5, "YN": x0 - 6.5, "XN": x0 - 8.5, "ZP": x0 - 12.3, "ZN": x0 - 14.3}
     xr_right = org(nc, 0)[0] + u  # the ring's right MIM edge
     ctm1 = xr_right + 2.0  # GNP: TopMetal1 collector (clear of MIM by 0.6, MIM.e)
     ctm2 = ctm1 + 2.0 + 2.5  # GNN: TopMetal1 collector too (GNN's strips cross GNP's on TopMetal2)
+    # C_D's collectors right of GN's, so that GNP's collector keeps its place beside the ring (the two GN nets'
+    # loads to VSS stay within 3 fF of each other: layout/coupling.py)
+    coll_d = {"DP": ctm2 + 4.0, "DN": ctm2 + 6.0}
     rows_reach = {}
     for (c, r), k in kind.items():
         ox, oy = org(c, r)
+        if k in ("EA", "EB"):
+            continue
         TOP.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ox, oy)))
         if k == "D":
             continue
-        # top plate: TopVia2 to its side's TopMetal2 strip
-        ya = oy + sum(tm2_rows[r][top_net[k]]) / 2
-        for dx in (-1.0, 1.0):
-            xc = ox + u / 2 + dx
-            box(TOP, "TV2", xc - 0.45, ya - 0.45, xc + 0.45, ya + 0.45)
+        # top plate: TopVia2 to its side's TopMetal2 strip (C_B's top plate is X: joined in its bay, below)
+        if k in top_net:
+            ya = oy + sum(tm2_rows[r][top_net[k]]) / 2
+            for dx in (-1.0, 1.0):
+                xc = ox + u / 2 + dx
+                box(TOP, "TV2", xc - 0.45, ya - 0.45, xc + 0.45, ya + 0.45)
         # bottom plate: Via4 to its net's Metal4 strip
         b = bot_net[k]
         yb = oy + (strip_y[b] if r == rc else 1.0 if r < rc else u - 1.0)
         for i in range(-4, 5):
             xc = ox + u / 2 + i * 0.6
             box(TOP, "V4", xc - 0.095, yb - 0.095, xc + 0.095, yb + 0.095)
-        rows_reach[r, b] = max(rows_reach.get((r, b), -1e9), ox + u / 2 + 2.7)
+        edge = (ox + u / 2 - 2.7) if b in coll_d else (ox + u / 2 + 2.7)
+        old = rows_reach.get((r, b), edge)
+        rows_reach[r, b] = min(old, edge) if b in coll_d else max(old, edge)
+
+    # --- the bays: C_B's trim and its top plate's way down to X (side P drawn, side N its image) ---
+    ocx, ocy = org(0, rc)
+    xmid = (ocx + org(nc - 1, rc)[0] + u) / 2
+    cy = ocy + u / 2
+
+    def sbox(layer, x1, y1, x2, y2):
+        box(TOP, layer, x1, y1, x2, y2)
+        box(TOP, layer, 2 * xmid - x1, 2 * cy - y1, 2 * xmid - x2, 2 * cy - y2)
+
+    trim = pcell("cmim", w=ct["w"], l=ct["l"])
+    mim = trim.dbbox_per_layer(L["MIM"])
+    tw, th = mim.width(), mim.height()
+    ex = org(cfa - 2, rc)[0]  # the bay's unit origin
+    cbx = org(cfa - 1, rc)[0]  # C_B's MIM left edge
+    tx, ty = r5(cbx - 1.0 - tw), r5(cy - th / 2)  # the trim's MIM, 1 um from C_B's (MIM.b 0.6)
+    TOP.insert(db.DCellInstArray(trim.cell_index(), db.DTrans(tx - mim.left, ty - mim.bottom)))
+    TOP.insert(db.DCellInstArray(trim.cell_index(), db.DTrans(db.DTrans.R180, 2 * xmid - tx + mim.left,
+                                                              2 * cy - ty + mim.bottom)))
+    # bottom plates (Z): the trim's Metal5 joined to C_B's
+    sbox("M5", tx + tw, ty - 0.6, cbx, ty + th + 0.6)
+    # top plates (X): TopMetal1 over the trim into C_B's top plate, TopVia1 down to a Metal5 island, Via4 to the
+    # X strip at the row's edge (y 1.0: XP's strip, turned: XN's)
+    xv = ex + 1.2
+    h = max(0.85, th / 2 + 0.3)
+    sbox("TM1", ex + 0.5, cy - h, cbx + 1.0, cy + h)
+    sbox("TV1", xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
+    sbox("M5", ex + 0.5, ocy + 0.65, ex + 1.9, cy + 0.55)
+    sbox("V4", xv - 0.095, ocy + strip_y["XP"] - 0.095, xv + 0.095, ocy + strip_y["XP"] + 0.095)
+    # the X strips of the centre row reach both bays' islands (equal lengths; each passes under the same plates)
+    for b in ("XP", "XN"):
+        rows_reach[rc, b] = 2 * xmid - xv + 0.3
+
     for (r, b), xend in rows_reach.items():
         oy = org(0, r)[1]
         yb = oy + (strip_y[b] if r == rc else 1.0 if r < rc else u - 1.0)
-        xc = coll_x[b]
-        # P's and N's strips equally long: each starts at the outer collector of its pair (X or Y)
-        x_start = min(coll_x[n] for n in (("XP", "XN") if b[0] == "X" else ("YP", "YN"))) - 0.45
-        box(TOP, "M4", x_start, yb - 0.15, xend, yb + 0.15)
+        if b in coll_d:  # C_D: from its units to the outer of the two collectors at the right
+            xc = coll_d[b]
+            box(TOP, "M4", xend, yb - 0.15, max(coll_d.values()) + 0.45, yb + 0.15)
+        else:
+            xc = coll_x[b]
+            # P's and N's strips equally long: each starts at the outer collector of its pair (X, Y or Z)
+            x_start = min(coll_x[n] for n in (b[0] + "P", b[0] + "N")) - 0.45
+            box(TOP, "M4", x_start, yb - 0.15, xend, yb + 0.15)
         via(TOP, xc - 0.25, yb, "M4", "M5")
         via(TOP, xc + 0.25, yb, "M4", "M5")
     for r in range(nr):
@@ -650,12 +760,19 @@ def unit_array(x0, y0, trunks):
     yhi = y0 + 0.6 + nr * p + u
     box(TOP, "TM1", ctm1, y0 - 6.0, ctm1 + 2.0, yhi)
     box(TOP, "TM1", ctm2, y0 - 6.0, ctm2 + 2.0, yhi)
-    y_centre_top = org(0, rc)[1] + u - 1.5  # the Y collectors reach only the centre row (C_F)
+    y_centre_top = org(0, rc)[1] + u - 1.5  # the Y and Z collectors reach only the centre row (C_F, C_B)
     for b, xc in coll_x.items():
-        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, y_centre_top if b in ("YP", "YN") else ylo + nr * p)
+        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, ylo + nr * p if b[0] == "X" else y_centre_top)
+        trunks.append((b, xc, y0))
+    y_d_top = org(0, max(max(v) for v in CD_ROWS.values()))[1] + u - 0.5
+    for b, xc in coll_d.items():
+        box(TOP, "M5", xc - 0.5, y0 - 0.5, xc + 0.5, y_d_top)
         trunks.append((b, xc, y0))
     xv = x0 - 10.3  # the outer VSS strip, 0.8 um from XN as the band is from XP
     box(TOP, "M5", xv - 0.5, y0 - 0.5, xv + 0.5, ylo + nr * p)
+    trunks.append(("VSS", xv, y0))
+    xv = x0 - 16.1  # and one outside ZN, 0.8 um from it as the strip above is from ZP
+    box(TOP, "M5", xv - 0.5, y0 - 0.5, xv + 0.5, y_centre_top)
     trunks.append(("VSS", xv, y0))
     # dummies: one ring, plates joined by Metal5 and top plates by TopMetal1, tied by TopVia1 in the gaps
     for (c, r), k in kind.items():
@@ -683,7 +800,7 @@ def unit_array(x0, y0, trunks):
         box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
         box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
         trunks.append((net, xc + 1.0, yv + 0.5))
-    return ctm2 + 2.0
+    return max(coll_d.values()) + 0.5
 
 
 def cint_array(x0, y0, trunks):

@@ -175,12 +175,33 @@ signoff/pending (kedra_frozen_op_check) until a frozen bench reproduces it.
 the kit's PCells through the klayout module, placed and wired by the script: an NMOS row and a PMOS row (P side
 left, N side mirrored right; the input pairs common-centroid ABBA with dummies, the tails split on both sides),
 a wiring channel between them with the clocks in two groups behind VSS and VDD shields and the sensitive pairs
-nested P..N between shields, the C_S/C_F unit array (C_F in the centre, rows AABBBBAA, a dummy ring) and the C_INT
-array (rows ABBA BAAB). Each rhigh is 12 straight segments in series. `layout/coupling.py` checks the extracted
-netlist: every clock's coupling to the two members of each sensitive pair within 0.5 fF of each other. The first
-drawing had 40 fF from PH1 to FBN only, which kicked the output by 21 mV at every PH1 edge and made the ripple and
-offset rows fail by 4 (before the shields: 186 to 204 uV of ripple at tt, ten samples, signoff sim chop; after:
-2.2 to 18.3). The core is 324.5 x 337.5 um (0.110 mm^2); DRC clean and LVS matched (CI run).
+nested P..N between shields, the unit array and the C_INT array (rows ABBA BAAB). Each rhigh is 12 straight
+segments in series. `layout/coupling.py` checks the extracted netlist: every clock's coupling to the two members of
+each sensitive pair within 0.5 fF of each other. The first drawing had 40 fF from PH1 to FBN only, which kicked the
+output by 21 mV at every PH1 edge and made the ripple and offset rows fail by 4 (before the shields: 186 to 204 uV
+of ripple at tt, ten samples, signoff sim chop; after: 2.2 to 18.3).
+
+Step 4 redrew the unit array for the new capacitor network: C_S (100 units a side), C_F (1), C_D (8) and C_B (1)
+from one 9.24 um unit, 12 columns by 19 rows inside a ring of dummies. The rows of each side (UNIT_ROWS,
+AABBBBBAA C BAAAAABBB) have equal sums of row numbers, so C_S's two sides are common-centroid about the centre row,
+with four A/B row boundaries and no C_S unit in the centre row (step 3's centre row mixed the two sides' units;
+each place where an A unit meets a B unit couples XP to XN through the plates' edges).
+C_D fills the last four columns of two rows of each side (rows 7 and 11 for P, 2 and 16 for N: one centroid for both
+sides), top plates on GN's row strips, bottom plates on Metal4 strips to collectors right of GN's, so that no X strip
+runs under a C_D plate. The centre row holds C_F in the middle, C_B next to it on each side (top plate on X, bottom
+plate on Z), and beyond each C_B a bay with its trim (a cap_cmim of the size the schematic gives, drawn clean from
+1.5 to 5 um) joined to C_B on both plates, and the stack (TopMetal1, TopVia1, a Metal5 island, Via4) that takes C_B's
+top plate down to the centre row's X strip; side N's centre row is side P's turned by 180 degrees. The boost's
+devices (BST gates, CHB, BST's inverter) sit in the rows beside CH3, BST and BSTB in the clock groups at the
+channel's edges, and the nets BOP BQP ZP ZN BQN BON in a group of their own between VSS shields.
+
+Extracted (signoff extract, tt): wiring on each X node 579 fF (579.3 XP, 578.4 XN), of which 98.7 fF to its own GN
+(in parallel with C_S), 3.5 fF to its own Z (in parallel with C_B) and 477 fF else (248.7 to VSS, 86.1 to the other
+X, 54 to its input, 23 to DP and DN together); step 3's drawing had 515 fF, 437 else (205 to VSS, 116.6 to the other
+X): the larger plates add 44 fF to VSS, and the fewer row boundaries take 30 fF off the cross coupling. GN carries
+563 fF of wiring a side (step 3: 478). The noise bench at tt reads 21.37 nV/rtHz with the core extracted against
+20.23 on the schematic (step 3's drawing: 21.04 against 19.78). The core is 351.0 x 344.0 um (0.121 mm^2); DRC clean
+and LVS matched (signoff run of signoff/kedra_core.toml, C_S/C_F 100.30 to 100.36).
 
 ## Timing logic
 
