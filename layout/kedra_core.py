@@ -344,6 +344,7 @@ PAIRS = [("FBP", "FBN"), ("YP", "YN"), ("INP", "INN"), ("XP", "XN"), ("O1P", "O1
          ("RRP", "RRN"), ("RPP", "RPN"), ("RGNPA", "RGNNA"), ("RGNPB", "RGNNB"), ("RGPPA", "RGPNA"),
          ("RGPPB", "RGPNB"), ("GPP", "GPN"), ("GNP", "GNN"), ("BOP", "BON"), ("BQP", "BQN"), ("ZP", "ZN")]
 PITCH_T = 0.50
+PADS = {"DP", "DN"}  # ports on a MIM plate alone (C_D's bottom plates): a Metal4 pad at their trunk carries the label
 
 
 def build():
@@ -531,6 +532,9 @@ def build():
     reach_sym = {}
     for net, (a, b) in extent.items():  # mirrored reach held within the device rows (GP's trunks are far right)
         pa, pb = extent.get(mirror.get(net, net), (a, b))
+        if net in PADS:  # a trunk's end and its label, no device pin: a pad, not a track
+            reach_sym[net] = (a, b)
+            continue
         reach_sym[net] = (min(a, max(-pb, x_dev_left)), max(b, min(-pa, x_dev_right)))
     extent = reach_sym
     # supplies: main tracks and shields over the whole channel, joined at both ends by Metal3 ladders
@@ -589,6 +593,7 @@ UNIT_ROWS = "AABBBBBAA" + "C" + "BAAAAABBB"
 # C_D's two sides have one centroid (7 + 11 = 2 + 16: the centre row, in the last columns); its bottom-plate strips
 # run to collectors at the array's right, so that no X strip runs under a C_D plate.
 CD_ROWS = {"A": (7, 11), "B": (2, 16)}
+GNP_COLLECTOR = 2.0  # GNP's TopMetal1 collector from the ring's right MIM edge (see unit_array)
 
 
 def unit_array(x0, y0, trunks):
@@ -676,11 +681,13 @@ def unit_array(x0, y0, trunks):
     # right
     coll_x = {"XP": x0 - 2.5, "YP": x0 - 4.5, "YN": x0 - 6.5, "XN": x0 - 8.5, "ZP": x0 - 12.3, "ZN": x0 - 14.3}
     xr_right = org(nc, 0)[0] + u  # the ring's right MIM edge
-    ctm1 = xr_right + 2.0  # GNP: TopMetal1 collector (clear of MIM by 0.6, MIM.e)
-    ctm2 = ctm1 + 2.0 + 2.5  # GNN: TopMetal1 collector too (GNN's strips cross GNP's on TopMetal2)
-    # C_D's collectors right of GN's, so that GNP's collector keeps its place beside the ring (the two GN nets'
-    # loads to VSS stay within 3 fF of each other: layout/coupling.py)
-    coll_d = {"DP": ctm2 + 4.0, "DN": ctm2 + 6.0}
+    # GNP's and GNN's TopMetal1 collectors (clear of MIM by 0.6, MIM.e) with C_D's Metal5 collectors between them,
+    # DP beside GNP's and DN beside GNN's: each GN collector then couples to its own C_D plate (a collector beside
+    # both D collectors gave GNN 6.6 fF more to D than GNP). GNP's 2.0 um from the ring's MIM edge: there the two GN
+    # nets' loads to VSS agree (layout/coupling.py).
+    ctm1 = xr_right + GNP_COLLECTOR
+    coll_d = {"DP": ctm1 + 3.5, "DN": ctm1 + 5.5}
+    ctm2 = ctm1 + 7.0  # GNN's strips cross GNP's collector and C_D's on TopMetal2
     rows_reach = {}
     for (c, r), k in kind.items():
         ox, oy = org(c, r)
@@ -800,7 +807,7 @@ def unit_array(x0, y0, trunks):
         box(TOP, "TV1", xc + 0.79, yv - 0.21, xc + 1.21, yv + 0.21)
         box(TOP, "M5", xc + 0.3, yv - 0.5, xc + 1.7, yv + 0.5)
         trunks.append((net, xc + 1.0, yv + 0.5))
-    return max(coll_d.values()) + 0.5
+    return ctm2 + 2.0  # C_D's collectors (Metal5) lie in the 8 um before C_INT's first TopMetal1 collector
 
 
 def cint_array(x0, y0, trunks):

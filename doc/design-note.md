@@ -187,21 +187,23 @@ AABBBBBAA C BAAAAABBB) have equal sums of row numbers, so C_S's two sides are co
 with four A/B row boundaries and no C_S unit in the centre row (step 3's centre row mixed the two sides' units;
 each place where an A unit meets a B unit couples XP to XN through the plates' edges).
 C_D fills the last four columns of two rows of each side (rows 7 and 11 for P, 2 and 16 for N: one centroid for both
-sides), top plates on GN's row strips, bottom plates on Metal4 strips to collectors right of GN's, so that no X strip
-runs under a C_D plate. The centre row holds C_F in the middle, C_B next to it on each side (top plate on X, bottom
+sides), top plates on GN's row strips, bottom plates on Metal4 strips to collectors at the array's right, between
+GNP's and GNN's (each GN collector beside its own side's C_D plate: doc/failures/gn-vss-asymmetry-collectors.md),
+so that no X strip runs under a C_D plate. The centre row holds C_F in the middle, C_B next to it on each side (top plate on X, bottom
 plate on Z), and beyond each C_B a bay with its trim (a cap_cmim of the size the schematic gives, drawn clean from
 1.5 to 5 um) joined to C_B on both plates, and the stack (TopMetal1, TopVia1, a Metal5 island, Via4) that takes C_B's
 top plate down to the centre row's X strip; side N's centre row is side P's turned by 180 degrees. The boost's
 devices (BST gates, CHB, BST's inverter) sit in the rows beside CH3, BST and BSTB in the clock groups at the
 channel's edges, and the nets BOP BQP ZP ZN BQN BON in a group of their own between VSS shields.
 
-Extracted (signoff extract, tt): wiring on each X node 579 fF (579.3 XP, 578.4 XN), of which 98.7 fF to its own GN
-(in parallel with C_S), 3.5 fF to its own Z (in parallel with C_B) and 477 fF else (248.7 to VSS, 86.1 to the other
+Extracted (signoff extract): wiring on each X node 578 fF (578.3 XP, 577.4 XN), of which 98.7 fF to its own GN
+(in parallel with C_S), 3.5 fF to its own Z (in parallel with C_B) and 476 fF else (248.4 to VSS, 85.4 to the other
 X, 54 to its input, 23 to DP and DN together); step 3's drawing had 515 fF, 437 else (205 to VSS, 116.6 to the other
-X): the larger plates add 44 fF to VSS, and the fewer row boundaries take 30 fF off the cross coupling. GN carries
-563 fF of wiring a side (step 3: 478). The noise bench at tt reads 21.37 nV/rtHz with the core extracted against
-20.23 on the schematic (step 3's drawing: 21.04 against 19.78). The core is 351.0 x 344.0 um (0.121 mm^2); DRC clean
-and LVS matched (signoff run of signoff/kedra_core.toml, C_S/C_F 100.30 to 100.36).
+X): the larger plates add 43 fF to VSS, and the fewer row boundaries take 31 fF off the cross coupling. GN carries
+563 fF of wiring a side (step 3: 478), GNP and GNN within 0.8 fF of each other to VSS. The noise bench at tt reads
+21.36 nV/rtHz with the core extracted against 20.23 on the schematic (step 3's drawing: 21.04 against 19.78). The
+core is 349.0 x 344.0 um (0.120 mm^2); DRC clean and LVS matched (signoff run of signoff/kedra_core.toml, C_S/C_F
+100.30 to 100.36).
 
 ## Timing logic
 
