@@ -225,6 +225,17 @@ def test_settle_k_s_ignores_the_start_up_rise():
     assert settle.k_times_s(m, ref) == pytest.approx(1 - 0.86 ** (settle.PAIR_EVERY / 2), abs=1e-3)
 
 
+def test_settle_k_s_through_a_zero_crossing():
+    # an error that rings as it decays (0.6 a period, alternating sign) and so passes near the final value in one
+    # period: the envelope decays by 0.6 a period as well, and the figure is decided (step 4's settle run at tt)
+    ref = -3e-3
+    e = 0.1 * 0.6 ** np.arange(96) * np.cos(np.pi * np.arange(96) + 0.0)
+    e[1] = 1e-5   # the period that sits on the final value
+    m = np.full(100, ref)
+    m[4:] += e
+    assert settle.k_times_s(m, ref) == pytest.approx(1 - 0.6 ** (settle.PAIR_EVERY / 2), abs=0.05)
+
+
 def test_settle_k_s_without_decay_fails():
     with pytest.raises(common.MeasureError):
         settle.k_times_s(np.full(100, 1e-3), 0.0)

@@ -38,10 +38,14 @@ def settle_period(per_means, tol=0.05):
 def k_times_s(per_means, ref):
     """Per-pulse correction from the decay of the error after its peak: a least-squares fit of ln|error| over the
     periods from the peak (at or after the first pulse pair) while the error stays above 10 % of the peak. The
-    error falls by (1 - kS)^2 a pulse pair, so by (1 - kS)^(2/PAIR_EVERY) a period."""
-    err = np.abs(np.asarray(per_means, dtype=float) - ref)
+    error falls by (1 - kS)^2 a pulse pair, so by (1 - kS)^(2/PAIR_EVERY) a period. The error is taken as its
+    envelope, the largest |error| of that period and every later one: after PRE's release the main loop's start-up
+    swings the error through zero (a period can sit near the final value between two large ones, step 4's network
+    at tt), and only the envelope's decay is the RRL's; on a monotone decay the envelope is the error itself."""
+    raw = np.abs(np.asarray(per_means, dtype=float) - ref)
+    err = np.maximum.accumulate(raw[::-1])[::-1]
     first = FIRST_PAIR - 2  # the period before the first pair, 0-based
-    p0 = first + int(np.argmax(err[first:]))
+    p0 = first + int(np.argmax(raw[first:]))
     idx = [p0]
     while idx[-1] + 1 < len(err) and err[idx[-1] + 1] >= 0.1 * err[p0]:
         idx.append(idx[-1] + 1)
