@@ -9,10 +9,15 @@ moved to one 1.2 V supply and a 40 kHz chopping frequency (what changed: [doc/de
 Its timing logic makes the chopping clocks, the RRL pulses and the precharge from a 20.48 MHz clock, and a fitted
 real-number model carries the long records. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-This is step 3: every block in transistors with the input core drawn (DRC clean, LVS matched) and simulated
-extracted in every bench; the timing logic (`rtl/kedra_timing.sv`) checked in Icarus, taken through the kit's
-OpenROAD flow, and running inside the gain bench through ngspice's d_cosim; the real-number model
-(`model/kedra.sv`) fitted from block runs at each corner and compared with the transistors; the datasheet.
+This is step 4, beyond the specification, toward a patch on a person: an input that an electrode can drive. A boost
+(BST high, the product's mode) returns from the output the charge that the chopped C_S draws, so the input impedance,
+now measured from the charge the source delivers, is over 10 Mohm and the gain holds behind the 51 kohm of the ECG
+standards' electrode network (bench `electrode`); the capacitor network was re-derived around a larger MIM unit so
+that the electrode-offset servo's capacitor C_D, drawn now on GN and tied to VCM until step 5 drives it, costs the
+noise row nothing; the core was redrawn once with C_B and C_D in its unit array. Every block is in transistors, the
+input core drawn (DRC clean, LVS matched) and simulated extracted in every bench; the timing logic
+(`rtl/kedra_timing.sv`) is checked in Icarus, taken through the kit's OpenROAD flow and runs inside the gain bench
+through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted from block runs at each corner.
 
 ## Block diagram
 
@@ -21,18 +26,20 @@ OpenROAD flow, and running inside the gain bench through ngspice's d_cosim; the 
                                             │ PS
     PH1 PH2 (f_CH 40 kHz)       GP ─[PMOS pair]─┐           RRLP: 24.4 ns at T/4, 3T/4       PH1 PH2
  INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS pair]───────────┴─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
- INN ─1k─[CH1]─C_S─┤  └─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
-                   │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
-                   │                                   │                            └─ R_sw ─► GP │
-                   │                                   └─► sc_cmfb1 ─► CMC1                       │
-                   └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┘
+ INN ─1k─[CH1]─C_S─┤  ├─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
+       X ┘   ▲     │  └─ C_D ─ DP/DN (VCM; the servo's, step 5)                                 │        │
+             │     │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
+             │     │                                   │                            └─ R_sw ─► GP │
+             │     │                                   └─► sc_cmfb1 ─► CMC1                       │
+             │     └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┤
+             └──── C_B ─[CHB]─[BST gates]◄────────────────────────────────────────────────────────┘
  PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
- clk 20.48 MHz, rst_n ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE
+ clk 20.48 MHz, rst_n ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE;  BST: a static level (boost on)
 ```
 
 | Block (file) | What it is |
 |---|---|
-| `ip/kedra_core.spice` (drawn: `layout/kedra_core.py`) | CH1, C_S (10.1 pF), C_F (101 fF), CH3, the push-pull pair (3.6 uA a side) between a PMOS tail and an NMOS tail, C_INT (20 pF), the four rhigh resistors of 1.90 Mohm switched at both ends, PRE switches, CH2, clock inverters |
+| `ip/kedra_core.spice` (drawn: `layout/kedra_core.py`) | CH1, C_S (12.95 pF), C_F (129.5 fF), C_D (1.04 pF, the servo's capacitor on GN, its plates on DP/DN), CH3, the boost (C_B, one unit and a trim, from the output through BST's gates and the chopper CHB onto the X nodes), the push-pull pair (3.6 uA a side) between a PMOS tail and an NMOS tail, C_INT (20 pF), the four rhigh resistors of 1.90 Mohm switched at both ends, PRE switches, CH2, clock inverters |
 | `ip/rrl_ota.spice` | RRL amplifier, chopped at input and output, two output pairs (centred on VGN for GN, A 1.45, and on VBP for GP, A 1.36) |
 | `ip/amp2.spice` | Miller two-stage second amplifier, NMOS input in weak inversion, degenerated PMOS loads, unity gain near 31 kHz |
 | `ip/sc_cmfb.spice` | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2) |

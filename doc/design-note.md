@@ -37,8 +37,11 @@ the amplifier through a kit inverter, sg13g2_inv_1, supplied from vdd, and each 
 The paper's model (III-C): the input sees C_S, C_F and C_P1 at GN; the PMOS gate couples through C_INT against
 C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + C_P2).
 
-- Gain C_S/C_F = 100 from one cap_cmim unit of 8.165 x 8.165 um (101 fF): C_F is one unit a side, C_S 100. The
-  drawn core's row core_cs_cf_ratio measures 100.3 on the extracted core at the three corners (CI run).
+- Gain C_S/C_F = 100 from one cap_cmim unit: C_F is one unit a side, C_S 100. Steps 2 and 3 used an 8.165 um
+  unit (101 fF); step 4 grew it to 9.24 um (129.5 fF: 1.5 fF/um^2 and 0.04 fF/um of edge, the kit's cmim_core),
+  so that the servo's C_D (8 units, 1.04 pF a side on GN) costs the noise divider (C_S + C_F + C_D + C_par)/C_S
+  no more than step 3's network without it (DR30; section "Boost and C_D"). The drawn core's row core_cs_cf_ratio
+  measures it on the extracted core at the three corners (CI run).
 - C_INT = 20 pF a side (20 units of 25.8 um). DR17's ff levers: 22.87 nV/rtHz with 20 pF against 23.75 with
   10 pF (at O1, 40 kHz, first cut). Its top plate is on GN and its bottom plate (the substrate parasitic) on GP,
   where it adds to GP's 5 pF (gate and Miller) rather than to the noise divider on GN.
