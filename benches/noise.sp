@@ -12,6 +12,11 @@
 *   spot:  output OUT, 9 to 11 Hz: amp2's flicker at its input;
 *   ref1, ref2: output OUT, 1.9 to 2.1 kHz, from the input and from amp2's input: the factor between the two.
 * benches/measure/noise.py combines them: vn_nv = sqrt(fe^2 + amp2_bb^2), vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2).
+* Then two AC runs at f_CH give GN's divider C_S/(C_S + C_F + C_D + C_par), measured rather than summed (C_par holds
+* the gates' capacitance with their Miller share and, extracted, the wiring): GN = d X + b OUT, everything else on GN
+* being AC ground or moving with GN itself. div2 (amp2's input source alone, the input source at 0) gives b = GN/OUT;
+* div1 (the input source alone) gives d = (GN - b OUT)/IN, IN read at the pins INP-INN (CH1's on-resistance, 0.5 kohm,
+* against X's 0.3 Mohm at f_CH: 0.2 %).
 * The op values are printed; the run fails on a transient-op fallback.
 .include ip/kedra.spice
 .include benches/common/frozen.inc
@@ -62,5 +67,18 @@ noise v(outp,outn) v.xopen.va2 lin 3 1.9k 2.1k 1
 print all > ref2_sum.txt
 noise v(outp,outn) vin lin 3 1.9k 2.1k 1
 print all > ref1_sum.txt
+* GN's divider at f_CH (see the head): amp2's source alone, then the input source alone
+alter @vin[acmag]=0
+ac lin 1 40k 40k
+let div2_gn = v(gnp)-v(gnn)
+let div2_out = v(outp)-v(outn)
+wrdata div2.txt real(div2_gn) imag(div2_gn) real(div2_out) imag(div2_out)
+alter @vin[acmag]=1
+alter @v.xopen.va2[acmag]=0
+ac lin 1 40k 40k
+let div1_gn = v(gnp)-v(gnn)
+let div1_out = v(outp)-v(outn)
+let div1_in = v(inp)-v(inn)
+wrdata div1.txt real(div1_gn) imag(div1_gn) real(div1_out) imag(div1_out) real(div1_in) imag(div1_in)
 .endc
 .end

@@ -40,8 +40,13 @@ XCSP GNP XP cap_cmim w=9.24u l=9.24u m=100  $ C_S 12.95 pF: sets the noise divid
 XCSN GNN XN cap_cmim w=9.24u l=9.24u m=100
 XCFP GNP YP cap_cmim w=9.24u l=9.24u        $ C_F 129.5 fF: one unit, gain C_S/C_F = 100
 XCFN GNN YN cap_cmim w=9.24u l=9.24u
-XCDP GNP DP cap_cmim w=9.24u l=9.24u m=8    $ C_D 1.04 pF: +-50 mV at the input is C_S x 50 mV / C_D = 0.62 V differential
-XCDN GNN DN cap_cmim w=9.24u l=9.24u m=8    $ from the servo (step 5), chopped in step with CH1; tied to VCM until then
+* C_D: +-50 mV of electrode offset needs C_D = C_S x 50 mV / V_D, V_D the servo's linear differential drive at
+* ss_1v08_0c (each side 0.15 to 0.93 V: V_D = 0.78 V), so at least 0.83 pF = 6.4 units. 8 units (1.04 pF) need only
+* 0.62 V of it (80 %, each side 0.23 to 0.85 V), the margin for a servo output stage not yet designed (step 5); the
+* eighth unit costs about 0.6 % of GN's divider (GN's total about 20 pF with C_INT's series share), and the noise row
+* holds with it at every corner on the schematic with step 3's wiring estimated (doc/design-note.md, "Boost and C_D").
+XCDP GNP DP cap_cmim w=9.24u l=9.24u m=8    $ C_D 1.04 pF: 50 mV at the input is 0.62 V differential from the servo
+XCDN GNN DN cap_cmim w=9.24u l=9.24u m=8    $ (step 5), chopped in step with CH1; tied to VCM until then
 
 * ---- CH3: feedback chopper -------------------------------------------------------------------------------------------
 * At the output (vdd/2 +- 0.2 V), into C_F; small TGs (101 fF load).
@@ -140,8 +145,11 @@ XC2DP O1N PH2B A2N VDD sg13_lv_pmos w=2u l=0.13u
 * ---- boost: C_B from the output onto the X nodes, chopped in step with CH1 (BST high) ---------------------------------
 * The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt from the source; C_B returns it from the output, whose chopped
 * image has the input's sign and G = C_S/C_F times its size: C_B (G - 1) = C_S + C_p cancels it. Loop gain with the
-* inputs open G C_B / (C_S + C_p + C_B): C_B is one unit and a matched trim for about 0.93 (zin about 10 to 14 times
-* the unboosted figure; at most 0.95, DR29). BST low opens the series gates and C_B hangs from X on a floating node.
+* inputs open T = G C_B / (C_S + C_p + C_B): C_B is one unit and a matched trim for about 0.93 (at most 0.95, DR29),
+* and zin = zin_0 (C_S + C_p) / ((C_S + C_p + C_B)(1 - T)), 14 times the unboosted 0.93 Mohm at tt. T follows the
+* MIM corner (+-10 %) against C_p's wiring and junctions, which do not scale: ss reads 4 % above ff (benches/boost.sp).
+* C_B's bottom plate is on Z, the driven side, so its substrate parasitic loads the output, not X. BST low opens the
+* series gates and C_B hangs from X on a floating node.
 XBSPN BOP   BST  BQP VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BOP -> BQP (the output, vdd/2 +- 0.2 V)
 XBSPP BOP   BSTB BQP VDD sg13_lv_pmos w=2u l=0.13u
 XBSNN BON   BST  BQN VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BON -> BQN
@@ -156,7 +164,11 @@ XCBDN BQN   PH2  ZP  VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: BQN -> ZP
 XCBDP BQN   PH2B ZP  VDD sg13_lv_pmos w=2u l=0.13u
 XCBP  XP    ZP   cap_cmim w=9.24u l=9.24u           $ C_B: one unit, matched to C_S and C_F
 XCBN  XN    ZN   cap_cmim w=9.24u l=9.24u
-XCBTP XP    ZP   cap_cmim w=2.1u  l=2.1u            $ C_B trim, 7 fF: loop gain about 0.93 (to be fitted)
-XCBTN XN    ZN   cap_cmim w=2.1u  l=2.1u
+* The trim is fitted on step 3's wiring estimated (0.75 pF on each X and 18 fF from X to Y, C_F's chopped end, a
+* negative C_B: 0.0067 of T a fF): T 0.930/0.946/0.907 at tt/ss/ff, zin 13.4/11.2/14.7 Mohm from charge. On the
+* schematic alone T is 1.10 and the boost latches with the inputs open: refit on the redrawn core's extraction
+* (doc/failures/boost-latch-schematic.md).
+XCBTP XP    ZP   cap_cmim w=3.3u  l=3.3u            $ C_B trim 16.9 fF (C_B 146.4 fF): T about 0.93 (boost bench)
+XCBTN XN    ZN   cap_cmim w=3.3u  l=3.3u
 
 .ends kedra_core

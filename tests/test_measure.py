@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+import boost
 import chop
 import common
 import gain
@@ -302,6 +303,26 @@ def test_noise_missing_input_fails(tmp_path):
     assert r.returncode != 0 and "missing" in r.stdout
 
 
+def test_noise_divider_known_answer():
+    # GN = d IN + b OUT with d = 0.65 and b = -0.0069 (C_F over GN's total): the two runs give d back whatever the
+    # outputs' phases
+    d, b = 0.65, -0.0069 + 1e-5j
+    out1, out2 = 6.1 - 31.8j, 0.166 - 0.743j
+    div1 = {"gn": d * (1.0 - 0.001j) + b * out1, "out": out1, "in": 1.0 - 0.001j}
+    div2 = {"gn": b * out2, "out": out2}
+    assert noise.divider(div1, div2) == pytest.approx(0.65, rel=1e-9)
+
+
+def test_noise_divider_without_signal_fails():
+    with pytest.raises(common.MeasureError):
+        noise.divider({"gn": 0.6, "out": 1.0, "in": 1.0}, {"gn": 0.0, "out": 0.0})
+
+
+def test_noise_divider_missing_file_fails(tmp_path):
+    with pytest.raises(common.MeasureError):
+        noise.read_ac(str(tmp_path / "div1.txt"), ("div1_gn",))
+
+
 # ---- pm ----
 def loop(f, fc, pm_deg, extra_pole=None):
     """An integrator crossing at fc with the given margin (a constant phase lag added)."""
@@ -392,3 +413,56 @@ def test_zin_cmrr_no_input_current_fails():
 def test_zin_cmrr_missing_input_fails(tmp_path):
     r = run_script("zin_cmrr.py", tmp_path)
     assert r.returncode != 0 and "missing" in r.stdout
+
+
+# ---- boost (the boost's open-input loop gain) ----
+def boost_sweep(peak_f, peak=0.93, base=0.90):
+    """|T| over 10 Hz to 20 kHz (40 points a decade): base with a bump of `peak` at peak_f."""
+    f = np.logspace(1, math.log10(20e3), 133)
+    mag = base + (peak - base) * np.exp(-np.log10(f / peak_f) ** 2 / 0.02)
+    return f, mag, np.full_like(f, 177.0)
+
+
+def test_boost_known_answer():
+    f, mag, ph = boost_sweep(350.0)
+    r = boost.figures(f, mag, ph, 2e3, 0.9123, 176.9)
+    assert r["boost_loop_open"] == pytest.approx(0.93, abs=2e-4)
+    assert r["boost_loop_fmax_hz"] == pytest.approx(350.0, rel=0.06)
+    assert r["boost_loop_2k"] == 0.9123 and r["boost_loop_2k_deg"] == 176.9
+
+
+def test_boost_maximum_picked_at_either_end():
+    for pf in (10.0, 20e3):
+        f, mag, ph = boost_sweep(pf, peak=0.97)
+        assert boost.figures(f, mag, ph, 2e3, 0.9, 177.0)["boost_loop_open"] == pytest.approx(0.97, abs=1e-6)
+
+
+def test_boost_short_sweep_fails():
+    f, mag, ph = boost_sweep(350.0)
+    with pytest.raises(common.MeasureError):
+        boost.figures(f[f < 5e3], mag[f < 5e3], ph[f < 5e3], 2e3, 0.9, 177.0)
+
+
+def test_boost_tone_off_2k_fails():
+    f, mag, ph = boost_sweep(350.0)
+    with pytest.raises(common.MeasureError):
+        boost.figures(f, mag, ph, 2.1e3, 0.9, 177.0)
+
+
+def test_boost_missing_input_fails(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 133\n")
+    r = run_script("boost.py", tmp_path)
+    assert r.returncode != 0 and "missing" in r.stdout
+
+
+def test_boost_script_end_to_end(tmp_path):
+    f, mag, ph = boost_sweep(350.0)
+    (tmp_path / "run.log").write_text("No. of Data Rows : 133\n")
+    write_wave(tmp_path / "sweep.txt", f, {"tmag": mag, "tph": ph})
+    write_wave(tmp_path / "tone.txt", np.array([2e3]), {"tmag": np.array([0.91]), "tph": np.array([177.0])})
+    (tmp_path / "sweep.txt").write_text((tmp_path / "sweep.txt").read_text().replace("time", "frequency", 1))
+    (tmp_path / "tone.txt").write_text((tmp_path / "tone.txt").read_text().replace("time", "frequency", 1))
+    r = run_script("boost.py", tmp_path)
+    assert r.returncode == 0, r.stdout
+    got = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
+    assert float(got["boost_loop_open"]) == pytest.approx(0.93, abs=2e-4) and float(got["boost_loop_2k"]) == 0.91

@@ -16,7 +16,10 @@ Where the chopped amplifier puts each source (DR10):
   amp2_10hz_nv amp2's share at 10 Hz (its flicker through A1), and vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2), the
                in-band density at 10 Hz (the project's row vn_10hz);
   vn_out_nv    the first cut's figure (all devices, output-referred at f_CH), for information;
-  split_*_nv   the front end's device groups referred to the input at O1 (design note's split table).
+  split_*_nv   the front end's device groups referred to the input at O1 (design note's split table);
+  divider      GN's divider C_S/(C_S + C_F + C_D + C_par) at f_CH, from two AC runs (div1.txt: the input source
+               alone; div2.txt: amp2's source alone): GN = d IN + b OUT, b = GN/OUT from div2, d = |GN - b OUT|/|IN|
+               from div1 (differential values; C_par holds the gates with their Miller share and the wiring).
 Every density is an integrated value over its band divided by the band's square root. The run fails if ngspice fell
 back to a transient op, if a summary is missing, or if its device entries do not add up to its total."""
 import math
@@ -103,15 +106,37 @@ def figures(sums):
     return f
 
 
+def divider(div1, div2):
+    """GN's divider d from the two AC runs, each a dict of complex differential values: div1 (gn, out, in) with the
+    input source alone, div2 (gn, out) with amp2's source alone. GN = d IN + b OUT; b = gn2/out2 from div2."""
+    if div2["out"] == 0 or div1["in"] == 0:
+        raise c.MeasureError("divider: no signal at OUT in div2 or at the input in div1")
+    b = div2["gn"] / div2["out"]
+    return abs((div1["gn"] - b * div1["out"]) / div1["in"])
+
+
+def read_ac(path, names):
+    """Complex values name -> re + j im from one row of a wrdata file with columns real(name) imag(name)."""
+    need = [f"{p}({n})" for n in names for p in ("real", "imag")]
+    w = c.read_table(path, need)
+    if len(w[need[0]]) != 1:
+        raise c.MeasureError(f"{path}: {len(w[need[0]])} rows, not one frequency")
+    return {n: complex(w[f"real({n})"][0], w[f"imag({n})"][0]) for n in names}
+
+
 def main():
     d = c.run_dir()
     c.read_log(d)
     sums = {k: read_summary(os.path.join(d, f"{k}_sum.txt")) for k in BANDS}
+    div1 = read_ac(os.path.join(d, "div1.txt"), ("div1_gn", "div1_out", "div1_in"))
+    div2 = read_ac(os.path.join(d, "div2.txt"), ("div2_gn", "div2_out"))
+    div = divider({k[5:]: v for k, v in div1.items()}, {k[5:]: v for k, v in div2.items()})
     for name, v in figures(sums).items():
         if v is None:  # a split group: not a figure, a note (the extracted core's devices have new names)
             print(f"note: {name} not split: no device of that name in this netlist")
             continue
         c.emit(name, v, "{:.3f}")
+    c.emit("divider", div, "{:.4f}")
 
 
 if __name__ == "__main__":

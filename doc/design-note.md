@@ -46,6 +46,110 @@ C_P2, so Gm = gm_N + gm_P C_INT/(C_INT + C_P2).
   gate-drain overlap is multiplied by A1 (Miller), about 4 pF on GP. Measured in a scratch AC run of the frozen
   deck at 2 kHz, tt: (GPP-GPN)/(GNP-GNN) = 0.787 and A1 = 66.7.
 
+## Boost and C_D
+
+Step 4's capacitor network (DR21, DR22, DR29, DR30): one 9.24 um cap_cmim unit (129.5 fF: 1.5 fF/um^2 and
+0.04 fF/um of edge), C_S 100 units, C_F one, C_D 8 on each GN (its far plates on DP/DN, tied to VCM in kedra_open
+until the step-5 servo drives them), and the boost C_B from the output through BST's gates and a chopper in step with
+CH1 onto the X nodes. Until the core is redrawn the figures below are from the schematic core (`--schematic`), which
+has none of the drawn core's wiring; where a figure says "with step 3's wiring" it is a scratch run of the same bench
+on a copy of ip/kedra_core.spice with capacitors added, estimated from the extraction of step 3's drawn core (commit
+e8f022e, `signoff extract signoff/kedra_core.toml kedra_core`), the array terms scaled for the larger unit (x1.3 on
+X, x1.4 on GN with C_D's 8 units): per side X to ground 262 fF, X to the other X 150, X to GN 100, X to INP/INN 53
+and 15.5, X to Y 18, Y to FB 54, Y to the other Y 51, GN to ground 213, GN to the other GN 143, GN to GP 70, GN to
+the tail 14, GN to VGN 12.6, INP to ground 41.5. The redrawn core's extraction replaces them.
+
+**C_D.** The servo cancels the electrode offset's charge at GN: C_S V_os = C_D V_D, both differential and chopped in
+step. With V_D the servo's linear differential drive at ss_1v08_0c (each side 0.15 to 0.93 V, so 0.78 V), 50 mV
+needs C_D at least 12.95 pF x 0.05 / 0.78 = 0.83 pF, 6.4 units. C_D is 8 units (1.04 pF): 50 mV then needs 0.62 V,
+80 % of the range (each side 0.23 to 0.85 V), the margin for a servo output stage that is not designed yet (step
+5). The eighth unit costs about 0.6 % on GN's divider. GN's divider C_S/(C_S + C_F + C_D + C_par) is measured by the
+noise bench (figure `divider`) from two AC runs at f_CH in the frozen deck: GN = d IN + b OUT, b from amp2's source
+alone, d from the input source alone; C_par holds C_INT in series with GP's 5 pF, the gates with their Miller share
+and, extracted, the wiring. 0.654 at tt on the schematic (C_par 6.0 pF, so GN's total is about 19.8 pF); with step
+3's wiring 0.639 (tt), 0.676 (ss), 0.604 (ff): the MIM corner (+10 % wcs at ss, -10 % bcs at ff) moves C_S against
+C_par, which does not follow it.
+
+Noise with C_D in, nV/rtHz (`signoff sim build/scratch.toml noise --corner C --schematic`, the scratch
+configuration = signoff/kedra.toml with the core's schematic taken from the copy with step 3's wiring; build/nzf_C):
+
+| | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| vn_nv (row: at most 25) | 20.80 | 21.93 | 23.70 |
+| vn_10hz_nv (row: at most 25) | 21.83 | 23.16 | 24.60 |
+| fe_nv | 20.57 | 21.68 | 23.49 |
+| amp2_bb_nv / amp2_10hz_nv | 3.14 / 7.32 | 3.28 / 8.12 | 3.10 / 7.28 |
+| divider | 0.639 | 0.676 | 0.604 |
+| step 3 landed, extracted, no C_D (vn_nv) | 21.04 | 23.02 | 24.12 |
+
+On the schematic alone (no wiring) tt reads 20.23 and 21.23 (divider 0.654). The larger unit pays for C_D: every
+corner is under step 3's extracted figure, and vn_10hz at ff (25.19 pending at step 3) reads 24.60, 0.4 under the
+row on an estimate of the wiring; the redrawn extraction and the servo's own share (DR31) decide it.
+
+**The boost.** The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt; C_B returns G C_B of it from the output
+through a chopper in step with CH1. With the inputs open the loop gain is T = G C_B/(C_S + C_p + C_B) and
+zin = zin_0 (C_S + C_p)/((C_S + C_p + C_B)(1 - T)). `benches/boost.sp` measures T: kedra_open frozen in phase 1
+(benches/common/frozen.inc's set-up, copied with BOP/BON on their own nodes), the inputs held only by 10 Gohm to
+vdd/2, the loop broken between OUT and BOP/BON by a series voltage source, T = -v_return/v_injected; figures
+boost_loop_open (the maximum of |T| over 10 Hz to 20 kHz, the row boost_loop_open, at most 0.95 at every corner) and
+boost_loop_2k. The phase at 2 kHz is 176.5 to 177.5 deg (T is negative: positive feedback) and |T| is flat within
+0.3 % from 100 Hz to 2 kHz.
+
+| boost, `signoff sim ... boost --schematic` | tt | ss | ff |
+|---|---|---|---|
+| schematic alone, trim 3.3 um (signoff/kedra.toml; build/bst_sch_C) | 1.104 | 1.107 | 1.094 |
+| with step 3's wiring, trim 2.1 um (7 fF; the first cut) | 0.868 | 0.882 | 0.846 |
+| with step 3's wiring, trim 3.3 um (16.9 fF), chosen (build/bst3_tt, bst3_ss, bst2_ff) | 0.930 | 0.946 | 0.907 |
+
+The trim is 3.3 x 3.3 um (16.9 fF; C_B 146.4 fF), matched on both sides: T about 0.93 at tt. The corners spread by
+4 % (ss over ff) because C_S and C_B follow the MIM corner and C_p does not: T varies as C_p/(C_S + C_p + C_B),
+about 0.15, times the MIM's +-10 %, and the loop's G adds the rest. No single MIM trim gives 0.93 at every corner;
+3.3 um puts ss 0.004 under the row.
+
+T is set by the wiring more than by the trim. In scratch runs at tt (trim 3.3 um) the X nodes' wiring alone reads
+0.930 and GN's alone 1.104 (no change from the schematic); the X nodes' wiring without its 18 fF from X to Y reads
+1.052. Y is C_F's chopped end, the output with the sign opposite to Z's, so X-to-Y coupling is a negative C_B:
+18 fF of it takes 0.12 off T, 0.0067 a femtofarad, and the rest of X's wiring (about 0.75 pF) 0.05. With the X-to-Y
+coupling shielded away, one unit with no trim would give about 0.93 (129.5 fF against 146.4 x 0.930/1.052). So the
+trim must be refitted with this bench on the redrawn core's extraction, and the redraw should either shield X from Y
+(and from FB) or keep the coupling at step 3's value; a change of 3 fF moves T by 0.02.
+
+zin from charge (a scratch copy of benches/zin_cmrr.sp with the 1 mV differential tone only and `let q = integ(i(vinp))`
+before `linearize`, zin = V(INP-INN) at 2 kHz over 2 pi f Q at 2 kHz of (q_P - q_N)/2 after a linear detrend over
+periods 61 to 100; with step 3's wiring, trim 3.3 um; ss with reltol 1e-4, which its start-up needed, 0.2 us and 0.5
+us steps at 1e-3 stopping at 0.31 us on "timestep too small" at ibias):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| zin, BST high, Mohm (build/zq_tt, zq_ss3, zq_ff) | 13.39 | 11.23 | 14.65 |
+| zin, BST low, Mohm (build/zq0_tt, zq0_ss, zq0_ff) | 0.932 | 0.769 | 1.092 |
+| chopped T from the two, 1 - 0.99 zin_0/zin | 0.931 | 0.932 | 0.926 |
+| frozen T (boost bench) | 0.930 | 0.946 | 0.907 |
+| gain through 1 kohm, BST high, dB | 39.96 | 39.90 | 40.01 |
+
+zin is at least 10 Mohm at every corner with BST high on the estimate (11.2 at ss the lowest). The chopped loop
+reads about 0.93 at every corner where the frozen one spreads from 0.907 to 0.946: at tt the two agree, at ss the
+frozen bench reads 0.014 high (on the safe side for the latch row) and at ff 0.019 low (not on the safe side: the
+chopped loop at ff is nearer 1 than the row reads). The cause of the frozen bench's corner spread beyond the MIM's
+share is not found in this step. The window is narrow at ss: zin at least 10 Mohm there needs the chopped T at least
+1 - 0.99 x 0.769/10 = 0.924, the row needs the frozen T at most 0.95, that is the chopped T at most about 0.936: a
+window of 1.3 % of C_B (2 fF, or 2 fF of X-to-Y coupling). The redrawn core's fit must hit it at ss and check zin at
+ss and ff from the electrode bench's charge.
+
+**An electrode off.** Scratch chopped runs at tt, each input through 1 Gohm to vdd/2, BST high, 2.5 ms:
+- with step 3's wiring (T 0.930), nominal devices: OUTP-OUTN settles, 0.028 mV at the end, at most 0.35 mV
+  (build/eoff_tt);
+- the same with two mismatch samples (`--samples 2`, build/eoff_mm_tt): the output goes to 10.7 and 0.7 mV within
+  10 periods and then drifts slowly (to 8.3 and -2.8 mV at 2.5 ms, 0.3 to 0.4 mV over periods 61 to 100): the
+  amplifier's offset and CH1's injection mismatch seen through 1/(1 - T), about 14, with the floating inputs
+  recharging through 1 Gohm. It neither rails nor latches;
+- on the schematic alone (T 1.10, build/eoff_bare_tt): the boost latches. OUTP-OUTN leaves zero at period 10, is
+  8 mV at period 20 and sits at 1.173 V (OUTP 1.184 V, OUTN 0.012 V, a rail) from period 40 to the end. This is what
+  the product does if the redrawn core's T comes out over 1, and what the row boost_loop_open is there to stop.
+With the inputs driven (the gain bench, BST high, schematic alone, T 1.10 open) the source holds X and the gain row
+holds: 39.89 dB and 10.59 uW at tt (`signoff sim signoff/kedra.toml gain --corner tt_1v20_27c --schematic`,
+build/gain_tt_sch).
+
 ## Stage 1
 
 Push-pull pair at 3.6 uA a side, set by a PMOS tail (72 units of w 1.33 um, l 2 um at PBT, 7.2 uA) above the PMOS
