@@ -145,11 +145,11 @@ XC2DP O1N PH2B A2N VDD sg13_lv_pmos w=2u l=0.13u
 * ---- boost: C_B from the output onto the X nodes, chopped in step with CH1 (BST high) ---------------------------------
 * The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt from the source; C_B returns it from the output, whose chopped
 * image has the input's sign and G = C_S/C_F times its size: C_B (G - 1) = C_S + C_p cancels it. Loop gain with the
-* inputs open T = G C_B / (C_S + C_p + C_B): C_B is one unit and a matched trim for about 0.93 (at most 0.95, DR29),
-* and zin = zin_0 (C_S + C_p) / ((C_S + C_p + C_B)(1 - T)), 14 times the unboosted 0.93 Mohm at tt. T follows the
-* MIM corner (+-10 %) against C_p's wiring and junctions, which do not scale: ss reads 4 % above ff (benches/boost.sp).
-* C_B's bottom plate is on Z, the driven side, so its substrate parasitic loads the output, not X. BST low opens the
-* series gates and C_B hangs from X on a floating node.
+* inputs open T = G C_B / (C_S + C_p + C_B): C_B is one unit and a matched trim for about 0.93 (at most 0.95, DR29);
+* the source's charge a volt falls from C_S + C_p to C_S + C_p - (G - 1) C_B: |zin| 13.4 Mohm at tt against 0.93
+* unboosted. T follows the MIM corner (+-10 %) against C_p's wiring and junctions, which do not scale: ss reads 4 %
+* above ff (benches/boost.sp). C_B's bottom plate is on Z, the driven side, so its substrate parasitic loads the
+* output, not X. BST low opens the series gates and C_B hangs from X on a floating node.
 XBSPN BOP   BST  BQP VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BOP -> BQP (the output, vdd/2 +- 0.2 V)
 XBSPP BOP   BSTB BQP VDD sg13_lv_pmos w=2u l=0.13u
 XBSNN BON   BST  BQN VSS sg13_lv_nmos w=1u l=0.13u  $ BST: BON -> BQN
@@ -165,9 +165,9 @@ XCBDP BQN   PH2B ZP  VDD sg13_lv_pmos w=2u l=0.13u
 XCBP  XP    ZP   cap_cmim w=9.24u l=9.24u           $ C_B: one unit, matched to C_S and C_F
 XCBN  XN    ZN   cap_cmim w=9.24u l=9.24u
 * The trim is fitted on step 3's wiring estimated (0.75 pF on each X and 18 fF from X to Y, C_F's chopped end, a
-* negative C_B: 0.0067 of T a fF): T 0.930/0.946/0.907 at tt/ss/ff, zin 13.4/11.2/14.7 Mohm from charge. On the
-* schematic alone T is 1.10 and the boost latches with the inputs open: refit on the redrawn core's extraction
-* (doc/failures/boost-latch-schematic.md).
+* negative C_B: 0.0067 of T a fF): T 0.930/0.946/0.907 at tt/ss/ff, |zin| 13.4/11.2/14.7 Mohm from charge. On the
+* schematic alone T is 1.10: the boost latches with the inputs open and zin is a negative resistance. Refit on the
+* redrawn core's extraction (doc/failures/boost-latch-schematic.md).
 XCBTP XP    ZP   cap_cmim w=3.3u  l=3.3u            $ C_B trim 16.9 fF (C_B 146.4 fF): T about 0.93 (boost bench)
 XCBTN XN    ZN   cap_cmim w=3.3u  l=3.3u
 

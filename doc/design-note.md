@@ -87,13 +87,15 @@ corner is under step 3's extracted figure, and vn_10hz at ff (25.19 pending at s
 row on an estimate of the wiring; the redrawn extraction and the servo's own share (DR31) decide it.
 
 **The boost.** The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt; C_B returns G C_B of it from the output
-through a chopper in step with CH1. With the inputs open the loop gain is T = G C_B/(C_S + C_p + C_B) and
-zin = zin_0 (C_S + C_p)/((C_S + C_p + C_B)(1 - T)). `benches/boost.sp` measures T: kedra_open frozen in phase 1
+through a chopper in step with CH1. With the inputs open the loop gain is T = G C_B/(C_S + C_p + C_B), and with
+them driven the source's charge a volt falls to C_S + C_p + C_B - G C_B (zin, below). `benches/boost.sp` measures T: kedra_open frozen in phase 1
 (benches/common/frozen.inc's set-up, copied with BOP/BON on their own nodes), the inputs held only by 10 Gohm to
 vdd/2, the loop broken between OUT and BOP/BON by a series voltage source, T = -v_return/v_injected; figures
 boost_loop_open (the maximum of |T| over 10 Hz to 20 kHz, the row boost_loop_open, at most 0.95 at every corner) and
-boost_loop_2k. The phase at 2 kHz is 176.5 to 177.5 deg (T is negative: positive feedback) and |T| is flat within
-0.3 % from 100 Hz to 2 kHz.
+boost_loop_2k. The phase at 2 kHz is 176.5 to 177.5 deg (T is negative: positive feedback). |T| is flat from 100 Hz
+to 2 kHz within 0.1 % (tt), 0.3 % (ss) and 1.3 % (ff), and falls at 20 kHz (the main loop's crossing) and, at ff,
+below 100 Hz (0.48 at 10 Hz: the gates' tunnelling conductance at 70 C cuts the frozen loop there, as it does the
+noise bench's at 10 Hz, which the chopped loop does not); the maximum sits at 190 Hz (ss) to 1.3 kHz (ff).
 
 | boost, `signoff sim ... boost --schematic` | tt | ss | ff |
 |---|---|---|---|
@@ -102,9 +104,10 @@ boost_loop_2k. The phase at 2 kHz is 176.5 to 177.5 deg (T is negative: positive
 | with step 3's wiring, trim 3.3 um (16.9 fF), chosen (build/bst3_tt, bst3_ss, bst2_ff) | 0.930 | 0.946 | 0.907 |
 
 The trim is 3.3 x 3.3 um (16.9 fF; C_B 146.4 fF), matched on both sides: T about 0.93 at tt. The corners spread by
-4 % (ss over ff) because C_S and C_B follow the MIM corner and C_p does not: T varies as C_p/(C_S + C_p + C_B),
-about 0.15, times the MIM's +-10 %, and the loop's G adds the rest. No single MIM trim gives 0.93 at every corner;
-3.3 um puts ss 0.004 under the row.
+4 % (ss over ff) because C_S and C_B follow the MIM corner (+-10 %) and the wiring does not: C_p, about 0.05 of X's
+total, and above all the fixed 18 fF from X to Y (next paragraph) taken from a C_B that moves by +-15 fF; the frozen
+closed-loop gain moves by 0.7 % only. No single MIM trim gives 0.93 at every corner; 3.3 um puts ss 0.004 under the
+row.
 
 T is set by the wiring more than by the trim. In scratch runs at tt (trim 3.3 um) the X nodes' wiring alone reads
 0.930 and GN's alone 1.104 (no change from the schematic); the X nodes' wiring without its 18 fF from X to Y reads
@@ -115,34 +118,42 @@ trim must be refitted with this bench on the redrawn core's extraction, and the 
 (and from FB) or keep the coupling at step 3's value; a change of 3 fF moves T by 0.02.
 
 zin from charge (a scratch copy of benches/zin_cmrr.sp with the 1 mV differential tone only and `let q = integ(i(vinp))`
-before `linearize`, zin = V(INP-INN) at 2 kHz over 2 pi f Q at 2 kHz of (q_P - q_N)/2 after a linear detrend over
-periods 61 to 100; with step 3's wiring, trim 3.3 um; ss with reltol 1e-4, which its start-up needed, 0.2 us and 0.5
-us steps at 1e-3 stopping at 0.31 us on "timestep too small" at ibias):
+before `linearize`; zin = V(INP-INN) over j 2 pi f Q at 2 kHz, Q the differential charge (q_P - q_N)/2 after a linear
+detrend over periods 61 to 100, as a magnitude and as a complex value; with step 3's wiring, trim 3.3 um; ss with
+reltol 1e-4, which its start-up needed: 0.5 us and 0.2 us steps at 1e-3 stopped at 0.31 us on "timestep too small"
+at ibias):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| zin, BST high, Mohm (build/zq_tt, zq_ss3, zq_ff) | 13.39 | 11.23 | 14.65 |
-| zin, BST low, Mohm (build/zq0_tt, zq0_ss, zq0_ff) | 0.932 | 0.769 | 1.092 |
-| chopped T from the two, 1 - 0.99 zin_0/zin | 0.931 | 0.932 | 0.926 |
-| frozen T (boost bench) | 0.930 | 0.946 | 0.907 |
+| zin, BST high, magnitude, Mohm (build/zq_tt, zq_ss3, zq_ff) | 13.39 | 11.23 | 14.65 |
+| the same as R + jX, Mohm | 10.29 - j8.56 | 7.97 - j7.91 | 11.50 - j9.08 |
+| zin, BST low, Mohm (build/zq0_tt, zq0_ss, zq0_ff; real within 0.03) | 0.932 | 0.769 | 1.092 |
 | gain through 1 kohm, BST high, dB | 39.96 | 39.90 | 40.01 |
+| frozen closed-loop gain at 2 kHz (scratch AC of boost.sp's set-up, inputs driven) | 99.0, -8.9 deg | 98.3, -10.6 deg | 98.6, -8.1 deg |
 
-zin is at least 10 Mohm at every corner with BST high on the estimate (11.2 at ss the lowest). The chopped loop
-reads about 0.93 at every corner where the frozen one spreads from 0.907 to 0.946: at tt the two agree, at ss the
-frozen bench reads 0.014 high (on the safe side for the latch row) and at ff 0.019 low (not on the safe side: the
-chopped loop at ff is nearer 1 than the row reads). The cause of the frozen bench's corner spread beyond the MIM's
-share is not found in this step. The window is narrow at ss: zin at least 10 Mohm there needs the chopped T at least
-1 - 0.99 x 0.769/10 = 0.924, the row needs the frozen T at most 0.95, that is the chopped T at most about 0.936: a
-window of 1.3 % of C_B (2 fF, or 2 fF of X-to-Y coupling). The redrawn core's fit must hit it at ss and check zin at
-ss and ff from the electrode bench's charge.
+With BST high zin's magnitude is at least 10 Mohm at every corner on the estimate (11.2 at ss the lowest); its
+real part is not (8.0 Mohm at ss): the output lags the input by 8 to 11 degrees at 2 kHz, so the charge that C_B
+returns has a part in quadrature. What the 51 kohm of an electrode costs is |1 + 2 R_s/Z|: 0.05 dB at tt, either way.
+On the schematic alone (T 1.10, build/zq_bare_tt) the magnitude reads 9.54 Mohm, but the impedance is
+-8.51 - j4.33 Mohm: C_B returns more charge than C_S draws, a negative input resistance. A magnitude alone would have
+passed a boost that latches with the inputs open: the electrode bench should print zin's real part (or its sign)
+beside the magnitude, and the open-input loop row judges the latch.
+
+zin and T are different sums. With C_A = C_S + C_p and the X-to-Y coupling C_XY counted, the source's charge a volt
+is C_A + C_B + G C_XY - G C_B (zin), while the open-input loop is T = G (C_B - C_XY)/(C_A + C_B + C_XY): C_XY lowers
+T but raises the charge that zin sees G times over. So zin's ratio to its unboosted value is no measure of T. T's
+spread over the corners (ss 4 % over ff) is the MIM corner acting on C_B against fixed wiring, C_XY's 18 fF included
+(the frozen closed-loop gain moves by 0.7 % only). The window at ss is narrow: one femtofarad less C_B takes T at ss
+down by about 0.007 and zin at ss down by about 9 % (10.3 Mohm); so C_B may move by about -1.3 to +0.6 fF from the
+value chosen before one of the two fails at ss. The redrawn core's fit must hit that window, checked at ss and ff.
 
 **An electrode off.** Scratch chopped runs at tt, each input through 1 Gohm to vdd/2, BST high, 2.5 ms:
 - with step 3's wiring (T 0.930), nominal devices: OUTP-OUTN settles, 0.028 mV at the end, at most 0.35 mV
   (build/eoff_tt);
 - the same with two mismatch samples (`--samples 2`, build/eoff_mm_tt): the output goes to 10.7 and 0.7 mV within
-  10 periods and then drifts slowly (to 8.3 and -2.8 mV at 2.5 ms, 0.3 to 0.4 mV over periods 61 to 100): the
-  amplifier's offset and CH1's injection mismatch seen through 1/(1 - T), about 14, with the floating inputs
-  recharging through 1 Gohm. It neither rails nor latches;
+  10 periods and then drifts slowly (to 8.3 and -2.8 mV at 2.5 ms, 0.3 to 0.4 mV over periods 61 to 100), the
+  samples' offsets with the open loop's 1/(1 - T), about 14, behind them (an estimate: the shares are not
+  separated), the floating inputs moving through 1 Gohm. It neither rails nor latches in 2.5 ms;
 - on the schematic alone (T 1.10, build/eoff_bare_tt): the boost latches. OUTP-OUTN leaves zero at period 10, is
   8 mV at period 20 and sits at 1.173 V (OUTP 1.184 V, OUTN 0.012 V, a rail) from period 40 to the end. This is what
   the product does if the redrawn core's T comes out over 1, and what the row boost_loop_open is there to stop.
