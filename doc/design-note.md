@@ -147,6 +147,13 @@ spread over the corners (ss 4 % over ff) is the MIM corner acting on C_B against
 down by about 0.007 and zin at ss down by about 9 % (10.3 Mohm); so C_B may move by about -1.3 to +0.6 fF from the
 value chosen before one of the two fails at ss. The redrawn core's fit must hit that window, checked at ss and ff.
 
+Shielding X from Y widens it. A scratch variant with step 3's wiring less its X-to-Y coupling and C_B one unit with no
+trim (build/s_shield.toml): T 0.931 (tt), 0.938 (ss), 0.918 (ff), ss now 0.012 under the row and the corners 2.2 %
+apart (ss over ff) rather than 4.2 %; |zin| 11.25 Mohm at ss (8.04 - j7.87) and 18.1 at ff (11.48 - j14.02), as
+good as the trimmed C_B with the coupling (build/bst_sh_C, zq_sh_ss, zq_sh_ff). The committed netlist keeps the
+trim that step 3's wiring asks for; if the redraw shields X from Y and FB, the trim goes (T would be about 1.05 with
+it: a latch), and either way the boost bench on the extraction decides.
+
 **An electrode off.** Scratch chopped runs at tt, each input through 1 Gohm to vdd/2, BST high, 2.5 ms:
 - with step 3's wiring (T 0.930), nominal devices: OUTP-OUTN settles, 0.028 mV at the end, at most 0.35 mV
   (build/eoff_tt);
@@ -154,6 +161,9 @@ value chosen before one of the two fails at ss. The redrawn core's fit must hit 
   10 periods and then drifts slowly (to 8.3 and -2.8 mV at 2.5 ms, 0.3 to 0.4 mV over periods 61 to 100), the
   samples' offsets with the open loop's 1/(1 - T), about 14, behind them (an estimate: the shares are not
   separated), the floating inputs moving through 1 Gohm. It neither rails nor latches in 2.5 ms;
+- at ss_1v08_0c (T 0.946, the corner nearest the row), two mismatch samples, reltol 1e-4 (build/eoff_mm_ss): the
+  output goes to 8.6 and -3.1 mV by period 10 and sits at 8.37 and -9.33 mV at 2.5 ms (at most 25.6 mV on the way),
+  the second sample still drifting (-7.7 mV at period 60). It neither rails nor latches in 2.5 ms;
 - on the schematic alone (T 1.10, build/eoff_bare_tt): the boost latches. OUTP-OUTN leaves zero at period 10, is
   8 mV at period 20 and sits at 1.173 V (OUTP 1.184 V, OUTN 0.012 V, a rail) from period 40 to the end. This is what
   the product does if the redrawn core's T comes out over 1, and what the row boost_loop_open is there to stop.

@@ -15,7 +15,7 @@
   at tt the X wiring alone reads 0.930, without its X-to-Y part 1.052 (scratch runs with the estimates on a copy
   of the core schematic). One femtofarad of X-to-Y moves T by 0.0067.
 - **Fix.** The trim is fitted on the estimate of the drawn wiring (3.3 um, T 0.930/0.946/0.907 at tt/ss/ff with
-  step 3's wiring; zin 13.4/11.2/14.7 Mohm), and must be refitted with the boost bench on the redrawn core's
+  step 3's wiring; |zin| 13.4/11.2/14.7 Mohm), and must be refitted with the boost bench on the redrawn core's
   extraction before the row is judged; the redraw should shield X from Y and FB (then one unit without a trim is
   about right) or hold that coupling at step 3's 18 fF. The row is judged extracted: on the schematic it fails, as
   it should, since the schematic is not the product. zin is to be printed with its real part beside its
