@@ -16,7 +16,7 @@
   of the core schematic). One femtofarad of X-to-Y moves T by 0.0067.
 - **Fix.** The trim is fitted on the estimate of the drawn wiring (3.3 um, T 0.930/0.946/0.907 at tt/ss/ff with
   step 3's wiring; |zin| 13.4/11.2/14.7 Mohm), and must be refitted with the boost bench on the redrawn core's
-  extraction before the row is judged; the redraw should shield X from Y and FB (then one unit without a trim is
-  about right) or hold that coupling at step 3's 18 fF. The row is judged extracted: on the schematic it fails, as
+  extraction before the row is judged; the redraw should shield X from Y and FB (then one unit without a trim
+  gives T 0.931/0.938/0.918 and |zin| 11.25 Mohm at ss, 18.1 at ff, on the same estimate) or hold that coupling at step 3's 18 fF. The row is judged extracted: on the schematic it fails, as
   it should, since the schematic is not the product. zin is to be printed with its real part beside its
   magnitude (the design note's table gives both for the chosen trim: 10.29 - j8.56 Mohm at tt).
