@@ -20,6 +20,9 @@
 * The op values are printed; the run fails on a transient-op fallback.
 .include ip/kedra.spice
 .include benches/common/frozen.inc
+* the boost driven from the output, as in kedra
+VBOP bop outp 0
+VBON bon outn 0
 VINCM srcn 0 {vdd/2}
 VIN srcp srcn DC 0 AC 1
 RSP srcp inp 1k noisy=0

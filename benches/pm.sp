@@ -13,6 +13,9 @@
 * run, and fo1_khz, its -3 dB frequency against its value at 1 kHz: the stage-1 output pole (at least 4 f_CH, DR10).
 .include ip/kedra.spice
 .include benches/common/frozen.inc
+* the boost driven from the output, as in kedra
+VBOP bop outp 0
+VBON bon outn 0
 VINCM inn 0 {vdd/2}
 VIN inp inn 0
 * main loop break, P and N: driver OUT (x), load FB (y)

@@ -206,6 +206,9 @@ let fb = v(fbp)-v(fbn)"""
     return deck_head(run, "kedra model bench: frozen block runs (op and AC, choppers in PH1)") + f"""\
 .include "{ROOT}/ip/kedra.spice"
 .include "{ROOT}/benches/common/frozen.inc"
+* the boost driven from the output, as in kedra
+VBOP bop outp 0
+VBON bon outn 0
 * the input, each side a source (AC: run A)
 VINP inp 0 DC {{vdd/2}} AC 0
 VINN inn 0 DC {{vdd/2}} AC 0

@@ -25,7 +25,8 @@
 * - the frozen main loop's DC path (C_F alone leaves amp2's output at a rail in the op): GN's DC path above
 *   ends on VGN + 0.01 x (OUTN - OUTP) (bounded to 50 mV) rather than on VGN, so at DC the main loop
 *   holds the output's differential near zero, as the chopped loop does with zero input; above 1 Hz it is open.
-* The includer defines the input and names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side).
+* The includer defines the input, names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side), and ties
+* the boost's drive bop/bon to the output (as kedra does) or breaks the boost loop there (benches/boost.sp).
 VDD vdd 0 {vdd}
 IIB vdd ibias 200n
 VPH1 ph1 0 {vdd}
@@ -39,7 +40,7 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd outp outn kedra_open  $ BST high, the boost from the output
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon kedra_open  $ BST high; the boost's drive bop/bon from the includer
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
