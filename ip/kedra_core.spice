@@ -164,11 +164,12 @@ XCBDN BQN   PH2  ZP  VSS sg13_lv_nmos w=1u l=0.13u  $ PH2: BQN -> ZP
 XCBDP BQN   PH2B ZP  VDD sg13_lv_pmos w=2u l=0.13u
 XCBP  XP    ZP   cap_cmim w=9.24u l=9.24u           $ C_B: one unit, matched to C_S and C_F
 XCBN  XN    ZN   cap_cmim w=9.24u l=9.24u
-* The trim is fitted on step 3's wiring estimated (0.75 pF on each X and 18 fF from X to Y, C_F's chopped end, a
-* negative C_B: 0.0067 of T a fF): T 0.930/0.946/0.907 at tt/ss/ff, |zin| 13.4/11.2/14.7 Mohm from charge. On the
-* schematic alone T is 1.10: the boost latches with the inputs open and zin is a negative resistance. Refit on the
-* redrawn core's extraction (doc/failures/boost-latch-schematic.md).
-XCBTP XP    ZP   cap_cmim w=3.3u  l=3.3u            $ C_B trim 16.9 fF (C_B 146.4 fF): T about 0.93 (boost bench)
-XCBTN XN    ZN   cap_cmim w=3.3u  l=3.3u
+* The trim, fitted on the drawn core's extraction (boost and electrode benches at three corners, trims of 2.1, 2.5,
+* 2.8 and 3.1 um: doc/design-note.md, "Boost and C_D"): T rises 0.0064 a fF and is highest at ss, where the input
+* also draws the most (C_S +10 %), and |zin| at 2 kHz is held under 1/(2 pi 2 kHz C_par) by the 5 to 6 pF that the
+* output's lag behind the input leaves in quadrature. 2.5 um keeps T at most 0.944 (ss); |zin| is 10.6/9.4/10.4 Mohm
+* at tt/ss/ff (ss under 10: signoff/pending). On the schematic alone T is 1.10 (doc/failures/boost-latch-schematic.md).
+XCBTP XP    ZP   cap_cmim w=2.5u  l=2.5u            $ C_B trim 9.8 fF (C_B 139.3 fF): T 0.935/0.944/0.917 (boost bench)
+XCBTN XN    ZN   cap_cmim w=2.5u  l=2.5u
 
 .ends kedra_core

@@ -429,16 +429,17 @@ def test_pm_stage1_pole_outside_sweep_fails():
 
 # ---- zin_cmrr (gain, input impedance and CMRR of the electrode and zin_low benches) ----
 def spike_train_integrals(t, c_s=10e-12, tau=10e-9, vd_peak=1e-3):
-    """Running integrals (qin, fin) of a chopped capacitor's input: at each chopping edge (0.1 us after each half
-    period starts) INP delivers C_S v_d and INN -C_S v_d, as spikes of time constant tau (1 kohm x 10 pF); v_d is a
+    """Running integrals (qin, fin) of a chopped capacitor's input, as the decks write them: at each chopping edge
+    (0.1 us after each half period starts) INP draws C_S v_d and INN -C_S v_d, as spikes of time constant tau (1 kohm
+    x 10 pF), and qin integrates the sources' branch currents, which are minus the currents into the pins; v_d is a
     2 kHz tone at the pins. Both integrals are exact at the record's points, as ngspice's integ gives them before
-    resampling. The known answer: a differential input impedance of 1/(2 f_CH C_S)."""
+    resampling. The known answer: a differential input resistance of 1/(2 f_CH C_S), and no capacitance."""
     w = 2 * math.pi * 2e3
     tk = 0.5 * T * np.arange(int(t[-1] / (0.5 * T)) + 1) + 0.1e-6
     qin = np.zeros_like(t)
     for k in tk:
         after = t > k
-        qin[after] += 2 * c_s * vd_peak * math.sin(w * k) * (1 - np.exp(-(t[after] - k) / tau))
+        qin[after] -= 2 * c_s * vd_peak * math.sin(w * k) * (1 - np.exp(-(t[after] - k) / tau))
     fin = vd_peak * (1 - np.cos(w * t)) / w
     return qin, fin
 
@@ -457,6 +458,8 @@ def test_zin_cmrr_known_answer():
     t = np.linspace(0, 100 * T, 25001)   # 100 ns, the decks' print step: ten times the spikes' time constant
     f = zin_cmrr.figures(t, *zin_signals(t))
     assert f["zin_mohm"] == pytest.approx(1 / (2 * common.F_CH * 10e-12) / 1e6, rel=2e-3)   # 1.25 Mohm
+    assert f["zin_rpar_mohm"] == pytest.approx(1.25, rel=2e-3)   # positive: the sign of the current is right
+    assert abs(f["zin_cpar_pf"]) < 0.1   # the spikes' 100 ns sampling: under 0.1 pF
     assert f["gain_db"] == pytest.approx(40.0, abs=0.01)
     assert f["cmrr_db"] == pytest.approx(100.0, abs=0.05)   # 40 dB - (-60 dB)
     assert f["cmrr_floor_limited"] == 0.0

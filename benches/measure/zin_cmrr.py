@@ -9,10 +9,14 @@ gain_db: the differential output at 2 kHz over the 1 mV peak at the source (ahea
 zin_mohm: the pins' differential voltage at 2 kHz over the current into INP at 2 kHz. The chopper's input current is
 a train of charge spikes (time constant R_source x C_S, 10 ns to 0.7 us) that a resampled record steps over, so the
 deck integrates the differential current (qin) and the pins' differential voltage (fin) on ngspice's own time points
-before resampling (DR21). The charge of each half chopping period, qin's difference between the half period's ends
-(which lie in the dead times, where no edge is), is its mean current exactly; the 2 kHz component of those 80 means
-is the input current's, once the means' sinc(pi f T/2) is divided out, and the pins' voltage is read the same way.
-INP takes half of the differential current.
+before resampling (DR21); the 2 kHz component of the current is taken from its integral (by parts: the integral's
+change over the window and its own DFT), so each spike counts by its charge and at its time, and the pins' voltage
+is read the same way.
+INP takes half of the differential current; the deck integrates the sources' branch currents, i(vinp) - i(vinn), which
+flow out of the circuit into each source's + terminal, so the current into INP is minus half of it. Printed beside
+the magnitude: the impedance as a parallel R and C at 2 kHz (zin_rpar_mohm, zin_cpar_pf; a negative R is a negative
+input resistance). With the boost on, the residual current's in-phase part (R) is what the returned charge leaves,
+and its quadrature part (C) mostly what the output's lag behind the input leaves at 2 kHz.
 cmrr_db: A_dm (2 kHz) over A_cm (the differential output at 1 kHz over the 10 mV common-mode tone). A common-mode
 response under three times the DFT floor (the mean of empty bins at 5, 7 and 9 kHz) is taken at three times the
 floor, so the printed CMRR is then a lower bound (cmrr_floor_limited = 1).
@@ -32,35 +36,34 @@ EMPTY = (5e3, 7e3, 9e3)   # bins that hold neither tone, their harmonics nor the
 FIRST, LAST = 61, 100     # the figures' chopping periods (1-based)
 
 
-def half_period_means(t, integral, first=FIRST, last=LAST):
-    """(mid-times, means) of the quantity whose running integral is `integral`, over each half chopping period of
-    periods first..last: the integral's difference between the half period's ends over T/2."""
-    edges = (first - 1) * c.T_CH + 0.5 * c.T_CH * np.arange(2 * (last - first + 1) + 1)
-    c.window(t, integral, edges[0], edges[-1])
-    q = np.interp(edges, t, integral)
-    return 0.5 * (edges[:-1] + edges[1:]), np.diff(q) / (0.5 * c.T_CH)
+def tone_of_integral(t, integral, f, t0=(FIRST - 1) * c.T_CH, t1=LAST * c.T_CH):
+    """Complex peak amplitude at f (x = Re(A exp(j 2 pi f t))) of a waveform x given by its running integral q over
+    [t0, t1], a whole number of periods of f: A = (2/W) int x exp(-jwt) dt, by parts
+    (2/W) [(q(t1) - q(t0)) exp(-jw t0) + jw int q exp(-jwt) dt], so that every spike of x counts by its charge
+    wherever it falls between two of the record's points (q is continuous; the trapezoid on q's 100 ns points
+    places a step within 50 ns)."""
+    span = t1 - t0
+    if abs(span * f - round(span * f)) > 1e-6 or round(span * f) < 1:
+        raise c.MeasureError(f"window {t0}..{t1} s is not a whole number of periods of {f} Hz")
+    tw, qw = c.window(t, integral, t0, t1)
+    w = 2 * math.pi * f
+    q0, q1 = np.interp([t0, t1], t, integral)
+    return complex(2.0 / span * ((q1 - q0) * np.exp(-1j * w * t0)
+                                 + 1j * w * np.trapezoid(qw * np.exp(-1j * w * tw), tw)))
 
 
-def tone_of_means(tk, xk, f):
-    """Peak amplitude at f of a waveform given by its means over equal half chopping periods centred on tk (a whole
-    number of periods of f): the DFT of the means, over sinc(pi f T/2), the means' own attenuation."""
-    n = len(xk)
-    span = n * 0.5 * c.T_CH
-    if n < 2 or abs(span * f - round(span * f)) > 1e-6 or round(span * f) < 1:
-        raise c.MeasureError(f"{n} half periods are not a whole number of periods of {f} Hz")
-    x = math.pi * f * 0.5 * c.T_CH
-    return float(2.0 * abs(np.sum(xk * np.exp(-2j * math.pi * f * tk))) / n / (math.sin(x) / x))
+def zin_complex(t, qin, fin, f=F_DM):
+    """Differential input impedance at f, complex, from the running integrals of the sources' differential branch
+    current (qin) and of the pins' differential voltage (fin): V over the current into INP, minus half of qin's."""
+    i_in = -0.5 * tone_of_integral(t, qin, f)
+    if abs(i_in) <= 0:
+        raise c.MeasureError("no input current at the tone")
+    return tone_of_integral(t, fin, f) / i_in
 
 
 def zin_ohm(t, qin, fin, f=F_DM):
-    """Differential input impedance at f from the running integrals of the differential current (qin) and of the
-    pins' differential voltage (fin): |V| over the current into INP, half of the differential current."""
-    tk, ik = half_period_means(t, qin)
-    _, vk = half_period_means(t, fin)
-    i_in = 0.5 * tone_of_means(tk, ik, f)
-    if i_in <= 0:
-        raise c.MeasureError("no input current at the tone")
-    return tone_of_means(tk, vk, f) / i_in
+    """|Z| of zin_complex."""
+    return abs(zin_complex(t, qin, fin, f))
 
 
 def figures(t, outp, outn, qin, fin):
@@ -73,7 +76,11 @@ def figures(t, outp, outn, qin, fin):
     a_cm = max(out_cm, 3 * floor) / VCM_PEAK
     if a_dm <= 0 or a_cm <= 0:
         raise c.MeasureError("no output at a tone")
-    return {"gain_db": 20 * math.log10(a_dm), "zin_mohm": zin_ohm(t, qin, fin) / 1e6,
+    z = zin_complex(t, qin, fin)
+    y = 1 / z
+    return {"gain_db": 20 * math.log10(a_dm), "zin_mohm": abs(z) / 1e6,
+            "zin_rpar_mohm": (1 / y.real) / 1e6 if y.real != 0 else math.inf,
+            "zin_cpar_pf": y.imag / (2 * math.pi * F_DM) * 1e12,
             "cmrr_db": 20 * math.log10(a_dm / a_cm), "a_cm_db": 20 * math.log10(a_cm),
             "cmrr_floor_limited": 1.0 if limited else 0.0}
 
@@ -82,7 +89,7 @@ def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"), ["time", "v(outp)", "v(outn)", "qin", "fin"])
     f = figures(w["time"], w["v(outp)"], w["v(outn)"], w["qin"], w["fin"])
     c.emit("gain_db", f["gain_db"], "{:.4f}")
-    for k in ("zin_mohm", "cmrr_db", "a_cm_db"):
+    for k in ("zin_mohm", "zin_rpar_mohm", "zin_cpar_pf", "cmrr_db", "a_cm_db"):
         c.emit(k, f[k], "{:.4g}")
     c.emit("cmrr_floor_limited", f["cmrr_floor_limited"], "{:.0f}")
 
