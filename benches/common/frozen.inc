@@ -40,7 +40,9 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon kedra_open  $ BST high; the boost's drive bop/bon from the includer
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn bst bop bon kedra_open  $ the boost's drive bop/bon from the includer
+* BST high (the product's mode), from vdd through a gain that a bench may alter (benches/boost.sp)
+EBST bst 0 vdd 0 1
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
@@ -94,3 +96,9 @@ CLN outn 0 2p
 .nodeset v(xopen.xrrl.srcp)={vbpx+0.15} v(xopen.xrrl.srcg)={vgnx+0.12} v(xopen.xrrl.drt)=0.3 v(xopen.xrrl.drg)=0.2
 .nodeset v(xopen.xrrl.ebt)=0.25 v(xopen.xrrl.eg)=0.15 v(xopen.xrrl.xb)={vbpx} v(xopen.xrrl.yb)={vbpx}
 .nodeset v(xopen.xrrl.xg)={vgnx} v(xopen.xrrl.yg)={vgnx}
+* and on the core's nodes between the choppers and the capacitors (X, Y, and the boost's Z and BQ), at the inputs'
+* and the output's common mode: left to start from 0 V, the extracted step-4 core's op at ss_1v08_0c and ff_1v32_70c
+* failed in every method (NaN from the first Newton steps) in one analysis of two; with these, eight ops in a row at
+* ff converged (doc/failures/frozen-op-x-nodes.md)
+.nodeset v(xopen.xcore.xp)={vdd/2} v(xopen.xcore.xn)={vdd/2} v(xopen.xcore.yp)={vdd/2} v(xopen.xcore.yn)={vdd/2}
+.nodeset v(xopen.xcore.zp)={vdd/2} v(xopen.xcore.zn)={vdd/2} v(xopen.xcore.bqp)={vdd/2} v(xopen.xcore.bqn)={vdd/2}

@@ -174,6 +174,38 @@ With the inputs driven (the gain bench, BST high, schematic alone, T 1.10 open) 
 holds: 39.89 dB and 10.59 uW at tt (`signoff sim signoff/kedra.toml gain --corner tt_1v20_27c --schematic`,
 build/gain_tt_sch).
 
+### The boost on the redrawn core (extracted)
+
+The trim was refitted on the drawn core's extraction (step 4's redraw: X carries 578 fF of wiring, of which 3.5 fF
+to its own Z and none to Y worth naming; `layout/kedra_core.py` reads the trim from the netlist). Each trim below is
+the same drawn core with the trim's size changed, extracted by signoff in each run: the boost bench (frozen, open
+inputs) and the electrode bench (chopped, 51 kohm a side, BST high) at the three corners, run by
+`signoff sim signoff/kedra.toml boost electrode` into build/bt2.5, build/bt2.8, build/bt3.1 (boost) and build/el2,
+build/el28, build/el31, build/bt2.5 (electrode), the zin figures all read by benches/measure/zin_cmrr.py as landed
+(the impedance as a complex ratio, and its parallel R and C):
+
+| trim (C_B) | boost_loop_open tt / ss / ff | zin, Mohm, tt / ss / ff | parallel R, Mohm | parallel C, pF |
+|---|---|---|---|---|
+| 2.1 um (136.5 fF) | 0.917 / - / - | 9.07 / 8.15 / 8.99 | 10.9 / 10.0 / 10.5 | 4.8 / 5.7 / 4.5 |
+| 2.5 um (139.3 fF), chosen | 0.935 / 0.944 / 0.917 | 10.58 / 9.41 / 10.42 | 14.1 / 13.2 / 13.2 | 5.0 / 5.9 / 4.7 |
+| 2.8 um (141.8 fF) | 0.951 / 0.960 / op failed | 12.05 / 10.55 / 11.87 | 19.1 / 18.1 / 16.9 | 5.1 / 6.1 / 4.8 |
+| 3.1 um (144.4 fF) | 0.969 / 0.978 / 0.950 | 13.59 / 11.62 / 13.60 | 31.2 / 30.9 / 24.6 | 5.3 / 6.3 / 4.9 |
+
+What the table says. The parallel resistance follows the frozen loop gain: R_par (1 - T) is 0.74 to 0.93 Mohm, the
+unboosted input (zin_low reads 0.93 Mohm at tt), so the frozen row and the chopped charge agree on the in-phase part.
+The magnitude at 2 kHz is held back by a parallel capacitance of 4.5 to 6.3 pF that the boost leaves: it returns
+the charge with the output's phase, which lags the input by a few degrees at 2 kHz (the main loop crosses at about
+12 kHz), and the quadrature residual is about 2 f_CH (C_S + C_p) T phi / (2 pi f); with the boost off the same
+figure reads -1.7 pF. In the ECG band (under 150 Hz) 6 pF is over 170 Mohm, so there the input is its parallel
+resistance; at 2 kHz it is 13 Mohm, and |zin| at ss can reach 10 Mohm only with R_par over 15 Mohm. ss is the
+binding corner of both rows: C_S and C_B follow the MIM corner (+10 % wcs) and X's wiring does not, so T is highest
+there while the input draws the most. Interpolated between 2.5 and 2.8 um, T at ss reaches 0.950 at a C_B of about
+140.2 fF, where |zin| at ss is about 9.8 Mohm: no trim meets both rows at ss on this drawing (2 % short). The trim
+is 2.5 um, which holds the row that guards against the latch with an electrode off (0.944 at ss, 0.006 of margin),
+and zin misses at ss by 6 % (9.41 Mohm; signoff/pending, kedra:spec:zin, with these four trims as its attempts).
+Levers not taken in this step: less lag in the boost's drive at 2 kHz (the parallel C), less wiring on X (each
+0.1 pF is 0.7 % of zin0), or a trim that follows the MIM corner (a C_B of part MIM and part fixed capacitance).
+
 ## Stage 1
 
 Push-pull pair at 3.6 uA a side, set by a PMOS tail (72 units of w 1.33 um, l 2 um at PBT, 7.2 uA) above the PMOS
