@@ -96,7 +96,7 @@ signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.to
 command benches summing 4.62 CPU-hours) at commit 4ae7b27; the same run's figures fill the datasheet,
 [doc/datasheet.md](doc/datasheet.md). Netlist: the drawn core extracted (capacitance, Magic through signoff) in
 every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not drawn). The gain bench's clocks come from
-the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle and zin_cmrr benches use timed
+the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and zin_low benches use timed
 sources with the logic's timing; noise and pm freeze the choppers. Worst value over the ten mismatch samples where a
 row has them; **unmet** marks a value outside its limit.
 
@@ -159,8 +159,8 @@ time of the simulations.
   its OpenROAD flow (config, SDC, report, layout PNG).
 - `model/`: the real-number model (`kedra.sv`), its Icarus bench, the fit-and-compare command (`run.py`) and the
   long runs (`long.py`).
-- `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle, zin_cmrr) and the
-  core's own (core_ratio), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
+- `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle, electrode, zin_low,
+  boost) and the core's own (core_ratio), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
   timing logic through d_cosim, `logic_clocks.inc`; the other chopped benches use timed sources with the logic's
   timing, `timed_clocks.inc`); `benches/measure/`: the measurement scripts (run by signoff as `post`), with their
   pytest cases in `tests/`; `benches/blocks/`: the block benches used to design each block (`make block`).

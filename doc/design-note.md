@@ -387,7 +387,7 @@ The gain bench runs the logic itself during the chopped transient: ngspice's d_c
 (benches/common/logic_clocks.inc), the 20.48 MHz clock an XSPICE digital oscillator, the outputs through DAC bridges
 and the kit's inverters into the amplifier, at every corner. A breakpoint 2 ns before each clock edge at which an
 output can change keeps d_cosim from running ahead of a step that ngspice later shortens
-(doc/failures/cosim-time-reversal.md). The chop, settle and zin_cmrr benches keep timed sources with the logic's
+(doc/failures/cosim-time-reversal.md). The chop, settle, electrode and zin_low benches keep timed sources with the logic's
 timing (benches/common/timed_clocks.inc, period start at t = 0); noise and pm freeze the choppers.
 
 ## The real-number model
