@@ -17,7 +17,9 @@ VTONE vdda vdd DC 0 SIN(0 20m 2k)
 XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-3
+* trap at reltol 1e-3: 21 % faster than gear at 1e-3 (two samples at each corner), offset, ripple and PSRR moved by
+* small parts of their margins (doc/design-note.md, "Simulation time"); supply.inc's start-up breakpoints let it start
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn)
