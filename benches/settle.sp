@@ -17,7 +17,9 @@ XCMFB2 vdd 0 outp outn cmc2 vcm nb ph1 ph2 sc_cmfb
 IOS o1p o1n 200n
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-4
+* gear at reltol 1e-3: against 1e-4 at tt the figures held (rrl_settle_periods 17 and 17, rrl_s 108.07 and 107.31,
+* rrl_gp_share 1.418 and 1.425) in 233 s against 410 s (doc/design-note.md, "Simulation time")
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)
