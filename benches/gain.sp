@@ -19,7 +19,9 @@ VINN srcn 0 DC {vincm} SIN({vincm} -0.5m 2k)
 XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-3
+* trap at reltol 1e-3: against gear at 1e-3 at tt 374 s against 414 s, gain_db 39.8564 against 39.8625 and power_uw
+* 10.7125 against 10.7112; 39.734 and 39.901 dB at ss and ff (doc/design-note.md, "Simulation time")
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 * the timing logic for d_cosim, compiled into the run's folder (a failed compile leaves no kedra_timing.vvp and

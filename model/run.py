@@ -377,7 +377,8 @@ VINN srcn 0 DC {{vincm}} SIN({{vincm}} -0.5m 2k)
 XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-.options method=gear reltol=1e-3
+* trap at reltol 1e-3 (gear before): at tt 204 s against 245 s a model run, gain_err_db 0.0082 against 0.0002
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn)
