@@ -17,9 +17,11 @@ VTONE vdda vdd DC 0 SIN(0 20m 2k)
 XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre kedra
 CLP outp 0 2p
 CLN outn 0 2p
-* trap at reltol 1e-3: 21 % faster than gear at 1e-3 (two samples at each corner), offset, ripple and PSRR moved by
-* small parts of their margins (doc/design-note.md, "Simulation time"); supply.inc's start-up breakpoints let it start
-.options method=trap reltol=1e-3
+* trap at reltol 1e-3 with chgtol 1e-13 (the charge floor of the truncation-error test, 1e-14 by default): against gear
+* at 1e-3, 21 % faster with trap, and 27 % faster again with chgtol (tt, side by side), two samples at each corner;
+* offset, ripple and PSRR moved by small parts of their margins (doc/design-note.md, "Simulation time");
+* supply.inc's start-up breakpoints let trap start
+.options method=trap reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
 save v(outp) v(outn)
