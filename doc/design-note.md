@@ -238,16 +238,76 @@ would cut it; not built.
 
 ## Simulation time
 
-A chopped run is about 2.5 ms of simulated time with every clock edge resolved. In this step's signoff sim runs a
-gain or chop run took 3 to 4 minutes, a settle run (reltol 1e-4, which its 5 % band on a residual of about 2.5 mV
-needs) about 8 minutes, on this 8-core machine with other runs sharing it. The locked rows and the faults need
-38 chopped runs (gain 3, chop 30 with offset, ripple and PSRR from one mismatch run (DR19), settle 3, and the two
-faults aimed at gain_tt and rrl_suppression_tt); `.ci/run` prints the wall time and the summed run time of the
-simulations (DR16). The clean-clone CI run at commit 4ae7b27 took 2636 s of wall time on this 8-core machine, with
-58 simulations and command benches summing 16614 s (4.62 CPU-hours): on a 2-core machine that is about 138 minutes
-of run time a core, over CI's 120, and within the plan's 60 minutes on 8 cores (signoff/pending, kedra_ci_time). In the run before it (commit 0fcbea1) the amp2 fault's pm run at ff_1v32_70c did not finish in 10 minutes
-(its op fell back to a transient one), so the fault now aims at the typical-corner row pm_amp2_tt, as the CH3 fault
-aims at gain_tt.
+A chopped run is about 2.5 ms of simulated time with every clock edge resolved. The locked rows and the faults need
+chopped runs of gain (3), chop (30, offset, ripple and PSRR from one mismatch run, DR19), settle (3), zin_cmrr and
+the RRL fault's settle rerun; `.ci/run` prints the wall time and the summed run time of the simulations (DR16). The
+clean-clone CI run at commit 4ae7b27 took 2636 s of wall time on this 8-core machine, with 58 simulations and command
+benches summing 16614 s (4.62 CPU-hours): the chop bench's 30 runs 56 %, settle 11 %, gain 8 %, the model fault's
+three corners 7 %. In the run before it (commit 0fcbea1) the amp2 fault's pm run at ff_1v32_70c did not finish in 10
+minutes (its op fell back to a transient one), so that fault aims at the typical-corner row pm_amp2_tt.
+
+### Levers for CI time (step 4, issue part A)
+
+Each lever measured on the drawn core extracted (the layout script of commit e8f022e), before and after side by
+side, two runs at a time on the shared machine (other helpers' runs beside them). A run's time is its own, from its
+log's creation to the log's last write: signoff writes every deck of a bench before the runs wait for a core, so a
+deck's time would count the wait. Folders: build/ci/NAME in the worktree of branch wt-ci, the "before" runs under a
+copy of commit e8f022e (build/base/build/ci/NAME). Figures per mismatch sample, samples 1 and 2.
+
+| lever | runs (corner, NAME) | before | after | kept |
+|---|---|---|---|---|
+| chop: trap at reltol 1e-3 (gear at 1e-3 before), the start-up's breakpoints | tt (chop_tt_gear, chop_tt_trap) | 208, 210 s; offset 10.393, 8.300 uV; ripple 4.180, 3.109 uV; PSRR 109.98, 103.68 dB | 165, 163 s; 10.345, 8.309; 4.410, 3.427; 109.81, 103.23 | yes |
+| | ss (chop_ss_gear, chop_ss_trap) | 271, 241 s; 11.152, 8.872; 16.858, 5.388; 101.82, 105.59 | 207, 202 s; 11.132, 8.892; 17.460, 5.972; 101.62, 105.16 | |
+| | ff (chop_ff_gear, chop_ff_trap) | 221, 240 s; 9.683, 7.915; 8.096, 3.138; 107.98, 103.84 | 195, 165 s; 9.599, 7.889; 7.621, 2.146; 109.10, 104.81 | |
+| chop: chgtol 1e-13 with trap (1e-14 before) | tt, side by side with ngspice's counts (chop_tt_trap_prof, chop_tt_trap_chgtol_prof) | 188, 171 s; 80293, 82378 iterations; 23492, 23607 points accepted, 2877, 2856 rejected | 127, 135 s; 62138, 63606; 19265, 19379, 1310, 1315 rejected; 10.391, 8.250; 4.599, 3.959; 110.71, 103.07 | yes |
+| | ss, ff (chop_ss_trap_chgtol, chop_ff_trap_chgtol; against the trap runs above, not side by side) | 207, 202 s; 195, 165 s | 147, 149 s: 11.125, 8.883; 17.924, 6.409; 101.17, 105.14. 136, 131 s: 9.627, 7.927; 7.567, 2.907; 109.03, 105.05 | |
+| chop: 1 us maximum step (0.5 us), with trap | tt (chop_tt_trap_1u) | 165, 163 s; 23491, 23606 points | 180, 170 s; 21448, 21513 points; 10.350, 8.321; 4.172, 2.868; 110.64, 103.46 | no: 9 % fewer points, not faster |
+| chop: abstol 1e-11, vntol 1e-5 (with trap, 300 us of the deck, tt sample 1; build/ci/prof) | one run each | 24.2 s; 9328 iterations; 2714 points | abstol 23.8 s, 9162, 2713; vntol 24.2 s, 9127, 2714 | no: no change |
+| settle: gear at reltol 1e-3 (1e-4 before) | tt (settle_tt_r1e-4, settle_tt_r1e-3) | 410 s; rrl_settle_periods 17, rrl_s 107.31, rrl_gp_share 1.425, k_s 0.121 | 233 s; 17, 108.07, 1.418, 0.131 | yes |
+| settle: reltol 3e-4 | tt (settle_tt_r3e-4) | 410 s | 325 s; 17, 107.37, 1.422, 0.130 | no: 1e-3 holds |
+| gain: trap at reltol 1e-3 (gear before; d_cosim clocks) | tt (gain_tt_gear, gain_tt_trap) | 414 s; gain_db 39.8625, power_uw 10.7112 | 374 s; 39.8564, 10.7125 | yes |
+| model: the transistors' gain run on trap (model/run.py) | tt (model_tt_nominal, model_tt_trap; not side by side) | 245 s; gain_err_db 0.0002, thd_db 107.82 | 204 s; 0.0082, 107.82 | yes |
+| CH3 fault aimed at pm_amp2_tt (gain_tt before) | pm at tt on a patched copy (pm_tt_ch3fault, pm_tt_nominal) | a gain run at tt, 7 to 11 min | pm_amp2_deg -91.49 with the fault, 88.31 without; 30 to 60 s | yes |
+| C_S fault aimed at the new row model_gain_tt (model_gain, three corners, before) | model at tt on a patched copy (model_tt_csfault, model_tt_nominal) | three model runs of about 4 min | gain_err_db 0.5631 with the fault, 0.0002 without; one run | yes |
+| RRL fault: a cheaper row? | pm at tt on a patched copy (pm_tt_rrlfault) | settle at tt | pm_amp2_deg 88.34, as without (the frozen bench has no RRL clocks) | stays on rrl_suppression_tt |
+
+The figures move by small parts of their margins. Against the CI run's worst samples (offset 23.3 uV against 30,
+ripple 19.8 uV against 50, PSRR 99.5 dB against 70), trap with chgtol moved a sample's offset by at most 0.06 uV,
+its ripple by at most 1.1 uV (up: ss sample 1 16.86 to 17.92, 3.5 % of the margin) and its PSRR by at most 1.2 dB.
+Settle's rows held to within 1 % (17 periods against 60, S 108 against 10, GP share 1.42 against 0.8); at ss and ff
+the settle deck at 1e-3 gives 16 and 16 periods (252 and 227 s; settle_ss_r1e-3, settle_ff_r1e-3), as the CI run
+at 1e-4 did, with S 92.9 and 100.4 and GP share 1.59 and 1.49. The gain deck on trap converged at ss and ff with
+gain_db 39.734 and 39.901 (gain_ss_trap, gain_ff_trap; 39.74 and 39.91 in the CI run on gear), 398 and 412 s.
+chgtol is the charge floor of ngspice's truncation-error test: at 1e-13 C it no longer holds the step for charge
+errors under about 0.1 pC, that of C_F (101 fF) at 1 V. The chop figures show no harm; it is set on the chop deck
+alone, where it was measured, and not on gain, whose figure is C_S/C_F itself.
+
+**The start-up.** Trap at 1e-3 and gear at 2e-3 had stopped mismatch samples on "timestep too small" at ibias in the
+first microseconds (known-traps.md); on this core trap stopped 7 of the 30 start-ups that CI runs (10 samples at
+three corners, the deck cut to 120 us; build/ci/x2), gear at 2e-3 one. Breakpoints in the supply's own waveform
+(benches/common/supply.inc: the ramp in 20 segments, the settled supply repeated every 0.25 us up to 10 us) restart
+the integration at first order with short steps through the ramp and the bias start-up: none of the 30 stopped,
+with trap or with gear at 2e-3, and the 30 start-ups cost what gear's did (237 against 242 s summed). The waveform
+is the one before (doc/failures/startup-timestep-trap.md).
+
+**Where a chop run's time goes** (ngspice's rusage, tt sample 1 on trap, chop_tt_trap_prof): 187 s of analysis,
+of it 153 s (82 %) loading the devices and 4.7 s (2.5 %) solving the matrix, for 23492 accepted and 2877 rejected
+time points and 3.0 Newton iterations a point; most points sit within a few hundred nanoseconds after a clock
+edge (each of the 17 PWL breakpoints a period restarts the step at a tenth of its spacing). The print step and the
+save list are not where the time goes: the deck saves two vectors. Loading is the devices' models: about 300 MOS
+(the extracted core 110, rrl_ota 93, amp2 32, the two sc_cmfb 32, bias 22, the clock inverters 8) and about 60
+r3_cmc rhigh. rrl_ota's 93 MOS are about 31 % of the MOS: an rrl_ota of about 40 devices would take about 15 % off
+every chopped run (an estimate, by count; ip/ is another helper's).
+
+**Estimate of a whole CI run.** The CI run's 16614 s, with the measured ratios: chop 9304 s x 0.58 (trap 0.79, then
+chgtol 0.73), settle (its three runs and the RRL fault's rerun, 2437 s) x 0.57, gain (1329 s) x 0.90, the model's
+three runs (about 1163 s) x 0.83, the C_S fault's three model runs (1163 s) by one at tt (about 320 s), the CH3
+fault's gain rerun (about 443 s) by a pm run (about 45 s), the rest (about 775 s) as it was: about 10100 s, 2.8
+CPU-hours. This step's new benches add about 0.4 CPU-hours on the old settings; their chopped runs on the chop
+deck's settings would take about 0.25, so the whole comes to about 3.05 CPU-hours, at the 3.0 target within what
+the estimate can tell; a whole `signoff run` is the check. The CI figure also counts waits: `.ci/run` times each run
+from its deck, which signoff writes before the run waits for a core (in the `-j 1` runs here the second sample's
+deck time held 163 to 242 s of waiting); timing from the log's creation would count the runs alone.
 
 ## Noise split
 
