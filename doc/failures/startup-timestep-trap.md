@@ -17,7 +17,8 @@
   segments of 50 ns and the settled supply repeated every 0.25 us up to 10 us. The waveform is the same; each
   breakpoint restarts the integration at first order (backward Euler, which damps trap's ringing) with a step of a
   tenth of the spacing, so the ramp runs in steps of 5 to 20 ns and the bias start-up in steps under about 0.1 us.
-  With it trap at 1e-3 and gear at 2e-3 ran all 30 start-ups (to 120 us, past PRE's end) with none stopped; the
+  With it trap at 1e-3 (also with chgtol 1e-13, as the chop deck now runs) and gear at 2e-3 ran all 30 start-ups
+  (to 120 us, past PRE's end) with none stopped, and trap the three nominal start-ups (build/ci/x3); the
   ramp's segments alone (no breakpoints after 1 us) still stopped 4 of 30 at 5.5 us. The cost is about the same as
   the landed settings' start-up: 30 runs to 120 us summed 237 s with trap and the breakpoints, 242 s with gear at 1e-3
   (ngspice's analysis time, two at a time).
