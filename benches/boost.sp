@@ -32,14 +32,7 @@ VBJP bop outp DC 0 AC 0.5
 VBJN bon outn DC 0 AC -0.5
 .control
 set num_threads=1
-* the op with the boost off first, then on from there: with the inputs open and the boost on, Newton's start from
-* the nodesets failed in every method at ff_1v32_70c on the extracted core (NaN); with BST low it converges, and the
-* op with BST high then starts from that solution (doc/failures/frozen-op-x-nodes.md)
-alter @ebst[gain]=0
 op
-alter @ebst[gain]=1
-op
-echo "op_bst = $&v(bst)"
 echo "op_inp = $&v(inp)"
 echo "op_inn = $&v(inn)"
 echo "op_outp = $&v(outp)"

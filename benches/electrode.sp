@@ -13,7 +13,7 @@
 .param rextra=50k bst={vdd}
 .include benches/common/two_tones.inc
 .include ip/kedra.spice
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) i(vinp) i(vinn)

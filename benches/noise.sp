@@ -33,10 +33,6 @@ VC1 cmc1 cmc1s 0
 VC2 cmc2 cmc2s 0
 .control
 set num_threads=1
-* the op with the boost off first, then on from there (benches/boost.sp; doc/failures/frozen-op-x-nodes.md)
-alter @ebst[gain]=0
-op
-alter @ebst[gain]=1
 op
 let idd_ua = -i(vdd)*1e6
 echo "op_idd_ua = $&idd_ua"

@@ -35,10 +35,6 @@ VZ2 cmc2 x2 DC 0 AC 0
 IZ2 0 x2 DC 0 AC 0
 .control
 set num_threads=1
-* the op with the boost off first, then on from there (benches/boost.sp; doc/failures/frozen-op-x-nodes.md)
-alter @ebst[gain]=0
-op
-alter @ebst[gain]=1
 op
 echo "op_cmc1 = $&v(cmc1)"
 echo "op_cmc2 = $&v(cmc2)"

@@ -228,10 +228,6 @@ IGPN 0 gpn DC 0 AC 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the op with the boost off first, then on from there (benches/boost.sp; doc/failures/frozen-op-x-nodes.md)
-alter @ebst[gain]=0
-op
-alter @ebst[gain]=1
 op
 {diffs}
 echo "op_vgn = $&v(vgn)"

@@ -40,9 +40,14 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn bst bop bon kedra_open  $ the boost's drive bop/bon from the includer
-* BST high (the product's mode), from vdd through a gain that a bench may alter (benches/boost.sp)
-EBST bst 0 vdd 0 1
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon kedra_open  $ BST high; the boost's drive bop/bon from the includer
+* the boost's series gates from BOP/BON to its chopper (BQ) conduct in phase 1 with both ends at the output's DC, and
+* the first Newton step of the op came out NaN on every node with them (ss and ff, extracted core: they alone, swapped
+* for 1 kohm resistors in a copy of the deck, converged by Newton); 1 Gohm from each BQ to its drive beside them, the
+* same DC and 1e-6 of the gates' conductance, noiseless, leaves the AC and noise as they were and the op converges by
+* Newton (doc/failures/frozen-op-x-nodes.md). Top-level elements on the flattened nodes of the core.
+RQP xopen.xcore.bqp bop 1e9 noisy=0
+RQN xopen.xcore.bqn bon 1e9 noisy=0
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12

@@ -18,8 +18,12 @@ in a row at ff (build/optest/r2, variant a) failed its first op; with the nodese
 **Fix.** frozen.inc sets X, Y, Z and BQ of both sides to vdd/2 (the inputs' and the output's common mode). The noise,
 pm and boost benches and the model's frozen deck include it.
 
-**Second cause, the boost bench.** With the nodesets in, the boost bench's op (inputs open, held by 10 Gohm) still
-failed at ff_1v32_70c with BST high (build/bff), where the same deck with BST low converged by Newton alone (a copy
-of the run's deck run by hand, /tmp/bx/w1.sp). frozen.inc now gives BST from vdd through a VCVS (EBST, gain 1);
-the frozen benches (noise, pm, boost and the model's frozen deck) solve the op with the gain at 0, then at 1 from
-that solution. The boost bench then converges at the three corners with no failed method (build/bst3c).
+**Second cause: the boost's series gates.** With the nodesets in, the boost bench's op (inputs open) still failed at
+ff_1v32_70c with BST high (build/bff), and one of the noise bench's seven analyses at ff (build/v_np3). A copy of the
+boost run's deck, run by hand with itl1=1, showed NaN on every node after the first Newton step. Cut down one group
+at a time (/tmp/bx, copies of the extracted netlist): without the BST gates (BOP to BQ) it converged, without the
+boost's chopper (BQ to Z) it did not, and with the BST gates swapped for 1 kohm resistors it converged by Newton
+alone. A transmission gate that conducts with both ends at the same DC is what the first step could not take. Fix:
+frozen.inc puts 1 Gohm (noiseless) from each BQ to its drive BOP/BON, in parallel with the gates: the same DC, a
+millionth of their conductance, no change to the AC or the noise. (A first fix solved the op with BST low and then
+high; it held the explicit op only, since every later analysis solves the op again from the nodesets.)
