@@ -159,6 +159,12 @@ def results_section(lines, config, run, bench_of):
                      + " | ".join(cells) + " |")
 
 
+def corner_rows(lines, figures, rows, mid=""):
+    """One table line a figure: its name, `mid` (further cells), its value at each corner, its unit."""
+    for key, name, unit in rows:
+        lines.append(f"| {name} | {mid}" + " | ".join(fmt(figures.get(c, {}).get(key)) for c in CORNERS) + f" | {unit} |")
+
+
 def build(a):
     for path in (a.run, a.core_run):
         if not os.path.exists(os.path.join(path, "spec", "values.csv")):
@@ -262,12 +268,15 @@ def build(a):
           "common-mode tone at 1 kHz at once. The input impedance comes from the charge the sources deliver, "
           "integrated before any resampling (the chopper's input current is a train of spikes: DR21).", "",
           "| Figure | BST | " + " | ".join(CORNERS) + " | Unit |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for key, name, unit in (("zin_mohm", "Differential input impedance at 2 kHz", "Mohm"),
-                            ("gain_db", "Gain at 2 kHz behind 51 kohm a side", "dB"),
-                            ("a_cm_db", "Common-mode to differential gain at 1 kHz", "dB"),
-                            ("cmrr_db", "CMRR", "dB")):
-        L.append(f"| {name} | high | " + " | ".join(fmt(el.get(c, {}).get(key)) for c in CORNERS) + f" | {unit} |")
-    L.append(f"| Differential input impedance at 2 kHz, 1 kohm a side | low | {fmt(zl.get('zin_mohm'))} | - | - | Mohm |")
+    corner_rows(L, el, (("zin_mohm", "Differential input impedance at 2 kHz", "Mohm"),
+                        ("zin_rpar_mohm", "its parallel resistance", "Mohm"),
+                        ("zin_cpar_pf", "its parallel capacitance", "pF"),
+                        ("gain_db", "Gain at 2 kHz behind 51 kohm a side", "dB"),
+                        ("a_cm_db", "Common-mode to differential gain at 1 kHz", "dB"),
+                        ("cmrr_db", "CMRR", "dB")), "high | ")
+    for key, name, unit in (("zin_mohm", "Differential input impedance at 2 kHz, 1 kohm a side", "Mohm"),
+                            ("zin_rpar_mohm", "its parallel resistance", "Mohm")):
+        L.append(f"| {name} | low | {fmt(zl.get(key))} | - | - | {unit} |")
     L.append("")
     if any(f.get("cmrr_floor_limited") for f in el.values()):
         L += ["At a corner the common-mode response lies under three times the DFT floor: its CMRR is a lower bound.",
@@ -285,10 +294,9 @@ def build(a):
           "spikes scale with the signal, so spike_peak_frac holds at any level below full scale: an ADC that samples "
           "the output should do so late in each half period.", "",
           "| Figure | " + " | ".join(CORNERS) + " | Unit |", "|---|" + "---|" * len(CORNERS) + "---|"]
-    for key, name, unit in (("spike_peak_frac", "Largest spike over the output's amplitude", ""),
-                            ("spike_peak_mv", "Largest spike at 1 mV in", "mV"),
-                            ("spike_width_us", "Width: the edge to the last tenth of a spike (median)", "us")):
-        L.append(f"| {name} | " + " | ".join(fmt(g.get(c, {}).get(key)) for c in CORNERS) + f" | {unit} |")
+    corner_rows(L, g, (("spike_peak_frac", "Largest spike over the output's amplitude", ""),
+                       ("spike_peak_mv", "Largest spike at 1 mV in", "mV"),
+                       ("spike_width_us", "Width: the edge to the last tenth of a spike (median)", "us")))
     L.append("")
 
     # 7

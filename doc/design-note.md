@@ -206,6 +206,39 @@ and zin misses at ss by 6 % (9.41 Mohm; signoff/pending, kedra:spec:zin, with th
 Levers not taken in this step: less lag in the boost's drive at 2 kHz (the parallel C), less wiring on X (each
 0.1 pF is 0.7 % of zin0), or a trim that follows the MIM corner (a C_B of part MIM and part fixed capacitance).
 
+## Input impedance, the electrode and the chopping-edge spikes
+
+**Measuring the input impedance (DR21).** The chopped input draws a spike of charge at each chopping edge, with the
+time constant of the source resistance and C_S (10 ns behind 1 kohm, 0.7 us behind 51 kohm). Step 3's zin_cmrr
+bench resampled the current at the 100 ns print step and read the current between the spikes: 5.14 Mohm at tt, where
+the charge gives about 1.1 (doc/failures/zin-resampled-current.md). The electrode and zin_low decks integrate the
+sources' differential branch current and the pins' differential voltage on ngspice's own time points (`integ`)
+before anything is resampled, and benches/measure/zin_cmrr.py takes the 2 kHz component from each integral by parts
+((2/W) [(q(t1) - q(t0)) e^(-j w t0) + j w int q e^(-j w t) dt] over periods 61 to 100), so each spike counts by its
+charge at its own time. The impedance is the complex ratio; the bench prints its magnitude (the row zin) and its
+parallel R and C. A pytest case builds a chopped 10 pF's spike train (1.25 Mohm, no capacitance, known) and a second
+one shows that the resampled current reads over twice the impedance.
+
+**The electrode (DR22).** The electrode bench puts 51 kohm in each input (1 kohm of supply.inc and 50 kohm in the
+deck: the resistance of the ECG standards' imbalance network, which the ECG band sees; its 47 nF would pass the
+2 kHz tone) with BST high, and prints the gain with the 1 mV counted at the source (row electrode_gain, the gain
+row's limits), zin (row zin, at least 10 Mohm) and the CMRR against a 10 mV common-mode tone at 1 kHz (row cmrr, at
+least 80 dB, every corner; it was cmrr_tt with 1 kohm sources). zin_low runs the same stimulus with BST low and
+1 kohm sources at tt (row zin_bst_low_tt, at least 0.8 Mohm). Step 3's row zin_tt (at least 1 Mohm) measured the
+unboosted input with the resampled current; step 4's C_S is 28 % larger, so the unboosted input is about 0.93 Mohm,
+and the product's mode (BST high) is held to 10 Mohm at every corner instead. Figures of the CI run: README.
+
+**Chopping-edge spikes (DR26).** After each chopping edge stage 1 settles at O1 while amp2 integrates, and the output
+carries a spike that scales with the signal. benches/measure/gain.py fits the tone and the mean out of the gain
+bench's output over periods 61 to 100, takes each half period's residual against a straight line through its second
+half (the ripple's slope) and prints the largest spike over the tone's amplitude (spike_peak_frac), in mV at the
+bench's 1 mV input (spike_peak_mv), and the median time from PH1's edge to the last tenth of a spike, over the edges
+whose spike is at least half the largest (spike_width_us). On the schematic at tt (build/g1): 0.27 of the tone
+(26.7 mV), 2.05 us; on the extracted core at ss and ff (build/v_sg): 0.51 and 0.56 (49.9 and 55.9 mV), 2.35 and
+3.3 us. doc/plots/spikes_tt.png shows one period at tt from the CI run. No design change was taken for them in this
+step: they come from stage 1's output pole against amp2's unity-gain frequency, which the phase margins and the
+noise row set; a sampling ADC behind kedra should sample in the second half of each half period.
+
 ## Stage 1
 
 Push-pull pair at 3.6 uA a side, set by a PMOS tail (72 units of w 1.33 um, l 2 um at PBT, 7.2 uA) above the PMOS
