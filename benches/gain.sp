@@ -20,8 +20,10 @@ XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the b
 CLP outp 0 2p
 CLN outn 0 2p
 * trap at reltol 1e-3: against gear at 1e-3 at tt 374 s against 414 s, gain_db 39.8564 against 39.8625 and power_uw
-* 10.7125 against 10.7112; 39.734 and 39.901 dB at ss and ff (doc/design-note.md, "Simulation time")
-.options method=trap reltol=1e-3
+* 10.7125 against 10.7112; 39.734 and 39.901 dB at ss and ff. chgtol 1e-13, the chop deck's: on step 4's core at tt
+* gain_db 39.8920 against 39.8924, power_uw 10.721 against 10.7215, spike_peak_frac 0.5272 against 0.5274, in 250 s
+* against 395 s (not side by side; doc/design-note.md, "Simulation time")
+.options method=trap reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
 * the timing logic for d_cosim, compiled into the run's folder (a failed compile leaves no kedra_timing.vvp and

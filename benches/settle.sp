@@ -17,9 +17,11 @@ XCMFB2 vdd 0 outp outn cmc2 vcm nb ph1 ph2 sc_cmfb
 IOS o1p o1n 200n
 CLP outp 0 2p
 CLN outn 0 2p
-* gear at reltol 1e-3: against 1e-4 at tt the figures held (rrl_settle_periods 17 and 17, rrl_s 108.07 and 107.31,
-* rrl_gp_share 1.418 and 1.425) in 233 s against 410 s (doc/design-note.md, "Simulation time")
-.options method=gear reltol=1e-3
+* trap at reltol 1e-3 with chgtol 1e-13, the chop deck's settings: against gear at 1e-4 at tt the figures held
+* (step 3's core: rrl_settle_periods 17 and 17, rrl_s 108.07 and 107.31 with gear at 1e-3 in 233 s against 410 s;
+* step 4's core: 18 and 18 periods, rrl_s 110.73 and 110.65, rrl_gp_share 1.605 and 1.597 against gear at 1e-3,
+* 151 s against 416 s; doc/design-note.md, "Simulation time")
+.options method=trap reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)

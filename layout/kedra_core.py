@@ -126,7 +126,11 @@ def read_schematic(path):
 
 
 PORTS, DEV = read_schematic(SCHEMATIC)
-PROBED = ["PS", "TAIL"]  # inner nets the benches probe
+# inner nets the benches name: the settle bench probes PS and TAIL; the frozen benches set nodesets on X, Y, Z and BQ
+# and hang 1 Gohm on BQ (benches/common/frozen.inc). A layout fault's extraction keeps an inner net's name only where
+# the net is labelled in the top cell (without these labels the CH3 and C_S faults' frozen runs stopped on a nodeset
+# of a net that had lost its name)
+PROBED = ["PS", "TAIL", "XP", "XN", "YP", "YN", "ZP", "ZN", "BQP", "BQN"]
 PCELLS = {}
 
 
@@ -563,8 +567,8 @@ def build():
             extent[net] = (a, b)
         yt = track_y[net]
         box(TOP, "M4", a - 0.3, yt - 0.1, b + 0.3, yt + 0.1)
-    # labels: every port, and the two tail nodes that the settle bench probes for headroom (a probe of an inner net
-    # survives a layout fault only where the net is labelled in the top cell)
+    # labels: every port, and the inner nets that the benches name (PROBED: a name of an inner net survives a layout
+    # fault only where the net is labelled in the top cell)
     for net in PORTS + PROBED:
         if net not in extent:
             raise SystemExit(f"net {net} has no pin in the drawing")

@@ -380,8 +380,9 @@ VINN srcn 0 DC {{vincm}} SIN({{vincm}} -0.5m 2k)
 XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
-* trap at reltol 1e-3 (gear before): at tt 204 s against 245 s a model run, gain_err_db 0.0082 against 0.0002
-.options method=trap reltol=1e-3
+* trap at reltol 1e-3 (gear before): at tt 204 s against 245 s a model run, gain_err_db 0.0082 against 0.0002;
+* chgtol 1e-13, as the gain bench's (its gain moved by 0.0004 dB with it)
+.options method=trap reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
 save v(outp) v(outn)
