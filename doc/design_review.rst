@@ -242,14 +242,20 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
        2 kHz tone; the row zin_tt gave way to zin (BST high, every corner) and zin_bst_low_tt.
      - pytest ``test_zin_cmrr_known_answer`` (a chopped 10 pF's spike train, 1.25 Mohm known) and
        ``test_zin_from_the_resampled_current_would_read_high``; rows zin and zin_bst_low_tt.
-     - @@DR21
+     - zin from the charge in the CI run at ff178bd: zin_low (BST low, tt) 0.802 Mohm (row zin_bst_low_tt met, at
+       least 0.8); with the boost 8.38 / 8.15 / 8.35 Mohm at tt / ss / ff (row zin unmet, pending). Both pytest cases
+       pass. On the way gear at reltol 1e-3 was found to read the charge short (0.927 against trap's converged 0.801
+       Mohm at tt; doc/failures/zin-gear-charge.md): the decks run on trap.
    * - DR22
      - 51 kohm of electrode resistance in each input costs the gain row: 39.05 dB at tt with the unboosted input.
      - blocking (for a patch on a person)
      - The boost (BST high): C_B, one unit of the C_S array and a matched trim, from the output through a chopper
        in step with CH1 onto the X nodes, returns the charge that C_S and C_p draw.
      - electrode bench at every corner: rows electrode_gain and zin; zin_low at tt (BST low).
-     - @@DR22
+     - CI run at ff178bd: electrode_gain 39.84 / 39.78 / 39.88 dB (met; 39.05 at tt at step 3 without the boost);
+       zin 8.15 to 8.38 Mohm with BST high, under the 10 Mohm asked (pending with four trims as attempts; its
+       parallel resistance is 10.1 to 11.2 Mohm, a parallel 5.4 to 6.7 pF caps the magnitude at 2 kHz). The gain loss
+       behind 51 kohm is about 0.1 dB.
    * - DR23
      - Ten millivolts of differential electrode offset saturate the output (CH1 chops a DC like the signal).
      - blocking (for a patch on a person)
@@ -276,34 +282,45 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The gain bench prints them at every corner (spike_peak_frac, spike_peak_mv, spike_width_us); the datasheet
        states them with a plot of one period (doc/plots/spikes_tt.png). No design change was taken for them.
      - gain bench, every corner; pytest ``test_gain_spikes_known_answer``.
-     - @@DR26
+     - CI run at ff178bd: 0.53 / 0.51 / 0.56 of the tone (52, 50, 56 mV at 100 mV out), 2.75 / 2.4 / 3.35 us wide at
+       tt / ss / ff; stated in the datasheet, with doc/plots/spikes_tt.png.
    * - DR27
      - CI does not fit a 2-core machine: 4.62 CPU-hours summed.
      - blocking (no submission lands on 2 cores)
      - The levers of DR28, each measured (doc/design-note.md, "Simulation time").
      - the summed run time that .ci/run prints.
-     - @@DR27
+     - CI run at ff178bd: 9271 s, 2.58 CPU-hours summed (62 runs, each timed from its command line; 1386 s of wall time
+       on 8 cores), at most 3.0 asked: about 78 minutes a core on a 2-core machine. Met; pending row kedra_ci_time
+       removed.
    * - DR28
      - 3.0 CPU-hours cannot come from shorter chopped runs: the specification fixes 100 periods.
      - blocking
      - Faults aimed at the shortest row that shows them, each run's cost cut (solver settings measured against the
        figures), benches merged (zin, gain and CMRR from the electrode run's charge).
      - the summed run time that .ci/run prints; each lever's before and after in the design note.
-     - @@DR28
+     - No row, limit, corner, sample or fault dropped; 100 periods kept. Levers, each with its before and after in the
+       design note ("Simulation time"): trap on the chopped decks with breakpoints in the supply's start-up (7 of 30
+       start-ups had stopped), chgtol 1e-13 on chop, settle and gain, settle at reltol 1e-3, the CH3 fault on pm_amp2_tt
+       and the C_S fault on the new row model_gain_tt; zin, gain and CMRR from one electrode run. Per bench in the CI
+       run: chop 5061 s, gain 802, model 755, electrode 687, settle 664, the rest 1302.
    * - DR29
      - One 101 fF unit cannot give the boost 10 Mohm with a safe loop: one unit gives 8.4 to 9.6 Mohm, two latch.
      - blocking
      - C_B = one unit of the new 129.5 fF array and a matched trim; the open-input loop gain held at most 0.95 by a
        frozen AC row.
      - rows zin (every corner) and boost_loop_open (every corner).
-     - @@DR29
+     - CI run at ff178bd: boost_loop_open 0.935 / 0.944 / 0.917 (met, at most 0.95) with C_B one unit and a 2.5 um
+       trim (139.3 fF); zin 8.15 to 8.38 Mohm (unmet, pending): no trim of the four measured meets both rows.
    * - DR30
      - The servo's C_D on GN spends the noise row (about 25.3 at ff); the lever that pays moves the unit.
      - blocking
      - The unit grows 28 % (8.165 to 9.24 um, 101 to 129.5 fF): C_S 12.95 pF, so C_D's 1.04 pF costs the divider
        what 0.81 pF cost before; C_D drawn now, tied to VCM; the noise bench prints the divider.
      - noise row at every corner on the redrawn, extracted core with C_D in.
-     - @@DR30
+     - CI run at ff178bd, the redrawn core extracted with C_D (8 units, 1.04 pF a side) on GN: noise 21.36 / 23.38 /
+       24.22 nV/rtHz (met; 21.04 / 23.02 / 24.12 without C_D at step 3); the noise bench's divider 0.634 / 0.669 /
+       0.599 (the same run). vn_10hz 25.18 at ff, pending as
+       at step 3.
    * - DR31
      - The servo's own noise lands in band and no figure counts it.
      - major

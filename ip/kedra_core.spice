@@ -167,8 +167,8 @@ XCBN  XN    ZN   cap_cmim w=9.24u l=9.24u
 * The trim, fitted on the drawn core's extraction (boost and electrode benches at three corners, trims of 2.1, 2.5,
 * 2.8 and 3.1 um: doc/design-note.md, "Boost and C_D"): T rises 0.0064 a fF and is highest at ss, where the input
 * also draws the most (C_S +10 %), and |zin| at 2 kHz is held under 1/(2 pi 2 kHz C_par) by the 5 to 6 pF that the
-* output's lag behind the input leaves in quadrature. 2.5 um keeps T at most 0.944 (ss); |zin| is 10.6/9.4/10.4 Mohm
-* at tt/ss/ff (ss under 10: signoff/pending). On the schematic alone T is 1.10 (doc/failures/boost-latch-schematic.md).
+* output's lag behind the input leaves in quadrature. 2.5 um keeps T at most 0.944 (ss); |zin| is 8.4/8.2/8.4 Mohm
+* at tt/ss/ff on trap (under 10: signoff/pending). On the schematic alone T is 1.10 (doc/failures/boost-latch-schematic.md).
 XCBTP XP    ZP   cap_cmim w=2.5u  l=2.5u            $ C_B trim 9.8 fF (C_B 139.3 fF): T 0.935/0.944/0.917 (boost bench)
 XCBTN XN    ZN   cap_cmim w=2.5u  l=2.5u
 

@@ -43,8 +43,9 @@ KEDRA_PORTS = {
     "RRLP":  ("input", "RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing)"),
     "PRE":   ("input", "precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it"),
     "BST":   ("input", "boost: high (the product's mode, every bench but zin_low) returns the charge that C_S draws "
-                       "from the output through C_B, for an input impedance over 10 Mohm; low leaves the chopped C_S "
-                       "alone (about 1 Mohm). A static level (0 or vdd)"),
+                       "from the output through C_B: the input impedance at 2 kHz rises from about 0.8 to about 8 Mohm "
+                       "(section 6; the 10 Mohm asked is not met); low leaves the chopped C_S alone. A static level "
+                       "(0 or vdd)"),
 }
 TIMING_PORTS = {
     "clk":   "20.48 MHz clock (512 cycles a chopping period)",

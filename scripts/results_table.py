@@ -56,6 +56,7 @@ BENCH_NETLIST = {
     "core_ratio": "core extracted",
     "electrode":  "core extracted, other blocks schematic; 51 kohm a side, BST high",
     "zin_low":    "core extracted, other blocks schematic; BST low",
+    "boost":      "core extracted, other blocks schematic; choppers frozen, inputs open",
 }
 DEFAULT_NETLIST = "core extracted, other blocks schematic"
 

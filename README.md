@@ -10,9 +10,10 @@ Its timing logic makes the chopping clocks, the RRL pulses and the precharge fro
 real-number model carries the long records. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 This is step 4, beyond the specification, toward a patch on a person: an input that an electrode can drive. A boost
-(BST high, the product's mode) returns from the output the charge that the chopped C_S draws, so the input impedance,
-now measured from the charge the source delivers, is over 10 Mohm and the gain holds behind the 51 kohm of the ECG
-standards' electrode network (bench `electrode`); the capacitor network was re-derived around a larger MIM unit so
+(BST high, the product's mode) returns from the output the charge that the chopped C_S draws: the input impedance,
+now measured from the charge the source delivers, rises from 0.8 to about 8 Mohm at 2 kHz (10 Mohm was asked and is
+not reached) and the gain holds behind the 51 kohm of the ECG standards' electrode network (bench `electrode`); the
+capacitor network was re-derived around a larger MIM unit so
 that the electrode-offset servo's capacitor C_D, drawn now on GN and tied to VCM until step 5 drives it, costs the
 noise row nothing; the core was redrawn once with C_B and C_D in its unit array. Every block is in transistors, the
 input core drawn (DRC clean, LVS matched) and simulated extracted in every bench; the timing logic
@@ -50,32 +51,35 @@ through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted fr
 
 ![the drawn core](doc/plots/kedra_core_layout.png)
 
-The drawn core, 324.5 x 337.5 um: the C_S/C_F unit array (left, dummy ring), C_INT (right), the PMOS row, the
-wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from `make core`'s GDS.
+The drawn core, 349.0 x 344.0 um: the unit array of C_S, C_F, C_D and C_B (left, dummy ring), C_INT (right), the
+PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from `make core`'s GDS.
 
 ## Results
 
 | Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Model |
 |---|---|---|---|---|---|---|
-| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.86 | 39.74 | 39.91 | 39.88 / 39.8 / 39.92 |
-| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.04 | 23.02 | 24.12 |  |
-| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.04 unmet** | **23.02 unmet** | **24.12 unmet** |  |
-| offset | <= 30 uV | core extracted, other blocks schematic | 21.65 (10 samples) | 23.26 (10 samples) | 20.7 (10 samples) |  |
-| ripple | <= 50 uV | core extracted, other blocks schematic | 17.36 (10 samples) | 19.78 (10 samples) | 8.096 (10 samples) |  |
-| psrr | >= 70 dB | core extracted, other blocks schematic | 99.53 (10 samples) | 99.98 (10 samples) | 101 (10 samples) |  |
-| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 88.31 | 93.77 | 82.29 |  |
-| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.85 | 92.95 | 85.25 |  |
-| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 17 | 16 | 16 |  |
-| power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.71 | - | - |  |
-| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0002 | 0.0518 | 0.0031 |  |
-| model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 107.8 | 105.2 | 109.4 |  |
-| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.86 | - | - | 39.88 |
-| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 88.31 | - | - |  |
-| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.3 | - | - |  |
-| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.425 | - | - |  |
-| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.23 | 24.34 | **25.18 unmet** |  |
-| zin_tt | >= 1 Mohm | core extracted, other blocks schematic | 5.138 | - | - |  |
-| cmrr_tt | >= 80 dB | core extracted, other blocks schematic | 88.43 | - | - |  |
+| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | 39.85 | 39.93 | 39.89 / 39.81 / 39.93 |
+| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.36 | 23.38 | 24.22 |  |
+| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.36 unmet** | **23.38 unmet** | **24.22 unmet** |  |
+| offset | <= 30 uV | core extracted, other blocks schematic | 18.54 (10 samples) | 20.24 (10 samples) | 17.2 (10 samples) |  |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 22.07 (10 samples) | 16.33 (10 samples) | 11.06 (10 samples) |  |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 97.4 (10 samples) | 96.17 (10 samples) | 98.38 (10 samples) |  |
+| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.38 | 91.41 | 78.68 |  |
+| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.76 | 92.74 | 85.14 |  |
+| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 17 | 15 |  |
+| power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.72 | - | - |  |
+| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0332 | 0.046 | 0.0326 |  |
+| model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 108 | 105.3 | 109.7 |  |
+| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | - | - | 39.89 |
+| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.38 | - | - |  |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 110.7 | - | - |  |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.605 | - | - |  |
+| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.44 | 24.61 | **25.18 unmet** |  |
+| electrode_gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 39.84 | 39.78 | 39.88 |  |
+| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.375 unmet** | **8.154 unmet** | **8.352 unmet** |  |
+| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 87.71 | 111.9 | 86.52 |  |
+| zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8022 | - | - |  |
+| boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9353 | 0.9438 | 0.9171 |  |
 | logic_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | reset_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | flow_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
@@ -87,31 +91,38 @@ wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from
 | flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.617 | - | - |  |
 | flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1195 | - | - |  |
 | flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1227 | - | - |  |
-| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |  |
+| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0332 | - | - |  |
+| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.4 |  |
 
-Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 4ae7b27. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
+Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit ff178bd. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
 
-From the clean-clone CI run (`.ci/run`, SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS for
-signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.toml, one in signoff/kedra_core.toml), 2636 s of wall time on 8 cores, 58 simulations and
-command benches summing 4.62 CPU-hours) at commit 4ae7b27; the same run's figures fill the datasheet,
-[doc/datasheet.md](doc/datasheet.md). Netlist: the drawn core extracted (capacitance, Magic through signoff) in
-every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not drawn). The gain bench's clocks come from
-the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and zin_low benches use timed
-sources with the logic's timing; noise and pm freeze the choppers. Worst value over the ten mismatch samples where a
-row has them; **unmet** marks a value outside its limit.
+From the clean-clone CI run (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS for
+signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.toml, one in signoff/kedra_core.toml),
+1386 s of wall time on 8 cores, 62 simulations and command benches summing 9271 s, 2.58 CPU-hours) at commit ff178bd;
+the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md). Netlist: the drawn core extracted
+(capacitance, Magic through signoff) in every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not
+drawn). Every bench runs BST high (the boost on, the product's mode) but zin_low. The gain bench's clocks come from
+the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and zin_low benches
+use timed sources with the logic's timing; noise, pm and boost freeze the choppers. Worst value over the ten mismatch
+samples where a row has them; **unmet** marks a value outside its limit.
 
-What the table says: every locked row of the specification is met at its corners on the drawn, extracted core:
-closed-loop gain, noise (the estimate from .noise with the choppers frozen, around f_CH, with amp2's noise counted
-at baseband where the chopped amplifier puts it, and R_eff by corner: doc/design-note.md, "Noise"), residual
-offset, chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL settling, power
-at tt, and the model's closed-loop gain against the transistors' at every corner; the model's THD (stretch) is far
-over its 51 dB. The stretch noise row (18 nV/rtHz) is not reached. The project's own row for the in-band density
-at 10 Hz misses at ff by 0.19 nV/rtHz, with its attempts in doc/failures/amp2-flicker-10hz.md. The timing logic
-passes its bench and reset test, and its flow is routed with no DRC or antenna violation and positive slack at the
-slow and fast corners. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its
-reason.
+What the table says: every locked row of the specification is met at its corners on the redrawn, extracted core with
+the servo's C_D on GN and the boost on: closed-loop gain, noise (the estimate from .noise with the choppers frozen,
+around f_CH, with amp2's noise counted at baseband where the chopped amplifier puts it, and R_eff by corner:
+doc/design-note.md, "Noise"; 24.22 nV/rtHz at ff with C_D in, against 24.12 without it at step 3), residual offset,
+chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL settling, power at tt,
+and the model's closed-loop gain against the transistors' at every corner; the model's THD (stretch) is far over its
+51 dB. The stretch noise row (18 nV/rtHz) is not reached. Behind 51 kohm in each input the gain holds (electrode_gain
+39.78 dB at worst, against 39.05 with the unboosted input at step 3) and the boost's loop gain with the inputs open
+stays at most 0.944; but the input impedance with the boost on is 8.2 to 8.4 Mohm, under the 10 Mohm asked: its
+parallel resistance is 10 to 11 Mohm and a parallel 5 to 7 pF, left by the output's lag behind the input at 2 kHz,
+caps the magnitude, and no trim meets it with the loop gain at most 0.95 (doc/design-note.md, "The boost on the
+redrawn core"). The project's in-band row at 10 Hz misses at ff by 0.18 nV/rtHz. The timing logic passes its bench
+and reset test, and its flow is routed with no DRC or antenna violation and positive slack at the slow and fast
+corners. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its reason.
 
 ![gain bench at tt](doc/plots/gain_tt.png)
+![chopping-edge spikes at tt](doc/plots/spikes_tt.png)
 ![settle bench at tt](doc/plots/settle_tt.png)
 ![loop gains at tt](doc/plots/loops_tt.png)
 

@@ -60,7 +60,9 @@ on a copy of ip/kedra_core.spice with capacitors added, estimated from the extra
 e8f022e, `signoff extract signoff/kedra_core.toml kedra_core`), the array terms scaled for the larger unit (x1.3 on
 X, x1.4 on GN with C_D's 8 units): per side X to ground 262 fF, X to the other X 150, X to GN 100, X to INP/INN 53
 and 15.5, X to Y 18, Y to FB 54, Y to the other Y 51, GN to ground 213, GN to the other GN 143, GN to GP 70, GN to
-the tail 14, GN to VGN 12.6, INP to ground 41.5. The redrawn core's extraction replaces them.
+the tail 14, GN to VGN 12.6, INP to ground 41.5. The redrawn core's extraction replaces them. This part's zin figures come from scratch runs on gear, which reads the
+chopped input's charge about 20 % high (doc/failures/zin-gear-charge.md); the redrawn core's figures, and the trim
+kept, are in "The boost on the redrawn core" below.
 
 **C_D.** The servo cancels the electrode offset's charge at GN: C_S V_os = C_D V_D, both differential and chopped in
 step. With V_D the servo's linear differential drive at ss_1v08_0c (each side 0.15 to 0.93 V, so 0.78 V), 50 mV
@@ -184,7 +186,11 @@ inputs) and the electrode bench (chopped, 51 kohm a side, BST high) at the three
 build/el28, build/el31, build/bt2.5 (electrode), the zin figures all read by benches/measure/zin_cmrr.py as landed
 (the impedance as a complex ratio, and its parallel R and C):
 
-| trim (C_B) | boost_loop_open tt / ss / ff | zin, Mohm, tt / ss / ff | parallel R, Mohm | parallel C, pF |
+The electrode runs of this table were on gear at reltol 1e-3, which reads the chopped input's charge short: with trap
+(converged) the kept 2.5 um trim reads 8.38 / 8.15 / 8.35 Mohm (CI run, README), about 20 % under the gear figures
+below (doc/failures/zin-gear-charge.md). The loop gains are frozen AC runs and stand.
+
+| trim (C_B) | boost_loop_open tt / ss / ff | zin (gear), Mohm, tt / ss / ff | parallel R (gear), Mohm | parallel C (gear), pF |
 |---|---|---|---|---|
 | 2.1 um (136.5 fF) | 0.917 / - / - | 9.07 / 8.15 / 8.99 | 10.9 / 10.0 / 10.5 | 4.8 / 5.7 / 4.5 |
 | 2.5 um (139.3 fF), chosen | 0.935 / 0.944 / 0.917 | 10.58 / 9.41 / 10.42 | 14.1 / 13.2 / 13.2 | 5.0 / 5.9 / 4.7 |
@@ -192,17 +198,19 @@ build/el28, build/el31, build/bt2.5 (electrode), the zin figures all read by ben
 | 3.1 um (144.4 fF) | 0.969 / 0.978 / 0.950 | 13.59 / 11.62 / 13.60 | 31.2 / 30.9 / 24.6 | 5.3 / 6.3 / 4.9 |
 
 What the table says. The parallel resistance follows the frozen loop gain: R_par (1 - T) is 0.74 to 0.93 Mohm, the
-unboosted input (zin_low reads 0.93 Mohm at tt), so the frozen row and the chopped charge agree on the in-phase part.
+unboosted input on gear (zin_low read 0.93 Mohm at tt on gear, 0.80 on trap), so the frozen row and the chopped charge
+agree on the in-phase part; on trap, with the 2.5 um trim, R_par (1 - T) is 0.69 / 0.63 / 0.84 Mohm (CI run).
 The magnitude at 2 kHz is held back by a parallel capacitance of 4.5 to 6.3 pF that the boost leaves: it returns
 the charge with the output's phase, which lags the input by a few degrees at 2 kHz (the main loop crosses at about
 12 kHz), and the quadrature residual is about 2 f_CH (C_S + C_p) T phi / (2 pi f); with the boost off the same
-figure reads -1.7 pF. In the ECG band (under 150 Hz) 6 pF is over 170 Mohm, so there the input is its parallel
+figure reads -1.7 pF (gear; -3.2 pF on trap). In the ECG band (under 150 Hz) 6 pF is over 170 Mohm, so there the input is its parallel
 resistance; at 2 kHz it is 13 Mohm, and |zin| at ss can reach 10 Mohm only with R_par over 15 Mohm. ss is the
 binding corner of both rows: C_S and C_B follow the MIM corner (+10 % wcs) and X's wiring does not, so T is highest
-there while the input draws the most. Interpolated between 2.5 and 2.8 um, T at ss reaches 0.950 at a C_B of about
-140.2 fF, where |zin| at ss is about 9.8 Mohm: no trim meets both rows at ss on this drawing (2 % short). The trim
-is 2.5 um, which holds the row that guards against the latch with an electrode off (0.944 at ss, 0.006 of margin),
-and zin misses at ss by 6 % (9.41 Mohm; signoff/pending, kedra:spec:zin, with these four trims as its attempts).
+there while the input draws the most. Even on gear's figures no trim met both rows at ss (T at ss reaches 0.950 at a
+C_B of about 140.2 fF, where gear's |zin| at ss is about 9.8 Mohm); on trap's, |zin| of 10 Mohm needs a parallel
+resistance near 15 Mohm, a loop gain of about 0.95 at tt and 0.96 at ss. The trim is 2.5 um, which holds the row
+that guards against the latch with an electrode off (0.944 at ss, 0.006 of margin); zin misses at every corner
+(8.15 to 8.38 Mohm with trap; signoff/pending, kedra:spec:zin, with these four trims as its attempts).
 Levers not taken in this step: less lag in the boost's drive at 2 kHz (the parallel C), less wiring on X (each
 0.1 pF is 0.7 % of zin0), or a trim that follows the MIM corner (a C_B of part MIM and part fixed capacitance).
 
@@ -216,7 +224,8 @@ sources' differential branch current and the pins' differential voltage on ngspi
 before anything is resampled, and benches/measure/zin_cmrr.py takes the 2 kHz component from each integral by parts
 ((2/W) [(q(t1) - q(t0)) e^(-j w t0) + j w int q e^(-j w t) dt] over periods 61 to 100), so each spike counts by its
 charge at its own time. The impedance is the complex ratio; the bench prints its magnitude (the row zin) and its
-parallel R and C. A pytest case builds a chopped 10 pF's spike train (1.25 Mohm, no capacitance, known) and a second
+parallel R and C. The decks run on trap: gear at reltol 1e-3 read the unboosted input 16 % high (0.927 against trap's
+converged 0.801 Mohm at tt) and the boosted one about 20 % high (doc/failures/zin-gear-charge.md). A pytest case builds a chopped 10 pF's spike train (1.25 Mohm, no capacitance, known) and a second
 one shows that the resampled current reads over twice the impedance.
 
 **The electrode (DR22).** The electrode bench puts 51 kohm in each input (1 kohm of supply.inc and 50 kohm in the
@@ -524,6 +533,21 @@ deck's settings would take about 0.25, so the whole comes to about 3.05 CPU-hour
 the estimate can tell; a whole `signoff run` is the check. The CI figure also counts waits: `.ci/run` times each run
 from its deck, which signoff writes before the run waits for a core (in the `-j 1` runs here the second sample's
 deck time held 163 to 242 s of waiting); timing from the log's creation would count the runs alone.
+
+### The clean-clone CI run of step 4
+
+`.ci/run` on a clean clone at commit ff178bd (exit 0, SIGNOFF OPEN for signoff/kedra.toml, SIGNOFF PASS for
+signoff/kedra_core.toml, six faults caught): 1386 s of wall time on this 8-core machine, 62 simulations and command
+benches summing 9271 s, 2.58 CPU-hours, with every bench of step 4 in (electrode at three corners, zin_low, boost).
+Each run is timed from its command line (run.log.cmd, command.log.cmd) to its log's last write: the deck is written
+when signoff queues the run, and a fault's own run.log wraps the simulations under it, so neither is counted (the
+first CI run of this step timed from the decks and counted both). Per bench: chop 5061 s (30 runs, 169 s each on
+average with eight at a time), gain 802, model 755, electrode 687, settle 664, noise 245, zin_low 210, pm 204, flow
+142, boost 69, logic 16, core_ratio 3; the faults' reruns: C_S fault (model at tt) 147, RRL fault (settle at tt)
+144, amp2 fault (pm) 76, CH3 fault (pm) 29, logic fault 16. Two more levers went in before this run, each first measured on one
+run at tt on step 4's core against the previous CI run (not side by side): settle on trap with chgtol 1e-13 (151 s
+against 416 s; 18 periods, S 110.73 against 110.65), then 17 and 15 periods at ss and ff as before; and chgtol 1e-13
+on gain and the model's transistor run (gain_db 39.8920 against 39.8924, 250 s against 395 s). About 78 minutes a core on a 2-core machine, inside CI's 120.
 
 ## Noise split
 
