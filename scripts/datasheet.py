@@ -283,8 +283,12 @@ def build(a):
         L += ["At a corner the common-mode response lies under three times the DFT floor: its CMRR is a lower bound.",
               ""]
     L += ["With an electrode off (an input open) and BST high, the boost loop's gain with the inputs open (row "
-          "boost_loop_open, frozen AC) stays under 1, so the loop does not latch; what the output then does is stated "
-          "in doc/design-note.md, \"Boost and C_D\", from the run named there.", ""]
+          "boost_loop_open, frozen AC) stays under 1, so the loop does not latch. Run outside CI (not in the results "
+          "above): a copy of the electrode deck with both inputs through 1 Gohm at tt_1v20_27c, nominal devices, the "
+          "drawn core extracted, 100 periods from power-up: OUTP-OUTN stays within 1.1 mV and ends at 0.05 mV over "
+          "periods 91 to 100; with mismatch (two samples, before the redraw, on an estimate of the wiring) it drifted "
+          "to 3 to 9 mV in 2.5 ms (25.6 mV at most on the way) without reaching a rail (doc/design-note.md, "
+          "\"Boost and C_D\").", ""]
 
     # 6b
     g = rt.run_figures(a.run, "gain")

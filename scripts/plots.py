@@ -48,17 +48,14 @@ def spikes(run, out):
     w = c.read_table(os.path.join(run, "spec", "gain", CORNER, "wave.txt"), ["time", "v(outp)", "v(outn)", "v(ph1)"])
     t, vod = c.window(w["time"], w["v(outp)"] - w["v(outn)"], 60 * c.T_CH, 100 * c.T_CH)
     _, ph1 = c.window(w["time"], w["v(ph1)"], 60 * c.T_CH, 100 * c.T_CH)
-    om = 2 * np.pi * c.F_TONE
-    basis = np.column_stack([np.ones_like(t), np.sin(om * t), np.cos(om * t)])
-    coef, *_ = np.linalg.lstsq(basis, vod, rcond=None)
-    r = vod - basis @ coef
+    mean, _, r = gain_measure.tone_fit(t, vod, c.F_TONE)
     frac, peak, width = gain_measure.spikes(w["time"], w["v(outp)"] - w["v(outn)"], w["v(ph1)"])
     e = gain_measure.edges(t, ph1)
     # the edge with the largest residual in the microsecond after it; one period from 1 us before it
     k = max(range(len(e) - 2), key=lambda i: np.max(np.abs(r[(t >= e[i]) & (t < e[i] + 1e-6)]), initial=0))
     m = (t >= e[k] - 1e-6) & (t <= e[k] - 1e-6 + c.T_CH)
     fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
-    ax.plot((t[m] - e[k]) * 1e6, (vod[m] - coef[0]) * 1e3, lw=0.8, label="OUTP-OUTN less its mean")
+    ax.plot((t[m] - e[k]) * 1e6, (vod[m] - mean) * 1e3, lw=0.8, label="OUTP-OUTN less its mean")
     ax.plot((t[m] - e[k]) * 1e6, r[m] * 1e3, lw=0.8, label="with the 2 kHz tone fitted out")
     for x in e[k:k + 3] - e[k]:
         ax.axvline(x * 1e6, color="0.6", lw=0.5, ls="--")

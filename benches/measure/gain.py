@@ -38,18 +38,22 @@ def edges(t, ph1):
     return t[k] + (mid - ph1[k]) * (t[k + 1] - t[k]) / (ph1[k + 1] - ph1[k])
 
 
+def tone_fit(t, v, f):
+    """(mean, amplitude, residual) of a least-squares fit of a mean and a sine at f to v(t)."""
+    w = 2 * math.pi * f
+    basis = np.column_stack([np.ones_like(t), np.sin(w * t), np.cos(w * t)])
+    coef, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return float(coef[0]), math.hypot(coef[1], coef[2]), v - basis @ coef
+
+
 def spikes(t, vod, ph1, t0=60 * c.T_CH, t1=100 * c.T_CH, f=c.F_TONE):
     """(peak over the tone's amplitude, peak in V, median width in s) of the output's spikes after the chopping edges
     that fall in [t0, t1]."""
     tw, vw = c.window(t, vod, t0, t1)
     _, pw = c.window(t, ph1, t0, t1)
-    w = 2 * math.pi * f
-    basis = np.column_stack([np.ones_like(tw), np.sin(w * tw), np.cos(w * tw)])
-    coef, *_ = np.linalg.lstsq(basis, vw, rcond=None)
-    amp = math.hypot(coef[1], coef[2])
+    mean, amp, r = tone_fit(tw, vw, f)
     if amp <= 0:
         raise c.MeasureError("no output at the tone")
-    r = vw - basis @ coef
     e = edges(tw, pw)
     if len(e) < 10:
         raise c.MeasureError(f"{len(e)} PH1 edges in the window: is PH1 in the record?")

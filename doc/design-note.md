@@ -214,6 +214,12 @@ that guards against the latch with an electrode off (0.944 at ss, 0.006 of margi
 Levers not taken in this step: less lag in the boost's drive at 2 kHz (the parallel C), less wiring on X (each
 0.1 pF is 0.7 % of zin0), or a trim that follows the MIM corner (a C_B of part MIM and part fixed capacitance).
 
+
+**An electrode off, on the redrawn core.** A copy of benches/electrode.sp with both inputs through 1 Gohm (rextra)
+and BST high, at tt_1v20_27c, nominal devices, the drawn core extracted with the 2.5 um trim, 100 periods from
+power-up (`signoff sim` of a scratch configuration, outside CI): OUTP-OUTN stays within 1.1 mV over the whole run and
+ends at 0.05 mV over periods 91 to 100 (0.07 mV in period 50). The loop does not latch; the scratch runs with
+mismatch before the redraw (above) drifted to a few mV. Not run with mismatch on the redrawn core, nor at ss or ff.
 ## Input impedance, the electrode and the chopping-edge spikes
 
 **Measuring the input impedance (DR21).** The chopped input draws a spike of charge at each chopping edge, with the
