@@ -39,7 +39,7 @@ The amplifier's ports, from `.subckt kedra` in ip/kedra.spice:
 | PH2 | input | chopping clock, phase 2, non-overlapping with PH1 |
 | RRLP | input | RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing) |
 | PRE | input | precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it |
-| BST | input | boost: high (the product's mode, every bench but zin_low) returns the charge that C_S draws from the output through C_B, for an input impedance over 10 Mohm; low leaves the chopped C_S alone (about 1 Mohm). A static level (0 or vdd) |
+| BST | input | boost: high (the product's mode, every bench but zin_low) returns the charge that C_S draws from the output through C_B: the input impedance at 2 kHz rises from about 0.8 to about 8 Mohm (section 6; the 10 Mohm asked is not met); low leaves the chopped C_S alone. A static level (0 or vdd) |
 
 The timing logic's ports, from `module kedra_timing` in rtl/kedra_timing.sv:
 
@@ -435,43 +435,43 @@ Model runs too long for CI (`make model-long`), recorded in doc/model_long_tt_1v
 
 #### kedra model: long runs at tt_1v20_27c
 
-Made by `model/long.py` (`make model-long CORNER=tt_1v20_27c`) from the fit at tt_1v20_27c (build/signoff/kedra.sim.model/spec/model/tt_1v20_27c/kedra_fit.svh). Full scale: 0.4 V peak differential at the output (each output vdd/2 +- 0.2 V), 4 mV peak differential at the input. THD: harmonics 2 to 10, coherent records, each sample the mean over one chopping period.
+Made by `model/long.py` (`make model-long CORNER=tt_1v20_27c`) from the fit at tt_1v20_27c (../ci-clone/build/signoff/kedra/spec/model/tt_1v20_27c/kedra_fit.svh). Full scale: 0.4 V peak differential at the output (each output vdd/2 +- 0.2 V), 4 mV peak differential at the input. THD: harmonics 2 to 10, coherent records, each sample the mean over one chopping period.
 
 ##### Linearity at 54 Hz (2048 points, 27 periods)
 
 | input, mV peak | of full scale | output, V peak | gain, dB | THD, dB |
 |---|---|---|---|---|
-| 0.250 | 0.0625 | 0.0250 | 39.9913 | 137.94 |
-| 0.500 | 0.125 | 0.0499 | 39.9913 | 140.91 |
-| 1.000 | 0.25 | 0.0999 | 39.9913 | 132.22 |
-| 2.000 | 0.5 | 0.1998 | 39.9912 | 119.98 |
-| 3.000 | 0.75 | 0.2997 | 39.9912 | 112.83 |
-| 4.000 | 1 | 0.3996 | 39.9912 | 107.82 |
-| 5.000 | 1.25 | 0.4995 | 39.9911 | 103.73 |
-| 6.000 | 1.5 | 0.5994 | 39.9910 | 100.23 |
+| 0.250 | 0.0625 | 0.0250 | 39.9915 | 138.16 |
+| 0.500 | 0.125 | 0.0500 | 39.9915 | 141.13 |
+| 1.000 | 0.25 | 0.0999 | 39.9915 | 132.45 |
+| 2.000 | 0.5 | 0.1998 | 39.9915 | 120.21 |
+| 3.000 | 0.75 | 0.2997 | 39.9914 | 113.05 |
+| 4.000 | 1 | 0.3996 | 39.9914 | 108.04 |
+| 5.000 | 1.25 | 0.4995 | 39.9913 | 103.96 |
+| 6.000 | 1.5 | 0.5994 | 39.9913 | 100.46 |
 
-Worst THD up to full scale: 107.82 dB.
+Worst THD up to full scale: 108.04 dB.
 
 ##### Spectrum at full scale (8192 points, 108 periods, 2 s)
 
 | figure | dB under the tone |
 |---|---|
-| THD | 107.81 |
-| harmonic 2 | 161.61 |
-| harmonic 3 | 107.81 |
-| harmonic 4 | 178.92 |
-| harmonic 5 | 166.11 |
-| largest other bin | 139.13 |
-| median bin | 188.99 |
+| THD | 108.04 |
+| harmonic 2 | 161.74 |
+| harmonic 3 | 108.04 |
+| harmonic 4 | 179.01 |
+| harmonic 5 | 166.31 |
+| largest other bin | 139.20 |
+| median bin | 189.00 |
 
 ##### RRL settling (the settle bench's 0.2 uA between O1P and O1N)
 
 | figure | model |
 |---|---|
-| rrl_settle_periods | 89 |
-| k_s (per pulse) | 0.224 |
-| rrl_s | 146.3 |
-| rrl_gp_share | 1.159 |
+| rrl_settle_periods | 88 |
+| k_s (per pulse) | 0.274 |
+| rrl_s | 145.9 |
+| rrl_gp_share | 1.251 |
 
 ## 6. Input impedance, the electrode and CMRR
 
@@ -488,7 +488,7 @@ From the electrode bench at every corner (BST high, 51 kohm in each input: the r
 | Differential input impedance at 2 kHz, 1 kohm a side | low | 0.8022 | - | - | Mohm |
 | its parallel resistance | low | 0.8026 | - | - | Mohm |
 
-With an electrode off (an input open) and BST high, the boost loop's gain with the inputs open (row boost_loop_open, frozen AC) stays under 1, so the loop does not latch; what the output then does is stated in doc/design-note.md, "Boost and C_D", from the run named there.
+With an electrode off (an input open) and BST high, the boost loop's gain with the inputs open (row boost_loop_open, frozen AC) stays under 1, so the loop does not latch. Run outside CI (not in the results above): a copy of the electrode deck with both inputs through 1 Gohm at tt_1v20_27c, nominal devices, the drawn core extracted, 100 periods from power-up: OUTP-OUTN stays within 1.1 mV and ends at 0.05 mV over periods 91 to 100; with mismatch (two samples, before the redraw, on an estimate of the wiring) it drifted to 3 to 9 mV in 2.5 ms (25.6 mV at most on the way) without reaching a rail (doc/design-note.md, "Boost and C_D").
 
 ### Chopping-edge spikes
 
@@ -566,17 +566,16 @@ What is not met or not built yet, from signoff/pending (rows with a colon are re
 
 | Key | Reason |
 |---|---|
-| kedra:spec:vn_10hz | the project's in-band row (DR10): 25.18 nV/rtHz at ff_1v32_70c against 25 with step 4's network, C_D in (22.44 tt, 24.61 ss; signoff sim noise on the redrawn, extracted core, build/v_np2: the CI run's figures are in the README); 25.19 at step 3 (CI run at 4ae7b27); the front end at f_CH (23.99 at ff) leaves amp2's flicker through A1 (7.62) 7.6 of room. Attempts in doc/failures/amp2-flicker-10hz.md: amp2 with an NMOS input (12.8 at ff), degenerated loads (8.0), R_eff at 720 Mohm (fails the settle row at ff); step 5's servo counts its own in-band noise here (DR31) and takes the row up again |
-| kedra:spec:zin | the input impedance with the boost on (BST high), at least 10 Mohm: 8.15 to 8.38 Mohm at the three corners (electrode bench, trap; the clean-clone CI run, README), its parallel resistance 10.1 to 11.2 Mohm and a parallel 5.4 to 6.7 pF, the output's lag behind the input at 2 kHz, which holds /zin/ under about 13 Mohm whatever the trim: /zin/ of 10 Mohm needs a parallel resistance of about 15 Mohm, a boost loop gain of about 0.95 at tt and 0.96 at ss, over the row boost_loop_open's 0.95 (0.935/0.944/0.917 with the trim kept). Attempts (doc/design-note.md, "The boost on the redrawn core"): trims of 2.1, 2.5, 2.8 and 3.1 um measured with gear at reltol 1e-3, which read zin about 20 % high (the unboosted input 0.927 Mohm with gear at 1e-3, 0.850 at 1e-4, 0.801 and 0.802 with trap at 1e-3 and 1e-4: trap is converged); 2.5 um kept for the loop gain's margin. Levers for step 5: less lag in the boost's drive at 2 kHz, less wiring on X |
-| kedra_model_rrl_settle | helper find in the model: on the settle bench's stimulus (an offset equal to 0.2 uA between O1P and O1N) the model's RRL settles in 89 periods with k S 0.224, S 146 and GP share 1.16, where the transistors give 17, 0.121, 107 and 1.43 (settle bench, tt): cause not found (doc/failures/model-rrl-settling.md); gain and THD, the model's rows, do not depend on it (the RRL corrects only what sits at DC on GN and GP) |
+| kedra:spec:vn_10hz | the project's in-band row (DR10): 25.18 nV/rtHz at ff_1v32_70c against 25 with step 4's network, C_D in (22.44 tt, 24.61 ss; clean-clone CI run at ff178bd, the redrawn core extracted); 25.19 at step 3 (CI run at 4ae7b27); the front end at f_CH (23.99 at ff) leaves amp2's flicker through A1 (7.62) 7.6 of room. Attempts in doc/failures/amp2-flicker-10hz.md: amp2 with an NMOS input (12.8 at ff), degenerated loads (8.0), R_eff at 720 Mohm (fails the settle row at ff); step 5's servo counts its own in-band noise here (DR31) and takes the row up again |
+| kedra:spec:zin | the input impedance with the boost on (BST high), at least 10 Mohm: 8.15 to 8.38 Mohm at the three corners (electrode bench, trap; the clean-clone CI run at ff178bd, README), its parallel resistance 10.1 to 11.2 Mohm and a parallel 5.4 to 6.7 pF, the output's lag behind the input at 2 kHz, which holds /zin/ under about 13 Mohm whatever the trim: /zin/ of 10 Mohm needs a parallel resistance of about 15 Mohm, a boost loop gain of about 0.95 at tt and 0.96 at ss, over the row boost_loop_open's 0.95 (0.935/0.944/0.917 with the trim kept). Attempts (doc/design-note.md, "The boost on the redrawn core"): trims of 2.1, 2.5, 2.8 and 3.1 um measured with gear at reltol 1e-3, which read zin about 20 % high (the unboosted input 0.927 Mohm with gear at 1e-3, 0.850 at 1e-4, 0.801 and 0.802 with trap at 1e-3 and 1e-4: trap is converged); 2.5 um kept for the loop gain's margin. Levers for step 5: less lag in the boost's drive at 2 kHz, less wiring on X |
+| kedra_model_rrl_settle | helper find in the model: on the settle bench's stimulus (an offset equal to 0.2 uA between O1P and O1N) the model's RRL settles in 88 periods with k S 0.274, S 146 and GP share 1.25 (make model-long from the fit of the clean-clone CI run at ff178bd, doc/model_long_tt_1v20_27c.md; 89 with step 3's fit), where the transistors give 18, 0.195, 111 and 1.61 (settle bench, tt, the same CI run; k S from the envelope since step 4): cause not found (doc/failures/model-rrl-settling.md); gain and THD, the model's rows, do not depend on it (the RRL corrects only what sits at DC on GN and GP); step 6 takes it up |
 | kedra_frozen_op_check | risk 5 / DR3, compared outside CI from the CI run at bddb645: the frozen op's supply current (noise bench, op_idd_ua) is within 1.0 to 1.3 % of the chopped run's (gain bench, mean supply power over vdd) at the three corners, but GN's common mode sits 24 to 40 mV (5 to 7 %) under the frozen op's VGN in the chopped run (settle bench, gn_cm_err_mv: gate tunnelling current through R_eff and PRE's injection), which the frozen benches do not reproduce (doc/design-note.md, "Benches that stand in for the clocks") |
 | kedra_frozen_op_crossings | the frozen benches (pm, noise) fall back to a transient op at two of the corner crossings run outside CI, pm at ff_1v32_70c with the amp2 fault did not finish in 10 minutes (so that fault is aimed at pm_amp2_tt), and pm's op at ff failed with R_eff at 385/390 Mohm where 390/390 converged (doc/failures/reff-per-corner.md) (ff transistors at 1.08 V and 70 C; ff with wcs passives): their nodesets follow the three corners; gain meets its row there (doc/design-note.md, "The corners' crossings") |
 | kedra_rrl_ota_cm | helper find in rrl_ota: its OUT pair's common mode misses the block's 1 mV target under mismatch, 1.32 mV worst of 10 seeds at tt (benches/blocks/rrl_ota_cm_mc.sp); with the PMOS tail it no longer sets the stage-1 current |
 | kedra_rrl_ota_lmax | rrl_ota has devices of l 20 to 40 um (CM sense, mirrors, shunts, a feed), beyond the sg13_lv models' stated range (L up to 10 um) and the PCells': to be rebuilt from stacks of l 8 um before it is drawn |
-| kedra_power_margin | power is met, 10.71 uW at tt against 11 (clean-clone CI run at commit 4ae7b27, the gain bench with the timing logic in the loop; the logic's own 33 uW at 20.48 MHz, from the flow, is apart), but over the architecture's 9.9 uW target: the stage-1 current of 2 x 3.6 uA that the noise row at ff needs (DR17), with amp2 at 0.69 uA and rrl_ota at 0.24 |
-| kedra_main_loop_fc_ss | the main loop crosses at 10.2 kHz at ss_1v08_0c, 0.26 f_CH, under the architecture's 0.3 to 0.45 f_CH window (DR7); its margin is 94 deg and the gain row holds |
+| kedra_power_margin | power is met, 10.72 uW at tt against 11 (clean-clone CI run at commit ff178bd, step 4's network with the boost on; the gain bench with the timing logic in the loop; the logic's own 33 uW at 20.48 MHz, from the flow, is apart), but over the architecture's 9.9 uW target: the stage-1 current of 2 x 3.6 uA that the noise row at ff needs (DR17), with amp2 at 0.69 uA and rrl_ota at 0.24 |
+| kedra_main_loop_fc_ss | the main loop crosses at 10.5 kHz at ss_1v08_0c (pm bench, CI run at ff178bd), 0.26 f_CH, under the architecture's 0.3 to 0.45 f_CH window (DR7); its margin is 91 deg and the gain row holds |
 | kedra_core_area | the drawn core is 349.0 x 344.0 um (0.120 mm^2, make core and signoff run of signoff/kedra_core.toml; 0.110 at step 3), over the architecture's 0.1 mm^2: 40 pF of C_INT, the larger unit array of step 4 (C_S, C_F, C_D, C_B), shields and symmetric tracks |
-| kedra_ci_time | the clean-clone CI run at commit 4ae7b27 took 2636 s of wall time on 8 cores with 4.62 CPU-hours of simulation and command benches (58 runs; the chop bench's 30 mismatch runs, the gain, settle and model benches at three corners and the faults' reruns at 4 to 12 minutes each while eight share the machine): about 138 minutes of summed run time a core on a 2-core machine, over CI's 120 (within the 60 minutes on 8 cores that the plan asks) |
 
 ## 9. Layout and curves
 

@@ -459,7 +459,9 @@ run's figures are in the README). The 0.05 dB at ss is not explained (doc/failur
 The model's RRL settles much more slowly than the transistors' on the settle bench's stimulus (89 against 17
 periods, doc/failures/model-rrl-settling.md; signoff/pending, kedra_model_rrl_settle); its gain and THD do not
 depend on it. The runs too long for CI (`make model-long`: linearity over amplitude, an 8192-point spectrum) are in
-the datasheet.
+the datasheet; step 4's were made from the model fit of the clean-clone CI run at ff178bd (the fit's path in
+doc/model_long_tt_1v20_27c.md is that clone's, relative to this one): THD 108.0 dB at full scale, the RRL 88 periods.
+The model keeps C_D and the boost out (step 6 adds them); its gain still meets model_gain (0.03 to 0.05 dB, CI run).
 
 The timing logic's own power, estimated by the flow at 20.48 MHz (report_power at the typical corner, 0.1 toggles a
 cycle on each register): about 33 uW, three times the amplifier's 10.7 uW; with the registers' data held still
