@@ -134,13 +134,13 @@ logic (`flow/plot_layout.py`, from `make flow`'s GDS):
 ## Use
 
 Tools the project needs, as on this machine: ngspice 45 (with its XSPICE d_cosim and Icarus shim), Icarus Verilog,
-Python 3.11 with the packages of requirements.txt (NumPy, pytest, matplotlib, klayout), the IHP SG13G2 kit under
+Python 3.11 with the packages of requirements.txt (NumPy, pytest, matplotlib, klayout, psutil), the IHP SG13G2 kit under
 `$PDK_ROOT`, KLayout, Magic and Netgen (which signoff runs for the core's DRC, extraction and LVS),
 OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys (the timing logic's flow), and **signoff**, the
 project's sign-off tool. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that all that fails is on the pending list.
 
-    make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, a progress line per bench, then a table
+    make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, a progress line per bench, then the rows and figures
     make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
     make test                  # pytest, the drawn core, then signoff run of signoff/kedra_core.toml and signoff/kedra.toml
     make core                  # the drawn core into build/layout/kedra_core.gds, and its PNG
@@ -154,11 +154,13 @@ means that all that fails is on the pending list.
     make results               # the results table above, from the last signoff runs (scripts/results_table.py)
     make plots                 # the PNGs above, from the last signoff run
 
-`make sim` and `make test` each do all the set-up on a fresh machine first (the Python packages of
-requirements.txt, once), and both build the drawn core's GDS that signoff extracts. `make sim` runs for tens of
-minutes (the chop bench's ten mismatch samples); it prints each bench as it finishes. `.ci/run` checks the tools,
-installs the same packages and runs `make test`, then prints the pending list, the wall time and the summed run
-time of the simulations.
+`make sim` and `make test` each do all the set-up on a fresh machine first (a virtual environment in build/venv
+with the Python packages of requirements.txt, once, so that a system Python that refuses pip does not matter; every
+recipe runs with it first on PATH), and both build the drawn core's GDS that signoff extracts. `make sim` runs for
+tens of minutes (the chop bench's ten mismatch samples); it prints each bench as it finishes and closes with the rows
+judged at its corner (row, limit, value, met or not, the worst sample), then every figure. `.ci/run` checks the
+tools (apt-installing what is missing, python3-venv included), runs `make setup` and `make test`, then prints the
+pending list, the wall time and the summed run time of the simulations (each timed from its command line).
 
 ## Where things are
 
