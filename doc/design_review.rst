@@ -290,8 +290,8 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The levers of DR28, each measured (doc/design-note.md, "Simulation time").
      - the summed run time that .ci/run prints.
      - CI run at ff178bd: 9271 s, 2.58 CPU-hours summed (62 runs, each timed from its command line; 1386 s of wall time
-       on 8 cores), at most 3.0 asked: about 78 minutes a core on a 2-core machine. Met; pending row kedra_ci_time
-       removed.
+       on 8 cores), at most 3.0 asked: about 78 minutes a core on a 2-core machine; the clean-clone CI run at 56dd20f
+       2.66 CPU-hours (1432 s), the same figures. Met; pending row kedra_ci_time removed.
    * - DR28
      - 3.0 CPU-hours cannot come from shorter chopped runs: the specification fixes 100 periods.
      - blocking

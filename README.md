@@ -99,7 +99,9 @@ Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/si
 From the clean-clone CI run (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS for
 signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.toml, one in signoff/kedra_core.toml),
 1386 s of wall time on 8 cores, 62 simulations and command benches summing 9271 s, 2.58 CPU-hours) at commit ff178bd;
-the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md). Netlist: the drawn core extracted
+the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md). A second clean-clone CI run at
+commit 56dd20f (the commits between change documents, comments and the spike plot's code only) gave the same figures
+in every row of both configurations, the same verdicts, 1432 s of wall time and 9580 s, 2.66 CPU-hours. Netlist: the drawn core extracted
 (capacitance, Magic through signoff) in every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not
 drawn). Every bench runs BST high (the boost on, the product's mode) but zin_low. The gain bench's clocks come from
 the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and zin_low benches

@@ -555,7 +555,8 @@ average with eight at a time), gain 802, model 755, electrode 687, settle 664, n
 144, amp2 fault (pm) 76, CH3 fault (pm) 29, logic fault 16. Two more levers went in before this run, each first measured on one
 run at tt on step 4's core against the previous CI run (not side by side): settle on trap with chgtol 1e-13 (151 s
 against 416 s; 18 periods, S 110.73 against 110.65), then 17 and 15 periods at ss and ff as before; and chgtol 1e-13
-on gain and the model's transistor run (gain_db 39.8920 against 39.8924, 250 s against 395 s). About 78 minutes a core on a 2-core machine, inside CI's 120.
+on gain and the model's transistor run (gain_db 39.8920 against 39.8924, 250 s against 395 s). A second
+clean-clone CI run at 56dd20f gave the same figures in every row and 9580 s, 2.66 CPU-hours (1432 s of wall time). About 78 minutes a core on a 2-core machine, inside CI's 120.
 
 ## Noise split
 
