@@ -13,9 +13,9 @@ This is step 4, beyond the specification, toward a patch on a person: an input t
 (BST high, the product's mode) returns from the output the charge that the chopped C_S draws: the input impedance,
 now measured from the charge the source delivers, rises from 0.8 to about 8 Mohm at 2 kHz (10 Mohm was asked and is
 not reached) and the gain holds behind the 51 kohm of the ECG standards' electrode network (bench `electrode`); the
-capacitor network was re-derived around a larger MIM unit so
-that the electrode-offset servo's capacitor C_D, drawn now on GN and tied to VCM until step 5 drives it, costs the
-noise row nothing; the core was redrawn once with C_B and C_D in its unit array. Every block is in transistors, the
+capacitor network was re-derived around a larger MIM unit so that the electrode-offset servo's capacitor C_D, drawn
+now on GN and tied to VCM until step 5 drives it, costs the noise row nothing; the core was redrawn once with C_B and
+C_D in its unit array. CI's summed run time is 2.6 CPU-hours, within a 2-core machine's 120 minutes. Every block is in transistors, the
 input core drawn (DRC clean, LVS matched) and simulated extracted in every bench; the timing logic
 (`rtl/kedra_timing.sv`) is checked in Icarus, taken through the kit's OpenROAD flow and runs inside the gain bench
 through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted from block runs at each corner.
