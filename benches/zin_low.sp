@@ -8,6 +8,8 @@
 .param rextra=1m bst=0
 .include benches/common/two_tones.inc
 .include ip/kedra.spice
+* trap: converged on the chopped input's charge (zin_low at tt 0.801 Mohm at reltol 1e-3 and 0.802 at 1e-4), where
+* gear at 1e-3 read 0.927 (doc/failures/zin-gear-charge.md)
 .options method=trap reltol=1e-3
 .control
 set num_threads=1

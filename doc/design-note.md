@@ -94,7 +94,7 @@ row on an estimate of the wiring; the redrawn extraction and the servo's own sha
 **The boost.** The chopped C_S draws 2 f_CH (C_S + C_p) of charge a volt; C_B returns G C_B of it from the output
 through a chopper in step with CH1. With the inputs open the loop gain is T = G C_B/(C_S + C_p + C_B), and with
 them driven the source's charge a volt falls to C_S + C_p + C_B - G C_B (zin, below). `benches/boost.sp` measures T: kedra_open frozen in phase 1
-(benches/common/frozen.inc's set-up, copied with BOP/BON on their own nodes), the inputs held only by 10 Gohm to
+(benches/common/frozen.inc's set-up, which leaves BOP/BON to the bench), the inputs held only by 10 Gohm to
 vdd/2, the loop broken between OUT and BOP/BON by a series voltage source, T = -v_return/v_injected; figures
 boost_loop_open (the maximum of |T| over 10 Hz to 20 kHz, the row boost_loop_open, at most 0.95 at every corner) and
 boost_loop_2k. The phase at 2 kHz is 176.5 to 177.5 deg (T is negative: positive feedback). |T| is flat from 100 Hz
