@@ -14,7 +14,7 @@ VINP srcp 0 {vdd/2}
 VINN srcn 0 {vdd/2}
 * the tone rides on the ramped supply: node vdd from the include (clock inverters, IBIAS), the amplifier on vdda
 VTONE vdda vdd DC 0 SIN(0 20m 2k)
-XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
+XDUT vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs vdd 0 kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
 * trap at reltol 1e-3 with chgtol 1e-13 (the charge floor of the truncation-error test, 1e-14 by default): against gear

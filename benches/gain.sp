@@ -16,7 +16,7 @@
 .param vincm={vdd/2}
 VINP srcp 0 DC {vincm} SIN({vincm} 0.5m 2k)
 VINN srcn 0 DC {vincm} SIN({vincm} -0.5m 2k)
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
+XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs vdd 0 kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
 * trap at reltol 1e-3: against gear at 1e-3 at tt 374 s against 414 s, gain_db 39.8564 against 39.8625 and power_uw

@@ -377,7 +377,7 @@ def gain_deck(run):
 .param vincm={{vdd/2}}
 VINP srcp 0 DC {{vincm}} SIN({{vincm}} 0.5m 2k)
 VINN srcn 0 DC {{vincm}} SIN({{vincm}} -0.5m 2k)
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre vdd kedra  $ BST high: the boost on (the product's mode)
+XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs vdd 0 kedra  $ BST high: the boost on (the product's mode)
 CLP outp 0 2p
 CLN outn 0 2p
 * trap at reltol 1e-3 (gear before): at tt 204 s against 245 s a model run, gain_err_db 0.0082 against 0.0002;

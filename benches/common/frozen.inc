@@ -40,7 +40,7 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon kedra_open  $ BST high; the boost's drive bop/bon from the includer
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon vcm vcm 0 kedra_open  $ BST high; the boost's drive bop/bon from the includer
 * the boost's series gates from BOP/BON to its chopper (BQ) conduct in phase 1 with both ends at the output's DC, and
 * the first Newton step of the op came out NaN on every node with them (ss and ff, extracted core: they alone, swapped
 * for 1 kohm resistors in a copy of the deck, converged by Newton); 1 Gohm from each BQ to its drive beside them, the

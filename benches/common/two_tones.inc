@@ -14,6 +14,6 @@ VINN eln  cmt DC 0 SIN(0 -0.5m 2k)
 RXP  elp  srcp {rextra}
 RXN  eln  srcn {rextra}
 VBST bstl 0 PWL(0 0 1u {bst})
-XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre bstl kedra
+XDUT vdd 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs bstl 0 kedra
 CLP  outp 0 2p
 CLN  outn 0 2p
