@@ -29,5 +29,5 @@ ARRLP  [rrlpl] [rrlpi] rrl_bridge
 VBKP   bkp 0 PWL(0 0 95.6562n 1 6248n 0 6272.41n 1 12400.3n 0 12595.7n 1 18748n 0 18772.4n 1 24900.3n 0 24998n 1
 + 25000n 0) r=0 td=1.5868462u
 RBKP   bkp 0 1meg
-* FS (fast settle), the servo's: held low until the servo and the logic (step 5) drive it
-VFS   fs    0 0
+* FS (fast settle), the servo's: held low until the logic drives it (step 5)
+VFSI  fsi   0 0

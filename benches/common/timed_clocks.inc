@@ -14,5 +14,5 @@ VPH1I ph1i  0 PWL(0 0 0.1u 0 0.105u 1 12.395u 1 12.4u 0 25u 0) r=0
 VPH2I ph2i  0 PWL(0 0 12.6u 0 12.605u 1 24.895u 1 24.9u 0 25u 0) r=0
 VRLPI rrlpi 0 PWL(0 0 6.25u 0 6.252u 1 6.2744u 1 6.2764u 0 18.75u 0 18.752u 1 18.7744u 1 18.7764u 0 25u 0) r=0 td=100u
 VPREI prei  0 PWL(0 1 100u 1 100.005u 0)
-* FS (fast settle), the servo's: held low until the servo (step 5) takes it
-VFS   fs    0 0
+*   FS    high for 40 periods after PRE (100 us to 1.1 ms): the servo's fast settle (step 5)
+VFSI  fsi   0 PWL(0 0 100u 0 100.005u 1 1100u 1 1100.005u 0)
