@@ -2,13 +2,13 @@
 * gain.sp: closed-loop gain and power, clocked by the timing logic
 * ======================================================================================================================
 * The whole amplifier (kedra) at the corner's supply, 200 nA into IBIAS, 2 pF from each output to VSS, input through
-* 1 kohm a side (benches/common/supply.inc). PH1, PH2, RRLP and PRE come from rtl/kedra_timing.sv running in Icarus
+* 1 kohm a side (benches/common/supply.inc). PH1, PH2, RRLP, PRE and FS come from rtl/kedra_timing.sv running in Icarus
 * through d_cosim (benches/common/logic_clocks.inc), through standard-cell inverters (clock_drivers.inc).
 * Input: 1 mV peak differential at 2 kHz (f_CH/20) on a vdd/2 common mode. 2.5 ms (the logic's first period starts
 * at 1.589 us, so 99.9 periods); the figures use 1.5 to 2.5 ms (40 periods, two tone periods, coherent).
 *   gain_db  = 20 log10(out/in) at the tone, single-bin DFT of OUTP-OUTN (benches/measure/gain.py)
 *   power_uw = mean over 1.5-2.5 ms of vdd*I(VDD) (which includes the 200 nA IBIAS and the clock inverters, fed from
-*              vdd here) plus the mean power that the PH1, PH2, RRLP and PRE sources deliver to the inverters
+*              vdd here) plus the mean power that the PH1, PH2, RRLP, PRE and FS sources deliver to the inverters
 .include benches/common/supply.inc
 .include benches/common/logic_clocks.inc
 .include benches/common/clock_drivers.inc
@@ -29,12 +29,20 @@ set num_threads=1
 * the timing logic for d_cosim, compiled into the run's folder (a failed compile leaves no kedra_timing.vvp and
 * d_cosim then stops the run)
 shell iverilog -g2012 -o kedra_timing.vvp $ROOT/benches/common/kedra_timing_cosim.sv $ROOT/rtl/kedra_timing.sv
-save v(outp) v(outn) v(ph1) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
+save v(outp) v(outn) v(ph1) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) v(fsd) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
++ i(vmfs) v(fs)
 tran 100n 2.5m 0 0.5u uic
 let psup = -v(vdd)*i(vdd)
-let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre)
+let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre) + v(fsd)*i(vmfs)
 meas tran psup_avg avg psup from=1.5m to=2.5m
 meas tran pclk_avg avg pclk from=1.5m to=2.5m
+* FS from the logic: high from PRE's end (101.6 us) for 40 periods (to 1101.6 us)
+meas tran fs_rise when v(fs)=0.6 rise=1
+meas tran fs_fall when v(fs)=0.6 fall=1
+let fs_start_us = fs_rise*1e6
+let fs_end_us = fs_fall*1e6
+echo "fs_start_us = $&fs_start_us"
+echo "fs_end_us = $&fs_end_us"
 let power_uw = (psup_avg + pclk_avg)*1e6
 let pclk_uw = pclk_avg*1e6
 echo "power_uw = $&power_uw"

@@ -30,10 +30,14 @@ export CORE_AREA          = 20 20 120 120
 export PLACE_DENSITY      = 0.60
 
 # ---- clock tree ------------------------------------------------------------------------------------------------------
-# Liberty's fanout limit of 8 binds the tree's leaves too
-export CTS_CLUSTER_SIZE   = 8
-# root buffering distance in um (50 to 200 served on this kit)
-export CTS_BUF_DISTANCE   = 100
+# Every clock net here is short (a 100 um core) with 1 to 13 sinks behind its own clock gate: a buffer on a net that
+# toggles at 20.48 MHz costs about 1 uW (the whole budget is 2), so CTS gets the smallest buffer, no latency
+# balancing through the gates (delay buffers), no dummy loads, and clusters and spacing large enough to leave a
+# short net as it is; CTS builds a tree only for ck_p, the once-a-period clock of 13 flip-flops (a buffer there costs
+# nothing); the clocks of 1 or 2 flip-flops and gclk's 9 gate inputs are left as routed nets; STA checks the result
+# with the propagated clocks and repair_timing fixes hold all the same
+export CTS_ARGS           = -clk_nets ck_p -no_insertion_delay -dont_use_dummy_load -sink_clustering_size 30 \
+                            -distance_between_buffers 1000 -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1
 
 # ---- repair margins --------------------------------------------------------------------------------------------------
 # ns of hold kept at the fast corner against the final extraction

@@ -10,6 +10,10 @@ set clk_period  48.828                                             ;# 20.48 MHz
 set io_budget   [expr {0.2 * $clk_period}]                         ;# each port's share of the period outside
 
 create_clock -name clk -period $clk_period [get_ports clk]
+# No divider: every clock inside is clk through a gate (pd's sg13g2_lgcp_1, then sg13g2_or2 gates whose enables
+# change only while their clock is high, and the RRL enable's sg13g2_nor2b on the inverted clock), so clk itself
+# reaches every flip-flop and STA times each path at clk's full rate, a bound on the gated clocks' fewer edges. The
+# gates' enables are checked by the clock-gating checks that STA infers on them (and the lgcp's own Liberty checks).
 set_clock_uncertainty -setup 0.20 [get_clocks clk]                 ;# jitter of the outside oscillator
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
@@ -45,15 +49,21 @@ set_multicycle_path -hold  -1 -to $rrl_gate_en                    ;# hold: the l
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]               ;# an ordinary on-chip driver, clock included
 set_load         0.02 [all_outputs]                                ;# an sg13g2_inv_1 in the core and its wire
 
-# ph1, ph2 and pre change with clk's rising edge and must settle within a fifth of the period
-set_output_delay -max $io_budget -clock clk [get_ports {ph1 ph2 pre}]
-set_output_delay -min 0.0        -clock clk [get_ports {ph1 ph2 pre}]
+# ph1, ph2, pre and fs change with clk's rising edge and must settle within a fifth of the period
+set_output_delay -max $io_budget -clock clk [get_ports {ph1 ph2 pre fs}]
+set_output_delay -min 0.0        -clock clk [get_ports {ph1 ph2 pre fs}]
 
 # rst_n is asynchronous: asserted at any time and released through the two-stage synchroniser, so its only
 # bound is a maximum delay to the flip-flops' clear pins; its hold (removal) check has no meaning
 set_input_delay  0.0 -clock clk [get_ports rst_n]
 set_max_delay    $io_budget -ignore_clock_latency -from [get_ports rst_n]  ;# asynchronous input: a bound only
 set_false_path   -hold -from [get_ports rst_n]                             ;# asynchronous input: no hold check
+
+# pd is asynchronous as rst_n (it resets through the same synchroniser) and also reaches the clock gate's latch,
+# which samples it while clk is low; fsr is asynchronous and sampled by a two-stage synchroniser once a period
+set_input_delay  0.0 -clock clk [get_ports {pd fsr}]
+set_max_delay    $io_budget -ignore_clock_latency -from [get_ports {pd fsr}]
+set_false_path   -hold -from [get_ports {pd fsr}]
 
 # ---- derates ---------------------------------------------------------------------------------------------------------
 set_timing_derate -early 0.95                                      ;# 5 % on cells and nets, on early paths

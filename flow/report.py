@@ -6,8 +6,12 @@
 
 Each corner is loaded on its own in an openroad session of flow/report.tcl (its Liberty alone, the flow's SPEF, the
 5 % derates of flow/constraint.sdc). The detailed router's count comes from its metrics; KLayout's DRC deck of the
-kit runs on the routed GDS on one thread. Any step that fails, and any figure that can't be read, ends the script
-with a non-zero exit before anything is printed: never a silent zero.
+kit runs on the routed GDS on one thread. Power (typical Liberty, 1.2 V, 25 C) takes every net's activity from a
+gate-level Icarus run of the routed netlist (flow/power_tb.sv, the kit's cell functions through flow/sim_cells.py),
+judged by rtl/tb/kedra_timing_chk.sv: power_uw in operation (after PRE and FS), standby_uw with pd high and the
+clock still running at the input, leakage_uw the leakage part of standby_uw (the standby with the clock stopped).
+Any step that fails, and any figure that can't be read, ends the script with a non-zero exit before anything is
+printed: never a silent zero.
 """
 import argparse
 import json
@@ -37,14 +41,18 @@ class ReportError(RuntimeError):
 
 
 # ---- one openroad session --------------------------------------------------------------------------------------------
-def openroad(results: Path, corner: str, what: str, log_dir: Path) -> dict:
+def openroad(results: Path, corner: str, what: str, log_dir: Path, vcd: Path = None) -> dict:
     """Runs flow/report.tcl at one corner and returns its figures; its log goes to log_dir."""
     env = dict(os.environ,
                KEDRA_RESULTS=str(results),
                KEDRA_SDC=str(ROOT / "flow" / "constraint.sdc"),
                KEDRA_LIB=str(LIBS[corner]),
                KEDRA_WHAT=what)
-    log = log_dir / f"report_{what}_{corner}.log"
+    tag = what
+    if vcd is not None:
+        env["KEDRA_VCD"] = str(vcd)
+        tag = f"{what}_{vcd.stem}"
+    log = log_dir / f"report_{tag}_{corner}.log"
     proc = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "report.tcl")],
                           env=env, capture_output=True, text=True, timeout=600)
     log.write_text(proc.stdout + proc.stderr)
@@ -58,6 +66,34 @@ def openroad(results: Path, corner: str, what: str, log_dir: Path) -> dict:
     if not figures:
         raise ReportError(f"openroad ({what}, {corner}) printed no figure; see {log}")
     return figures
+
+
+# ---- the gate-level run for the power's activities -------------------------------------------------------------------
+def gate_sim(results: Path, sim_dir: Path) -> dict:
+    """Simulates the routed netlist in both windows; returns {window: vcd path} and the checker's failures."""
+    cells_src = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.ref/sg13g2_stdcell/verilog"
+    sim_dir.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, str(ROOT / "flow" / "sim_cells.py"), str(cells_src / "sg13g2_stdcell.v"),
+                    str(sim_dir / "cells.v")], check=True, timeout=120)
+    comp = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(sim_dir / "power.vvp"),
+                           str(ROOT / "flow" / "power_tb.sv"), str(ROOT / "rtl" / "tb" / "kedra_timing_chk.sv"),
+                           str(results / "6_final.v"), str(sim_dir / "cells.v"), str(cells_src / "sg13g2_udp.v")],
+                          capture_output=True, text=True, timeout=300)
+    (sim_dir / "compile.log").write_text(comp.stdout + comp.stderr)
+    if comp.returncode != 0:
+        raise ReportError(f"the gate-level run does not compile; see {sim_dir}/compile.log")
+    out = {"failures": 0.0}
+    for window in ("run", "pd"):
+        proc = subprocess.run(["vvp", "-n", str(sim_dir / "power.vvp"), f"+window={window}"], cwd=sim_dir,
+                              capture_output=True, text=True, timeout=600)
+        (sim_dir / f"{window}.log").write_text(proc.stdout + proc.stderr)
+        match = re.search(r"^RESULT gate_failures = (\d+)$", proc.stdout, re.M)
+        vcd = sim_dir / f"{window}.vcd"
+        if proc.returncode != 0 or match is None or not vcd.is_file():
+            raise ReportError(f"the gate-level run ({window}) did not finish; see {sim_dir}/{window}.log")
+        out["failures"] += float(match.group(1))
+        out[window] = vcd
+    return out
 
 
 # ---- the detailed router's own count ---------------------------------------------------------------------------------
@@ -105,7 +141,12 @@ def main() -> int:
         slow   = openroad(results, "slow", "timing", args.work)
         fast   = openroad(results, "fast", "timing", args.work)
         layout = openroad(results, "slow", "layout", args.work)
-        power  = openroad(results, "typ", "power", args.work)
+        sim    = gate_sim(results, args.work / "power_sim")
+        if sim["failures"] != 0:                                   # a netlist that fails gives no power figure
+            raise ReportError(f"the routed netlist fails {sim['failures']:g} checks in its gate-level run; see "
+                              f"{args.work}/power_sim")
+        power  = openroad(results, "typ", "power", args.work, sim["run"])
+        standby = openroad(results, "typ", "power", args.work, sim["pd"])
         figures = {
             "drc_violations":        route_drc(logs),
             "final_drc_violations":  layout["final_drc_violations"],
@@ -119,7 +160,10 @@ def main() -> int:
             "cell_count":            layout["cell_count"],
             "cell_area_um2":         layout["cell_area_um2"],
             "core_area_um2":         layout["core_area_um2"],
+            "gate_sim_failures":     sim["failures"],
             "power_uw":              power["power_uw"],
+            "standby_uw":            standby["power_uw"],
+            "leakage_uw":            standby["leakage_uw"],
         }
         if not args.no_klayout:
             figures["klayout_drc_violations"] = klayout_drc(results / "6_final.gds", args.work / "klayout_drc")

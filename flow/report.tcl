@@ -6,6 +6,7 @@
 #   KEDRA_SDC      flow/constraint.sdc (clocks, ports, the RRL gate's checks and the 5 % derates)
 #   KEDRA_LIB      the corner's Liberty file
 #   KEDRA_WHAT     timing (worst slacks), layout (cells, area, antennas, DRC) or power (report_power)
+#   KEDRA_VCD      power only: the value change dump of the gate-level run (flow/power_tb.sv) to read
 # Each figure is printed as `kedra_figure NAME = NUMBER`; report.py reads these and nothing else. Any error stops
 # openroad with a non-zero exit.
 
@@ -76,23 +77,26 @@ if {$what eq "layout"} {
     figure final_drc_violations $count
 }
 
-# ---- power: the clock at 20.48 MHz, the registers at their mean toggle rate, rst_n static ----------------------------
-# OpenSTA would give every register output no activity here (rst_n is static), so the registers get the design's
-# mean instead: about 2 toggles a cycle over 18 registers (cyc[0] toggles each cycle, cyc[1] every second, ...),
-# 0.1 a cycle each; the clock keeps its own 2 transitions a cycle, and the gates between propagate both.
+# ---- power: every net's activity from the gate-level run of the routed netlist (flow/power_tb.sv) --------------------
+# KEDRA_VCD names the dump of one window (run: 8 periods of chopping after PRE and FS; pd: 8 periods' time with pd
+# high and clk running), scope kedra_power_tb/dut. The dump covers every net of the netlist, the clock port and
+# every gated clock among them, so no activity is assumed: a gated clock carries the edges it has, and clk at the
+# input its 20.48 MHz. report_power's total is printed with its leakage part.
 if {$what eq "power"} {
-    set_power_activity -global -activity 0.1                        ;# transitions a clock cycle, registers' mean
-    set_power_activity -input_ports [get_ports rst_n] -activity 0   ;# held high in operation
+    read_vcd -scope kedra_power_tb/dut $::env(KEDRA_VCD)
     set total {}
-    set tmp [file join $results 6_final_power.rpt]
+    set leak {}
+    set tmp [file join $results 6_final_power_[file rootname [file tail $::env(KEDRA_VCD)]].rpt]
     report_power -digits 6 > $tmp
     set fh [open $tmp]
     foreach line [split [read $fh] "\n"] {
         if {[regexp {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> internal switching leakage sum]} {
             set total $sum
+            set leak  $leakage
         }
     }
     close $fh
     if {$total eq ""} { error "report.tcl: no Total line in report_power" }
     figure power_uw          [expr {$total * 1e6}]
+    figure leakage_uw        [expr {$leak * 1e6}]
 }

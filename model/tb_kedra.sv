@@ -35,7 +35,8 @@ module tb_kedra;
   real  vinp, vinn, voutp, voutn;
   real  vdd;
 
-  kedra_timing u_timing (.clk(clk), .rst_n(rst_n), .ph1(ph1), .ph2(ph2), .rrlp(rrlp), .pre(pre));
+  kedra_timing u_timing (.clk(clk), .rst_n(rst_n), .pd(1'b0), .fsr(1'b0), .ph1(ph1), .ph2(ph2), .rrlp(rrlp),
+                        .pre(pre), .fs());
   kedra_model  u_model  (.ph1(ph1), .ph2(ph2), .rrlp(rrlp), .pre(pre), .vinp(vinp), .vinn(vinn),
                          .voutp(voutp), .voutn(voutn));
 

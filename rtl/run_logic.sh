@@ -22,7 +22,8 @@ rtl="$root/rtl/kedra_timing.sv"
 chk="$root/rtl/tb/kedra_timing_chk.sv"
 model="$root/model/kedra.sv"
 
-logic_figures="logic_failures logic_checks logic_periods logic_releases logic_pre_ends logic_rrl_pairs
+logic_figures="logic_failures logic_checks logic_periods logic_releases logic_pre_ends logic_rrl_pairs logic_fs_starts
+               logic_fs_ends logic_pd_pulses logic_pd_clock_edges
                logic_runs_cut_in_pre logic_runs_cut_near_pre_end model_failures"
 model_figures="model_gain model_gain_db model_settle_dev_pct"
 reset_figures="reset_failures reset_checks reset_starts reset_random_starts reset_releases reset_pre_ends

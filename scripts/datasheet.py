@@ -321,8 +321,13 @@ def build(a):
     for k, v in sorted(fl.items()):
         L.append(f"| flow: {k} | {fmt(v, 6)} |")
     if "power_uw" in fl:
-        L += ["", f"The logic's power at 20.48 MHz, estimated by the flow: {fmt(fl['power_uw'])} uW, apart from the "
+        L += ["", f"The logic's power at 20.48 MHz from the flow (typical Liberty at 1.2 V, every net's activity from a "
+              f"gate-level run of the routed netlist): {fmt(fl['power_uw'])} uW in operation, apart from the "
               "amplifier's (the power row counts the amplifier and its clock inverters only)."]
+    if "standby_uw" in fl and "leakage_uw" in fl:
+        L += ["", f"The logic's standby with PD high: {fmt(fl['standby_uw'])} uW with the 20.48 MHz clock still "
+              f"running at its input (its clock gate's own clock pin), {fmt(fl['leakage_uw'])} uW of leakage with "
+              "the clock stopped (report_power at the typical Liberty over the gate-level run's PD window)."]
     L.append("")
 
     # 8

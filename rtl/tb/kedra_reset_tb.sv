@@ -11,7 +11,9 @@
 //            (reset values 1 ps later) and stays low for a random time
 // Each instance is then released once, at a random time 1 ns or more from clk's edges, and runs RUN_PERIODS periods:
 // it must give a full PRE (2048 cycles from the synchronised release), the phases and the RRL pairs after it.
-// The flip-flops deposited are all of kedra_timing's: rst_sync, cyc, periods, ph1, ph2, pre, rrl_en.
+// The flip-flops deposited are all of kedra_timing's: rst_sync, j, u, periods, ph1, ph2, pre, rrl_en, fs_cnt, fs,
+// fsr_sync (pd and fsr are held low here; the logic bench drives them). The clock gate's latch (pd's) starts X and
+// takes pd at clk's first low phase.
 // The bench ends by its own cycle count; figures are printed as "RESULT name = value".
 `timescale 1ns / 1ps
 
@@ -51,11 +53,12 @@ module kedra_reset_tb;
 
   for (genvar i = 0; i < NI; i++) begin : g
     logic rst_n = (i == 1) ? 1'bx : (i >= 6) ? 1'b1 : 1'b0;
-    logic ph1, ph2, rrlp, pre;
+    logic ph1, ph2, rrlp, pre, fs;
     integer seed = SEED + 7919 * i;
 
-    kedra_timing u (.clk, .rst_n, .ph1, .ph2, .rrlp, .pre);
-    kedra_timing_chk #(.NAME("g"), .ID(i), .TCLK(TCLK)) c (.clk, .rst_n, .ph1, .ph2, .rrlp, .pre);
+    kedra_timing u (.clk, .rst_n, .pd(1'b0), .fsr(1'b0), .ph1, .ph2, .rrlp, .pre, .fs);
+    kedra_timing_chk #(.NAME("g"), .ID(i), .TCLK(TCLK)) c (.clk, .rst_n_pin(rst_n), .pd(1'b0), .fsr(1'b0), .ph1,
+                                                           .ph2, .rrlp, .pre, .fs);
 
     function automatic int rnd(input int lo, input int hi);  // uniform in lo .. hi
       return lo + int'({1'b0, $random(seed)} % (hi - lo + 1));
@@ -65,14 +68,19 @@ module kedra_reset_tb;
       done[i] = 0;
       if (i >= 2) begin  // power-up: every flip-flop random
         u.rst_sync = 2'($random(seed));
-        u.cyc      = 9'($random(seed));
+        u.j        = 4'($random(seed));
+        u.u        = 6'($random(seed));
         u.periods  = 3'($random(seed));
         u.ph1      = 1'($random(seed));
         u.ph2      = 1'($random(seed));
         u.pre      = 1'($random(seed));
         u.rrl_en   = 1'($random(seed));
-        $display("g[%0d] power-up: rst_sync %b cyc %0d periods %0d ph1 %b ph2 %b pre %b rrl_en %b rst_n %b", i,
-                 u.rst_sync, u.cyc, u.periods, u.ph1, u.ph2, u.pre, u.rrl_en, rst_n);
+        u.fs_cnt   = 6'($random(seed));
+        u.fs       = 1'($random(seed));
+        u.fsr_sync = 2'($random(seed));
+        $write("g[%0d] power-up: rst_sync %b j %b u %0d periods %0d ph1 %b ph2 %b pre %b rrl_en %b ", i, u.rst_sync,
+               u.j, u.u, u.periods, u.ph1, u.ph2, u.pre, u.rrl_en);
+        $display("fs_cnt %0d fs %b fsr_sync %b rst_n %b", u.fs_cnt, u.fs, u.fsr_sync, rst_n);
       end
       if (i == 1) begin  // out of X: reset values 1 ps after the fall, before the first clock edge
         #1.0;

@@ -1,37 +1,52 @@
 // =====================================================================================================================
-// kedra_timing_chk: self-checking monitor of kedra_timing's four outputs
+// kedra_timing_chk: self-checking monitor of kedra_timing's five outputs
 // =====================================================================================================================
-// Watches one kedra_timing instance and counts failed checks. Two kinds of check:
+// Watches one kedra_timing instance and counts failed checks. pd high counts as a reset (rst_n low) everywhere
+// below: the monitor's reset is rst_n low or pd high. Two kinds of check:
 //   golden  twice a cycle (a quarter period after each clock edge) every output is compared, X and Z failing, with
 //           what the specification gives for the cycle in progress: n rising edges of clk since the release of
-//           rst_n make cycle c = n - 2 of the run (the two-stage synchroniser), period c / 512, cycle m = c % 512:
+//           the reset make cycle c = n - 2 of the run (the two-stage synchroniser), period q = c / 512, cycle
+//           m = c % 512:
 //             ph1 = (2 <= m <= 253), ph2 = (258 <= m <= 509), pre = (c < 2048),
-//             rrlp = (clk high) && (c >= 2048) && (m == 128 || m == 384);
-//           before cycle 0 and while rst_n is low: pre high, ph1, ph2 and rrlp low.
+//             rrlp = (clk high) && (c >= 2048) && (m == 128 || m == 384),
+//             fs = (q >= 4) && (q <= 43 || q <= R + 41), R the last period r (2 <= r <= q - 2) at whose start
+//                  (the rising edge that begins its cycle 0; none at the run's own start) fsr was high;
+//           before cycle 0 and while in reset: pre high, ph1, ph2, rrlp and fs low.
 //   edges   at each output edge, by time: ph1/ph2 edges on clk's rising edge, never both high, 4-cycle dead time
 //           (195.3 ns) at each edge, 252-cycle widths, 512-cycle periods; rrlp rises with clk's rising edge 128 or
 //           384 cycles (6.25 us, 18.75 us) after the period's start and lasts clk's high phase, never while pre is
-//           high or rst_n low, a pair every period after PRE; pre falls on the 2050th rising edge after the release
+//           high or in reset, a pair every period after PRE; pre falls on the 2050th rising edge after the release
 //           (2048 cycles from the synchronised release, so 2049 to 2050 cycles after the asynchronous release);
-//           outputs at their reset values 1 ps after rst_n falls (asynchronous reset).
+//           fs changes only on a period's start; outputs at their reset values 1 ps after rst_n falls or pd rises
+//           (asynchronous reset).
 // The monitor arms (starts judging) at the first fall of rst_n from 1, or, from power-up with rst_n low or
 // unknown, once rst_n has been low over one rising and one falling edge of clk: a zero-delay simulator holds a
 // deposited state until a clock edge where the level-sensitive reset in silicon would clear it at once.
-// The bench must keep rst_n's edges apart from clk's edges (a release on an edge is a race in the simulator).
+// The bench must keep rst_n's, pd's and fsr's edges apart from clk's edges (an edge on a clock edge is a race in the
+// simulator).
 `timescale 1ns / 1ps
 
 module kedra_timing_chk #(
     parameter string   NAME = "dut",
     parameter int      ID   = -1,     // instance number, printed when 0 or more
-    parameter realtime TCLK = 48.828  // clk period in ns (20.48 MHz, at 1 ps precision)
+    parameter realtime TCLK = 48.828, // clk period in ns (20.48 MHz, at 1 ps precision)
+    parameter realtime EPS  = 0.002,  // ns, edge tolerance (times built from the 1 ps clock; more for a netlist
+                                      // whose flip-flops switch 0.1 ns after their clock, flow/power_tb.sv)
+    parameter realtime TRST = 0.001   // ns from the reset's assertion to the outputs' check (likewise)
 ) (
     input logic clk,
-    input logic rst_n,
+    input logic rst_n_pin,
+    input logic pd,
+    input logic fsr,
     input logic ph1,
     input logic ph2,
     input logic rrlp,
-    input logic pre
+    input logic pre,
+    input logic fs
 );
+
+  // the monitor's reset: rst_n low or pd high
+  wire rst_n = (pd === 1'b1) ? 1'b0 : rst_n_pin;
 
   // ---- specification (cycles of clk) -------------------------------------------------------------------------------
   localparam int PERIOD   = 512;
@@ -44,8 +59,9 @@ module kedra_timing_chk #(
   localparam int RRL_A    = 128;   // T/4
   localparam int RRL_B    = 384;   // 3T/4
   localparam int PRE_CYC  = 2048;  // four periods
+  localparam int PRE_PER  = 4;
+  localparam int FS_PER   = 40;    // FS periods
   localparam int SYNC     = 2;     // synchroniser: cycle 0 starts on the second rising edge after the release
-  localparam realtime EPS = 0.002; // ns, for times built from the 1 ps clock
 
   // ---- counters read by the bench ----------------------------------------------------------------------------------
   int errors    = 0;  // failed checks
@@ -54,6 +70,8 @@ module kedra_timing_chk #(
   int releases  = 0;  // releases of rst_n judged
   int pre_ends  = 0;  // PRE ends seen (each judged)
   int rrl_pairs = 0;  // periods after PRE with their RRL pair
+  int fs_ends   = 0;  // FS ends seen (each judged)
+  int fs_starts = 0;  // FS starts seen (each judged)
 
   // ---- state of the run --------------------------------------------------------------------------------------------
   bit      armed    = 0;
@@ -65,6 +83,9 @@ module kedra_timing_chk #(
   realtime t_ph1_r  = -1, t_ph1_f = -1, t_ph2_r = -1, t_ph2_f = -1, t_rrl_r = -1;
   int      ph1_runs = 0;   // ph1 pulses since the release
   int      rrl_cnt  = 0;   // rrlp pulses in the period in progress
+  int      q_now    = -1;  // period of the run in progress
+  bit      smp1 = 0, smp2 = 0;  // fsr at the start of the last and the second last period
+  int      req_eff  = -1000;    // the last period r <= q - 2 at whose start fsr was high
 
   function automatic void fail(input string msg);
     string tag;
@@ -97,6 +118,10 @@ module kedra_timing_chk #(
         if (n > SYNC) period_end((n - SYNC) / PERIOD - 1);
         t_start = $realtime;
         rrl_cnt = 0;
+        q_now   = (n - SYNC) / PERIOD;
+        if (smp2 && q_now >= 2) req_eff = q_now - 2;
+        smp2 = smp1;
+        smp1 = (q_now >= 1) && (fsr === 1'b1);
       end
     end
   end
@@ -123,15 +148,20 @@ module kedra_timing_chk #(
         ph1_runs = 0;
         rrl_cnt  = 0;
         t_start  = -1;
+        q_now    = -1;
+        smp1     = 0;
+        smp2     = 0;
+        req_eff  = -1000;
       end else fail("rst_n released before the reset took effect (bench error)");
       rst_q = rst_n;
     end else if (rst_n === 1'b0 && rst_q === 1'b1) begin
       n     = -1;
       armed = 1;
       rst_q = rst_n;
-      #0.001;  // asynchronous: at the reset values 1 ps later, without a clock edge
-      chk(ph1 === 1'b0 && ph2 === 1'b0 && rrlp === 1'b0 && pre === 1'b1,
-          $sformatf("1 ps after rst_n fell: ph1 %b ph2 %b rrlp %b pre %b, expected 0 0 0 1", ph1, ph2, rrlp, pre));
+      #(TRST);  // asynchronous: at the reset values 1 ps later, without a clock edge
+      chk(ph1 === 1'b0 && ph2 === 1'b0 && rrlp === 1'b0 && pre === 1'b1 && fs === 1'b0,
+          $sformatf("%0.3f ns after the reset (rst_n low or pd high): ph1 %b ph2 %b rrlp %b pre %b fs %b, %s", TRST,
+                    ph1, ph2, rrlp, pre, fs, "expected 0 0 0 1 0"));
     end else begin
       n     = -1;
       rst_q = rst_n;
@@ -149,26 +179,30 @@ module kedra_timing_chk #(
 
   // ---- golden comparison twice a cycle -----------------------------------------------------------------------------
   function automatic void golden(input bit high_phase);
-    logic e_ph1, e_ph2, e_rrl, e_pre;
-    int c, m;
+    logic e_ph1, e_ph2, e_rrl, e_pre, e_fs;
+    int c, m, q;
     if (rst_n !== 1'b1 || n < SYNC) begin
       e_ph1 = 0;
       e_ph2 = 0;
       e_rrl = 0;
       e_pre = 1;
+      e_fs  = 0;
       c     = -1;
       m     = -1;
     end else begin
       c     = n - SYNC;
       m     = c % PERIOD;
+      q     = c / PERIOD;
       e_ph1 = (m >= PH1_ON) && (m <= PH1_LAST);
       e_ph2 = (m >= PH2_ON) && (m <= PH2_LAST);
       e_pre = (c < PRE_CYC);
       e_rrl = high_phase && (c >= PRE_CYC) && (m == RRL_A || m == RRL_B);
+      e_fs  = (q >= PRE_PER) && ((q < PRE_PER + FS_PER) || (q <= req_eff + FS_PER + 1));
     end
     chk(ph1 === e_ph1, $sformatf("cycle %0d: ph1 %b, expected %b", c, ph1, e_ph1));
     chk(ph2 === e_ph2, $sformatf("cycle %0d: ph2 %b, expected %b", c, ph2, e_ph2));
     chk(pre === e_pre, $sformatf("cycle %0d: pre %b, expected %b", c, pre, e_pre));
+    chk(fs === e_fs, $sformatf("cycle %0d: fs %b, expected %b", c, fs, e_fs));
     chk(rrlp === e_rrl, $sformatf("cycle %0d (%s phase): rrlp %b, expected %b", c, high_phase ? "high" : "low",
                                   rrlp, e_rrl));
   endfunction
@@ -184,12 +218,12 @@ module kedra_timing_chk #(
   end
 
   // ---- X/Z screen at every output change once armed ----------------------------------------------------------------
-  always @(ph1 or ph2 or rrlp or pre)
+  always @(ph1 or ph2 or rrlp or pre or fs)
     if (armed) begin
       #0;
       // XOR-reduction is X on any X or Z bit (Icarus 13 misreads $isunknown of a concatenation)
-      chk((^{ph1, ph2, rrlp, pre}) !== 1'bx,
-          $sformatf("unknown output: ph1 %b ph2 %b rrlp %b pre %b", ph1, ph2, rrlp, pre));
+      chk((^{ph1, ph2, rrlp, pre, fs}) !== 1'bx,
+          $sformatf("unknown output: ph1 %b ph2 %b rrlp %b pre %b fs %b", ph1, ph2, rrlp, pre, fs));
     end
 
   // ---- ph1 and ph2 edges -------------------------------------------------------------------------------------------
@@ -291,6 +325,27 @@ module kedra_timing_chk #(
                     PRE_CYC + SYNC - 1, PRE_CYC + SYNC));
       chk(t_start >= 0 && near($realtime, t_start), "pre falls off a period's start");
       pre_ends++;
+    end
+
+  // ---- fs edges: only on a period's start, after PRE ---------------------------------------------------------------
+  always @(posedge fs)
+    if (armed) begin
+      #0;
+      chk(rst_n === 1'b1, "fs rises while in reset");
+      chk(pre === 1'b0, "fs rises while pre is high");
+      chk(near(t_pos, $realtime) && t_start >= 0 && near($realtime, t_start), "fs rises off a period's start");
+      fs_starts++;
+    end
+
+  always @(negedge fs)
+    if (armed) begin
+      #0;
+      if (rst_n === 1'b1) begin
+        chk(near(t_pos, $realtime) && t_start >= 0 && near($realtime, t_start), "fs falls off a period's start");
+        chk(q_now >= PRE_PER + FS_PER, $sformatf("fs falls at the start of period %0d, before %0d", q_now,
+                                                  PRE_PER + FS_PER));
+        fs_ends++;
+      end
     end
 
 endmodule

@@ -1,11 +1,15 @@
 // =====================================================================================================================
 // kedra_timing_tb: timing logic over many releases, and model gain
 // =====================================================================================================================
-// Two kedra_timing instances on one 20.48 MHz clock (48.828 ns at the simulator's 1 ps; quarter-period sampling):
+// Three kedra_timing instances on one 20.48 MHz clock (48.828 ns at the simulator's 1 ps; quarter-period sampling):
 //   u_a  rst_n released and asserted NREL times at arbitrary times (fixed seed), kept 1 ns or more apart from clk's
 //        edges: sub-cycle glitches, runs cut inside PRE, runs cut within a few cycles of PRE's end, runs of several
 //        whole periods (one cut inside an rrlp pulse); the last run lasts until the bench ends. Judged by
 //        kedra_timing_chk.
+//   u_p  released once, then PD and fast-settle requests at fixed times (below, sched_p), judged by
+//        kedra_timing_chk (pd counts as a reset there: PRE high, the others low, a release restarting PRE then FS);
+//        the bench also checks that with pd high the clock is gated (no edge on u_p.gclk after pd's first clock
+//        cycle) and the count held (j and u at zero). pd and fsr are low on u_a and u_m.
 //   u_m  released once, drives kedra_model (model/kedra.sv) with a 2 kHz, 1 mV peak differential tone on 0.6 V;
 //        also judged by kedra_timing_chk. After SETTLE_TONES tone periods from time 0, the output's 2 kHz amplitude
 //        is a single-bin DFT of voutp - voutn, sampled once a clock cycle over MEAS_TONES whole tone periods
@@ -45,17 +49,28 @@ module kedra_timing_tb;
   end
 
   // ---- devices under test and their monitors -----------------------------------------------------------------------
-  logic rst_a = 1'b0, rst_m = 1'b0;
-  logic a_ph1, a_ph2, a_rrlp, a_pre;
-  logic m_ph1, m_ph2, m_rrlp, m_pre;
+  logic rst_a = 1'b0, rst_m = 1'b0, rst_p = 1'b0;
+  logic pd_p = 1'b0, fsr_p = 1'b0;
+  logic a_ph1, a_ph2, a_rrlp, a_pre, a_fs;
+  logic m_ph1, m_ph2, m_rrlp, m_pre, m_fs;
+  logic p_ph1, p_ph2, p_rrlp, p_pre, p_fs;
 
-  kedra_timing u_a (.clk, .rst_n(rst_a), .ph1(a_ph1), .ph2(a_ph2), .rrlp(a_rrlp), .pre(a_pre));
-  kedra_timing u_m (.clk, .rst_n(rst_m), .ph1(m_ph1), .ph2(m_ph2), .rrlp(m_rrlp), .pre(m_pre));
+  kedra_timing u_a (.clk, .rst_n(rst_a), .pd(1'b0), .fsr(1'b0), .ph1(a_ph1), .ph2(a_ph2), .rrlp(a_rrlp),
+                    .pre(a_pre), .fs(a_fs));
+  kedra_timing u_m (.clk, .rst_n(rst_m), .pd(1'b0), .fsr(1'b0), .ph1(m_ph1), .ph2(m_ph2), .rrlp(m_rrlp),
+                    .pre(m_pre), .fs(m_fs));
+  kedra_timing u_p (.clk, .rst_n(rst_p), .pd(pd_p), .fsr(fsr_p), .ph1(p_ph1), .ph2(p_ph2), .rrlp(p_rrlp),
+                    .pre(p_pre), .fs(p_fs));
 
   kedra_timing_chk #(.NAME("u_a"), .TCLK(TCLK)) c_a (
-      .clk, .rst_n(rst_a), .ph1(a_ph1), .ph2(a_ph2), .rrlp(a_rrlp), .pre(a_pre));
+      .clk, .rst_n_pin(rst_a), .pd(1'b0), .fsr(1'b0), .ph1(a_ph1), .ph2(a_ph2), .rrlp(a_rrlp), .pre(a_pre),
+      .fs(a_fs));
   kedra_timing_chk #(.NAME("u_m"), .TCLK(TCLK)) c_m (
-      .clk, .rst_n(rst_m), .ph1(m_ph1), .ph2(m_ph2), .rrlp(m_rrlp), .pre(m_pre));
+      .clk, .rst_n_pin(rst_m), .pd(1'b0), .fsr(1'b0), .ph1(m_ph1), .ph2(m_ph2), .rrlp(m_rrlp), .pre(m_pre),
+      .fs(m_fs));
+  kedra_timing_chk #(.NAME("u_p"), .TCLK(TCLK)) c_p (
+      .clk, .rst_n_pin(rst_p), .pd(pd_p), .fsr(fsr_p), .ph1(p_ph1), .ph2(p_ph2), .rrlp(p_rrlp), .pre(p_pre),
+      .fs(p_fs));
 
   // ---- random schedule helpers -------------------------------------------------------------------------------------
   integer seed = SEED;
@@ -109,6 +124,51 @@ module kedra_timing_tb;
     end
     a_done = 1;
   end
+
+  // ---- u_p: PD and fast-settle requests ---------------------------------------------------------------------------
+  // Times in periods of the run from the first release (512 cycles each); each edge is moved off clk's edges. The
+  // chopping runs 240 periods in all (END_CYC).
+  //   fsr pulses of 1.3 periods at 50 (FS for 40 periods, from period 52) and at 70 (FS extended), held high 120
+  //   to 125; pd: a pulse shorter than a cycle at 135 (a full restart: PRE then FS), a 0.4-period pulse at 158
+  //   (inside FS), a 3-period pulse at 182.2 (the clock gated), an fsr pulse of 1.5 periods inside the PRE after
+  //   that release (FS starts at PRE's end all the same).
+  bit p_done = 0;
+  int pd_clk_edges = 0;  // rising edges of u_p.gclk while pd has been high over a whole clock cycle
+  int pd_held_bad  = 0;  // samples with pd high and u_p's count not held at zero
+  int pd_pulses    = 0;
+  bit pd_gated     = 0;  // pd has been high over a rising edge of clk
+
+  task automatic wait_periods(input real p);
+    #(p * 512.0 * TCLK);
+    off_edge();
+  endtask
+
+  initial begin : sched_p
+    realtime t0;
+    #(11 * TCLK + 13.0);
+    off_edge();
+    rst_p = 1'b1;
+    t0 = $realtime;
+    #(50.5 * 512 * TCLK);   off_edge(); fsr_p = 1'b1;
+    wait_periods(1.3);                  fsr_p = 1'b0;
+    #(t0 + 70.2 * 512 * TCLK - $realtime); off_edge(); fsr_p = 1'b1;
+    wait_periods(1.3);                  fsr_p = 1'b0;
+    #(t0 + 120.1 * 512 * TCLK - $realtime); off_edge(); fsr_p = 1'b1;
+    wait_periods(5.0);                  fsr_p = 1'b0;
+    #(t0 + 135.3 * 512 * TCLK - $realtime); off_edge(); pd_p = 1'b1; pd_pulses++;
+    #(17.0);                            off_edge(); pd_p = 1'b0;
+    #(t0 + 158.6 * 512 * TCLK - $realtime); off_edge(); pd_p = 1'b1; pd_pulses++;
+    wait_periods(0.4);                  pd_p = 1'b0;
+    #(t0 + 182.2 * 512 * TCLK - $realtime); off_edge(); pd_p = 1'b1; pd_pulses++;
+    wait_periods(3.0);                  pd_p = 1'b0;
+    wait_periods(1.6);                  fsr_p = 1'b1;
+    wait_periods(1.5);                  fsr_p = 1'b0;
+    p_done = 1;
+  end
+
+  always @(posedge clk) pd_gated <= (pd_p === 1'b1);  // pd high at this edge: gated from the next one
+  always @(posedge u_p.gclk) if (pd_gated && pd_p === 1'b1) pd_clk_edges++;
+  always @(negedge clk) if (pd_gated && pd_p === 1'b1 && (u_p.j !== 4'd0 || u_p.u !== 6'd0)) pd_held_bad++;
 
   // ---- u_m and the model: one release, a 2 kHz tone, the gain at 2 kHz ---------------------------------------------
   real vinp = VCM, vinn = VCM;
@@ -215,6 +275,7 @@ module kedra_timing_tb;
     sched_failures = 0;
     wait (m_done);
     wait (a_done);
+    wait (p_done);
     repeat (4) @(posedge clk);
 `ifndef KEDRA_NO_MODEL
     model_result();
@@ -223,13 +284,25 @@ module kedra_timing_tb;
       $display("FAIL schedule: a kind of run was never drawn (%0d %0d %0d)", kinds[0], kinds[1], kinds[2]);
       sched_failures++;
     end
-    failures = c_a.errors + c_m.errors + model_failures + sched_failures;
+    if (pd_clk_edges != 0) $display("FAIL u_p: %0d clock edges reached the logic with pd high", pd_clk_edges);
+    if (pd_held_bad != 0) $display("FAIL u_p: the count moved or was not zero with pd high (%0d samples)", pd_held_bad);
+    if (pd_pulses != 3 || c_p.fs_starts < 5 || c_p.fs_ends < 3) begin
+      $display("FAIL u_p: %0d pd pulses, %0d FS starts, %0d FS ends (want 3, 5 or more, 3 or more)", pd_pulses,
+               c_p.fs_starts, c_p.fs_ends);
+      sched_failures++;
+    end
+    failures = c_a.errors + c_m.errors + c_p.errors + model_failures + sched_failures + (pd_clk_edges != 0) +
+               (pd_held_bad != 0);
     $display("RESULT logic_failures = %0d", failures);
-    $display("RESULT logic_checks = %0d", c_a.checks + c_m.checks);
-    $display("RESULT logic_periods = %0d", c_a.periods + c_m.periods);
-    $display("RESULT logic_releases = %0d", c_a.releases + c_m.releases);
-    $display("RESULT logic_pre_ends = %0d", c_a.pre_ends + c_m.pre_ends);
-    $display("RESULT logic_rrl_pairs = %0d", c_a.rrl_pairs + c_m.rrl_pairs);
+    $display("RESULT logic_checks = %0d", c_a.checks + c_m.checks + c_p.checks);
+    $display("RESULT logic_periods = %0d", c_a.periods + c_m.periods + c_p.periods);
+    $display("RESULT logic_releases = %0d", c_a.releases + c_m.releases + c_p.releases);
+    $display("RESULT logic_pre_ends = %0d", c_a.pre_ends + c_m.pre_ends + c_p.pre_ends);
+    $display("RESULT logic_rrl_pairs = %0d", c_a.rrl_pairs + c_m.rrl_pairs + c_p.rrl_pairs);
+    $display("RESULT logic_fs_starts = %0d", c_a.fs_starts + c_m.fs_starts + c_p.fs_starts);
+    $display("RESULT logic_fs_ends = %0d", c_a.fs_ends + c_m.fs_ends + c_p.fs_ends);
+    $display("RESULT logic_pd_pulses = %0d", pd_pulses);
+    $display("RESULT logic_pd_clock_edges = %0d", pd_clk_edges);
     $display("RESULT logic_runs_cut_in_pre = %0d", kinds[0]);
     $display("RESULT logic_runs_cut_near_pre_end = %0d", kinds[1]);
     $display("RESULT model_failures = %0d", model_failures);

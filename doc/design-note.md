@@ -415,8 +415,9 @@ core is 349.0 x 344.0 um (0.120 mm^2); DRC clean and LVS matched (signoff run of
 
 ## Timing logic
 
-`rtl/kedra_timing.sv` makes PH1, PH2, RRLP and PRE from the 20.48 MHz clock (512 cycles a period) and an active-low
-reset `rst_n` (second review, case 2). rst_n is asserted asynchronously and released through a two-stage
+`rtl/kedra_timing.sv` makes PH1, PH2, RRLP and PRE (and, since step 5, FS, with inputs PD and fsr: "The timing logic
+at low power" below) from the 20.48 MHz clock (512 cycles a period) and an active-low reset `rst_n` (second review,
+case 2). rst_n is asserted asynchronously and released through a two-stage
 synchroniser, so flip-flops that power up in any state restart from one state. While `rst_n` is low, PRE is high and
 RRLP, PH1 and PH2 low. A period starts on the second clock edge after the release; PH1 is high in cycles 2 to 253,
 PH2 in 258 to 509 (four cycles, 195 ns, between them, where the timed sources had 200 ns); PRE stays high for four
@@ -463,11 +464,87 @@ the datasheet; step 4's were made from the model fit of the clean-clone CI run a
 doc/model_long_tt_1v20_27c.md is that clone's, relative to this one): THD 108.0 dB at full scale, the RRL 88 periods.
 The model keeps C_D and the boost out (step 6 adds them); its gain still meets model_gain (0.03 to 0.05 dB, CI run).
 
-The timing logic's own power, estimated by the flow at 20.48 MHz (report_power at the typical corner, 0.1 toggles a
-cycle on each register): about 33 uW, three times the amplifier's 10.7 uW; with the registers' data held still
-the same report gives 29.7 uW, so most of it goes with the clock (the flow helper's runs). The specification's power row counts the amplifier; the datasheet states the logic's
-apart. A divider that clocks the period counter from a slower clock and keeps 20.48 MHz only for the RRL gate
-would cut it; not built.
+The timing logic's own power was estimated by the flow at 20.48 MHz at about 33 uW (step 4: report_power at the
+typical corner, 0.1 toggles a cycle on each register), three times the amplifier's 10.7 uW; step 5 cut it to
+5.76 uW and takes its activities from a gate-level run ("The timing logic at low power" below).
+
+## The timing logic at low power
+
+Step 5 (issue 11, part C; DR25). The outputs keep their cycles exactly (PH1 in cycles 2 to 253, PH2 258 to 509, RRLP
+the clock's high phase of cycles 128 and 384 once PRE is low, PRE four periods from the release), and the logic
+gains three ports: `pd` (power-down), `fsr` (fast-settle request) and `fs` (fast settle).
+
+**PD.** pd high resets the logic asynchronously, as rst_n low does (pre high; ph1, ph2, rrlp and fs low; the count
+held at zero), and stops the clock at the library's latch-based clock gate (sg13g2_lgcp_1, its latch open while clk
+is low), so no flip-flop gets an edge. pd's release goes through the same two-stage synchroniser as rst_n's: the first
+period starts on the second clock edge after it, PRE for four periods, then FS. A clock pulse cut at pd's edge reaches
+only flip-flops held in reset by pd itself. The logic bench checks it on a third instance (u_p): a pd pulse shorter
+than a cycle, one of 0.4 periods inside FS and one of 3 periods; every output is judged twice a cycle as for a reset,
+no edge of the gated clock reaches the logic while pd is high (logic_pd_clock_edges = 0) and the count stays at zero.
+
+**FS and fsr.** fs is high for FS_PERIODS = 40 whole periods from PRE's end (cycles 2048 to 22527 of a run: 101.6 us
+to 1101.6 us in the gain bench, as timed_clocks.inc has it) and for 40 periods after a request; it changes only at a
+period's start and is low while PRE is high. fsr is a level and asynchronous: a two-stage synchroniser clocked once a
+period (at each period's start) samples it, so fsr seen high at the start of period r reloads the count at the start
+of period r + 2 and fs is high in periods r + 2 to r + 41; held high, fsr keeps fs high. A request must last longer
+than one period (25 us) to be seen for sure. Requests inside PRE change nothing (FS starts at PRE's end anyway). The
+checker (rtl/tb/kedra_timing_chk.sv) holds this as its golden fs, and the u_p instance takes requests of 1.3 periods,
+one that extends a running FS, one held for 5 periods and one inside a PRE.
+
+**The count at low power.** A flip-flop of the kit clocked at 20.48 MHz costs about 1.1 uW at the typical corner
+whether or not its data moves (OpenSTA from the Liberty, a test netlist), and one that toggles every cycle about 2 uW
+(the same with a dumped activity): step 4's nine-bit counter and nine other flip-flops, all on the 20.48 MHz tree,
+made the 33 uW. Step 5 clocks no flip-flop in a cycle in which it does not change:
+- the cycle count is a 4-bit Johnson counter (8 states, one bit changes a cycle) and a 6-bit count of its turns;
+- each flip-flop has its own clock gate, an sg13g2_or2 (gck = clock | !enable) whose enable comes from flip-flops of
+  the same clock's rising edge, so it changes only while that clock is high and the gate cannot glitch; ph1 and ph2
+  are clocked only at the four cycles that end with one of their edges, pre, the FS count and fsr's synchroniser once
+  a period, the RRL enable at clk's falling edge in cycles 127, 128, 383 and 384 (an sg13g2_nor2b on the inverted
+  clock), and RRLP is the clock gated by it (one sg13g2_and2, the same gate and SDC checks as before);
+- the gates of ph1, ph2, the RRL enable and the synchroniser hang on a second gated clock that runs only in the eight
+  groups of 8 cycles that hold their edges, so the 20.48 MHz clock behind pd's gate drives 6 gate inputs;
+- the clock gates are library cells instantiated under SYNTHESIS (behavioural otherwise), so synthesis keeps each one
+  a single gate; CTS builds a tree only for the once-a-period clock (13 flip-flops) and leaves the other clock nets
+  (1 or 2 sinks, or 6 gate inputs) as routed: a buf_4 on a net that toggles at 20.48 MHz costs about 1 uW.
+While in reset every gate is open, so the first clock edge clears any deposited state as step 4's counter did (the
+reset bench deposits random states; the asynchronous reset clears them at once in silicon). STA times every path at
+clk's full rate (each internal clock is clk through gates, no divider, so no generated clock is needed) and infers
+the clock-gating checks of the or2 gates (setup to clk's fall, hold from its rise; all met).
+
+**Power, honestly counted.** The flow bench no longer sets activities: flow/report.py runs the routed netlist
+(6_final.v) in Icarus with the kit's cell functions (flow/sim_cells.py strips the specify blocks Icarus rejects and
+gives the storage cells 0.1 ns, so gated clocks make no race), judged by the same checker (gate_sim_failures, row
+logic_gate_sim), dumps every net and reads the dump into report_power at the typical Liberty (1.2 V, 25 C): the
+gated clocks carry the edges they have, the clock port its 20.48 MHz. Figures (`bash flow/run.sh` on the logic
+branch, build/flow; 140 s wall, the flow itself 85 s, KLayout's DRC and the gate-level runs the rest):
+
+| Figure | Value |
+|---|---|
+| power_uw, in operation (8 periods after PRE and FS) | 5.762 |
+| standby_uw, pd high, clk running at the input | 0.356 |
+| leakage_uw, pd high (the standby with clk stopped) | 0.027 |
+| cells, cell area | 142, 2437 um^2 |
+| setup slack slow / fast, hold slack slow / fast | 9.209 / 9.537, 0.303 / 0.098 ns |
+| RRL gate setup (slow), hold (fast) | 23.80, 0.100 ns |
+| DRC, final DRC, antenna, KLayout DRC | 0, 0, 0, 0 |
+
+Where the 5.76 uW goes (report_power -instances on the run window): the four Johnson flip-flops 2.17 uW (one
+flip-flop event a cycle: clock edge and output, about 88 fJ), pd's clock gate 1.34 uW (0.63 its own, 0.71 the
+20.48 MHz net it drives: six gate inputs and the wire), the turn count's flip-flops about 0.5, the or2 gates on
+the 20.48 MHz net 0.38, and about 1.3 in the decoding and enable logic. The row logic_power_uw (at most 2) is not met:
+any count of every cycle changes at least one flip-flop a cycle (about 1.8 uW with this library at 20.48 MHz), and the
+clock gate that PD needs adds about 0.6 before its net; 2 uW would need a slower clock into the logic or a count
+built from something cheaper than the kit's flip-flops. Attempts (each `bash flow/run.sh`, power from the gate-level
+run): the first cut with sg13g2_nand2b gates (gck = A_N | !B in one cell) and the flow's default CTS, 9.15 uW (each
+nand2b's inverter on A_N toggles with the clock, 0.25 uW a gate, and CTS put three buffers on the 20.48 MHz net, 2.1
+uW); or2 gates and CTS only on the once-a-period clock, 6.03 uW; the windowed clock for the rare gates, 5.76 uW
+(doc/failures/logic-power-floor.md; signoff/pending, kedra:spec:logic_power_uw).
+
+The gain bench runs this logic in d_cosim (FS from the logic into fsi, PD and fsr held low, the FS driver counted in
+the clock power): `signoff sim signoff/kedra.toml gain --corner tt_1v20_27c --out build/gain_logic_final_tt` (the
+core extracted, 212 s): gain_db 39.892, power_uw 10.721 (as step 4's), FS from 101.59 us to 1101.6 us (fs_start_us,
+fs_end_us, read at FS's driver). The logic bench takes 44 s (16 s at step 4: the third instance and the gated
+clocks' events), the flow bench 140 s (142 s in step 4's CI run).
 
 ## Simulation time
 
