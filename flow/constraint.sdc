@@ -24,12 +24,23 @@ create_generated_clock -name rrlp -source [get_ports clk] -combinational [get_po
 # ---- the RRL clock gate: rrlp = clk & rrl_en -------------------------------------------------------------------------
 # OpenSTA infers a clock-gating check only where the gated clock reaches a register, and rrlp reaches only its port,
 # so the gate's two checks are written out: rrl_en steady from clk's rise at the gate to clk's fall there. The gate
-# is the one AND cell in rrlp's fan-in (behind the port's buffer); its clock pin is the input that carries clk.
-set rrl_gate {}
-foreach cell [get_fanin -to [get_ports rrlp] -only_cells -flat] {
-    if {[string match sg13g2_and2_* [get_property $cell ref_name]]} { lappend rrl_gate $cell }
+# is the AND cell that drives rrlp, behind the port's buffers (followed back from the port: rrlp's wider fan-in, which
+# runs through the enable's flip-flop into its decoding, holds other AND cells); its clock pin is the input that
+# carries clk.
+set rrl_drv [get_pins -quiet -of_objects [get_nets rrlp] -filter "direction == output"]  ;# the port's net
+for {set hop 0} {$hop < 8 && [llength $rrl_drv] == 1} {incr hop} {
+    set rrl_cell [get_cells -of_objects $rrl_drv]
+    if {![string match sg13g2_buf_* [get_property $rrl_cell ref_name]] &&
+        ![string match sg13g2_dlygate* [get_property $rrl_cell ref_name]]} { break }
+    set rrl_in  [get_pins -of_objects $rrl_cell -filter "direction == input"]
+    set rrl_drv [get_pins -quiet -of_objects [get_nets -of_objects $rrl_in] -filter "direction == output"]
 }
-if {[llength $rrl_gate] != 1} { error "constraint.sdc: [llength $rrl_gate] AND cells before rrlp, 1 expected" }
+set rrl_gate {}
+if {[llength $rrl_drv] == 1} {
+    set rrl_cell [get_cells -of_objects $rrl_drv]
+    if {[string match sg13g2_and2_* [get_property $rrl_cell ref_name]]} { set rrl_gate $rrl_cell }
+}
+if {[llength $rrl_gate] != 1} { error "constraint.sdc: no AND cell drives rrlp (behind its buffers)" }
 set rrl_gate_clk {}
 set rrl_gate_en  {}
 foreach pin [get_pins -of_objects [lindex $rrl_gate 0] -filter "direction == input"] {

@@ -537,8 +537,9 @@ clock gate that PD needs adds about 0.6 before its net; 2 uW would need a slower
 built from something cheaper than the kit's flip-flops. Attempts (each `bash flow/run.sh`, power from the gate-level
 run): the first cut with sg13g2_nand2b gates (gck = A_N | !B in one cell) and the flow's default CTS, 9.15 uW (each
 nand2b's inverter on A_N toggles with the clock, 0.25 uW a gate, and CTS put three buffers on the 20.48 MHz net, 2.1
-uW); or2 gates and CTS only on the once-a-period clock, 6.03 uW; the windowed clock for the rare gates, 5.76 uW
-(doc/failures/logic-power-floor.md; signoff/pending, kedra:spec:logic_power_uw).
+uW); or2 gates and CTS only on the once-a-period clock, 6.03 uW; the windowed clock for the rare gates, 5.76 uW (kept);
+the window decodes held still outside their windows, 6.05 uW, not kept (doc/failures/logic-power-floor.md;
+signoff/pending, kedra:spec:logic_power_uw).
 
 The gain bench runs this logic in d_cosim (FS from the logic into fsi, PD and fsr held low, the FS driver counted in
 the clock power): `signoff sim signoff/kedra.toml gain --corner tt_1v20_27c --out build/gain_logic_final_tt` (the

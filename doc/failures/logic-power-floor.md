@@ -17,6 +17,9 @@
      (CTS_ARGS -clk_nets ck_p, no insertion delay, no dummy loads): 6.03 uW.
   3. The gates of the rare events (ph1, ph2, the RRL enable, the synchroniser) on a second gated clock that runs only
      in the eight groups of 8 cycles holding their edges, so the 20.48 MHz net drives 6 gate inputs, not 9: 5.76 uW.
+  4. The window decodes (ph1, ph2, the RRL enable) fed from the Johnson state held at zero outside the windows by
+     kept AND gates, so that their logic rests there: 6.05 uW, 191 cells against 142 (the decoding was no longer
+     shared with the Johnson counter's enables); not kept.
 - **Fix.** None within the row: 2 uW needs a slower clock into the logic (the edges keep their cycles only with the
   20.48 MHz clock), or a count cheaper than the kit's flip-flops. The row is pending (signoff/pending) with 5.76 uW;
   the levers left are small: the decoding and enable logic (about 1.3 uW), the clock gate's net (0.71 uW: placement
