@@ -42,6 +42,11 @@ KEDRA_PORTS = {
     "PH2":   ("input", "chopping clock, phase 2, non-overlapping with PH1"),
     "RRLP":  ("input", "RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing)"),
     "PRE":   ("input", "precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it"),
+    "FS":    ("input", "fast settle (from kedra_timing): high for 40 periods after PRE and on request, it raises the "
+                       "electrode-offset servo's high-pass corner so that an electrode's offset settles at start-up"),
+    "PD":    ("input", "power-down, active high: every current off, the bias tree's too; GN and GP parked through "
+                       "PRE, which the logic holds high in PD, and the outputs parked. A static level (0 in every "
+                       "bench but pd); IBIAS's source is to be turned off with it"),
     "BST":   ("input", "boost: high (the product's mode, every bench but zin_low) returns the charge that C_S draws "
                        "from the output through C_B: the input impedance at 2 kHz rises from about 0.8 to about 8 Mohm "
                        "(section 6; the 10 Mohm asked is not met); low leaves the chopped C_S alone. A static level "
@@ -53,7 +58,12 @@ TIMING_PORTS = {
     "ph1":   "high in cycles 2 to 253 of each period",
     "ph2":   "high in cycles 258 to 509",
     "rrlp":  "clk's high phase in cycles 128 and 384, every period once pre is low",
-    "pre":   "high in reset and for 2048 cycles (four periods) from the release",
+    "pre":   "high in reset and for 2048 cycles (four periods) from the release, and while pd is high",
+    "pd":    "power-down, active high, asynchronous: resets the logic as rst_n does and stops its clock at a clock "
+             "gate; pre stays high, ph1, ph2, rrlp and fs low; on release pre for four periods, then fs",
+    "fsr":   "fast-settle request, a level, sampled once a period through a two-stage synchroniser: fs follows "
+             "for 40 periods (a request must last over 25 us to be seen for sure)",
+    "fs":    "fast settle for the servo: high for 40 periods after pre falls and after a request",
 }
 CONDITIONS = [
     ("Supply VDD", "1.08", "1.20", "1.32", "V"),
