@@ -7,7 +7,13 @@
 * the clean supply (as the timing logic's own supply), both inputs at the nominal vdd/2 through 1 kohm (from the source, not from the supply). 100 periods;
 * figures over periods 61 to 100 of OUTP-OUTN (benches/measure/chop.py): the tone is removed coherently first, then
 * offset_uv = |mean|/100 and ripple_uv = (max-min)/2/100; psrr_db = 20 log10(100*0.02/out at 2 kHz), with the DFT
-* floor at an empty bin. Run with mismatch samples by signoff (the offset, ripple and psrr rows).
+* floor at an empty bin. Run with mismatch samples by signoff (the offset, ripple, psrr and power_mc rows).
+*   power_uw = the supply power of this run over the same window (periods 61 to 100, 1.5 to 2.5 ms), counted as the
+*              gain bench counts it (DR24): the power that VDD and VTONE deliver (the amplifier on vdda, IBIAS's
+*              200 nA and the clock inverters on vdd: -v(vdd)*i(VDD) - v(vdda,vdd)*i(VTONE), VTONE's share being
+*              the tone's product with the supply current) plus the mean power that the PH1, PH2, RRLP, PRE and FS
+*              sources deliver to the inverters (FS is constant in the window; the gain bench, whose FS source is
+*              constant, leaves it out)
 .include benches/common/supply_clocks.inc
 .include ip/kedra.spice
 VINP srcp 0 {vdd/2}
@@ -24,8 +30,14 @@ CLN outn 0 2p
 .options method=trap reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) v(vdda) i(vdd) i(vtone) v(ph1d) v(ph2d) v(rrlpd) v(pred) v(fsd) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre) i(vmfs)
 tran 100n 2.5m 0 0.5u uic
+let psup = -v(vdd)*i(vdd) - (v(vdda)-v(vdd))*i(vtone)
+let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre) + v(fsd)*i(vmfs)
+meas tran psup_avg avg psup from=1.5m to=2.5m
+meas tran pclk_avg avg pclk from=1.5m to=2.5m
+let power_uw = (psup_avg + pclk_avg)*1e6
+echo "power_uw = $&power_uw"
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

@@ -289,13 +289,13 @@ def amp2_deck(run):
 VDD vdd 0 {{vdd}}
 IIB vdd ibias 200n
 VPRE pre 0 0
-XB vdd 0 ibias pre nb pb pbt vbp vgn vcm bias
+XB vdd 0 ibias pre nb pb pbt vbp vgn vcm 0 bias
 VID vd 0 DC 0
 EIP ipq vcm vd 0 0.5
 EIN inq vcm vd 0 -0.5
 VMP ipq inp DC 0 AC 0
 VMN inq inn DC 0 AC 0
-XA vdd 0 inp inn outp outn cmc nb pb amp2
+XA vdd 0 inp inn outp outn cmc nb pb 0 amp2
 BK cmc 0 V = v(nb) + 0.2*tanh(50*((v(outp)+v(outn))/2 - v(vcm)))
 CLP outp 0 2p
 CLN outn 0 2p

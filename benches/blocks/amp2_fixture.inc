@@ -33,6 +33,6 @@ BCM cmc0 0 V = v(nb) + (v(outp)+v(outn))/2 - v(vcm)
 RCM cmc0 cmcl 1
 CCM cmcl 0 1e9
 VCMC cmc cmcl dc 0 ac 0
-X1 vdda 0 inp inn outp outn cmc nb pb amp2
+X1 vdda 0 inp inn outp outn cmc nb pb 0 amp2  $ PD low
 CLP1 outp 0 2.3p
 CLN1 outn 0 2.3p
