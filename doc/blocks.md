@@ -46,6 +46,7 @@ The ports of kedra_open:
 | NB | output | NMOS mirror gate from bias (the nominal level of CMC1 and CMC2) |
 | VBP | output | stage-1 PMOS gate bias from bias |
 | VGN | output | stage-1 NMOS gate bias from bias |
+| PD | input | power-down (step 5), to bias and amp2: every current off, GN parked at VSS, GP and the outputs at VDD (GN and GP through the core's PRE switches, which the logic holds closed during PD) |
 
 ## kedra_core
 
@@ -182,6 +183,7 @@ ff_1v32_70c with 2.3 pF a side and ideal 100 nA NB/PB, and "step 2" names the pr
 | CMC | input | common-mode control at the NB level: CMC up -> output common mode down (as in step 2); see below |
 | NB | input | NMOS unit gate (unit w=0.5u l=8u, 100 nA): tail M0, CM control MC, load-bias feeder MF, sink M7 |
 | PB | input | PMOS unit gate (unit w=1.5u l=8u, 100 nA). Step 3 no longer connects it to any device (the loads take their gate from the local, degenerated diode MD, fed from NB); kept in the port list for the callers. No DC current |
+| PD | input | power-down (step 5): high opens M10/M11's source (XPGS), pulls XA/XB to VDD (M6 off) and parks OUTP/OUTN at VDD (beside XA, so that C_c holds no charge through PD); with NB low and PB high (bias) amp2 then draws leakage only |
 
 **Common-mode control.** CMC rests within 4.3 mV of NB at the three corners (-4.2 / -2.6 / -4.2 mV, amp2_ac.sp), with
 a sigma of 4.9 mV over mismatch (amp2_offset.sp, cmc_sigma_mv 4.9 / 4.8 / 4.9). With a unity-gain CMFB the CM loop
@@ -284,19 +286,21 @@ Its sizes come from the gm/ID tables of scripts/tables.py (build/tables/summary.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | supply; 0.675 uA at tt (below) |
+| VDD | supply | supply; 0.54 uA at tt (below) |
 | VSS | supply | ground |
 | IBIAS | input | 200 nA into the pin (constant over corners), sunk by the NB diode |
 | PRE | input | precharge (high for the first four periods): switches in the start-up boost of VGN and VBP |
 | NB | output | NMOS mirror gate: the unit sg13_lv_nmos w=0.5u l=8u at NB carries 100 nA |
 | PB | output | PMOS mirror gate: the unit sg13_lv_pmos w=1.5u l=8u at PB carries 100 nA |
-| PBT | output | stage-1 PMOS tail gate: the unit sg13_lv_pmos w=1.33u l=2u at PBT carries 100 nA (the tail is 72 units) |
-| VBP | output | stage-1 PMOS gate bias: a 1/36 replica of one stage-1 PMOS (3.6 uA a side) at 100 nA, its source lowered by 100 nA x 2.86 Mohm = 0.29 V at tt (rhigh from an op; first derived as 2.4 Mohm and 0.24 V), the PMOS tail's planned V_SD |
-| VGN | output | stage-1 NMOS gate bias: a 1/12 replica of one stage-1 NMOS (3.6 uA a side) at 300 nA, lifted by 300 nA x 667 kohm = 0.2 V, the tail's planned VDS (also the RRL OTA's output common mode) |
-| VCM | output | vdd/2, the common-mode reference of both CMFB loops |
+| PBT | output | stage-1 PMOS tail gate: the tail's unit sg13_lv_pmos w=1.33u l=2u; the tail (72 units) carries 72/(2 + 1/12) of the branch's 200 nA, 6.7 uA at tt (step 5: a diode of 8 + 12 tail units fed by two NMOS units, against one unit fed by one, so that the tail's spread over mismatch halves: DR24) |
+| VBP | output | stage-1 PMOS gate bias: a 1/72 replica of one stage-1 PMOS (3.6 uA a side) at 50 nA, its source lowered by about 50 nA x 6.0 Mohm = 0.31 V at tt, the PMOS tail's planned V_SD |
+| VGN | output | stage-1 NMOS gate bias: a 1/36 replica of one stage-1 NMOS (three w=2.5u l=4u in series) at 100 nA, lifted by 100 nA x 2.25 Mohm = 0.225 V, the tail's planned VDS (also the RRL OTA's output common mode) |
+| VCM | output | vdd/2, the common-mode reference of both CMFB loops (two 16 Mohm rhigh behind PD's switch) |
+| PD | input | power-down (step 5): high turns every branch off and parks NB and VGN at VSS, PB, PBT and VBP at VDD; the VCM divider opens |
 
-**Supply current** at tt: PB branch 0.1 + PBT branch 0.1 + VBP replica 0.1 + VGN replica 0.3 + VCM divider 0.075 =
-0.675 uA (IBIAS itself is the bench's 0.2 uA). The budget is 0.85 uA with the reference.
+**Supply current** at tt: PB branch 0.1 + PBT branch 0.2 + VBP replica 0.05 + VGN replica 0.1 + VCM divider 0.0375 =
+0.49 uA by design, 0.54 uA in benches/blocks/bias_mc.sp (IBIAS itself is the bench's 0.2 uA; step 4: 0.675 uA). With
+PD high the tree draws leakage only (the pd bench).
 
 The reasons for each branch's sizes, and for the start-up boost that PRE switches in, are in the netlist beside the
 devices.

@@ -348,8 +348,10 @@ gain row holds there.
 ## Bias and start-up
 
 IBIAS (200 nA) into two NMOS units (w 0.5 um, l 8 um): NB. One NMOS unit into a PMOS unit (w 1.5 um, l 8 um): PB.
-PBT: one NMOS unit into a diode unit of the PMOS tail. VBP and VGN: replicas as under "Stage 1". VCM: two 8 Mohm
-rhigh (75 nA). VGN and VBP have 10 pF each: with 600 fF, VGN followed the RRL OTA's replica gates (1.2 pF) and the
+PBT: two NMOS units into a diode of tail units (four strings of two and a trim string of twelve, step 5: "Power over
+mismatch and power-down"); until step 4 one NMOS unit into one tail unit. VBP and VGN: replicas as under "Stage 1",
+at 50 and 100 nA since step 5 (100 and 300 nA before). VCM: two 16 Mohm rhigh (37.5 nA; 8 Mohm and 75 nA until step
+4). VGN and VBP have 10 pF each: with 600 fF, VGN followed the RRL OTA's replica gates (1.2 pF) and the
 OTA's CM loop rang at 70 kHz in the whole amplifier (doc/failures/rrl-cm-loop-rang-on-vgn.md).
 
 PRE ties GN (C_S and C_INT, about 30 pF a side) to VGN and GP (about 21 pF a side) to VBP for the first four
@@ -358,6 +360,97 @@ doc/failures/pre-bias-too-weak.md), so during PRE N copies of each replica branc
 devices: 6 for VGN, 8 for VBP, 1.8 and 0.8 uA) join it through a transmission gate. The settle bench prints GN's
 common mode against VGN over periods 91 to 100 (gn_cm_err_mv: -23.6, -40.1 and -3.9 mV at tt, ss and ff, signoff sim
 settle): the rest is the gate tunnelling current through R_eff and PRE's charge injection, outside every loop.
+
+## Power over mismatch and power-down
+
+Step 5 (issue 11, part B; DR24, DR25, DR32). Runs named below are `--out` folders of the power worktree; "step 4"
+figures come from a copy of commit f82a92f with only the chop deck's power lines added.
+
+**Power at every mismatch sample.** The chop bench now prints power_uw from its own run at every sample, counted as
+the gain bench counts it, over the same window (periods 61 to 100): the power that VDD and VTONE deliver (the
+amplifier on vdda, IBIAS's 200 nA and the clock inverters on vdd) plus the power that the clock sources deliver to
+the inverters. The row power_mc (at most 11 uW, tt, 10 samples) needs no run of its own: signoff keys a bench's runs
+by corner, conditions and seed, and "rows with the same bench and conditions share their runs" (the docstring of
+measure() in signoff's spec check; `signoff help spec` does not say it), so offset, ripple, psrr and power_mc read
+the same ten chop runs at tt, as offset, ripple and psrr already did (30 chop runs in CI, not 90).
+
+**Where the spread came from.** The stage-1 current is a copy of the PBT branch. A DC Monte Carlo of the bias tree
+alone with the kit's mismatch (benches/blocks/bias_mc.sp: `setseed N` and `mc_source` over 80 seeds, an op each,
+the tail as its one device at its V_SD; 28 s) splits step 4's chain by drawing one part at a time: the NB diode
+(two units) 2.0 %, the NMOS copy XMNT (one unit) 3.0 %, the tail's PMOS diode (one unit) 2.7 %, the tail itself
+0.35 %: 4.5 % together (5.3 % in a second set of 80 seeds). The NMOS copy and the PMOS diode, each a single unit, were
+most of it. Now two NMOS units in parallel (200 nA, each its own draw) feed a diode of tail units: four strings of
+two in series (W/L of two units at the tail's own density) and a trim string of twelve (below): 3.3 % in the same
+deck (2.6 % in the second set); NB's two units are now the largest part. Units in series rather than in parallel keep
+the branch at 200 nA: the same sigma from parallel units would take 800 nA. An NMOS composite (units in series) was
+tried first and read the tail 5.5 % low at every corner (doc/failures/bias-nmos-composite-mirror.md).
+
+**Paying for it and the nominal.** The branch's extra 100 nA and the 10.3 uW target are paid by VGN's replica (300
+to 100 nA: three step-4 replicas in series, its lift 2.25 Mohm), VBP's (100 to 50 nA, 6.0 Mohm), the VCM divider (75
+to 37.5 nA, 16 Mohm a half) and the trim string, which adds 1/12 of a unit to the diode's W/L: the tail carries 4 %
+less (6.72 against 7.00 uA at tt, 6.59 against 6.87 at ff; ops of the frozen set-up). VGN, VBP and the tail's V_SD stay
+within 10 mV of step 4's at the three corners; the start-up boost still copies step 4's branches (the same density
+and drop). The 16-unit trim string would have left the nominal at about 10.32 uW.
+
+| figure (tt unless named) | step 4 | step 5 | run (step 5; step 4) |
+|---|---|---|---|
+| gain bench power_uw | 10.72 | 10.238 | p_gain_tt_d (signoff sim gain, extracted core) |
+| gain bench gain_db | 39.89 | 39.893 | p_gain_tt_d |
+| chop power_uw, samples 1 to 4 | 10.494, 10.215, 11.196, 10.739 | 10.359, 10.209, 10.256, 9.776 | p_chop_tt_d; b_chop_tt |
+| chop power_uw, mean and sigma of the four | 10.66, 0.42 | 10.15, 0.26 | |
+| chop offset_uv, worst of four | 9.563 | 9.112 | |
+| chop ripple_uv, worst of four | 17.285 | 19.367 | |
+| chop psrr_db, worst of four | 98.70 | 102.01 | |
+| noise vn_nv at ff_1v32_70c | 24.223 | 24.474 | p_noise_ff_d; b_noise_ff |
+| noise vn_10hz_nv at ff_1v32_70c (pending row) | 25.175 | 25.429 | |
+| pm_amp2_deg, pm_cmfb_deg | 85.38, 85.76 | 85.35, 85.67 | p_pm_tt_d |
+| settle: periods, S, GP share at tt | 18, 110.76, 1.605 | 18, 106.3, 1.678 | p_settle_tt_d; b_settle_tt |
+| settle: periods, S, GP share at ss_1v08_0c | 17, 98.35, 1.89 | 18, 100.57, 1.858 | p_settle_ss_d; b_settle_ss |
+| settle: least V_DS of tail/pair, PMOS and NMOS, at ss (mV) | 367/190, 282/210 | 364/194, 274/217 | |
+| settle gn_cm_err_mv at tt, ss | -19.2, -37.8 | -25.8, -51.3 | |
+
+The sample draws differ between the two columns (the kit's draws follow the netlist's order, and the bias block has
+new devices), so the samples are not the same circuits; the spread and the worst are what compare. With sigma
+0.26 uW the ten CI samples sit about 3 sigma under 11 uW at a nominal of 10.24. The noise row at ff pays 0.25 nV/rtHz
+for the 4 % (fe_nv 24.24 against 23.99), and vn_10hz, pending since step 3 and the servo's to bring back, as much.
+GN's common mode sits 7 to 13 mV further from VGN after PRE (VGN's source impedance is about three times step 4's);
+no row reads it.
+
+**Power-down.** PD high turns every current off and parks GN, GP and the outputs. In bias: NB and VGN to VSS, PB, PBT
+and VBP to VDD (every copy off, the stage-1 tail too), the VCM divider open through a series switch, the start-up
+boost's branches off although PRE is high. In amp2: M10's and M11's common source opened (the CM control's 50 nA,
+which CMC, floating on the CMFB's capacitors in PD, would otherwise keep on), XA and XB pulled to VDD (M6 off), and
+the outputs parked at VSS: a defined low for what follows and the level they start from at power-up; amp2's
+switches, rather than sc_cmfb's, because sc_cmfb is instanced in kedra (the servo's lines) and its capacitors hold
+CMC without a current path once MC's is open. GN and GP need no device of their own: the logic holds PRE high
+during PD, so the core's PRE switches hang GN on VGN (VSS) and GP on VBP (VDD), and both pairs are off. The RRL OTA,
+sc_cmfb and the core need nothing: every current in them is a copy of NB or PB. Each switch's size and reason is
+in the netlists; the off switches beside bias nodes are the kit's least-leaking lengths (doc/failures/
+pd-switch-leakage.md), and amp2's CM switch sits where its noise is common mode (doc/failures/
+pd-amp2-cmc-switch.md).
+
+The pd bench (benches/pd.sp, benches/measure/pd.py): power-up with PRE high and one period of clocks, PD at 25 us
+through a standard-cell inverter, IBIAS's source turned down with it (supply.inc's 200 nA less 200 nA x PD), PRE
+held high and the clocks stopped; the amplifier's supply current (its own vdda) averaged over 60 to 100 us of the
+transient, and the parked levels checked (the run fails if GN or an output is over 50 mV or GP under VDD - 50 mV).
+
+| corner | idd_pd_na | idd_run_ua (before PD, PRE high) | GN, GP, outputs at 100 us (V) | run | time |
+|---|---|---|---|---|---|
+| tt_1v20_27c | 4.77 | 11.93 | 0.000, 1.200, 0.000 | p_pd_tt_d | 7.1 s |
+| ss_1v08_0c | 5.48 | 10.65 | 0.000, 1.080, 0.000 | p_pd_ss_d | 7.7 s |
+| ff_1v32_70c | 25.92 | 12.75 | 0.000, 1.320, 0.000 | p_pd_ff_d | 6.3 s |
+
+At ff the 26 nA is leakage: by block (per-block supplies in a scratch copy, schematic core) bias 13, the core 8.5,
+amp2 2.4, the CMFB cells 1.4, the RRL OTA 0.8 nA; the core's part is its clock inverters (the PRE and BST inverters'
+PMOS, off with VDD across them) and its large devices, which this step does not redraw. The bench adds three runs
+of about 7 s to CI (about 21 CPU-seconds).
+
+**The start after a release** (benches/pd_release.sp, run once at tt outside CI by benches/run_pd_release.sh; run
+build/pd_release_tt): power-up, PD for 20 periods (0.5 to 1.0 ms, one tone period, so that the tone has the same
+phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the fifth),
+the gain bench's 1 mV tone throughout. RELEASE_TEXT
+
+![the start after PD's release against the start from power-up](plots/pd_release_tt.png)
 
 ## Benches that stand in for the clocks
 
