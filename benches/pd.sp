@@ -14,8 +14,8 @@
 *                 PRE high and PH1, PH2, RRLP and FS low, and the chip's reference goes down with PD: IBIAS's source
 *                 is supply.inc's 200 nA less 200 nA x PD (BIBPD returns it to vdd), so no current enters IBIAS
 *   60 to 100 us  idle: idd_pd_na = mean of the amplifier's supply current (benches/measure/pd.py)
-* The parked levels at 100 us are printed by pd.py (GN, GP, the outputs, VCM) and checked: GN at VSS, GP and the
-* outputs at VDD, each within 50 mV, or the run fails. The start after a release is shown outside CI: benches/pd_release.sp.
+* The parked levels at 100 us are printed by pd.py (GN, GP, the outputs, VCM) and checked: GN and the outputs at VSS,
+* GP at VDD, each within 50 mV, or the run fails. The start after a release is shown outside CI: benches/pd_release.sp.
 .include benches/common/supply.inc
 .include benches/common/clock_drivers.inc
 .include ip/kedra.spice

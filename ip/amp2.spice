@@ -32,11 +32,10 @@ XMD_5 md_4 PL  md_5 VDD sg13_lv_pmos w=10u  l=8u   ng=5
 XMD_6 md_5 PL  sd   VDD sg13_lv_pmos w=10u  l=8u   ng=5
 XRD   sd   VDD VDD      rhigh        w=0.5u l=800u       $ R_D: as R_S, so the mirror ratio holds with the resistor corners
 * ---- common-mode control: CMC -> MC -> M10/M11 -> current returned into the tail node --------------------------------
-XMC_1 GD   CMC mc  VSS sg13_lv_nmos w=0.5u  l=8u  $ CM control: 2 NB units in series = 50 nA at CMC = NB; gm 0.85 uS: CM loop crosses at 7.1 to 7.5 kHz
+XMC_1 G    CMC mc  VSS sg13_lv_nmos w=0.5u  l=8u  $ CM control: 2 NB units in series = 50 nA at CMC = NB; gm 0.85 uS: CM loop crosses at 7.1 to 7.5 kHz
 XMC_2 mc   CMC VSS VSS sg13_lv_nmos w=0.5u  l=8u
-XPMC  G    PDB GD  VSS sg13_lv_nmos w=0.5u  l=0.13u  $ PD: opens MC's drain (on: about 10 kohm under 50 nA, 0.5 mV at a diode node)
-XM10  G    G   VDD VDD sg13_lv_pmos w=0.75u l=8u  $ PMOS diode, 50 nA (half-unit density); small gates keep the pole at G above 1 MHz
-XM11  TAIL G   VDD VDD sg13_lv_pmos w=0.75u l=8u  $ 1:1 mirror of M10: returns MC's current into the tail node (its noise is common mode)
+XM10  G    G   GS  VDD sg13_lv_pmos w=0.75u l=8u  $ PMOS diode, 50 nA (half-unit density); small gates keep the pole at G above 1 MHz
+XM11  TAIL G   GS  VDD sg13_lv_pmos w=0.75u l=8u  $ 1:1 mirror of M10: returns MC's current into the tail node (its noise is common mode)
 * ---- stage 2, side A (OUTP) ------------------------------------------------------------------------------------------
 XM6A  OUTP XA   VDD VDD sg13_lv_pmos w=3u   l=8u   ng=2  $ common source: 2 PB-unit fingers, 200 nA set by M7, so VSG6 = a PB unit's VSG (the loads' VSD); gm6 3.1 uS: p2 near 200 kHz with 2.3 pF; one unit (w=1.5u) cut PM to 64 deg at ff
 XM7A  OUTP NB   VSS VSS sg13_lv_nmos w=1u   l=8u   ng=2  $ sink: 2 NB-unit fingers, 200 nA
@@ -51,25 +50,29 @@ XCCB1 ZB   OUTN         cap_cmim     w=53u  l=53u        $ as XCCA1
 XCCB2 ZB   OUTN         cap_cmim     w=53u  l=53u        $ as XCCA2
 * ---- power-down (PD high) --------------------------------------------------------------------------------------------
 * With NB low and PB high (bias) the tail, the feeder MF and the sinks M7 are off; two paths remain, each closed here:
-* CMC, held by the CMFB's capacitors (and lifted by them when the outputs park high), would keep MC on, and with it
-* M10 and M11: XPMC (above) opens MC's drain. Three placements failed first: a switch from CMC to VSS, whose flicker,
-* a current into CMC's gigaohms at 10 Hz, reached the output in the noise bench at ff 12 times over amp2's input pair
-* (amp2_10hz_nv 58 against 7.6); one in MC's source, which left the frozen benches' op at ff_1v32_70c without
-* convergence; one in M10's and M11's common source, through which, with the outputs parked high and CMC lifted to
-* 0.7 V, the XA pull-ups fed M1, the tail node and M11 backwards into MC: 32 nA at ff
-* (doc/failures/pd-amp2-cmc-switch.md). XA and XB float with the loads
-* off, and M6 would drive the outputs from them: pulled to VDD, M6 off. The outputs then float: parked at VDD, beside
-* XA, so that C_c holds no charge through PD. Parked at VSS with XA at VDD, C_c held 1.2 V, and on PD's release amp2's
-* first stage had to slew it with its 50 nA: the outputs' common mode stayed near 0 V through PRE and reached vdd/2
-* 450 us after the release, against 5 us after power-up (benches/pd_release.sp at tt, build/pd_release_tt_a). With
-* M6 and M7 off nothing flows. Each PMOS pull-up is long and narrow where it is off beside a high-impedance node in
-* operation: its leakage and the flicker of that leakage (about W/L^3) stay far under the node's own (XA: about 50 nA
-* through the loads; the pull-ups at l=0.5u gave 14 % of M1's flicker at the output at 10 Hz, ff). Their junctions
-* add about 1 fF to XA (0.2 pF) and the outputs (2 pF).
-XIDN  PDB  PD  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u  $ inverter: PDB for XPMC and the PMOS pull-ups (static: leakage only)
+* CMC, held by the CMFB's capacitors at about NB, would keep MC and M10 on (50 nA): XPGS opens M10's and M11's common
+* source (both carry 50 nA through it, so the mirror keeps its ratio; its noise moves both alike, common mode). A
+* switch from CMC to VSS did it too, but its flicker, a current into CMC's gigaohms at 10 Hz, reached the output in
+* the noise bench at ff 12 times over amp2's input pair (amp2_10hz_nv 58 against 7.6); a switch in MC's source left
+* the frozen benches' op at ff_1v32_70c without convergence (source stepping failed). XA and XB float with the loads
+* off, and M6 would drive the outputs from them: pulled to VDD, M6 off. The outputs then float: parked at VSS (a
+* defined low for what follows, and the level they start from at power-up); with M6 and M7 off nothing flows. The
+* Miller capacitors then hold about 1.2 V (XA at VDD, the outputs at VSS), which amp2's 50 nA first stage slews on
+* PD's release: the outputs' common mode reaches vdd/2 about 450 us after it, where power-up takes 5 us (the
+* differential output matches from about 250 us on; benches/pd_release.sp). Parking the outputs at VDD instead (C_c
+* empty) was tried with three placements of the CM switch: each left a frozen bench's op at ff_1v32_70c without
+* convergence or drew 39 to 60 nA at ff in PD (doc/failures/pd-amp2-cmc-switch.md). Each
+* PMOS pull-up is long and narrow where it is off beside a high-impedance node in operation: its leakage and the
+* flicker of that leakage (about W/L^3) stay far under the node's own (XA: about 50 nA through the loads; the pull-ups
+* at l=0.5u gave 14 % of M1's flicker at the output at 10 Hz, ff); the NMOS switches are short, where sg13_lv's NMOS
+* leaks least (0.2 nA at ff with 0.6 V across; 2 nA at l=0.5u). Their junctions add about 1 fF to XA (0.2 pF) and
+* the outputs (2 pF).
+XIDN  PDB  PD  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u  $ inverter: PDB for the PMOS pull-ups (static: leakage only)
 XIDP  PDB  PD  VDD VDD sg13_lv_pmos w=0.6u  l=0.5u   $ l=0.5u: off with VDD across it in PD (0.13 nA at ff_1v32_70c, 1.7 at l=0.13u)
+XPGS  GS   PD  VDD VDD sg13_lv_pmos w=1u    l=0.5u   $ M10/M11 source switch: 100 nA through about 20 kohm (2 mV, on both);
+*                                                     l=0.5u: off with VDD across it in PD (0.2 nA at ff)
 XPXA  XA   PDB VDD VDD sg13_lv_pmos w=0.15u l=2u     $ XA to VDD: M6A off (about 1 Mohm on: XA rises in microseconds)
 XPXB  XB   PDB VDD VDD sg13_lv_pmos w=0.15u l=2u     $ XB to VDD: M6B off
-XPOP  OUTP PDB VDD VDD sg13_lv_pmos w=0.3u  l=1u     $ OUTP parked at VDD (2 pF and C_c: a few us; 0.05 nA off at ff)
-XPON  OUTN PDB VDD VDD sg13_lv_pmos w=0.3u  l=1u     $ OUTN parked at VDD
+XPOP  OUTP PD  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u  $ OUTP parked at VSS (2 pF load: tau well under 1 us; 0.2 nA off at ff)
+XPON  OUTN PD  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u  $ OUTN parked at VSS
 .ends amp2

@@ -24,17 +24,35 @@ XCPB VDD PB         cap_cmim     w=10u  l=10u  $ 150 fF: PB decoupled to VDD, so
 * a diode of tail units: four strings of two in series (W/L of two units, each unit at the tail's density and V_SG),
 * 2.6 % (the same seeds). Units in series keep the branch at 200 nA; a 2 x 2 NMOS composite in place of the two
 * units read the tail 5.5 % low at every corner (units in series lose the single unit's gain from its V_DS).
-* A trim device of 1/12 of a unit's W/L beside them: the tail carries 72/(2 + 1/12) of the 200 nA, about 4 % less
-* than with the eight units alone (6.70 against 7.00 uA at tt in an op of the frozen set-up, 6.57 against 6.87 at
-* ff), so that the nominal power comes under 10.3 uW (DR24); the noise row at ff moves by about a quarter of that
-* share (the pairs near weak inversion).
+* A fifth string of twelve units in series adds 1/12 of a unit's W/L: the tail carries 72/(2 + 1/12) of the 200 nA,
+* about 4 % less than with the eight units alone (6.72 against 7.00 uA at tt in an op of the frozen set-up, 6.59
+* against 6.87 at ff), so that the nominal power comes under 10.3 uW (DR24); the noise row at ff moves by about a
+* quarter of that share (the pairs near weak inversion).
 XMNT1 PBT  NB  VSS  VSS sg13_lv_nmos w=0.5u  l=8u  $ NMOS unit, 100 nA
 XMNT2 PBT  NB  VSS  VSS sg13_lv_nmos w=0.5u  l=8u  $ NMOS unit, 100 nA (own draw)
-XMPTA PBT  PBT PT   VDD sg13_lv_pmos w=1.33u l=2u  m=4  $ tail units, four strings of two (drain ends): m=4 shares one draw
-XMPTB PT   PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u  m=4  $ whose sigma the kit scales by 1/sqrt(4), as four draws average;
-*                                                          one instance a row keeps the chopped runs' device count (their time)
-XMPX  PBT  PBT VDD  VDD sg13_lv_pmos w=1.33u l=24u      $ trim: the unit's width, twelve units' length (W/L 1/12 of a unit);
-*                                                          a string of twelve units read the tail 0.4 % lower, for eleven more devices
+XMPT1 PBT  PBT PT1  VDD sg13_lv_pmos w=1.33u l=2u  $ tail unit, string 1 (drain end)
+XMPT2 PT1  PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u  $ tail unit, string 1 (source end)
+XMPT3 PBT  PBT PT2  VDD sg13_lv_pmos w=1.33u l=2u  $ string 2
+XMPT4 PT2  PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u
+XMPT5 PBT  PBT PT3  VDD sg13_lv_pmos w=1.33u l=2u  $ string 3
+XMPT6 PT3  PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u
+XMPT7 PBT  PBT PT4  VDD sg13_lv_pmos w=1.33u l=2u  $ string 4
+XMPT8 PT4  PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX1  PBT  PBT PX1  VDD sg13_lv_pmos w=1.33u l=2u  $ trim string: twelve tail units in series (1/12 of a unit's W/L)
+XMPX2  PX1  PBT PX2  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX3  PX2  PBT PX3  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX4  PX3  PBT PX4  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX5  PX4  PBT PX5  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX6  PX5  PBT PX6  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX7  PX6  PBT PX7  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX8  PX7  PBT PX8  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX9  PX8  PBT PX9  VDD sg13_lv_pmos w=1.33u l=2u
+XMPX10 PX9  PBT PX10 VDD sg13_lv_pmos w=1.33u l=2u
+XMPX11 PX10 PBT PX11 VDD sg13_lv_pmos w=1.33u l=2u
+XMPX12 PX11 PBT VDD  VDD sg13_lv_pmos w=1.33u l=2u
+* (The same diode as two rows of m=4 and a single w=1.33u l=24u trim, 14 fewer devices for the chopped runs' time, gave
+* the same currents within 0.4 %, but the frozen benches' op at ff_1v32_70c then failed with the extracted core:
+* doc/failures/pd-amp2-cmc-switch.md, "fragile op".)
 XCPBT VDD  PBT           cap_cmim     w=10u   l=10u  $ 150 fF: PBT follows VDD, so the tail current ignores supply tones
 * ---- VBP: stage-1 PMOS gate bias -------------------------------------------------------------------------------------
 * Replica of one stage-1 PMOS side (w=128u l=2u at 3.6 uA, 28 nA/um, gm/ID 24) at 1/72 of its width and current:
@@ -105,7 +123,7 @@ XBPTP VPB PREB VBP VDD sg13_lv_pmos w=2u    l=0.13u
 * PD turns every current of the tree off and parks its outputs: NB and VGN to VSS, PB, PBT and VBP to VDD, the VCM
 * divider open (XSC; VCM then falls to VSS through XRC2). With NB low every NMOS copy in the blocks is off, with PB
 * and PBT high every PMOS copy; PRE, which the logic holds high during PD, hangs GN on VGN and GP on VBP through the
-* core's PRE switches, so GN parks at VSS and GP at VDD, and both pairs are off (amp2 parks the outputs at VDD). The boost's branches stay off (XBGD,
+* core's PRE switches, so GN parks at VSS and GP at VDD, and both pairs are off (amp2 parks the outputs at VSS). The boost's branches stay off (XBGD,
 * XBPD) although PRE is high. The chip's reference goes down with PD (the pd bench turns IBIAS's source down); were it
 * left on, its 200 nA would flow through XRNB and XPNB. In operation each switch is off with its node's bias across
 * it, and its leakage is taken from that node's branch: at ff_1v32_70c (VGS 0) an NMOS of w=0.3u l=0.13u leaks

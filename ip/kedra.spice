@@ -7,7 +7,7 @@ XBIAS VDD VSS IBIAS PRE NB PB PBT VBP VGN VCM PD bias  $ PD: the tree off, its o
 XCORE VDD VSS INP INN FBP FBN O1P O1N A2P A2N RRP RRN RPP RPN VBP VGN PBT CMC1 PH1 PH2 RRLP PRE GNP GNN GPP GPN
 +     BST BOP BON DP DN kedra_core  $ C_D's plates DP, DN: the servo's chopped drive (step 5)
 XRRL  VDD VSS O1P O1N RRP RRN VGN RPP RPN VBP PH1 PH2 NB PB rrl_ota
-XAMP2 VDD VSS A2Q A2N OUTP OUTN CMC2 NB PB PD amp2  $ PD: CMC2 and the outputs to VSS
+XAMP2 VDD VSS A2Q A2N OUTP OUTN CMC2 NB PB PD amp2  $ PD: M10/M11 off, the outputs parked at VSS
 VA2   A2Q A2P DC 0 AC 0  $ 0 V: the noise bench's reference for amp2's own input noise (benches/noise.sp)
 .ends kedra_open
 

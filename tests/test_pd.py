@@ -14,7 +14,7 @@ MEASURE = os.path.join(os.path.dirname(__file__), "..", "benches", "measure")
 VDD = 1.2
 
 
-def record(i_run=9e-6, i_pd=20e-9, gn=0.0, gp=VDD, out=VDD, pd_level=VDD, n=4001):
+def record(i_run=9e-6, i_pd=20e-9, gn=0.0, gp=VDD, out=0.0, pd_level=VDD, n=4001):
     """A pd.txt as the bench writes it: the supply current steps from i_run to i_pd after PD (25 us), with a decay
     over the first 10 us after it; the parked levels are held from 30 us on."""
     t = np.linspace(0, 100e-6, n)
@@ -67,7 +67,7 @@ def test_pd_never_ran_fails():
         pd.currents(t, cols["i(vma)"])
 
 
-@pytest.mark.parametrize("kw", [{"gn": 0.2}, {"out": 0.3}, {"out": VDD - 0.1}, {"gp": VDD - 0.2}, {"pd_level": 0.0}])
+@pytest.mark.parametrize("kw", [{"gn": 0.2}, {"out": 0.3}, {"out": -0.1}, {"gp": VDD - 0.2}, {"pd_level": 0.0}])
 def test_pd_not_parked_fails(kw):
     t, cols = record(**kw)
     with pytest.raises(common.MeasureError):
@@ -101,4 +101,4 @@ def test_pd_script_end_to_end(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     got = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
     assert float(got["idd_pd_na"]) == pytest.approx(20.0, rel=1e-3) and float(got["idd_run_ua"]) == pytest.approx(9.0)
-    assert float(got["pd_gp_v"]) == pytest.approx(VDD) and float(got["pd_out_v"]) == pytest.approx(VDD)
+    assert float(got["pd_gp_v"]) == pytest.approx(VDD) and float(got["pd_out_v"]) == pytest.approx(0.0)

@@ -8,7 +8,7 @@ transient (pd.txt):
   idd_pd_na    = mean over 60 to 100 us, PD high: the row idd_pd_na;
   idd_pd_late_na = mean over 90 to 100 us, for information (a current still falling would show here);
   pd_gn_v, pd_gp_v, pd_out_v, pd_vcm_v: the parked levels at the end of the record (the mean of each pair); the run
-  fails unless GN sits within 50 mV of VSS, GP and the outputs within 50 mV of VDD, and PD itself is high."""
+  fails unless GN and the outputs sit within 50 mV of VSS and GP within 50 mV of VDD, and PD itself is high."""
 import os
 
 import numpy as np
@@ -46,12 +46,12 @@ def parked(w):
     gn = (w["v(xdut.gnp)"][-1] + w["v(xdut.gnn)"][-1]) / 2
     gp = (w["v(xdut.gpp)"][-1] + w["v(xdut.gpn)"][-1]) / 2
     out = (w["v(outp)"][-1] + w["v(outn)"][-1]) / 2
-    low = max(abs(w[k][-1]) for k in ("v(xdut.gnp)", "v(xdut.gnn)"))
-    high = min(w[k][-1] for k in ("v(xdut.gpp)", "v(xdut.gpn)", "v(outp)", "v(outn)"))
+    low = max(abs(w[k][-1]) for k in ("v(xdut.gnp)", "v(xdut.gnn)", "v(outp)", "v(outn)"))
+    high = min(w[k][-1] for k in ("v(xdut.gpp)", "v(xdut.gpn)"))
     if low > PARK_TOL:
-        raise c.MeasureError(f"GN is {low:.3g} V in power-down, not parked at VSS")
+        raise c.MeasureError(f"GN or an output is {low:.3g} V in power-down, not parked at VSS")
     if high < vdd - PARK_TOL:
-        raise c.MeasureError(f"GP or an output is {high:.3g} V in power-down, not parked at VDD ({vdd:.3g} V)")
+        raise c.MeasureError(f"GP is {high:.3g} V in power-down, not parked at VDD ({vdd:.3g} V)")
     return gn, gp, out, w["v(xdut.vcm)"][-1]
 
 

@@ -46,7 +46,7 @@ The ports of kedra_open:
 | NB | output | NMOS mirror gate from bias (the nominal level of CMC1 and CMC2) |
 | VBP | output | stage-1 PMOS gate bias from bias |
 | VGN | output | stage-1 NMOS gate bias from bias |
-| PD | input | power-down (step 5), to bias and amp2: every current off, GN parked at VSS, GP and the outputs at VDD (GN and GP through the core's PRE switches, which the logic holds closed during PD) |
+| PD | input | power-down (step 5), to bias and amp2: every current off, GN and the outputs parked at VSS, GP at VDD (GN and GP through the core's PRE switches, which the logic holds closed during PD) |
 
 ## kedra_core
 
@@ -183,7 +183,7 @@ ff_1v32_70c with 2.3 pF a side and ideal 100 nA NB/PB, and "step 2" names the pr
 | CMC | input | common-mode control at the NB level: CMC up -> output common mode down (as in step 2); see below |
 | NB | input | NMOS unit gate (unit w=0.5u l=8u, 100 nA): tail M0, CM control MC, load-bias feeder MF, sink M7 |
 | PB | input | PMOS unit gate (unit w=1.5u l=8u, 100 nA). Step 3 no longer connects it to any device (the loads take their gate from the local, degenerated diode MD, fed from NB); kept in the port list for the callers. No DC current |
-| PD | input | power-down (step 5): high opens M10/M11's source (XPGS), pulls XA/XB to VDD (M6 off) and parks OUTP/OUTN at VDD (beside XA, so that C_c holds no charge through PD); with NB low and PB high (bias) amp2 then draws leakage only |
+| PD | input | power-down (step 5): high opens M10/M11's source (XPGS), pulls XA/XB to VDD (M6 off) and parks OUTP/OUTN at VSS; with NB low and PB high (bias) amp2 then draws leakage only |
 
 **Common-mode control.** CMC rests within 4.3 mV of NB at the three corners (-4.2 / -2.6 / -4.2 mV, amp2_ac.sp), with
 a sigma of 4.9 mV over mismatch (amp2_offset.sp, cmc_sigma_mv 4.9 / 4.8 / 4.9). With a unity-gain CMFB the CM loop

@@ -404,10 +404,20 @@ and drop). The 16-unit trim string would have left the nominal at about 10.32 uW
 | noise vn_nv at ff_1v32_70c | 24.223 | 24.474 | p_noise_ff_d; b_noise_ff |
 | noise vn_10hz_nv at ff_1v32_70c (pending row) | 25.175 | 25.429 | |
 | pm_amp2_deg, pm_cmfb_deg | 85.38, 85.76 | 85.35, 85.67 | p_pm_tt_d |
+| noise vn_nv at tt, ss (vn_10hz_nv) | 21.36, 23.38 (22.44, 24.61) | 21.523, 23.483 (22.61, 24.734) | p_noise_tt_d, p_noise_ss_d (CI run at ff178bd) |
+| pm_amp2_deg, pm_cmfb_deg at ss, ff | 91.41, 92.74; 78.68, 85.14 | 91.34, 92.73; 78.69, 85.03 | p_pm_ss_d, p_pm_ff_d (CI run) |
+| boost_loop_open at tt, ss, ff | 0.9353, 0.9438, 0.9171 | 0.9353, 0.9437, 0.9171 | p_boost_*_d (CI run) |
 | settle: periods, S, GP share at tt | 18, 110.76, 1.605 | 18, 106.3, 1.678 | p_settle_tt_d; b_settle_tt |
 | settle: periods, S, GP share at ss_1v08_0c | 17, 98.35, 1.89 | 18, 100.57, 1.858 | p_settle_ss_d; b_settle_ss |
 | settle: least V_DS of tail/pair, PMOS and NMOS, at ss (mV) | 367/190, 282/210 | 364/194, 274/217 | |
 | settle gn_cm_err_mv at tt, ss | -19.2, -37.8 | -25.8, -51.3 | |
+
+**Cost in run time.** The bias block gains 33 MOS (19 in the tail's diode, now 20 units, the second NMOS unit, the VGN and VBP stacks,
+PD's switches and inverter, the boost's PD switches, the VCM switch) and amp2 7: about 40 on the roughly 300 that
+every chopped run loads. A chop run at tt took 146.5 s on average over the four samples against 131.5 s for step 4's
+(p_chop_tt_d against b_chop_tt, two at a time on the shared machine): 11 %, so about 0.2 CPU-hours on CI's chopped
+runs. The diode written as two rows of m=4 and one trim device (14 MOS fewer, the same currents within 0.4 %) lost
+the frozen benches' op at ff (doc/failures/frozen-op-ff-power.md); power_mc adds no run, the pd bench about 21 s.
 
 The sample draws differ between the two columns (the kit's draws follow the netlist's order, and the bias block has
 new devices), so the samples are not the same circuits; the spread and the worst are what compare. With sigma
@@ -420,19 +430,19 @@ no row reads it.
 and VBP to VDD (every copy off, the stage-1 tail too), the VCM divider open through a series switch, the start-up
 boost's branches off although PRE is high. In amp2: M10's and M11's common source opened (the CM control's 50 nA,
 which CMC, floating on the CMFB's capacitors in PD, would otherwise keep on), XA and XB pulled to VDD (M6 off), and
-the outputs parked at VSS: a defined low for what follows and the level they start from at power-up; amp2's
-switches, rather than sc_cmfb's, because sc_cmfb is instanced in kedra (the servo's lines) and its capacitors hold
-CMC without a current path once MC's is open. GN and GP need no device of their own: the logic holds PRE high
-during PD, so the core's PRE switches hang GN on VGN (VSS) and GP on VBP (VDD), and both pairs are off. The RRL OTA,
-sc_cmfb and the core need nothing: every current in them is a copy of NB or PB. Each switch's size and reason is
-in the netlists; the off switches beside bias nodes are the kit's least-leaking lengths (doc/failures/
-pd-switch-leakage.md), and amp2's CM switch sits where its noise is common mode (doc/failures/
-pd-amp2-cmc-switch.md).
+the outputs parked at VSS: a defined low for what follows, and the level they start from at power-up. amp2's
+switches, rather than sc_cmfb's, because sc_cmfb is instanced in kedra (the servo's lines) and CMC holds no current
+path once M10's and M11's source is open. GN and GP need no device of their own: the logic holds PRE high during PD,
+so the core's PRE switches hang GN on VGN (VSS) and GP on VBP (VDD), and both pairs are off. The RRL OTA, sc_cmfb and
+the core need nothing: every current in them is a copy of NB or PB. Each switch's size and reason is in the
+netlists; the off switches beside bias nodes are the kit's least-leaking lengths (doc/failures/pd-switch-leakage.md),
+and amp2's CM switch sits where it adds no flicker to CMC and the frozen benches' ops converge (doc/failures/
+pd-amp2-cmc-switch.md: five placements and parkings were tried).
 
 The pd bench (benches/pd.sp, benches/measure/pd.py): power-up with PRE high and one period of clocks, PD at 25 us
 through a standard-cell inverter, IBIAS's source turned down with it (supply.inc's 200 nA less 200 nA x PD), PRE
 held high and the clocks stopped; the amplifier's supply current (its own vdda) averaged over 60 to 100 us of the
-transient, and the parked levels checked (the run fails if GN or an output is over 50 mV or GP under VDD - 50 mV).
+transient, and the parked levels checked (the run fails if GN or an output is over 50 mV, or GP under VDD - 50 mV).
 
 | corner | idd_pd_na | idd_run_ua (before PD, PRE high) | GN, GP, outputs at 100 us (V) | run | time |
 |---|---|---|---|---|---|
@@ -440,15 +450,25 @@ transient, and the parked levels checked (the run fails if GN or an output is ov
 | ss_1v08_0c | 5.48 | 10.65 | 0.000, 1.080, 0.000 | p_pd_ss_d | 7.7 s |
 | ff_1v32_70c | 25.92 | 12.75 | 0.000, 1.320, 0.000 | p_pd_ff_d | 6.3 s |
 
-At ff the 26 nA is leakage: by block (per-block supplies in a scratch copy, schematic core) bias 13, the core 8.5,
-amp2 2.4, the CMFB cells 1.4, the RRL OTA 0.8 nA; the core's part is its clock inverters (the PRE and BST inverters'
-PMOS, off with VDD across them) and its large devices, which this step does not redraw. The bench adds three runs
-of about 7 s to CI (about 21 CPU-seconds).
+At ff the 26 nA is leakage: by block (per-block supplies in a scratch copy, schematic core) bias 13.6, the core 8.5,
+amp2 2.6, the CMFB cells 1.4, the RRL OTA 0.8 nA; the core's part is its clock inverters (the PRE and BST inverters'
+PMOS, off with VDD across them) and its large devices, which this step does not redraw. At tt and ss the mean still
+holds the end of the entry's decay (idd_pd_late_na, 90 to 100 us: 3.6 and 2.5 nA). The bench adds three runs of
+about 7 s to CI (about 21 CPU-seconds).
 
 **The start after a release** (benches/pd_release.sp, run once at tt outside CI by benches/run_pd_release.sh; run
-build/pd_release_tt): power-up, PD for 20 periods (0.5 to 1.0 ms, one tone period, so that the tone has the same
-phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the fifth),
-the gain bench's 1 mV tone throughout. RELEASE_TEXT
+build/pd_release_tt_a, 186 s): power-up, PD for 20 periods (0.5 to 1.0 ms, one tone period, so that the tone has the
+same phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the
+fifth), the gain bench's 1 mV tone throughout. The gain over periods 61 to 100 after the release is 39.91 dB (the gain
+bench: 39.89 after power-up), and the amplifier draws 8.26 uA after it and 1.8 nA in PD (0.6 to 1.0 ms). The start
+itself is slower than at power-up: the Miller capacitors come out of PD holding about 1.2 V (XA at VDD, the outputs at
+VSS), which amp2's 50 nA first stage slews, so the outputs' common mode stays near 0 V through PRE and reaches vdd/2
+about 450 us after the release (5 us after power-up, where every capacitor starts empty); the differential output
+differs by 12.6 mV rms (75 mV at most, against 64 mV rms of signal) over the first 20 periods and follows the
+power-up's from about 250 us on. Parking the outputs at VDD beside XA removes that charge; a run with it (build/
+pd_release_tt, its amp2 since reverted) matched the power-up within 1.1 mV rms, but no cut of the CM control that
+allowed it kept the frozen benches' ops converging at ff and the idle current under 50 nA (doc/failures/
+pd-amp2-cmc-switch.md). The plot is the committed run's.
 
 ![the start after PD's release against the start from power-up](plots/pd_release_tt.png)
 

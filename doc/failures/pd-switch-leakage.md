@@ -15,3 +15,8 @@
   inverters' PMOS at l=0.5u (0.13 nA off); NMOS pull-downs at the minimum w=0.3u l=0.13u (0.12 nA at 0.2 V), PMOS
   pull-ups at w=0.3u l=1u (about 0.05 nA). idd_pd_na at ff then 25.4 (build/p_pd_ff_b) and the stage-1 current at ff
   back at 6.87 uA before the trim (op of the frozen set-up).
+
+A later change raised it again: parking the outputs at VDD (so that C_c holds no charge through PD; the release
+otherwise slewed it for 450 us) puts VDD across amp2's sinks M7, 2.4 nA a side at ff, and opened a path through MC
+(doc/failures/pd-amp2-cmc-switch.md); with MC's drain switch idd_pd_na is 32.6 at ff (build/p_pd_ff_f), 5.9 at tt
+and 3.5 at ss.
