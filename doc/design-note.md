@@ -407,6 +407,9 @@ and drop). The 16-unit trim string would have left the nominal at about 10.32 uW
 | noise vn_nv at tt, ss (vn_10hz_nv) | 21.36, 23.38 (22.44, 24.61) | 21.523, 23.483 (22.61, 24.734) | p_noise_tt_d, p_noise_ss_d (CI run at ff178bd) |
 | pm_amp2_deg, pm_cmfb_deg at ss, ff | 91.41, 92.74; 78.68, 85.14 | 91.34, 92.73; 78.69, 85.03 | p_pm_ss_d, p_pm_ff_d (CI run) |
 | boost_loop_open at tt, ss, ff | 0.9353, 0.9438, 0.9171 | 0.9353, 0.9437, 0.9171 | p_boost_*_d (CI run) |
+| chop at ss_1v08_0c, samples 1 and 2: offset_uv, ripple_uv, psrr_db | CI (10 samples, worst): 20.24, 16.33, 96.17 | 9.722, 3.034; 4.003, 9.487; 115.35, 114.20 | p_chop_ss_h |
+| chop at ff_1v32_70c, samples 1 and 2: offset_uv, ripple_uv, psrr_db | CI (10 samples, worst): 17.2, 11.06, 98.38 | 8.715, 2.640; 3.890, 2.202; 117.42, 117.34 | p_chop_ff_h |
+| model_gain_tt (gain_err_db), model thd_db at tt | 0.0332, 108.0 | 0.0353, 107.98 | p_model_tt_h (CI run) |
 | settle: periods, S, GP share at tt | 18, 110.76, 1.605 | 18, 106.3, 1.678 | p_settle_tt_d; b_settle_tt |
 | settle: periods, S, GP share at ss_1v08_0c | 17, 98.35, 1.89 | 18, 100.57, 1.858 | p_settle_ss_d; b_settle_ss |
 | settle: least V_DS of tail/pair, PMOS and NMOS, at ss (mV) | 367/190, 282/210 | 364/194, 274/217 | |
@@ -418,6 +421,9 @@ every chopped run loads. A chop run at tt took 146.5 s on average over the four 
 (p_chop_tt_d against b_chop_tt, two at a time on the shared machine): 11 %, so about 0.2 CPU-hours on CI's chopped
 runs. The diode written as two rows of m=4 and one trim device (14 MOS fewer, the same currents within 0.4 %) lost
 the frozen benches' op at ff (doc/failures/frozen-op-ff-power.md); power_mc adds no run, the pd bench about 21 s.
+
+The committed netlists were run again as p_*_h (pd at three corners, pm at three, boost at three, noise at three,
+model at tt): the same figures as the _d runs, whose netlists they are; the chop figures at ss and ff are below.
 
 The sample draws differ between the two columns (the kit's draws follow the netlist's order, and the bias block has
 new devices), so the samples are not the same circuits; the spread and the worst are what compare. With sigma
