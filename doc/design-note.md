@@ -415,15 +415,16 @@ and drop). The 16-unit trim string would have left the nominal at about 10.32 uW
 | settle: least V_DS of tail/pair, PMOS and NMOS, at ss (mV) | 367/190, 282/210 | 364/194, 274/217 | |
 | settle gn_cm_err_mv at tt, ss | -19.2, -37.8 | -25.8, -51.3 | |
 
-**Cost in run time.** The bias block gains 33 MOS (19 in the tail's diode, now 20 units, the second NMOS unit, the VGN and VBP stacks,
-PD's switches and inverter, the boost's PD switches, the VCM switch) and amp2 7: about 40 on the roughly 300 that
+**Cost in run time.** The bias block gains 33 MOS (19 in the tail's diode, now 20 units, the second NMOS unit, the VGN
+and VBP stacks, PD's switches and inverter, the boost's PD switches, the VCM switch) and amp2 7: about 40 on the roughly 300 that
 every chopped run loads. A chop run at tt took 146.5 s on average over the four samples against 131.5 s for step 4's
 (p_chop_tt_d against b_chop_tt, two at a time on the shared machine): 11 %, so about 0.2 CPU-hours on CI's chopped
 runs. The diode written as two rows of m=4 and one trim device (14 MOS fewer, the same currents within 0.4 %) lost
 the frozen benches' op at ff (doc/failures/frozen-op-ff-power.md); power_mc adds no run, the pd bench about 21 s.
 
 The committed netlists were run again as p_*_h (pd at three corners, pm at three, boost at three, noise at three,
-model at tt): the same figures as the _d runs, whose netlists they are; the chop figures at ss and ff are below.
+model at tt): the same figures as the _d runs, whose netlists they are; chop at ss and ff (two samples each) is in
+the table.
 
 The sample draws differ between the two columns (the kit's draws follow the netlist's order, and the bias block has
 new devices), so the samples are not the same circuits; the spread and the worst are what compare. With sigma
