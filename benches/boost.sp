@@ -28,6 +28,9 @@ VFBP fbp outp 0
 VFBN fbn outn 0
 VC1 cmc1 cmc1s 0
 VC2 cmc2 cmc2s 0
+* C_D's plates driven by the servo, as in kedra
+VDSP dp dsp 0
+VDSN dn dsn 0
 VBJP bop outp DC 0 AC 0.5
 VBJN bon outn DC 0 AC -0.5
 .control

@@ -10,8 +10,10 @@
 *   out:   output OUT, 0.95 to 1.05 f_CH: the first cut's output-referred figure, for information;
 *   bb:    output OUT, 0.1 to 2 kHz (the band that 0.95 to 1.05 f_CH demodulates to), amp2's share at its input;
 *   spot:  output OUT, 9 to 11 Hz: amp2's flicker at its input;
-*   ref1, ref2: output OUT, 1.9 to 2.1 kHz, from the input and from amp2's input: the factor between the two.
-* benches/measure/noise.py combines them: vn_nv = sqrt(fe^2 + amp2_bb^2), vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2).
+*   ref1, ref2: output OUT, 1.9 to 2.1 kHz, from the input and from amp2's input: the factor between the two;
+*   bbin, spotin: output OUT, 0.1 to 2 kHz and 9 to 11 Hz from the input: the servo's devices there (DR31).
+* benches/measure/noise.py combines them: vn_nv = sqrt(fe^2 + amp2_bb^2 + dsl_bb^2), vn_10hz_nv = sqrt(fe^2 +
+* amp2_10hz^2 + dsl_10hz^2); fe leaves out amp2's and the servo's devices.
 * Then two AC runs at f_CH give GN's divider C_S/(C_S + C_F + C_D + C_par), measured rather than summed (C_par holds
 * the gates' capacitance with their Miller share and, extracted, the wiring): GN = d X + b OUT, everything else on GN
 * being AC ground or moving with GN itself. div2 (amp2's input source alone, the input source at 0) gives b = GN/OUT;
@@ -23,6 +25,9 @@
 * the boost driven from the output, as in kedra
 VBOP bop outp 0
 VBON bon outn 0
+* C_D's plates driven by the servo, as in kedra
+VDSP dp dsp 0
+VDSN dn dsn 0
 VINCM srcn 0 {vdd/2}
 VIN srcp srcn DC 0 AC 1
 RSP srcp inp 1k noisy=0
@@ -70,6 +75,12 @@ noise v(outp,outn) v.xopen.va2 lin 3 1.9k 2.1k 1
 print all > ref2_sum.txt
 noise v(outp,outn) vin lin 3 1.9k 2.1k 1
 print all > ref1_sum.txt
+* the servo's own noise at baseband (DR31), referred through the input's own gain over each band: 0.1 to 2 kHz and
+* 9 to 11 Hz with the input source VIN (the servo's H enters GN through C_D as the input does through C_S)
+noise v(outp,outn) vin lin 20 100 2k 1
+print all > bbin_sum.txt
+noise v(outp,outn) vin lin 3 9 11 1
+print all > spotin_sum.txt
 * GN's divider at f_CH (see the head): amp2's source alone, then the input source alone
 alter @vin[acmag]=0
 ac lin 1 40k 40k

@@ -16,6 +16,9 @@
 * the boost driven from the output, as in kedra
 VBOP bop outp 0
 VBON bon outn 0
+* C_D's plates driven by the servo, as in kedra
+VDSP dp dsp 0
+VDSN dn dsn 0
 VINCM inn 0 {vdd/2}
 VIN inp inn 0
 * main loop break, P and N: driver OUT (x), load FB (y)

@@ -11,7 +11,8 @@
 VINP srcp 0 {vdd/2}
 VINN srcn 0 {vdd/2}
 XOPEN vdd 0 inp inn outp outn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd outp outn vcm vcm 0 kedra_open  $ BST high, the boost from the output
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd outp outn dp dn 0 kedra_open  $ BST high, the boost from the output
+XDSL vdd 0 outp outn dp dn ph1 ph2 rrlp fs nb vcm dsl  $ the electrode-offset servo, as in kedra (FS from the timed source)
 XCMFB1 vdd 0 o1p o1n cmc1 vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2 vcm nb ph1 ph2 sc_cmfb
 IOS o1p o1n 200n

@@ -209,6 +209,9 @@ let fb = v(fbp)-v(fbn)"""
 * the boost driven from the output, as in kedra
 VBOP bop outp 0
 VBON bon outn 0
+* C_D's plates driven by the servo, as in kedra
+VDSP dp dsp 0
+VDSN dn dsn 0
 * the input, each side a source (AC: run A)
 VINP inp 0 DC {{vdd/2}} AC 0
 VINN inn 0 DC {{vdd/2}} AC 0

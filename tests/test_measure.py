@@ -286,21 +286,26 @@ def summary(total_in, devs, gain):
     return out
 
 
-def noise_sums(fe_front, fe_amp2, bb_amp2, spot_amp2, out_total):
+def noise_sums(fe_front, fe_amp2, bb_amp2, spot_amp2, out_total, dsl_fe=2.0, dsl_bb=0.0, dsl_10=0.0):
     """Six summaries whose referred densities are known: each device's output rms is density * gain * sqrt(band).
     bb and spot are referred to amp2's own input (gain 2.475 from it to OUT) and the factor k from there to the
-    amplifier's input is 2.475/99 = 0.025, so amp2's share at the input is 1/40 of its own density."""
+    amplifier's input is 2.475/99 = 0.025, so amp2's share at the input is 1/40 of its own density. The servo's
+    device is in fe (taken out), and in bbin and spotin, referred through their own gains (99 and 60)."""
     def mk(band, gain, devs):
         bw = math.sqrt(noise.BANDS[band][1] - noise.BANDS[band][0])
         return summary(0, {k: v * 1e-9 * gain * bw for k, v in devs.items()}, gain)
     front = "n.xopen.xcore.xmpp.nsg13_lv_pmos"
     a2 = "n.xopen.xamp2.xm1a.nsg"
-    return {"fe": mk("fe", 40.0, {front: fe_front, a2: fe_amp2}),
+    ds = "n.xdsl.xotp.xm1.nsg"
+    return {"fe": mk("fe", 40.0, {front: fe_front, a2: fe_amp2, ds: dsl_fe}),
             "bb": mk("bb", 2.475, {front: 3.0, a2: bb_amp2 * 40}),
             "spot": mk("spot", 2.475, {front: 90.0, a2: spot_amp2 * 40}),
             "ref1": mk("ref1", 99.0, {front: 20.0, a2: 1.0}),
             "ref2": mk("ref2", 2.475, {front: 20.0, a2: 1.0}),
-            "out": mk("out", 27.0, {front: out_total})}
+            "out": mk("out", 27.0, {front: out_total}),
+            "bbin": mk("bbin", 99.0, {front: 3.0, ds: dsl_bb}),
+            "spotin": mk("spotin", 60.0, {front: 90.0, ds: dsl_10}),
+            }
 
 
 def test_noise_known_answer():
@@ -321,6 +326,22 @@ def test_noise_amp2_counted_where_it_stays_either_size():
     a = noise.figures(noise_sums(20.0, 9.0, 1.0, 1.0, 24.0))["vn_nv"]
     b = noise.figures(noise_sums(20.0, 1.0, 9.0, 1.0, 24.0))["vn_nv"]
     assert a == pytest.approx(math.hypot(20.0, 1.0)) and b == pytest.approx(math.hypot(20.0, 9.0))
+
+
+def test_noise_servo_counted_at_baseband_not_at_fch():
+    # the servo's 2 at f_CH leaves fe; its 5 over 0.1 to 2 kHz and 9 at 10 Hz add to vn_nv and vn_10hz
+    f = noise.figures(noise_sums(20.0, 3.0, 4.0, 12.0, 24.0, dsl_fe=2.0, dsl_bb=5.0, dsl_10=9.0))
+    assert f["fe_nv"] == pytest.approx(20.0, rel=1e-9)
+    assert f["dsl_bb_nv"] == pytest.approx(5.0, rel=1e-9) and f["dsl_10hz_nv"] == pytest.approx(9.0, rel=1e-9)
+    assert f["vn_nv"] == pytest.approx(math.sqrt(400 + 16 + 25), rel=1e-9)
+    assert f["vn_10hz_nv"] == pytest.approx(math.sqrt(400 + 144 + 81), rel=1e-9)
+
+
+def test_noise_without_servo_devices_fails():
+    s = noise_sums(20.0, 3.0, 4.0, 12.0, 24.0)
+    s["bbin"] = summary(0, {"n.xopen.xcore.xmpp.nsg13_lv_pmos": 1e-6}, 99.0)
+    with pytest.raises(common.MeasureError):
+        noise.figures(s)
 
 
 def test_noise_without_amp2_devices_fails():

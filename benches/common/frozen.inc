@@ -25,8 +25,16 @@
 * - the frozen main loop's DC path (C_F alone leaves amp2's output at a rail in the op): GN's DC path above
 *   ends on VGN + 0.01 x (OUTN - OUTP) (bounded to 50 mV) rather than on VGN, so at DC the main loop
 *   holds the output's differential near zero, as the chopped loop does with zero input; above 1 Hz it is open.
-* The includer defines the input, names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side), and ties
-* the boost's drive bop/bon to the output (as kedra does) or breaks the boost loop there (benches/boost.sp).
+* - the servo (ip/dsl.spice) with its chopped, duty-cycled transconductors idle (RRLP and FS low: their segments
+*   dump into VCM) and in their place the stand-in element of the switched run: a resistor R_SD from each output to
+*   its integrator's input N (rsd below, R_SD = 1/(2 g_eff), g_eff = the segment's gm x RRLP's duty; benches/measure/
+*   hpf.py measures g_eff in a switched run of the transconductor at each corner and prints rsd_gohm). In PH1 the
+*   servo's output chopper puts H_P on DP and H_N on DN. Its integrators are open at DC (C_I only), so the op gets a DC
+*   path across each C_I through 1e15 H (open above 1 mHz: 6e14 ohm at 0.1 Hz against C_I's 4e10 ohm): at DC each OTA
+*   is a follower and H sits at VCM, as in the chopped steady state with no offset.
+* The includer defines the input, names the CMC nets cmc1s/cmc2s (CMFB side) and cmc1/cmc2 (driven side), ties
+* the boost's drive bop/bon to the output (as kedra does) or breaks the boost loop there (benches/boost.sp), and ties
+* C_D's plates dp/dn to the servo's outputs dsp/dsn (or breaks the servo's loop there: benches/measure/hpf.py).
 VDD vdd 0 {vdd}
 IIB vdd ibias 200n
 VPH1 ph1 0 {vdd}
@@ -40,7 +48,8 @@ VPRE pre 0 0
 .param reffn={vdd < 1.14 ? 6.0e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 .param reffp={vdd < 1.14 ? 5.4e8 : (vdd < 1.26 ? 4.8e8 : 3.9e8)}
 XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp gpn
-+ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon vcm vcm 0 kedra_open  $ BST high; the boost's drive bop/bon from the includer
++ rrp rrn rpp rpn cmc1 cmc2 vcm nb vbp vgn vdd bop bon dp dn 0 kedra_open  $ BST high; the boost's drive bop/bon and
+*                                                          C_D's plates dp/dn from the includer
 * the boost's series gates from BOP/BON to its chopper (BQ) conduct in phase 1 with both ends at the output's DC, and
 * the first Newton step of the op came out NaN on every node with them (ss and ff, extracted core: they alone, swapped
 * for 1 kohm resistors in a copy of the deck, converged by Newton); 1 Gohm from each BQ to its drive beside them, the
@@ -48,6 +57,13 @@ XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp
 * Newton (doc/failures/frozen-op-x-nodes.md). Top-level elements on the flattened nodes of the core.
 RQP xopen.xcore.bqp bop 1e9 noisy=0
 RQN xopen.xcore.bqn bon 1e9 noisy=0
+XDSL vdd 0 outp outn dsp dsn ph1 ph2 rrlp 0 nb vcm dsl  $ the servo, FS low
+* R_SD by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff): hpf.py's rsd_gohm of the switched run at each corner (signoff sim hpf)
+.param rsd={vdd < 1.14 ? 2.0e11 : (vdd < 1.26 ? 2.16e11 : 2.4e11)}
+RSDP outp xdsl.np {rsd}
+RSDN outn xdsl.nn {rsd}
+LIDP xdsl.hp xdsl.np 1e15
+LIDN xdsl.hn xdsl.nn 1e15
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
@@ -96,6 +112,7 @@ CLN outn 0 2p
 .nodeset v(gnp)={vgnx} v(gnn)={vgnx} v(rrp)={vgnx} v(rrn)={vgnx} v(vgn)={vgnx}
 .nodeset v(gpp)={vbpx} v(gpn)={vbpx} v(rpp)={vbpx} v(rpn)={vbpx} v(vbp)={vbpx}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28
+.nodeset v(xdsl.np)={vdd/2} v(xdsl.nn)={vdd/2} v(xdsl.hp)={vdd/2} v(xdsl.hn)={vdd/2} v(dsp)={vdd/2} v(dsn)={vdd/2}
 * and inside the RRL OTA, whose two CM loops Newton does not find from zero at ff_1v32_70c (its op alone converges
 * by gmin stepping; in the whole frozen amplifier it fell back to a transient op until these were given)
 .nodeset v(xopen.xrrl.srcp)={vbpx+0.15} v(xopen.xrrl.srcg)={vgnx+0.12} v(xopen.xrrl.drt)=0.3 v(xopen.xrrl.drg)=0.2

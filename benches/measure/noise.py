@@ -8,13 +8,18 @@ integrated rms noise (onoise_total, inoise_total and onoise_total_<device>[_<sou
   bb_sum.txt   output OUT, 0.1 to 2 kHz, input source VA2 (amp2's input);  spot_sum.txt  the same at 9 to 11 Hz;
   ref2_sum.txt output OUT, 1.9 to 2.1 kHz, source VA2;              ref1_sum.txt the same band, source VIN.
 Where the chopped amplifier puts each source (DR10):
-  fe_nv        the front end (every device but amp2's) referred to the input at O1, 0.95 to 1.05 f_CH;
+  fe_nv        the front end (every device but amp2's and the servo's) referred to the input at O1, 0.95 to 1.05 f_CH;
   amp2_bb_nv   amp2's own noise over 0.1 to 2 kHz, where it stays, referred to its own input (VA2) and from there
                to the amplifier's input by the factor k = (VA2 -> OUT)/(VIN -> OUT) at 2 kHz, about (C_S+C_par)/
                (C_S A1): the frozen loop is the chopped loop there, and not at 10 Hz;
-  vn_nv        sqrt(fe^2 + amp2_bb^2): the noise row's figure;
-  amp2_10hz_nv amp2's share at 10 Hz (its flicker through A1), and vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2), the
-               in-band density at 10 Hz (the project's row vn_10hz);
+  dsl_bb_nv    the servo's own noise (ip/dsl.spice, DR31) over 0.1 to 2 kHz, referred to the input through the
+               input's gain over the same band (bbin_sum.txt: output OUT, input source VIN): its state H is chopped
+               onto GN in step with CH1, so H's baseband noise lands in band (and its noise around f_CH does not:
+               the servo's devices are taken out of fe); dsl_10hz_nv the same at 9 to 11 Hz (spotin_sum.txt);
+               dsl_fch_nv what the frozen run put at f_CH, for information;
+  vn_nv        sqrt(fe^2 + amp2_bb^2 + dsl_bb^2): the noise row's figure;
+  amp2_10hz_nv amp2's share at 10 Hz (its flicker through A1), and vn_10hz_nv = sqrt(fe^2 + amp2_10hz^2 +
+               dsl_10hz^2), the in-band density at 10 Hz (the project's row vn_10hz);
   vn_out_nv    the first cut's figure (all devices, output-referred at f_CH), for information;
   split_*_nv   the front end's device groups referred to the input at O1 (design note's split table);
   divider      GN's divider C_S/(C_S + C_F + C_D + C_par) at f_CH, from two AC runs (div1.txt: the input source
@@ -28,7 +33,9 @@ import os
 import common as c
 
 BANDS = {"fe": (0.95 * c.F_CH, 1.05 * c.F_CH), "bb": (100.0, 2000.0), "spot": (9.0, 11.0),
-         "out": (0.95 * c.F_CH, 1.05 * c.F_CH), "ref1": (1900.0, 2100.0), "ref2": (1900.0, 2100.0)}
+         "out": (0.95 * c.F_CH, 1.05 * c.F_CH), "ref1": (1900.0, 2100.0), "ref2": (1900.0, 2100.0),
+         "bbin": (100.0, 2000.0), "spotin": (9.0, 11.0)}
+DSL = (".xdsl.",)  # the servo's devices (ip/dsl.spice)
 GROUPS = [("pmos_pair", (".xcore.xmpp.", ".xcore.xmpn.")), ("nmos_pair", (".xcore.xmnp.", ".xcore.xmnn.")),
           ("reff_gp", ("_regpp", "_regpn")), ("reff_gn", ("_regnp", "_regnn")), ("ch1", (".xcore.xc1",)),
           ("tails", (".xcore.xmpt.", ".xcore.xmt.")), ("amp2", (".xamp2.",))]
@@ -89,17 +96,26 @@ def gain(summary):
 
 
 def figures(sums):
-    """All figures from the six summaries (dicts as read_summary gives)."""
+    """All figures from the eight summaries (dicts as read_summary gives)."""
     amp2 = {b: referred_nv(sums[b], BANDS[b], (".xamp2.",)) for b in ("fe", "bb", "spot")}
     missing = [b for b, v in amp2.items() if v is None]
     if missing:
         raise c.MeasureError(f"no device of amp2 in the {', '.join(missing)} summary")
-    fe = math.sqrt(max(referred_nv(sums["fe"], BANDS["fe"]) ** 2 - amp2["fe"] ** 2, 0.0))
+    # the servo (DR31): its state H is chopped onto GN in step with CH1, so what H carries at baseband reaches the
+    # input in band, and what it carries around f_CH does not; its devices are taken out of fe and counted at
+    # baseband, referred through the input's own gain over the same band (bbin, spotin: input source VIN)
+    dsl = {b: referred_nv(sums[b], BANDS[b], DSL) for b in ("fe", "bbin", "spotin")}
+    missing = [b for b, v in dsl.items() if v is None]
+    if missing:
+        raise c.MeasureError(f"no device of the servo (dsl) in the {', '.join(missing)} summary")
+    fe = math.sqrt(max(referred_nv(sums["fe"], BANDS["fe"]) ** 2 - amp2["fe"] ** 2 - dsl["fe"] ** 2, 0.0))
     k = gain(sums["ref2"]) / gain(sums["ref1"])
     bb = amp2["bb"] * k
     s10 = amp2["spot"] * k
-    f = {"vn_nv": math.hypot(fe, bb), "fe_nv": fe, "amp2_bb_nv": bb, "vn_10hz_nv": math.hypot(fe, s10),
-         "amp2_10hz_nv": s10, "amp2_ref_k": k,
+    f = {"vn_nv": math.sqrt(fe ** 2 + bb ** 2 + dsl["bbin"] ** 2), "fe_nv": fe, "amp2_bb_nv": bb,
+         "vn_10hz_nv": math.sqrt(fe ** 2 + s10 ** 2 + dsl["spotin"] ** 2),
+         "amp2_10hz_nv": s10, "amp2_ref_k": k, "dsl_bb_nv": dsl["bbin"], "dsl_10hz_nv": dsl["spotin"],
+         "dsl_fch_nv": dsl["fe"],
          "vn_out_nv": sums["out"]["inoise_total"] / math.sqrt(BANDS["out"][1] - BANDS["out"][0]) * 1e9}
     for name, match in GROUPS:
         f[f"split_{name}_nv"] = referred_nv(sums["fe"], BANDS["fe"], match)
