@@ -20,29 +20,31 @@
 * - Normal input element: a chopped, duty-cycled transconductor. f_hp <= 0.5 Hz with C_I = 40 pF a side needs 4 pS
 *   (about 250 Gohm): a switched rhigh cannot give it (its body pumps C_body/4 per pulse, tens of fF: about 1 Gohm, as
 *   the RRL's resistors show), nor a switched capacitor at f_CH (0.1 fF). A 5-transistor cell (NMOS pair, PMOS mirror,
-*   2.2 nA) whose output branch is split 1:15: the one-unit segment is steered into N only during RRLP's 24.4 ns
-*   pulses at T/4 and 3T/4 (duty D = 1.95e-3), the 15 others always into VCM. g_eff = (gm/16) D: 31.6 nS / 16 x 1.95e-3
-*   = 3.9 pS. Sampling at T/4 and 3T/4 reads the output between chopping edges, as the RRL does. The cell is chopped
+*   2.2 nA) whose output branch is split 1:31: the one-unit segment is steered into N only during RRLP's 24.4 ns
+*   pulses at T/4 and 3T/4 (duty D = 1.95e-3), the 31 others always into VCM. g_eff = (gm/32) D, about 1 to 4.5 pS
+*   over the corners (hpf bench's switched run). Sampling at T/4 and 3T/4 reads the output between chopping edges, as the RRL does. The cell is chopped
 *   (input chopper on OUTP/OUTN, and its pulse goes to N_P in PH1 and N_N in PH2; a second cell with swapped gates
 *   feeds the other side), so its offset (mirror mismatch) lands on N_P and N_N alike and the differential integral
 *   does not see it: the servo's null is the output's true zero.
-* - Fast settle (FS high): two rhigh resistors R_FS (32 Mohm) from OUTP to N_P and OUTN to N_N, switched at both ends:
-*   w_u = 1/(R_FS C_I), f_hp about 1 kHz, 4000 times the normal corner. A resistor is linear over the output's whole
-*   range, so the start-up (output at a rail, 1 V differential) is not slew-limited: 31 nA, 50 mV settled in about
-*   0.5 ms, inside FS's 40 periods (1 ms). No current is spent on FS outside FS. When FS falls with a 2 kHz tone on,
-*   the integrator keeps what it held at that instant: its tone part at 1 kHz corner is about half the tone's
-*   input-referred size (0.5 mV x 8 ... ): a DC step of tens of mV at the output that the 0.25 Hz corner then removes
-*   in seconds; the gain row's window sees a DC offset, not a distortion.
+* - Fast settle (FS high): two rhigh resistors R_FS (10 Mohm) from OUTP to N_P and OUTN to N_N, switched at both ends,
+*   and the OTAs' tail four times larger: w_u = 1/(R_FS C_I), f_hp about 2.6 kHz (hpf bench, fs_corner_hz at tt),
+*   16,000 times the normal corner. A resistor is linear over the output's whole range, so the start-up (the output
+*   at a rail, 1.1 V differential rather than 100 x 50 mV) is not slew-limited: 57 nA, H settled about 0.6 ms after
+*   the output comes up, inside FS's 40 periods (1 ms). No current is spent on FS outside FS. When FS falls with
+*   the 2 kHz tone on, the integrator keeps what it held at that instant (its tone part at a 2.6 kHz corner is about
+*   0.6 of the tone's input-referred millivolt, times 12.5 on H): a DC step at the output of tens of mV that the
+*   0.15 Hz corner then removes in seconds; the gain row's window sees a DC offset, not a distortion.
 * - Output chopper: TGs from HP/HN onto DP/DN, in step with CH1 (PH1: DP = HP, DN = HN; PH2 crossed).
 *
 * Noise (DR31). The transconductor's noise reaches the input shaped by f_hp/f (an integrator's input). The OTAs' own
 * input noise is not shaped: it sits on H, and H's baseband noise reaches the input times C_D/C_S = 0.08 (H is the
-* servo's state, chopped onto GN in step with CH1, so its baseband lands in band). The noise bench counts both from
-* the servo's devices at baseband (benches/noise.sp). The design note, "The electrode-offset servo", states the
-* noise against the current: a V_H node that delivers the edges' charge needs its driver's gm, and at this budget
-* the OTAs' thermal noise dominates the servo's share.
-*
-* Power: OTAs 2 x (15 + 70) nA, transconductors 2 x 2.2 nA, inverters: about 175 nA, 0.21 uW at 1.2 V.
+* servo's state, chopped onto GN in step with CH1, so its baseband lands in band). The noise bench counts the servo's
+* devices at baseband (benches/noise.sp): at tt the OTAs give 84 nV/rtHz over 0.1 to 2 kHz and 550 at 10 Hz (their
+* mirror loads' and input pairs' flicker, about 35 nV of thermal): far over the noise row. H must deliver each
+* chopping edge's charge (C_D V_D, 52 nA at 50 mV) with an impedance low at baseband, so its noise is its driver's;
+* a driver with 6 nV of room at ff needs about 60 nV/rtHz on H, some 0.5 uA in its input pair against this budget's
+* 0.15 uW (doc/design-note.md, "The electrode-offset servo"; doc/failures/servo-driver-noise.md).
+* Power: OTAs 2 x (15 + 7.5 + 75) nA, transconductors 2 x 2.2 nA, inverters: about 200 nA, 0.24 uW at 1.2 V (op).
 * Area of the integrating capacitors: 2 x 40 pF, 2 x 5 x 5329 um^2 = 0.053 mm^2 (budget 0.06 mm^2).
 * Ports: VDD VSS, OUTP OUTN (the amplifier's outputs, sensed), DP DN (C_D's far plates, driven), PH1 PH2 RRLP (the
 * clocks), FS (fast settle), NB (the mirror tree's NMOS bias: 100 nA a w=0.5u l=8u unit), VCM (vdd/2: the OTAs'
@@ -63,9 +65,25 @@ XI4P fsb   FS   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * (its own subcircuit, so that benches/measure/hpf.py can run it alone with N held, for its equivalent value)
 XSW VDD VSS OUTP OUTN NP NN PH1 PH2 ph1b ph2b RRLP rrlpb FS fsb NB VCM dsl_sw
 
-* ---- the two integrators: OTA (N inverting, VCM non-inverting) with C_I from H to N ------------------------------------
-XOTP VDD VSS NP VCM HP NB FS dsl_ota
-XOTN VDD VSS NN VCM HN NB FS dsl_ota
+* ---- the integrators' reference VR: VCM through a switched-capacitor low-pass ------------------------------------------
+* VCM carries a few mV of the 2 kHz tone (4 mV at tt with the output's common mode), and each OTA's N follows its
+* reference: with 50 mV of electrode offset the two OTAs sit at H levels 0.6 V apart and follow it unequally, 1 mV of
+* differential on H at 2 kHz, +0.6 dB of gain through C_D (signoff sim edo at tt, build/edo_tt5). C_SR 50 fF moves
+* between VCM (PH1) and VR (PH2) into C_R 5 pF: a 64 Hz low-pass (f_CH C_SR / (2 pi C_R)), 30 times down at 2 kHz; no
+* current flows out of VR but the OTAs' gate leakage (pA: mV across the switched capacitor's 500 Mohm, common to both).
+* During FS a TG ties VR to VCM (FS comes after PRE; the low-pass then holds VR where FS left it).
+XVS1N csr PH1  VCM VSS sg13_lv_nmos w=0.15u l=0.13u  $ PH1: C_SR to VCM (minimum TG)
+XVS1P csr ph1b VCM VDD sg13_lv_pmos w=0.15u l=0.13u
+XVS2N csr PH2  VR  VSS sg13_lv_nmos w=0.15u l=0.13u  $ PH2: C_SR to VR
+XVS2P csr ph2b VR  VDD sg13_lv_pmos w=0.15u l=0.13u
+XVF1N VCM FS   VR  VSS sg13_lv_nmos w=0.3u  l=0.13u  $ FS: VR on VCM directly (its 2.5 ms time constant would
+XVF1P VCM fsb  VR  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ leave VR at 0 V after power-up: build/edo_tt6)
+XCSR  csr VSS cap_cmim w=5.8u  l=5.8u                $ C_SR, 50 fF
+XCR   VR  VSS cap_cmim w=57.7u l=57.7u               $ C_R, 5 pF
+
+* ---- the two integrators: OTA (N inverting, VR non-inverting) with C_I from H to N -------------------------------------
+XOTP VDD VSS NP VR HP NB FS dsl_ota
+XOTN VDD VSS NN VR HN NB FS dsl_ota
 * C_I 40 pF a side: five 8 pF units (73 um, the PCell's largest), top plate on N (its substrate parasitic on H, the
 * driven side). 2 x 40 pF = 0.053 mm^2: the area budget's 0.06 mm^2 less the room for the units' spacing.
 XCIP1 NP HP cap_cmim w=73u l=73u  $ C_I, P side, unit 1 of 5: f_u = 2 g_eff/(2 pi C_I) = 0.031 Hz, f_hp = 0.25 Hz at tt
@@ -167,13 +185,18 @@ XFN2P fn2  fsb NN  VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends dsl_sw
 
 * ======================================================================================================================
-* dsl_gm: the duty-cycled transconductor: a 5-transistor cell with its output branch split 1:15
+* dsl_gm: the duty-cycled transconductor: a 5-transistor cell (NMOS pair) with its output branch split 1:31
 * ======================================================================================================================
 * Tail 2.2 nA: eleven NMOS of w=0.15u l=10u in series on NB (W/L 1/733 against the NB unit's 1/16 at 100 nA; l kept at
-* the models' 10 um and stacked). Each side 1.1 nA, deep weak inversion: gm = I/(n U_T) = 31.6 nS at 27 C. The output
-* branch (M2 and the mirror's output) is 16 units: one unit's current reaches Q (steered to N), the other 15 go to
-* VCM at the same drain voltage, so Q carries gm/16 = 2.0 nS. Both drains sit at VCM's level (N, or VCM), so the split
-* holds. Pair w=8u l=2u (16 units of 0.5u), mirror PMOS w=8u l=4u: deep weak inversion at 1.1 nA.
+* the models' 10 um and stacked). Each side 1.1 nA, deep weak inversion: gm = I/(n U_T), about 30 nS at 27 C. The
+* output branch (M2 and the PMOS mirror's output) is 32 units: one unit's current reaches Q (steered to N), the other
+* 31 go to VCM at the same drain voltage, so Q carries gm/32 (with 1:15 the hpf bench read 0.66 Hz at ff_1v32_70c).
+* The pair's units are narrow and long (w=0.15u l=10u, 32 of them: W/L 0.48 in all) so that V_GS at 1.1 nA keeps M2's
+* V_DS (VCM less the pair's source) in saturation at ff_1v32_70c: with w=8u l=2u the source sat 0.1 V under VCM there,
+* M2 in triode, and the switched run read no conductance (build/hpf_ff2). A PMOS pair with an NMOS mirror (tried next)
+* failed at ff the other way: a w=16u l=4u NMOS diode at 1.1 nA sits at V_GS about 0 and its mirror's off-current,
+* 81 nA at 70 C, pulled VCM to 0.18 V in the frozen op (build/hpf_ff5). The PMOS mirror here: 32 units of w=0.25u
+* l=8u. Current out of Q: (I_1 - I_2)/32, positive when G1 > G2.
 .subckt dsl_gm VDD VSS G1 G2 Q NB VCM
 XT01 t   NB t1  VSS sg13_lv_nmos w=0.15u l=10u  $ tail stack, 1 of 11: 2.2 nA
 XT02 t1  NB t2  VSS sg13_lv_nmos w=0.15u l=10u
@@ -186,12 +209,12 @@ XT08 t7  NB t8  VSS sg13_lv_nmos w=0.15u l=10u
 XT09 t8  NB t9  VSS sg13_lv_nmos w=0.15u l=10u
 XT10 t9  NB t10 VSS sg13_lv_nmos w=0.15u l=10u
 XT11 t10 NB VSS VSS sg13_lv_nmos w=0.15u l=10u
-XM1  d   G1 t   VSS sg13_lv_nmos w=8u    l=2u   $ input, mirror side: 16 units
-XM2A Q   G2 t   VSS sg13_lv_nmos w=0.5u  l=2u   $ input, output side: the one unit that reaches Q
-XM2B VCM G2 t   VSS sg13_lv_nmos w=7.5u  l=2u   $ input, output side: the 15 units dumped into VCM
-XPD  d   d  VDD VDD sg13_lv_pmos w=8u    l=4u   $ mirror diode: 16 units
-XPA  Q   d  VDD VDD sg13_lv_pmos w=0.5u  l=4u   $ mirror output: the one unit
-XPB  VCM d  VDD VDD sg13_lv_pmos w=7.5u  l=4u   $ mirror output: the 15 units
+XM1  d   G1 t   VSS sg13_lv_nmos w=4.8u  l=10u  $ input, mirror side: 32 units of w=0.15u
+XM2A Q   G2 t   VSS sg13_lv_nmos w=0.15u l=10u  $ input, output side: the one unit that reaches Q
+XM2B VCM G2 t   VSS sg13_lv_nmos w=4.65u l=10u  $ input, output side: the 31 units dumped into VCM
+XPD  d   d  VDD VDD sg13_lv_pmos w=8u    l=8u   $ mirror diode: 32 units of w=0.25u
+XPA  Q   d  VDD VDD sg13_lv_pmos w=0.25u l=8u   $ mirror output: the one unit
+XPB  VCM d  VDD VDD sg13_lv_pmos w=7.75u l=8u   $ mirror output: the 31 units
 .ends dsl_gm
 
 * ======================================================================================================================

@@ -59,11 +59,14 @@ RQP xopen.xcore.bqp bop 1e9 noisy=0
 RQN xopen.xcore.bqn bon 1e9 noisy=0
 XDSL vdd 0 outp outn dsp dsn ph1 ph2 rrlp 0 nb vcm dsl  $ the servo, FS low
 * R_SD by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff): hpf.py's rsd_gohm of the switched run at each corner (signoff sim hpf)
-.param rsd={vdd < 1.14 ? 2.0e11 : (vdd < 1.26 ? 2.16e11 : 2.4e11)}
+.param rsd={vdd < 1.14 ? 5.2e11 : (vdd < 1.26 ? 2.06e11 : 0.9e11)}
 RSDP outp xdsl.np {rsd}
 RSDN outn xdsl.nn {rsd}
 LIDP xdsl.hp xdsl.np 1e15
 LIDN xdsl.hn xdsl.nn 1e15
+* and the integrators' reference VR, fed from VCM by a switched capacitor (50 fF at f_CH, 500 Mohm) that PH1 alone
+* leaves open: its stand-in, noiseless (its kT/C noise is common to both integrators)
+RVRS vcm xdsl.vr 5e8 noisy=0
 XCMFB1 vdd 0 o1p o1n cmc1s vcm nb ph1 ph2 sc_cmfb
 XCMFB2 vdd 0 outp outn cmc2s vcm nb ph1 ph2 sc_cmfb
 LDGNP gnp ldgnp 1e12
@@ -113,6 +116,7 @@ CLN outn 0 2p
 .nodeset v(gpp)={vbpx} v(gpn)={vbpx} v(rpp)={vbpx} v(rpn)={vbpx} v(vbp)={vbpx}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28
 .nodeset v(xdsl.np)={vdd/2} v(xdsl.nn)={vdd/2} v(xdsl.hp)={vdd/2} v(xdsl.hn)={vdd/2} v(dsp)={vdd/2} v(dsn)={vdd/2}
+.nodeset v(xdsl.vr)={vdd/2}
 * and inside the RRL OTA, whose two CM loops Newton does not find from zero at ff_1v32_70c (its op alone converges
 * by gmin stepping; in the whole frozen amplifier it fell back to a transient op until these were given)
 .nodeset v(xopen.xrrl.srcp)={vbpx+0.15} v(xopen.xrrl.srcg)={vgnx+0.12} v(xopen.xrrl.drt)=0.3 v(xopen.xrrl.drg)=0.2

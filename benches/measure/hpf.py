@@ -10,7 +10,8 @@ extracted) it works in $SIGNOFF_DIR:
    duty-cycled transconductors with their steering and output chopper, the fast-settle resistors), biased by the
    bias cell, driven by the outputs' level VCM +- vd/2 (vd = +-10 mV), its outputs N_P and N_N on capacitors started
    at VCM (the integrators' virtual grounds; the switches' injection moves their common mode by about 15 mV in a run,
-   the differential signal is hundreds of uV; the run fails past 50 mV). The clocks are the benches' (PH1, PH2 with 5 ns
+   the differential signal is hundreds of uV; at ff_1v32_70c the off switches' leakage moves it by 50 mV; the
+   run fails past 100 mV). The clocks are the benches' (PH1, PH2 with 5 ns
    edges and 200 ns apart, RRLP 24.4 ns at T/4 and 3T/4). Normal mode (FS low): 20 periods; fast settle (FS high):
    4 periods. The charge moved onto N_P - N_N over whole periods, the difference of the +vd and -vd runs (the
    switches' injection cancels in it), gives the element's conductance g = (I_P - I_N)/(2 vd): g_eff (normal) and
@@ -20,10 +21,11 @@ extracted) it works in $SIGNOFF_DIR:
    differential source (the drive is the OTAs' low output impedance, the load C_D: voltage injection alone).
    T = -(dsp-dsn)/(dp-dn). R_SD is set from step 1 (alter) for the normal run, then to the FS value.
    - hpf_corner_hz: T is an integrator's, T = f_hp/(j f), so the closed loop's -3 dB corner is f |T(f)|, read
-     where the frozen deck's T is an integrator's: from 30 to 150 Hz (f |T| flat within 2 % from 20 to 130 Hz at tt;
-     above a few hundred hertz the OTAs' output impedance against C_D's load adds a term rising with f, under 0.1 Hz
-     is the frozen deck's DC keepers' range). Its median is the figure; the run fails if f |T| spreads by more than
-     10 % there (not an integrator's T).
+     where the frozen deck's T is an integrator's: from 15 to 60 Hz (f |T| flat within 2 % from 20 to 80 Hz at tt and
+     from 20 to 50 Hz at ss; above, the OTAs' finite gain and their output impedance against C_D's load bend it, 17 %
+     down at 150 Hz at ss; under 1 Hz is the frozen deck's DC keepers' range). Its median is the figure; the run fails
+     if f |T| spreads by more than 10 % there, or if T's phase there is not -90 degrees within 30 (a servo of the
+     wrong sign has the same |T|).
    - fs_corner_hz: the FS loop crosses |T| = 1 near 3 kHz, inside the frozen deck's valid range: the crossing.
 Prints g_eff_ps, rsd_gohm, g_fs_ns, rfs_mohm, hpf_corner_hz, hpf_spread, fs_corner_hz, fs_tau_periods (1/(2 pi f)
 over T_CH) and the op's check. Exits non-zero if any simulation or parse fails."""
@@ -41,11 +43,12 @@ sys.path.insert(0, HERE)
 import common as c  # noqa: E402
 
 VD = 10e-3            # V: the element's differential input (the gm is linear within 1 % at 10 mV)
-C_HOLD_LO = 0.125e-12 # F: N's hold capacitor in the normal runs (20 periods: about 400 uV of signal)
+C_HOLD_LO = 0.25e-12  # F: N's hold capacitor in the normal runs (20 periods: about 200 uV of signal; at ff_1v32_70c the
+                      # switches' leakage moved 0.125 pF by 63 mV in common mode)
 C_HOLD_FS = 100e-12   # F: in the FS runs (4 periods: about 1 mV of signal, N within 1 mV of VCM)
 P_LO, P_FS = 20, 4    # periods of the normal and FS runs (whole periods from t0)
 T0 = 2 * c.T_CH       # s: the runs are read from here (two periods to start)
-BAND = (30.0, 150.0)  # Hz: where f |T| is read
+BAND = (15.0, 60.0)   # Hz: where f |T| is read
 ERROR_LINES = re.compile(r"^(error|.*simulation interrupted|.*timestep too small|fatal)", re.I | re.M)
 
 
@@ -174,7 +177,7 @@ echo "op_hn = $&v(xdsl.hn)"
 echo "op_outp = $&v(outp)"
 alter rsdp = {r_lo:.6g}
 alter rsdn = {r_lo:.6g}
-ac dec 40 20 4k
+ac dec 40 5 4k
 let t = -(v(dsp)-v(dsn))/(v(dp)-v(dn))
 let t_re = real(t)
 let t_im = imag(t)
@@ -204,15 +207,24 @@ def nodesets(op_text):
 
 
 def read_t(path):
+    """(frequency, |T|, phase of T in degrees) from a wrdata file of T's real and imaginary parts."""
     w = c.read_table(path, ["frequency", "t_re", "t_im"])
-    return w["frequency"], np.abs(w["t_re"] + 1j * w["t_im"])
+    t = w["t_re"] + 1j * w["t_im"]
+    return w["frequency"], np.abs(t), np.degrees(np.angle(t))
 
 
-def corner_lo(f, mag, band=BAND):
-    """(median of f |T| over the band, its spread max/min - 1): the integrator's corner."""
+def corner_lo(f, mag, band=BAND, phase=None):
+    """(median of f |T| over the band, its spread max/min - 1): the integrator's corner. With phase (degrees), the
+    loop must be a negative-feedback integrator there: T = f_hp/(j f), -90 degrees within 30 (a servo whose sign is
+    wrong, for example its chopper's phases swapped, reads +90 with the same |T|)."""
     m = (f >= band[0]) & (f <= band[1])
     if m.sum() < 3:
         raise c.MeasureError(f"{m.sum()} points of T in {band} Hz")
+    if phase is not None:
+        bad = np.abs(((phase[m] + 90 + 180) % 360) - 180) > 30
+        if bad.any():
+            raise c.MeasureError(f"T's phase over {band} Hz is {phase[m][bad][0]:.1f} deg, not -90 within 30: "
+                                 "the servo's loop is not a negative-feedback integrator")
     ft = f[m] * mag[m]
     return float(np.median(ft)), float(ft.max() / ft.min() - 1)
 
@@ -244,11 +256,13 @@ def main():
     dv = {}
     for name, vd, fs, per, ch in (("sw_hi", VD, False, P_LO, C_HOLD_LO), ("sw_lo", -VD, False, P_LO, C_HOLD_LO),
                                   ("fs_hi", VD, True, P_FS, C_HOLD_FS), ("fs_lo", -VD, True, P_FS, C_HOLD_FS)):
-        op = spice(d, name + "_op", sw_deck(header, netlist, vd, fs, per, ch), true_op=True)
+        # the element's op only starts its transient (read from the third period on, N set to VCM): ngspice's
+        # transient op, which it fell back to at ss_1v08_0c, serves as well (the element holds no latch)
+        op = spice(d, name + "_op", sw_deck(header, netlist, vd, fs, per, ch))
         text = spice(d, name, sw_deck(header, netlist, vd, fs, per, ch, nodesets(op)))
         dv[name] = echoed(text, "dvd", name)
         ncm = echoed(text, "ncm", name)
-        if abs(ncm) > 50e-3:
+        if abs(ncm) > 100e-3:
             raise c.MeasureError(f"{name}: N's common mode moved {ncm * 1e3:.3g} mV from VCM (not a virtual ground)")
     # I_P - I_N flows into N_P - N_N: a positive vd raises N_P - N_N (the integrators then lower H_P - H_N)
     g_lo = conductance(dv["sw_hi"], dv["sw_lo"], C_HOLD_LO, P_LO)
@@ -257,11 +271,11 @@ def main():
     text = spice(d, "ac", ac_deck(header, netlist, r_lo, r_fs), true_op=True)
     for k in ("op_hp", "op_hn", "op_outp"):
         echoed(text, k, "ac")
-    f, mag = read_t(os.path.join(d, "t_lo.txt"))
-    hpf, spread = corner_lo(f, mag)
+    f, mag, ph = read_t(os.path.join(d, "t_lo.txt"))
+    hpf, spread = corner_lo(f, mag, phase=ph)
     if spread > 0.10:
         raise c.MeasureError(f"f |T| spreads by {spread:.1%} over {BAND} Hz: not an integrator's loop gain")
-    ffs, mfs = read_t(os.path.join(d, "t_fs.txt"))
+    ffs, mfs, _ = read_t(os.path.join(d, "t_fs.txt"))
     fsc = crossing(ffs, mfs)
     c.emit("g_eff_ps", g_lo * 1e12, "{:.4g}")
     c.emit("rsd_gohm", r_lo * 1e-9, "{:.4g}")
