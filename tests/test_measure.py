@@ -11,7 +11,9 @@ import pytest
 import boost
 import chop
 import common
+import edo
 import gain
+import hpf
 import noise
 import pm
 import settle
@@ -580,3 +582,72 @@ def test_boost_script_end_to_end(tmp_path):
     assert r.returncode == 0, r.stdout
     got = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
     assert float(got["boost_loop_open"]) == pytest.approx(0.93, abs=2e-4) and float(got["boost_loop_2k"]) == 0.91
+
+
+# ---- edo (the gain with a differential electrode offset) ----
+def test_edo_known_answer():
+    # 100 mV of tone (40 dB on 1 mV), 50 mV of DC left at the output, and a start-up excursion before period 61
+    t, v = record(lambda t: 0.05 + 0.1 * np.sin(2 * math.pi * common.F_TONE * t) + 1.0 * (t < 40 * T))
+    f = edo.figures(t, v, vd=np.full_like(t, -0.625))
+    assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    assert f["out_dc_mv"] == pytest.approx(50.0, abs=0.1)
+    assert f["out_pk_mv"] == pytest.approx(150.0, abs=0.1)
+    assert f["vd_mv"] == pytest.approx(-625.0)
+
+
+def test_edo_peak_either_sign():
+    # the largest |out| whichever its sign: -60 mV of DC under the tone reads 160
+    t, v = record(lambda t: -0.06 + 0.1 * np.sin(2 * math.pi * common.F_TONE * t))
+    assert edo.figures(t, v)["out_pk_mv"] == pytest.approx(160.0, abs=0.1)
+    t, v = record(lambda t: 0.06 + 0.1 * np.sin(2 * math.pi * common.F_TONE * t))
+    assert edo.figures(t, v)["out_pk_mv"] == pytest.approx(160.0, abs=0.1)
+
+
+def test_edo_missing_input_fails(tmp_path):
+    r = run_script("edo.py", tmp_path)
+    assert r.returncode != 0 and "missing" in r.stdout
+
+
+# ---- hpf (the servo's corner) ----
+def test_hpf_integrator_known_answer():
+    f = np.logspace(np.log10(5), np.log10(4e3), 200)
+    t = 0.16 / (1j * f)
+    corner, spread = hpf.corner_lo(f, np.abs(t), phase=np.degrees(np.angle(t)))
+    assert corner == pytest.approx(0.16, rel=1e-9) and spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_hpf_wrong_sign_fails():
+    # a servo of the wrong sign: the same |T|, +90 degrees
+    f = np.logspace(np.log10(5), np.log10(4e3), 200)
+    t = -0.16 / (1j * f)
+    with pytest.raises(common.MeasureError):
+        hpf.corner_lo(f, np.abs(t), phase=np.degrees(np.angle(t)))
+
+
+def test_hpf_not_an_integrator_spreads():
+    # f |T| of a half-order slope spreads by sqrt(60/15) - 1 = 100 % over the band: the bench fails past 10 %
+    f = np.logspace(np.log10(5), np.log10(4e3), 200)
+    _, spread = hpf.corner_lo(f, 0.16 / f ** 0.5)
+    assert spread > 0.9
+
+
+def test_hpf_crossing_known_answer_and_none():
+    f = np.logspace(2, np.log10(4e4), 300)
+    assert hpf.crossing(f, 2500.0 / f) == pytest.approx(2500.0, rel=1e-6)
+    with pytest.raises(common.MeasureError):
+        hpf.crossing(f, 1e-3 / f)
+
+
+def test_hpf_conductance_known_answer_and_sign():
+    # 2 pS over 20 periods on 0.25 pF, +-10 mV: N_P-N_N moves by 2 g vd t / C each way
+    g, c_h, per = 2e-12, 0.25e-12, 20
+    dv = 2 * g * hpf.VD * per * T / c_h
+    assert hpf.conductance(dv, -dv, c_h, per) == pytest.approx(g, rel=1e-9)
+    with pytest.raises(common.MeasureError):
+        hpf.conductance(-dv, dv, c_h, per)
+
+
+def test_hpf_missing_environment_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, os.path.join(MEASURE, "hpf.py")], env=env, capture_output=True, text=True)
+    assert r.returncode != 0 and "not set" in r.stdout

@@ -606,3 +606,63 @@ Every chopped gain run meets the gain row. At the two ff crossings the frozen be
 one (their nodesets follow the three corners' op values along vdd, and these crossings leave those lines), so their
 noise and margins are not measured: signoff/pending, kedra_frozen_op_crossings. Power at ff with wcs passives is
 11.9 uW; the power row is set at the typical corner only.
+
+## The electrode-offset servo (step 5, part A)
+
+`ip/dsl.spice` (cell `dsl`), instantiated in `kedra` (and in benches/settle.sp and benches/common/frozen.inc), drives
+C_D's far plates DP/DN. What it must do (DR23): a differential electrode offset V_e reaches GN as a square wave in step
+with CH1 (CH1 is ahead of C_S), so C_D x (DP-DN) must cancel C_S x V_e at every chopping edge: DP-DN = -(C_S/C_D) V_e,
+0.625 V differential for 50 mV, chopped in step with CH1. The loop gain is (C_D/C_F) w_u/s = 8 w_u/s, so the corner
+is 8 times the integrator's unity frequency.
+
+**Topology.** Two single-ended Miller integrators (an OTA each: NMOS pair at 15 nA, PMOS mirror, a push-pull output of
+a PMOS common source and an NMOS sink driven by a copy of the input device's current, 75 nA at balance and up to
+150; C_c 15 pF; C_I 40 pF from H to N; reference VR), C_H 30 pF between H_P and H_N, and a TG chopper from H onto
+DP/DN. The integrators' inputs are fed by (normal mode) two chopped, duty-cycled 5-transistor transconductors (2.2 nA
+tail, output split 1:31, the one-unit segment steered into N during RRLP's 24.4 ns pulses, D = 1.95e-3, the 31 others
+always into VCM) and (FS) two 10 Mohm rhigh from OUTP/OUTN to N, with the OTAs' tail four times larger. VR is VCM
+through a switched-capacitor low-pass (50 fF at f_CH into 5 pF), tied to VCM during FS. Why each choice, with the
+runs that decided it: the netlist's header and doc/failures/servo-*.md.
+- A gm-C (C_I driving DP/DN) cannot work: every edge moves C_D V_D of charge from one H to the other (the charge the
+  electrode's offset draws through CH1: 52 nA at 50 mV), a 12 Mohm switched-capacitor load that empties C_I in
+  0.5 ms; the Miller integrator's OTA carries it.
+- The normal element is about 2 pS (250 Gohm): a switched rhigh pumps its body's charge (about 1 Gohm, as the RRL's),
+  a switched capacitor at f_CH would be 0.1 fF; a duty-cycled, segmented transconductor gives it, chopped so that its
+  offset does not enter the differential integral.
+- FS through resistors: linear over the output's whole range (the start from a rail is not slew-limited).
+
+**Figures (servo in; `signoff sim signoff/kedra.toml BENCH --corner C --out build/NAME`, core extracted, other blocks
+schematic).**
+
+| bench, figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| edo, gain_db (+50 mV, 2 kHz 1 mV tone) | 40.034 (edo_tt8) | 39.878 (edo_ss2) | 39.93 (edo_ff1, first transconductor) |
+| edo, out_dc_mv / out_pk_mv | -39.5 / 152.9 | -18.2 / 130.8 | 12.2 / 125.8 |
+| hpf, hpf_corner_hz | 0.160 (hpf_tt8) | 0.056 (hpf_ss4, the PMOS-pair cell tried before) | not measured: sign wrong (hpf_ff6) |
+| hpf, fs_corner_hz | 2567 | 1479 | 1022 (hpf_ff5) |
+| hpf, g_eff (pS), R_SD (Gohm) | 2.43, 206 | 0.96, 524 | - |
+| pm, pm_amp2_deg / pm_cmfb_deg | 85.25 / 85.58 (pm_tt2) | - | - |
+| noise, vn_nv / vn_10hz_nv | 86.3 / 553 (noise_tt2) | - | - |
+| noise, dsl_bb_nv / dsl_10hz_nv (the servo's share) | 83.6 / 552.5 | - | - |
+
+Run times at tt: edo 3.4 to 3.7 minutes (one chopped run, as electrode), hpf 2.1 to 2.5 minutes (four switched runs of
+the element, 20 and 4 periods, and one frozen AC run), pm 1.2 minutes, noise 0.9 minutes. The edo row at three
+corners adds about 11 minutes of CPU to CI, hpf about 7, the fault's one hpf run at tt about 2.
+
+**Noise: the servo fails the noise row.** H is the servo's state and is chopped onto GN in step with CH1, so H's
+baseband noise lands in band times C_D/C_S = 0.08, unshaped; H is the OTAs' output, so its noise is their input
+noise. The noise bench counts the servo's devices at baseband (0.1 to 2 kHz and 9 to 11 Hz, referred through the
+input's own gain over those bands) and takes them out of fe: at tt the OTAs' mirror loads and input pairs give 84
+nV/rtHz over 0.1 to 2 kHz (flicker about 75, channel and gate current about 35) and 550 at 10 Hz. The driver cannot be
+passive (the edges' charge) and its white noise needs about 6 uS of gm per input device to add 6 nV (the room at ff):
+about 0.5 uA in the OTAs' input pairs against the budget's 0.15 uW. Chopping the OTAs would take their flicker out of
+band (about 35 nV left at this current). doc/failures/servo-driver-noise.md; this is the lead's choice between power
+and in-band noise, not made here.
+
+**What is not done.** The transconductor's sign at ff_1v32_70c: at 70 C and ff its pair's V_GS at 1.1 nA is about
+0.07 V, so the pair's source sits within 0.1 V of VCM and the one-unit segment (its drain at N, near VCM) is in
+triode: the switched run reads a conductance of the wrong sign (-2.9 pS; a normal-mode servo that would drift to a
+rail over seconds, not seen in a 2.5 ms bench). A PMOS pair fixes the headroom but its NMOS mirror at 1.1 nA leaks
+81 nA at ff (VCM pulled to 0.18 V in the frozen op). The integrators' common mode has no loop (gate and switch
+leakage move both H together, mV a second at tt). FS's end with the tone on leaves a decaying component on H for about
+20 periods (gain 40.03 to 40.08 at tt against 39.89 with no offset).
