@@ -10,8 +10,8 @@
 *
 * Architecture (the reasons).
 * - Integrator: two single-ended Miller integrators (an OTA each, C_I from its output H to its inverting input N, the
-*   non-inverting input on VR, VCM through a switched-capacitor low-pass). A Miller integrator is needed, not a gm-C: every chopping edge moves C_D x V_D of
-*   charge out of one H node and into the other (C_S x V_e, the charge the electrode's offset draws through CH1, here
+*   non-inverting input on VR, VCM through a switched-capacitor low-pass). A Miller integrator is needed, not a
+*   gm-C: every chopping edge moves C_D x V_D of charge out of one H node and into the other (C_S x V_e, the charge the electrode's offset draws through CH1, here
 *   supplied by the servo): 52 nA at 50 mV and 40 kHz, a 12 Mohm switched-capacitor load between HP and HN, which
 *   would discharge a gm-C's capacitor in 0.5 ms. The OTA's push-pull output (a sink of 75 nA at balance, up to 150)
 *   carries it, the 30 pF C_H between HP and HN holds the step at each edge (C_D V_D / C_H = 22 mV at 50 mV), and N's
