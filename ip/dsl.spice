@@ -10,22 +10,23 @@
 *
 * Architecture (the reasons).
 * - Integrator: two single-ended Miller integrators (an OTA each, C_I from its output H to its inverting input N, the
-*   non-inverting input on VR, VCM through a switched-capacitor low-pass). A Miller integrator is needed, not a
-*   gm-C: every chopping edge moves C_D x V_D of charge out of one H node and into the other (C_S x V_e, the charge the electrode's offset draws through CH1, here
-*   supplied by the servo): 52 nA at 50 mV and 40 kHz, a 12 Mohm switched-capacitor load between HP and HN, which
-*   would discharge a gm-C's capacitor in 0.5 ms. The OTA's push-pull output (a sink of 75 nA at balance, up to 150)
-*   carries it, the 30 pF C_H between HP and HN holds the step at each edge (C_D V_D / C_H = 22 mV at 50 mV), and N's
-*   voltage is the OTA's: the integration is exact at DC. Single-ended halves: N is held on VR (VCM, filtered) by
-*   each OTA (a fully differential integrator's N would float in common mode with only C_I on it).
+*   non-inverting input on VR, VCM through a switched-capacitor low-pass). A Miller integrator is needed, not a gm-C:
+*   every chopping edge moves C_D x V_D of charge out of one H node and into the other (C_S x V_e, the charge the
+*   electrode's offset draws through CH1, here supplied by the servo): 52 nA at 50 mV and 40 kHz, a 12 Mohm switched-
+*   capacitor load between HP and HN, which would discharge a gm-C's capacitor in 0.5 ms. The OTA's push-pull output
+*   (a sink of 75 nA at balance, up to 150) carries it, the 30 pF C_H between HP and HN holds the step at each edge
+*   (C_D V_D / C_H = 22 mV at 50 mV), and N's voltage is the OTA's: the integration is exact at DC. Single-ended
+*   halves: N is held on VR (VCM, filtered) by each OTA (a fully differential integrator's N would float in common
+*   mode with only C_I on it).
 * - Normal input element: a chopped, duty-cycled transconductor. f_hp <= 0.5 Hz with C_I = 40 pF a side needs 4 pS
 *   (about 250 Gohm): a switched rhigh cannot give it (its body pumps C_body/4 per pulse, tens of fF: about 1 Gohm, as
 *   the RRL's resistors show), nor a switched capacitor at f_CH (0.1 fF). A 5-transistor cell (NMOS pair, PMOS mirror,
 *   2.2 nA) whose output branch is split 1:31: the one-unit segment is steered into N only during RRLP's 24.4 ns
 *   pulses at T/4 and 3T/4 (duty D = 1.95e-3), the 31 others always into VCM. g_eff = (gm/32) D, about 1 to 4.5 pS
-*   over the corners (hpf bench's switched run). Sampling at T/4 and 3T/4 reads the output between chopping edges, as the RRL does. The cell is chopped
-*   (input chopper on OUTP/OUTN, and its pulse goes to N_P in PH1 and N_N in PH2; a second cell with swapped gates
-*   feeds the other side), so its offset (mirror mismatch) lands on N_P and N_N alike and the differential integral
-*   does not see it: the servo's null is the output's true zero.
+*   over the corners (hpf bench's switched run). Sampling at T/4 and 3T/4 reads the output between chopping edges, as
+*   the RRL does. The cell is chopped (input chopper on OUTP/OUTN, and its pulse goes to N_P in PH1 and N_N in PH2; a
+*   second cell with swapped gates feeds the other side), so its offset (mirror mismatch) lands on N_P and N_N alike
+*   and the differential integral does not see it: the servo's null is the output's true zero.
 * - Fast settle (FS high): two rhigh resistors R_FS (10 Mohm) from OUTP to N_P and OUTN to N_N, switched at both ends,
 *   and the OTAs' tail four times larger: w_u = 1/(R_FS C_I), f_hp about 2.6 kHz (hpf bench, fs_corner_hz at tt),
 *   16,000 times the normal corner. A resistor is linear over the output's whole range, so the start-up (the output
@@ -139,7 +140,7 @@ XGMB VDD VSS cb ca qb NB VCM dsl_gm
 * steering: Q into R during RRLP, into VCM otherwise (two series TGs, RRLPB and FSB, so that FS also leaves Q on R)
 XSA1N qa   RRLP  ra  VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum TGs: least charge injected into N (CM: both N alike)
 XSA1P qa   rrlpb ra  VDD sg13_lv_pmos w=0.15u l=0.13u
-XSA2N qa   FS    ra  VSS sg13_lv_nmos w=0.15u l=0.13u  $ FS: the segment joins continuously (its g adds 1/8000 of R_FS's)
+XSA2N qa   FS    ra  VSS sg13_lv_nmos w=0.15u l=0.13u  $ FS: the segment joins continuously (its g: 1e-4 of R_FS's)
 XSA2P qa   fsb   ra  VDD sg13_lv_pmos w=0.15u l=0.13u
 XDA1N qa   rrlpb da1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ dump: Q to VCM while RRLP and FS are low (Q stays at N's level)
 XDA1P qa   RRLP  da1 VDD sg13_lv_pmos w=0.15u l=0.13u
