@@ -641,12 +641,24 @@ schematic).**
 | hpf, hpf_corner_hz | 0.160 (hpf_tt8) | 0.056 (hpf_ss4, the PMOS-pair cell tried before) | not measured: sign wrong (hpf_ff6) |
 | hpf, fs_corner_hz | 2567 | 1479 | 1022 (hpf_ff5) |
 | hpf, g_eff (pS), R_SD (Gohm) | 2.43, 206 | 0.96, 524 | - |
-| pm, pm_amp2_deg / pm_cmfb_deg | 85.25 / 85.58 (pm_tt2) | - | - |
+| pm, pm_amp2_deg / pm_cmfb_deg | 85.21 / 85.80 (pm_tt3) | - | - |
+| gain (timing logic, FS held low), gain_db / power_uw | 39.773 / 10.944 (gain_tt1) | - | - |
+| chop, 2 samples: offset_uv / ripple_uv / psrr_db | 7.4 to 24.5 / 14.4 to 24.7 / **59.98 to 60.37** (chop_tt2) | - | - |
+| settle, rrl_settle_periods / rrl_s / rrl_gp_share | 17 / 113.2 / 1.59 (settle_tt1) | - | - |
 | noise, vn_nv / vn_10hz_nv | 86.3 / 553 (noise_tt2) | - | - |
 | noise, dsl_bb_nv / dsl_10hz_nv (the servo's share) | 83.6 / 552.5 | - | - |
 
 Run times at tt: edo 3.4 to 3.7 minutes (one chopped run, as electrode), hpf 2.1 to 2.5 minutes (four switched runs of
-the element, 20 and 4 periods, and one frozen AC run), pm 1.2 minutes, noise 0.9 minutes. The edo row at three
+the element, 20 and 4 periods, and one frozen AC run), pm 0.75 to 1.2 minutes, noise 0.9 minutes, settle 3.6 minutes
+(151 s before the servo), gain 7.1 minutes, chop 3.6 minutes a sample (two in parallel).
+
+**PSRR fails with the servo in.** chop at tt, two mismatch samples: psrr_db 59.98 and 60.37 (97.4 worst of ten before
+the servo), the 20 mV supply tone 1.9 to 2.0 mV at the output: 0.25 mV on H_P-H_N, 8 times. Offset and ripple hold.
+Likely cause, not yet isolated by a run: each single-ended integrator's H follows the supply at 2 kHz (its OTA's loop
+gain there is about 1, and nothing holds H's common mode), and the two OTAs' mismatch turns part of that common
+tone into a differential one. A fully differential integrator with a common-mode loop on H, or the OTAs' supply
+rejection raised at 2 kHz, are the levers. The gain bench above ran with FS held low (logic_clocks.inc until the
+logic drives FS), so VR there starts from 0 V and rises through its 2.5 ms low-pass: gain 0.12 dB under step 4's. The edo row at three
 corners adds about 11 minutes of CPU to CI, hpf about 7, the fault's one hpf run at tt about 2.
 
 **Noise: the servo fails the noise row.** H is the servo's state and is chopped onto GN in step with CH1, so H's
