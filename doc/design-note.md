@@ -654,10 +654,12 @@ the element, 20 and 4 periods, and one frozen AC run), pm 0.75 to 1.2 minutes, n
 
 **PSRR fails with the servo in.** chop at tt, two mismatch samples: psrr_db 59.98 and 60.37 (97.4 worst of ten before
 the servo), the 20 mV supply tone 1.9 to 2.0 mV at the output: 0.25 mV on H_P-H_N, 8 times. Offset and ripple hold.
-Likely cause, not yet isolated by a run: each single-ended integrator's H follows the supply at 2 kHz (its OTA's loop
-gain there is about 1, and nothing holds H's common mode), and the two OTAs' mismatch turns part of that common
-tone into a differential one. A fully differential integrator with a common-mode loop on H, or the OTAs' supply
-rejection raised at 2 kHz, are the levers. The gain bench above ran with FS held low (logic_clocks.inc until the
+Cause, from a scratch copy of sample 1 with the servo's nodes saved (build/scr_d): both H carry 8.5 mV of the 20 mV
+supply tone in common mode (N 8.4 mV, while VR carries 0.44), and H_P-H_N 0.25 mV, 3 % of it, the OTAs' mismatch.
+The OTAs' Miller capacitor C_c runs from X, the mirror's output node, which is referred to VDD (PMOS loads) and
+follows the supply, to H, which has no common-mode capacitance to ground (C_H is differential, C_I goes to N): H's
+common mode follows X through C_c. Levers: an OTA whose high-impedance node is referred to VSS (PMOS input pair,
+NMOS mirror, NMOS common source), or one fully differential integrator with a common-mode loop on H. The gain bench above ran with FS held low (logic_clocks.inc until the
 logic drives FS), so VR there starts from 0 V and rises through its 2.5 ms low-pass: gain 0.12 dB under step 4's. The edo row at three
 corners adds about 11 minutes of CPU to CI, hpf about 7, the fault's one hpf run at tt about 2.
 
