@@ -58,8 +58,9 @@ XOPEN vdd 0 inp inn fbp fbn outp outn ibias ph1 ph2 rrlp pre o1p o1n gnp gnn gpp
 RQP xopen.xcore.bqp bop 1e9 noisy=0
 RQN xopen.xcore.bqn bon 1e9 noisy=0
 XDSL vdd 0 outp outn dsp dsn ph1 ph2 rrlp 0 nb vcm dsl  $ the servo, FS low
-* R_SD by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff): hpf.py's rsd_gohm of the switched run at each corner (signoff sim hpf)
-.param rsd={vdd < 1.14 ? 5.2e11 : (vdd < 1.26 ? 2.06e11 : 0.9e11)}
+* R_SD by corner (vdd 1.08 ss, 1.20 tt, 1.32 ff): hpf.py's rsd_gohm of the switched run at each corner (signoff sim hpf:
+* 1064 and 206 Gohm at ss and tt; at ff the element's sign is wrong, 90 Gohm is the PMOS-pair cell's, a placeholder)
+.param rsd={vdd < 1.14 ? 1.06e12 : (vdd < 1.26 ? 2.06e11 : 0.9e11)}
 RSDP outp xdsl.np {rsd}
 RSDN outn xdsl.nn {rsd}
 LIDP xdsl.hp xdsl.np 1e15

@@ -638,9 +638,10 @@ schematic).**
 |---|---|---|---|
 | edo, gain_db (+50 mV, 2 kHz 1 mV tone) | 40.034 (edo_tt8) | 39.878 (edo_ss2) | 39.93 (edo_ff1, first transconductor) |
 | edo, out_dc_mv / out_pk_mv | -39.5 / 152.9 | -18.2 / 130.8 | 12.2 / 125.8 |
-| hpf, hpf_corner_hz | 0.160 (hpf_tt8) | 0.056 (hpf_ss4, the PMOS-pair cell tried before) | not measured: sign wrong (hpf_ff6) |
-| hpf, fs_corner_hz | 2567 | 1479 | 1022 (hpf_ff5) |
-| hpf, g_eff (pS), R_SD (Gohm) | 2.43, 206 | 0.96, 524 | - |
+| hpf, hpf_corner_hz | 0.160 (hpf_tt8) | 0.0276 (hpf_ss5) | not measured: sign wrong (hpf_ff6) |
+| hpf, fs_corner_hz | 2567 | 1465 | 1022 (hpf_ff5, the PMOS-pair cell) |
+| hpf, g_eff (pS), R_SD (Gohm) | 2.43, 206 | 0.47, 1064 | - |
+| boost, boost_loop_open | 0.9353 (boost_tt1) | - | - |
 | pm, pm_amp2_deg / pm_cmfb_deg | 85.21 / 85.80 (pm_tt3) | - | - |
 | gain (timing logic, FS held low), gain_db / power_uw | 39.773 / 10.944 (gain_tt1) | - | - |
 | chop, 2 samples: offset_uv / ripple_uv / psrr_db | 7.4 to 24.5 / 14.4 to 24.7 / **59.98 to 60.37** (chop_tt2) | - | - |
