@@ -804,3 +804,98 @@ Every chopped gain run meets the gain row. At the two ff crossings the frozen be
 one (their nodesets follow the three corners' op values along vdd, and these crossings leave those lines), so their
 noise and margins are not measured: signoff/pending, kedra_frozen_op_crossings. Power at ff with wcs passives is
 11.9 uW; the power row is set at the typical corner only.
+
+## The electrode-offset servo (step 5, part A): a first cut, not in the product
+
+**Status.** The servo below was built and wired into `kedra`, settle.sp and the frozen benches on a branch (its last
+commit 462c4ce, kept in main's history by the merge that brought `ip/dsl.spice` in); its benches `edo` and `hpf`,
+their measurement scripts and the planted fault `dsl_chopper_phases_swapped` are there too. With it in, two locked
+rows fail at tt: noise (86.3 nV/rtHz against 25) and PSRR (60 against 70 dB). The locked rows run in the product's
+mode with every loop on, so the product does not take the servo yet: main's `kedra` keeps C_D's plates on VCM, dsl is
+not a signoff cell, and edo_gain, hpf_corner_hz and the servo's fault are in signoff/pending as not built. The figures
+in this section come from that branch's runs (`signoff sim`, its build/ folders), not from CI. The way on is in
+"What a servo that fits needs" at the end of this section.
+
+`ip/dsl.spice` (cell `dsl`), instantiated on that branch in `kedra` (and in benches/settle.sp and
+benches/common/frozen.inc), drives C_D's far plates DP/DN. What it must do (DR23): a differential electrode offset V_e reaches GN as a square wave in step
+with CH1 (CH1 is ahead of C_S), so C_D x (DP-DN) must cancel C_S x V_e at every chopping edge: DP-DN = -(C_S/C_D) V_e,
+0.625 V differential for 50 mV, chopped in step with CH1. The loop gain is (C_D/C_F) w_u/s = 8 w_u/s, so the corner
+is 8 times the integrator's unity frequency.
+
+**Topology.** Two single-ended Miller integrators (an OTA each: NMOS pair at 15 nA, PMOS mirror, a push-pull output of
+a PMOS common source and an NMOS sink driven by a copy of the input device's current, 75 nA at balance and up to
+150; C_c 15 pF; C_I 40 pF from H to N; reference VR), C_H 30 pF between H_P and H_N, and a TG chopper from H onto
+DP/DN. The integrators' inputs are fed by (normal mode) two chopped, duty-cycled 5-transistor transconductors (2.2 nA
+tail, output split 1:31, the one-unit segment steered into N during RRLP's 24.4 ns pulses, D = 1.95e-3, the 31 others
+always into VCM) and (FS) two 10 Mohm rhigh from OUTP/OUTN to N, with the OTAs' tail four times larger. VR is VCM
+through a switched-capacitor low-pass (50 fF at f_CH into 5 pF), tied to VCM during FS. Why each choice, with the
+runs that decided it: the netlist's header and doc/failures/servo-*.md.
+- A gm-C (C_I driving DP/DN) cannot work: every edge moves C_D V_D of charge from one H to the other (the charge the
+  electrode's offset draws through CH1: 52 nA at 50 mV), a 12 Mohm switched-capacitor load that empties C_I in
+  0.5 ms; the Miller integrator's OTA carries it.
+- The normal element is about 2 pS (250 Gohm): a switched rhigh pumps its body's charge (about 1 Gohm, as the RRL's),
+  a switched capacitor at f_CH would be 0.1 fF; a duty-cycled, segmented transconductor gives it, chopped so that its
+  offset does not enter the differential integral.
+- FS through resistors: linear over the output's whole range (the start from a rail is not slew-limited).
+
+**Figures (servo in; `signoff sim signoff/kedra.toml BENCH --corner C --out build/NAME`, core extracted, other blocks
+schematic).**
+
+| bench, figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| edo, gain_db (+50 mV, 2 kHz 1 mV tone) | 40.034 (edo_tt8) | 39.878 (edo_ss2) | 39.93 (edo_ff1, first transconductor) |
+| edo, out_dc_mv / out_pk_mv | -39.5 / 152.9 | -18.2 / 130.8 | 12.2 / 125.8 |
+| hpf, hpf_corner_hz | 0.160 (hpf_tt8) | 0.0276 (hpf_ss5) | not measured: sign wrong (hpf_ff6) |
+| hpf, fs_corner_hz | 2567 | 1465 | 1022 (hpf_ff5, the PMOS-pair cell) |
+| hpf, g_eff (pS), R_SD (Gohm) | 2.43, 206 | 0.47, 1064 | - |
+| boost, boost_loop_open | 0.9353 (boost_tt1) | - | - |
+| pm, pm_amp2_deg / pm_cmfb_deg | 85.21 / 85.80 (pm_tt3) | - | - |
+| gain (timing logic, FS held low), gain_db / power_uw | 39.773 / 10.944 (gain_tt1) | - | - |
+| chop, 2 samples: offset_uv / ripple_uv / psrr_db | 7.4 to 24.5 / 14.4 to 24.7 / **59.98 to 60.37** (chop_tt2) | - | - |
+| settle, rrl_settle_periods / rrl_s / rrl_gp_share | 17 / 113.2 / 1.59 (settle_tt1) | - | - |
+| noise, vn_nv / vn_10hz_nv | 86.3 / 553 (noise_tt2) | - | - |
+| noise, dsl_bb_nv / dsl_10hz_nv (the servo's share) | 83.6 / 552.5 | - | - |
+
+Run times at tt: edo 3.4 to 3.7 minutes (one chopped run, as electrode), hpf 2.1 to 2.5 minutes (four switched runs of
+the element, 20 and 4 periods, and one frozen AC run), pm 0.75 to 1.2 minutes, noise 0.9 minutes, settle 3.6 minutes
+(151 s before the servo), gain 7.1 minutes, chop 3.6 minutes a sample (two in parallel).
+
+**PSRR fails with the servo in.** chop at tt, two mismatch samples: psrr_db 59.98 and 60.37 (97.4 worst of ten before
+the servo), the 20 mV supply tone 1.9 to 2.0 mV at the output: 0.25 mV on H_P-H_N, 8 times. Offset and ripple hold.
+Cause, from a scratch copy of sample 1 with the servo's nodes saved (build/scr_d): both H carry 8.5 mV of the 20 mV
+supply tone in common mode (N 8.4 mV, while VR carries 0.44), and H_P-H_N 0.25 mV, 3 % of it, the OTAs' mismatch.
+The OTAs' Miller capacitor C_c runs from X, the mirror's output node, which is referred to VDD (PMOS loads) and
+follows the supply, to H, which has no common-mode capacitance to ground (C_H is differential, C_I goes to N): H's
+common mode follows X through C_c. Levers: an OTA whose high-impedance node is referred to VSS (PMOS input pair,
+NMOS mirror, NMOS common source), or one fully differential integrator with a common-mode loop on H. The gain bench above ran with FS held low (logic_clocks.inc until the
+logic drives FS), so VR there starts from 0 V and rises through its 2.5 ms low-pass: gain 0.12 dB under step 4's. The edo row at three
+corners adds about 11 minutes of CPU to CI, hpf about 7, the fault's one hpf run at tt about 2.
+
+**Noise: the servo fails the noise row.** H is the servo's state and is chopped onto GN in step with CH1, so H's
+baseband noise lands in band times C_D/C_S = 0.08, unshaped; H is the OTAs' output, so its noise is their input
+noise. The noise bench counts the servo's devices at baseband (0.1 to 2 kHz and 9 to 11 Hz, referred through the
+input's own gain over those bands) and takes them out of fe: at tt the OTAs' mirror loads and input pairs give 84
+nV/rtHz over 0.1 to 2 kHz (flicker about 75, channel and gate current about 35) and 550 at 10 Hz. The driver cannot be
+passive (the edges' charge) and its white noise needs about 6 uS of gm per input device to add 6 nV (the room at ff):
+about 0.5 uA in the OTAs' input pairs against the budget's 0.15 uW. Chopping the OTAs would take their flicker out of
+band (about 35 nV left at this current). doc/failures/servo-driver-noise.md; this is the lead's choice between power
+and in-band noise, not made here.
+
+**What is not done.** The transconductor's sign at ff_1v32_70c: at 70 C and ff its pair's V_GS at 1.1 nA is about
+0.07 V, so the pair's source sits within 0.1 V of VCM and the one-unit segment (its drain at N, near VCM) is in
+triode: the switched run reads a conductance of the wrong sign (-2.9 pS; a normal-mode servo that would drift to a
+rail over seconds, not seen in a 2.5 ms bench). A PMOS pair fixes the headroom but its NMOS mirror at 1.1 nA leaks
+81 nA at ff (VCM pulled to 0.18 V in the frozen op). The integrators' common mode has no loop (gate and switch
+leakage move both H together, mV a second at tt). FS's end with the tone on leaves a decaying component on H for about
+20 periods (gain 40.03 to 40.08 at tt against 39.89 with no offset).
+
+**What a servo that fits needs.** Both failures come from H, the integrators' outputs, being chopped onto GN: whatever
+H carries in band reaches the input times C_D/C_S = 0.08 with no f_hp/f shaping (DR31 assumed the shaping for every
+servo device; it holds for the input element only). The room at ff is about 5 nV/rtHz (noise 24.47 there with step 5's
+bias, build/p_noise_ff_h on the power branch), so H may carry about 60 nV/rtHz over 0.1 to 2 kHz and under 0.3 mV of
+the 20 mV supply tone differentially. An OTA meets the white part only with about 6 uS of gm a device (about 0.5 uA in
+its pairs, 0.6 uW, where step 5's nominal power is 10.24 of the 10.3 uW target) and its flicker only chopped. The
+levers left for the next step: a driver whose noise does not reach H in band (H from a capacitor DAC switched between
+rails, as the digitally assisted servos of the literature do, which needs C_D split into binary plates: a redraw of
+the core), or a smaller C_D/C_S with a wider swing on H (the supply leaves none: 0.63 V differential at 50 mV now).
+
