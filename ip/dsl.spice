@@ -1,7 +1,7 @@
 * ======================================================================================================================
 * dsl.spice: the electrode-offset servo (DC-servo loop, DSL) with its fast-settle mode
 * ======================================================================================================================
-* STATUS: a first cut, NOT in the product. Wired into kedra (commit 462c4ce, in main's history) it holds the gain
+* STATUS: a first cut, NOT in the product. Wired into kedra (commit 613cf69, in main's history) it holds the gain
 * with +50 mV of electrode offset at every corner, but the OTAs' own noise reaches the input unshaped (the locked
 * noise row reads 86.3 nV/rtHz at tt) and the supply tone through their Miller capacitors fails the locked PSRR row
 * (60 dB): kedra keeps C_D's plates on VCM until both are mended (signoff/pending, kedra_servo). Not a signoff cell.

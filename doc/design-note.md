@@ -808,7 +808,7 @@ noise and margins are not measured: signoff/pending, kedra_frozen_op_crossings. 
 ## The electrode-offset servo (step 5, part A): a first cut, not in the product
 
 **Status.** The servo below was built and wired into `kedra`, settle.sp and the frozen benches on a branch (its last
-commit 462c4ce, kept in main's history by the merge that brought `ip/dsl.spice` in); its benches `edo` and `hpf`,
+commit 613cf69, kept in main's history by the merge that brought `ip/dsl.spice` in); its benches `edo` and `hpf`,
 their measurement scripts and the planted fault `dsl_chopper_phases_swapped` are there too. With it in, two locked
 rows fail at tt: noise (86.3 nV/rtHz against 25) and PSRR (60 against 70 dB). The locked rows run in the product's
 mode with every loop on, so the product does not take the servo yet: main's `kedra` keeps C_D's plates on VCM, dsl is
