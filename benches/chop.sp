@@ -31,7 +31,10 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(vdda) i(vdd) i(vtone) v(ph1d) v(ph2d) v(rrlpd) v(pred) v(fsd) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre) i(vmfs)
-tran 100n 2.5m 0 0.5u uic
+* maximum step 1 us (0.5 us before): two samples at tt side by side, offset 9.024/9.570 against 9.028/9.563 uV,
+* ripple 8.754/17.376 against 8.658/17.285 uV, psrr 102.75/98.734 against 102.46/98.702 dB, 228 s against 250 s of
+* CPU (step 5, before the bias change; build/chop_ms1, build/chop_ms05)
+tran 100n 2.5m 0 1u uic
 let psup = -v(vdd)*i(vdd) - (v(vdda)-v(vdd))*i(vtone)
 let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre) + v(fsd)*i(vmfs)
 meas tran psup_avg avg psup from=1.5m to=2.5m

@@ -19,7 +19,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) i(vinp) i(vinn)
-tran 100n 2.5m 0 0.5u uic
+* maximum step 1 us (0.5 us before): at tt gain_db 39.841 against 39.842, zin_mohm 8.381 against 8.382, cmrr_db
+* 86.77 against 86.75, 214 s against 223 s of CPU (step 5, side by side; build/ms1_electrode, build/ms05_electrode)
+tran 100n 2.5m 0 1u uic
 * integrals on ngspice's own time points, before the resampling of linearize
 let qin = integ(i(vinp) - i(vinn))
 let fin = integ(v(inp) - v(inn))

@@ -31,7 +31,9 @@ set num_threads=1
 shell iverilog -g2012 -o kedra_timing.vvp $ROOT/benches/common/kedra_timing_cosim.sv $ROOT/rtl/kedra_timing.sv
 save v(outp) v(outn) v(ph1) v(vdd) i(vdd) v(ph1d) v(ph2d) v(rrlpd) v(pred) v(fsd) i(vmph1) i(vmph2) i(vmrrlp) i(vmpre)
 + i(vmfs) v(fs)
-tran 100n 2.5m 0 0.5u uic
+* maximum step 1 us (0.5 us before): at tt gain_db 39.893 and power_uw 10.238 both ways, spike_peak_frac 0.5279
+* against 0.5274, 273 s against 282 s of CPU (step 5, side by side; build/ms1_gain, build/ms05_gain)
+tran 100n 2.5m 0 1u uic
 let psup = -v(vdd)*i(vdd)
 let pclk = v(ph1d)*i(vmph1) + v(ph2d)*i(vmph2) + v(rrlpd)*i(vmrrlp) + v(pred)*i(vmpre) + v(fsd)*i(vmfs)
 meas tran psup_avg avg psup from=1.5m to=2.5m

@@ -26,7 +26,9 @@ CLN outn 0 2p
 set num_threads=1
 save v(rrp) v(rrn) v(gnp) v(gnn) v(gpp) v(gpn) v(vgn) v(outp) v(outn) v(o1p) v(o1n) v(cmc1) v(cmc2) v(vbp)
 + v(xopen.xcore.ps) v(xopen.xcore.tail) v(vdd)
-tran 100n 2.5m 0 0.5u uic
+* maximum step 1 us (0.5 us before): at tt 18 periods both ways, rrl_s 106.79 against 106.30, rrl_gp_share 1.673
+* against 1.678, 165 s against 178 s of CPU (step 5, side by side; build/ms1_settle, build/ms05_settle)
+tran 100n 2.5m 0 1u uic
 let ps = v(xopen.xcore.ps)
 let tail = v(xopen.xcore.tail)
 set wr_singlescale
