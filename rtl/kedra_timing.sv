@@ -118,23 +118,25 @@ module kedra_timing (
              (u == 6'((RRL_B - 1) / 8)) | (u == 6'(RRL_B / 8));
   kedra_cg_or u_cg_w (.clk(gclk), .en(win), .gck(wclk));
 
-  // cycle n of the period in progress (u and s passed in, so that a continuous assignment follows them)
-  function automatic logic at_c(input logic [5:0] uu, input logic [7:0] ss, input int unsigned n);
-    return (uu == 6'(n / 8)) && ss[n % 8];
-  endfunction
+  // cycle n of the period in progress: a plain expression, not a function (Icarus re-ran a function of u and s in
+  // each continuous assignment at every cycle: the model bench's 54 Hz THD run, which runs this logic, took 7.5
+  // minutes at each corner in the clean-clone CI run at 821b371; 10 ms of the logic alone in Icarus 11.1 s with the
+  // function, 4.8 s with this). The loop of next_in, which a rewrite would make cheaper still, is kept as it is:
+  // a rewrite (a comparison of 8 u + state) synthesised to 147 cells and 6.20 uW against 142 and 5.76
+`define KEDRA_AT_C(n) ((u == 6'((n) / 8)) && s[(n) % 8])
 
   // ---- ph1, ph2: clocked at the four cycles that end with one of their edges ---------------------------------------
   // Each flip-flop takes its value for the next cycle, so it changes with the rising edge that starts that cycle.
   logic ck_ph;
-  wire  e_ph = ~run_n | at_c(u, s, PH1_ON - 1) | at_c(u, s, PH1_OFF - 1) | at_c(u, s, PH2_ON - 1) |
-               at_c(u, s, PH2_OFF - 1);
+  wire  e_ph = ~run_n | `KEDRA_AT_C(PH1_ON - 1) | `KEDRA_AT_C(PH1_OFF - 1) | `KEDRA_AT_C(PH2_ON - 1) |
+               `KEDRA_AT_C(PH2_OFF - 1);
   kedra_cg_or u_cg_ph (.clk(wclk), .en(e_ph), .gck(ck_ph));
 
   function automatic logic next_in(input int unsigned lo, input int unsigned hi);  // the next cycle in lo .. hi-1
     logic r;
     r = 1'b0;
     for (int unsigned n = 0; n < PERIOD; n++)
-      if (at_c(u, s, n) && ((n + 1) % PERIOD >= lo) && ((n + 1) % PERIOD < hi)) r = 1'b1;
+      if (`KEDRA_AT_C(n) && ((n + 1) % PERIOD >= lo) && ((n + 1) % PERIOD < hi)) r = 1'b1;
     return r;
   endfunction
 
@@ -180,14 +182,15 @@ module kedra_timing (
   // clocked (at clk's falling edge) only in those four cycles: ck_rrl = !gclk & e_rrl, e_rrl changing while gclk is
   // high.
   logic rrl_en, ck_rrl;
-  wire  e_rrl = ~run_n | at_c(u, s, RRL_A - 1) | at_c(u, s, RRL_A) | at_c(u, s, RRL_B - 1) | at_c(u, s, RRL_B);
+  wire  e_rrl = ~run_n | `KEDRA_AT_C(RRL_A - 1) | `KEDRA_AT_C(RRL_A) | `KEDRA_AT_C(RRL_B - 1) | `KEDRA_AT_C(RRL_B);
   kedra_cg_neg u_cg_rrl (.clk(wclk), .en(e_rrl), .gck(ck_rrl));
   always_ff @(posedge ck_rrl or negedge run_n)
     if (!run_n) rrl_en <= 1'b0;
-    else        rrl_en <= !pre && (at_c(u, s, RRL_A - 1) || at_c(u, s, RRL_B - 1));
+    else        rrl_en <= !pre && (`KEDRA_AT_C(RRL_A - 1) || `KEDRA_AT_C(RRL_B - 1));
 
   kedra_and_clk u_rrl_gate (.clk(wclk), .en(rrl_en), .y(rrlp));
 
+`undef KEDRA_AT_C
 endmodule
 
 // =====================================================================================================================

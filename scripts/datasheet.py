@@ -31,7 +31,8 @@ KEDRA_PORTS = {
     "VSS":   ("supply", "ground"),
     "INP":   ("input", "differential input through CH1 and C_S. Differential DC: at most about +-4 mV, which the output's "
                        "+-0.4 V full scale over the gain of 100 allows (CH1 chops a DC like the signal; 10 mV drives "
-                       "the output to 0.99 V, DR23; the electrode-offset servo of step 5 widens it). Common mode: run "
+                       "the output to 0.99 V, DR23; the electrode-offset servo that would widen it is not in the product yet: "
+                       "signoff/pending, kedra_servo). Common mode: run "
                        "at vdd/2 with a 10 mV peak common-mode tone (electrode and zin_low benches); no other level "
                        "was simulated"),
     "INN":   ("input", "differential input, the other side"),
@@ -42,8 +43,9 @@ KEDRA_PORTS = {
     "PH2":   ("input", "chopping clock, phase 2, non-overlapping with PH1"),
     "RRLP":  ("input", "RRL pulse: the 20.48 MHz clock's high phase at T/4 and 3T/4 (from kedra_timing)"),
     "PRE":   ("input", "precharge: ties GN to VGN and GP to VBP; high in reset and four periods after it"),
-    "FS":    ("input", "fast settle (from kedra_timing): high for 40 periods after PRE and on request, it raises the "
-                       "electrode-offset servo's high-pass corner so that an electrode's offset settles at start-up"),
+    "FS":    ("input", "fast settle (from kedra_timing: high for 40 periods after PRE and on request), for the "
+                       "electrode-offset servo's start-up; not connected inside while the servo is not in the product "
+                       "(signoff/pending, kedra_servo)"),
     "PD":    ("input", "power-down, active high: every current off, the bias tree's too; GN and GP parked through "
                        "PRE, which the logic holds high in PD, and the outputs parked. A static level (0 in every "
                        "bench but pd); IBIAS's source is to be turned off with it"),
@@ -86,6 +88,7 @@ NETLIST = {
     "noise":    "transistors (core extracted, other blocks schematic), choppers frozen",
     "pm":       "transistors (core extracted, other blocks schematic), choppers frozen",
     "model":    "model (Icarus) against a transistor run (core extracted)",
+    "pd":       "transistors (core extracted, other blocks schematic), PD high, IBIAS's source off, PRE high, clocks stopped",
     "logic":    "RTL (Icarus)",
     "flow":     "routed logic (OpenROAD, its slow and fast corners)",
     "core_ratio": "core extracted",
@@ -95,15 +98,20 @@ DIAGRAM = r"""
                                             │ PS
     PH1 PH2 (f_CH 40 kHz)       GP ─[PMOS pair]─┐           RRLP: 24.4 ns at T/4, 3T/4       PH1 PH2
  INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS pair]───────────┴─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
- INN ─1k─[CH1]─C_S─┤  └─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
-                   │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
-                   │                                   │                            └─ R_sw ─► GP │
-                   │                                   └─► sc_cmfb1 ─► CMC1                       │
-                   └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┘
- PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
- clk 20.48 MHz, rst_n ─[kedra_timing]─► PH1, PH2, RRLP, PRE
+ INN ─1k─[CH1]─C_S─┤  ├─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
+       X ┘   ▲     │  └─ C_D ─ DP/DN (on VCM: the servo is not in)                              │        │
+             │     │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
+             │     │                                   │                            └─ R_sw ─► GP │
+             │     │                                   └─► sc_cmfb1 ─► CMC1                       │
+             │     └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┤
+             └──── C_B ─[CHB]─[BST gates]◄────────────────────────────────────────────────────────┘
+ PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror arrays, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
+ PD: the bias tree off (NB, VGN to VSS; PB, PBT, VBP to VDD; VCM's divider open), amp2 off, outputs to VSS, PRE held high
+ clk 20.48 MHz, rst_n, pd, fsr ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE, FS;  BST: static (boost on)
 """
 PLOTS = [
+    ("pd_release_tt.png", "The start after PD's release against the start from power-up, tt, run once outside CI "
+                          "(benches/run_pd_release.sh; doc/design-note.md, \"Power over mismatch and power-down\")."),
     ("kedra_core_layout.png", "The drawn core (layout/plot_core.py from `make core`'s GDS)."),
     ("kedra_timing_layout.png", "The routed timing logic (flow/, from `make flow`'s GDS)."),
     ("gain_tt.png", "The gain bench at tt, from power-up (scripts/plots.py, from the signoff run)."),
@@ -206,6 +214,19 @@ def build(a):
           "both devices of the push-pull pair amplify it; CH2 demodulates stage 1's output O1 into amp2, and CH3 "
           "returns the output through C_F. The RRL OTA senses O1's up-modulated offset and corrects GN and GP through "
           "switched rhigh resistors. Two switched-capacitor CMFB loops set O1's and the output's common mode.", ""]
+    # the headline: the amplifier's power, the logic's, and their sum (DR25)
+    amp = rt.run_figures(a.run, "gain").get("tt_1v20_27c", {}).get("power_uw")
+    fl1 = next(iter(rt.run_figures(a.run, "flow").values()), {})
+    pdf = rt.run_figures(a.run, "pd").get("tt_1v20_27c", {})
+    if amp is None or "power_uw" not in fl1 or "idd_pd_na" not in pdf or "standby_uw" not in fl1:
+        raise DatasheetError("the headline needs gain's power_uw at tt, flow's power_uw and standby_uw, pd's idd_pd_na")
+    L += ["**Power at 1.2 V, typical corner.** "
+          f"Amplifier {fmt(amp)} uW (gain bench, with IBIAS's 200 nA and the clock inverters), timing logic "
+          f"{fmt(fl1['power_uw'])} uW (flow bench, typical Liberty, activities from its gate-level run; its row asks "
+          f"at most 2 and is pending), together {fmt(amp + fl1['power_uw'])} uW. "
+          f"Power-down (PD high): amplifier {fmt(pdf['idd_pd_na'])} nA (pd bench), logic "
+          f"{fmt(fl1['standby_uw'])} uW with its clock still running at the input "
+          f"({fmt(fl1.get('leakage_uw'))} uW of leakage with the clock stopped).", ""]
 
     # 2
     L += ["## 2. Ports", "", "The amplifier's ports, from `.subckt kedra` in ip/kedra.spice:", "",

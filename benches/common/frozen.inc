@@ -96,6 +96,10 @@ CLN outn 0 2p
 .nodeset v(gnp)={vgnx} v(gnn)={vgnx} v(rrp)={vgnx} v(rrn)={vgnx} v(vgn)={vgnx}
 .nodeset v(gpp)={vbpx} v(gpn)={vbpx} v(rpp)={vbpx} v(rpn)={vbpx} v(vbp)={vbpx}
 .nodeset v(cmc1s)=0.28 v(cmc2s)=0.28
+* VCM at vdd/2: since step 5 its divider is 16 Mohm a half behind PD's series switch, and the model bench's frozen op
+* at ff_1v32_70c failed in every method from 0 V (the clean-clone CI run at 821b371); with this start it converged by
+* Newton in the first step (a copy of that run's deck, 5.7 s)
+.nodeset v(vcm)={vdd/2}
 * and inside the RRL OTA, whose two CM loops Newton does not find from zero at ff_1v32_70c (its op alone converges
 * by gmin stepping; in the whole frozen amplifier it fell back to a transient op until these were given)
 .nodeset v(xopen.xrrl.srcp)={vbpx+0.15} v(xopen.xrrl.srcg)={vgnx+0.12} v(xopen.xrrl.drt)=0.3 v(xopen.xrrl.drg)=0.2

@@ -9,16 +9,22 @@ moved to one 1.2 V supply and a 40 kHz chopping frequency (what changed: [doc/de
 Its timing logic makes the chopping clocks, the RRL pulses and the precharge from a 20.48 MHz clock, and a fitted
 real-number model carries the long records. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-This is step 4, beyond the specification, toward a patch on a person: an input that an electrode can drive. A boost
-(BST high, the product's mode) returns from the output the charge that the chopped C_S draws: the input impedance,
-now measured from the charge the source delivers, rises from 0.8 to about 8 Mohm at 2 kHz (10 Mohm was asked and is
-not reached) and the gain holds behind the 51 kohm of the ECG standards' electrode network (bench `electrode`); the
-capacitor network was re-derived around a larger MIM unit so that the electrode-offset servo's capacitor C_D, drawn
-now on GN and tied to VCM until step 5 drives it, costs the noise row nothing; the core was redrawn once with C_B and
-C_D in its unit array. CI's summed run time is 2.6 CPU-hours, within a 2-core machine's 120 minutes. Every block is in transistors, the
-input core drawn (DRC clean, LVS matched) and simulated extracted in every bench; the timing logic
-(`rtl/kedra_timing.sv`) is checked in Icarus, taken through the kit's OpenROAD flow and runs inside the gain bench
-through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted from block runs at each corner.
+This is step 5, beyond the specification, toward a patch on a person: power that holds over mismatch, a power-down
+pin and timing logic at lower power. The bias tree's diodes became arrays of the mirror unit and its replicas run at
+less current: power at tt falls from 10.72 to 10.24 uW and stays under 11 uW on every mismatch sample (row
+`power_mc`). PD turns every current off, the bias tree's too, and parks GN, GP and the outputs (row `idd_pd_na`,
+bench `pd`). The timing logic counts with a gated Johnson counter, takes PD and a fast-settle request and gives FS;
+it draws 5.8 uW where it drew 33, against the 2 uW asked (pending: a count of every 20.48 MHz cycle costs about that
+much on this kit). The electrode-offset servo (`ip/dsl.spice`) was built as a first cut and holds the gain with
+50 mV of electrode offset, but it is **not in the product**: its OTAs' noise reaches the input unshaped and the
+supply tone reaches its outputs, so with it in, the locked noise and PSRR rows fail (86 nV/rtHz and 60 dB at tt).
+C_D's plates stay on VCM, and the servo's rows are pending with its findings (doc/design-note.md, "The
+electrode-offset servo"). Step 4 built the boost (BST high, the product's mode): the input impedance at 2 kHz rises
+from 0.8 to about 8.4 Mohm (10 asked, pending) and the gain holds behind the 51 kohm of the ECG standards' electrode
+network. Every block is in transistors, the input core drawn (DRC clean, LVS matched) and simulated extracted in
+every bench; the timing logic (`rtl/kedra_timing.sv`) is checked in Icarus, taken through the kit's OpenROAD flow
+and runs inside the gain bench through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted from
+block runs at each corner.
 
 ## Block diagram
 
@@ -28,25 +34,27 @@ through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted fr
     PH1 PH2 (f_CH 40 kHz)       GP ─[PMOS pair]─┐           RRLP: 24.4 ns at T/4, 3T/4       PH1 PH2
  INP ─1k─[CH1]─C_S─┬─ GN ─[NMOS pair]───────────┴─ O1 ─┬─[CH2]─ A2 ─[amp2: Miller, f_u 31 kHz]─┬─► OUTP/OUTN (2 pF)
  INN ─1k─[CH1]─C_S─┤  ├─ C_INT (20 pF) ─ GP     │      │                                      │        ▲ CMC2
-       X ┘   ▲     │  └─ C_D ─ DP/DN (VCM; the servo's, step 5)                                 │        │
+       X ┘   ▲     │  └─ C_D ─ DP/DN (on VCM: the servo is not in)                              │        │
              │     │              [NMOS tail ◄ CMC1]    ├─► rrl_ota (chopped, A 1.4) ┬─ R_sw ─► GN ├─► sc_cmfb2
              │     │                                   │                            └─ R_sw ─► GP │
              │     │                                   └─► sc_cmfb1 ─► CMC1                       │
              │     └─ C_F ─[CH3]◄─────────────────────────────────────────────────────────────────┤
              └──── C_B ─[CHB]─[BST gates]◄────────────────────────────────────────────────────────┘
- PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror tree, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
- clk 20.48 MHz, rst_n ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE;  BST: a static level (boost on)
+ PRE (4 periods): GN to VGN, GP to VBP       IBIAS ─[bias: mirror arrays, PRE boost]─► NB, PB, PBT, VBP, VGN, VCM
+ PD: the bias tree off (NB, VGN to VSS; PB, PBT, VBP to VDD; VCM's divider open), amp2 off, outputs to VSS, PRE held high
+ clk 20.48 MHz, rst_n, pd, fsr ─[kedra_timing: 512 cycles a period]─► PH1, PH2, RRLP, PRE, FS;  BST: static (boost on)
 ```
 
 | Block (file) | What it is |
 |---|---|
 | `ip/kedra_core.spice` (drawn: `layout/kedra_core.py`) | CH1, C_S (12.95 pF), C_F (129.5 fF), C_D (1.04 pF, the servo's capacitor on GN, its plates on DP/DN), CH3, the boost (C_B, one unit and a trim, from the output through BST's gates and the chopper CHB onto the X nodes), the push-pull pair (3.6 uA a side) between a PMOS tail and an NMOS tail, C_INT (20 pF), the four rhigh resistors of 1.90 Mohm switched at both ends, PRE switches, CH2, clock inverters |
 | `ip/rrl_ota.spice` | RRL amplifier, chopped at input and output, two output pairs (centred on VGN for GN, A 1.45, and on VBP for GP, A 1.36) |
-| `ip/amp2.spice` | Miller two-stage second amplifier, NMOS input in weak inversion, degenerated PMOS loads, unity gain near 31 kHz |
+| `ip/amp2.spice` | Miller two-stage second amplifier, NMOS input in weak inversion, degenerated PMOS loads, unity gain near 31 kHz; PD opens its CM control and parks the outputs at VSS |
 | `ip/sc_cmfb.spice` | switched-capacitor CMFB, used on O1 (into the NMOS tail) and on the output (into amp2) |
-| `ip/bias.spice` | mirror tree from the 200 nA IBIAS: NB, PB, PBT, VBP, VGN, VCM, and a start-up boost of VBP and VGN during PRE |
+| `ip/bias.spice` | mirror tree from the 200 nA IBIAS (the stage-1 tail's diode an array of 20 tail units fed by two NMOS units): NB, PB, PBT, VBP, VGN, VCM, a start-up boost of VBP and VGN during PRE; PD turns it off and parks its outputs |
+| `ip/dsl.spice` (not in the product) | the electrode-offset servo's first cut: two Miller integrators, a duty-cycled transconductor, FS through 10 Mohm, chopped onto C_D; not wired into `kedra` (its noise and PSRR: signoff/pending, kedra_servo) |
 | `ip/kedra.spice` | `kedra_open` (core, RRL OTA, amp2, bias) and `kedra` (with both CMFB loops): not a signoff cell |
-| `rtl/kedra_timing.sv` (flow: `flow/`) | the timing logic: PH1/PH2 with 195 ns between them, RRLP as the clock's high phase at T/4 and 3T/4, PRE four periods from the release of `rst_n` |
+| `rtl/kedra_timing.sv` (flow: `flow/`) | the timing logic: PH1/PH2 with 195 ns between them, RRLP as the clock's high phase at T/4 and 3T/4, PRE four periods from the release of `rst_n` or `pd`, FS 40 periods after PRE and on request (`fsr`); a gated Johnson counter, PD's clock gate |
 | `model/kedra.sv` | the real-number model: chopped front end with Gm and the C_S/C_F/C_INT network, RRL integrator, amp2's DC curve, main loop |
 
 ![the drawn core](doc/plots/kedra_core_layout.png)
@@ -166,7 +174,7 @@ pending list, the wall time and the summed run time of the simulations (each tim
 
 ## Where things are
 
-- `ip/`: the five blocks and `kedra.spice`; how each works, with its ports, is in `doc/blocks.md` (also in the
+- `ip/`: the five blocks of the product, `kedra.spice`, and `dsl.spice` (the servo's first cut, not in the product); how each works, with its ports, is in `doc/blocks.md` (also in the
   datasheet). `layout/`: the core's drawing script (`kedra_core.py`), its PNG script and `coupling.py`, a
   design-time check of the extracted core's clock coupling (run after `signoff extract signoff/kedra_core.toml
   kedra_core`; not part of CI).
@@ -175,7 +183,8 @@ pending list, the wall time and the summed run time of the simulations (each tim
 - `model/`: the real-number model (`kedra.sv`), its Icarus bench, the fit-and-compare command (`run.py`) and the
   long runs (`long.py`).
 - `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle, electrode, zin_low,
-  boost) and the core's own (core_ratio), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
+  boost, pd) and the core's own (core_ratio), the start after PD's release run outside CI (`pd_release.sp`, by
+  `run_pd_release.sh`), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
   timing logic through d_cosim, `logic_clocks.inc`; the other chopped benches use timed sources with the logic's
   timing, `timed_clocks.inc`); `benches/measure/`: the measurement scripts (run by signoff as `post`), with their
   pytest cases in `tests/`; `benches/blocks/`: the block benches used to design each block (`make block`).

@@ -14,3 +14,19 @@
   the row to about 24.8, but fails the settle row at ff (doc/failures/rrl-pair-every-second-period.md).
 - **Left.** Stage-1 gain (A1 is 37 dB at ff; each dB divides amp2's share by 1.12), or amp2's loads at lower gm
   under the 0.75 uA budget; the power row leaves 0.4 uW.
+
+## Step 5
+
+- **What moved.** Step 5's bias (the stage-1 current 4 % lower for the 10.3 uW target) takes the front end at ff
+  from 23.99 to about 24.3 nV/rtHz and the row to 25.43 there (noise bench at ff on the power branch,
+  build/p_noise_ff_h; merged at 5327f6f).
+- **Attempt (4).** amp2's input pair from 640 to 960 um^2 (w=96u l=10u, 12 fingers a side). amp2's own 10 Hz density
+  at ff falls from 311.8 to 279.5 nV/rtHz (benches/blocks/amp2_noise.sp, both netlists side by side; tt 290.4 to
+  255.8, ss 285.2 to 248.6). A per-device `.noise` of amp2 at ff, 10 Hz (its fixture), gives the shares that set
+  the lever: the pair's flicker 57 %, the loads' flicker 11 %, the pair's channel noise 10 %, R_S's thermal and body
+  noise 8 %, the pair's gate current 4 %, M7's flicker 4 %, M6's 3 %. With the front end at 23.99 the row would
+  come to about 24.9 at ff, but the noise bench's frozen op at ff did not converge within signoff's 10 minutes with
+  the larger pair (gmin and source stepping failed, then the transient op ran on: build/n_ff_a in a scratch worktree,
+  run once), so the figure is not measured and the change is not kept. With step 5's bias the row needs amp2's share
+  near 6 nV/rtHz (7.6 now), about half its flicker power: a pair of about twice the area and larger M6/M7, with
+  amp2's input capacitance (0.87 pF now) loading O1 by about twice as much.
