@@ -5,7 +5,7 @@ Every finding of kedra's design reviews, in the project's own words: the failing
 the test or run that shows it with its result as measured. The reviews: one of the plan before any circuit existed
 (DR1 to DR9), one of the first cut (DR10 to DR16), one of the revision of the plan that followed it (DR17 to DR20),
 one of steps 2 and 3 as built (DR21 to DR27) and a reading of the revision for steps 4 to 6 (DR28 to DR32); a second
-reading of the first cut added two cases (S1, S2). A finding that step 5 builds says so in its result.
+reading of the first cut added two cases (S1, S2). Steps 4 and 5 record their results; a finding left open says so.
 
 Severity: *blocking* means a locked row of the specification fails or cannot be measured without the fix; *major*
 means a row is at risk or a figure would be wrong; *minor* means a margin, a cost or a document.
@@ -263,19 +263,28 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
        core's ports DP/DN, tied to VCM) so that the noise row carries its cost now (DR30); the datasheet's INP row
        states the differential DC the output allows today (about +-4 mV).
      - step 5 (edo and hpf benches); now the noise row with C_D in and the datasheet's INP row.
-     - step 5. C_D is drawn and on GN in every bench of this step.
+     - Step 5: the servo (ip/dsl.spice) was built and, wired in on its branch (613cf69), held the gain with +50 mV
+       (edo gain_db 40.03 / 39.88 / 39.93 at tt / ss / ff), but it fails two locked rows at tt (noise 86.3 nV/rtHz,
+       PSRR 60 dB: DR31 below), so it is not in the product: C_D stays on VCM, the datasheet's INP row still allows
+       about +-4 mV, and edo_gain and hpf_corner_hz are pending as not built. Open.
    * - DR24
      - Power holds only at nominal: 10.09 to 11.18 uW over five mismatch samples at tt.
      - major
      - Step 5: the bias diodes as arrays of the mirror unit; nominal under 10.3 uW.
      - step 5 (power at every chop sample, row power_mc).
-     - step 5.
+     - CI run at 9c03408: power_mc at most 10.62 uW over the ten chop samples at tt (met, at most 11); nominal 10.24
+       uW (gain bench, tt; 10.72 at step 4), under the 10.3 target. The stage-1 branch's diode is 20 tail units fed by
+       two NMOS units; a DC Monte Carlo of the bias tree (benches/blocks/bias_mc.sp, 80 seeds) puts the stage-1
+       current's sigma at 3.3 % (4.5 % at step 4). The noise row at ff moves from 24.22 to 24.47 (met).
    * - DR25
      - The timing logic burns three times the amplifier's power (33 uW at 20.48 MHz); no power-down.
      - major
      - Step 5: the counter on a slower clock, under 2 uW; a power-down pin.
      - step 5 (flow bench's power, pd bench).
-     - step 5.
+     - CI run at 9c03408: idd_pd_na 4.77 / 5.48 / 25.9 nA at tt / ss / ff (met, at most 50). The logic draws 5.76 uW
+       (row logic_power_uw, unmet against 2; pending with four attempts: a count of every 20.48 MHz cycle costs one
+       kit flip-flop's change a cycle), from a gate-level run's activities; 33 uW was the old estimate at a global
+       activity of 0.1. Open for the logic's 2 uW.
    * - DR26
      - Signal-dependent spikes of about 25 mV on a 100 mV output after each chopping edge are not stated.
      - minor
@@ -325,11 +334,19 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - The servo's own noise lands in band and no figure counts it.
      - major
      - Step 5: the noise bench counts the servo's baseband density in vn_nv and vn_10hz.
-     - step 5.
-     - step 5.
+     - the noise bench with the servo in (its branch, 613cf69).
+     - Worse than the finding: the servo's state H is chopped onto GN, so its OTAs' own noise reaches the input
+       times C_D/C_S = 0.08 with no f_hp/f shaping. The noise row read 86.3 nV/rtHz at tt with it (83.6 from the
+       servo), and PSRR 60 dB (the supply tone on H through the OTAs' Miller capacitors). The servo is not in the
+       product (DR23); the levers are in doc/design-note.md, "The electrode-offset servo". Open.
    * - DR32
      - Power-down cannot be measured or left without the logic.
      - major
      - Step 5: the pd bench with IBIAS's source turned down with PD; the logic takes PD and FS.
-     - step 5.
-     - step 5.
+     - pd bench, every corner (row idd_pd_na); the logic bench's PD and FS checks; the start after PD's release, run
+       once at tt outside CI.
+     - CI run at 9c03408: idd_pd_na met at every corner (above); the logic bench's PD and FS checks pass (3 PD pulses,
+       no clock edge with PD high, 13 FS starts); after the release at tt the gain over periods 61 to 100 is 39.91 dB
+       (benches/run_pd_release.sh, doc/plots/pd_release_tt.png), the outputs' common mode reaching vdd/2 about
+       450 us after the release. The hpf bench's stand-in from a switched run was built with the servo (its branch)
+       and is not in CI.

@@ -66,70 +66,73 @@ PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot
 
 | Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Model |
 |---|---|---|---|---|---|---|
-| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | 39.85 | 39.93 | 39.89 / 39.81 / 39.93 |
-| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.36 | 23.38 | 24.22 |  |
-| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.36 unmet** | **23.38 unmet** | **24.22 unmet** |  |
-| offset | <= 30 uV | core extracted, other blocks schematic | 18.54 (10 samples) | 20.24 (10 samples) | 17.2 (10 samples) |  |
-| ripple | <= 50 uV | core extracted, other blocks schematic | 22.07 (10 samples) | 16.33 (10 samples) | 11.06 (10 samples) |  |
-| psrr | >= 70 dB | core extracted, other blocks schematic | 97.4 (10 samples) | 96.17 (10 samples) | 98.38 (10 samples) |  |
-| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.38 | 91.41 | 78.68 |  |
-| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.76 | 92.74 | 85.14 |  |
-| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 17 | 15 |  |
-| power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.72 | - | - |  |
-| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0332 | 0.046 | 0.0326 |  |
+| gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | 39.85 | 39.93 | 39.88 / 39.8 / 39.93 |
+| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.52 | 23.48 | 24.47 |  |
+| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.52 unmet** | **23.48 unmet** | **24.47 unmet** |  |
+| offset | <= 30 uV | core extracted, other blocks schematic | 9.113 (10 samples) | 9.827 (10 samples) | 8.707 (10 samples) |  |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 19.51 (10 samples) | 25.57 (10 samples) | 9.422 (10 samples) |  |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 101.7 (10 samples) | 97.17 (10 samples) | 104.1 (10 samples) |  |
+| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.35 | 91.34 | 78.69 |  |
+| pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.67 | 92.73 | 85.03 |  |
+| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 18 | 15 |  |
+| power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.24 | - | - |  |
+| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0353 | 0.0542 | 0.0336 |  |
 | model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 108 | 105.3 | 109.7 |  |
-| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | - | - | 39.89 |
-| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.38 | - | - |  |
-| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 110.7 | - | - |  |
-| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.605 | - | - |  |
-| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.44 | 24.61 | **25.18 unmet** |  |
+| gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | - | - | 39.88 |
+| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.35 | - | - |  |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 106.8 | - | - |  |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.673 | - | - |  |
+| vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.61 | 24.73 | **25.43 unmet** |  |
 | electrode_gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 39.84 | 39.78 | 39.88 |  |
-| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.375 unmet** | **8.154 unmet** | **8.352 unmet** |  |
-| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 87.71 | 111.9 | 86.52 |  |
-| zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8022 | - | - |  |
-| boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9353 | 0.9438 | 0.9171 |  |
+| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.381 unmet** | **8.194 unmet** | **8.348 unmet** |  |
+| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 86.77 | 98.65 | 85.84 |  |
+| zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8021 | - | - |  |
+| boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9353 | 0.9437 | 0.9171 |  |
 | logic_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | reset_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | flow_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
 | flow_final_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
 | flow_antenna | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
 | flow_klayout_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
-| flow_setup_slow | >= 0 ns | routed logic (OpenROAD) | 9.402 | - | - |  |
-| flow_hold_slow | >= 0 ns | routed logic (OpenROAD) | 0.3569 | - | - |  |
-| flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.617 | - | - |  |
-| flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1195 | - | - |  |
-| flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1227 | - | - |  |
-| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0332 | - | - |  |
+| flow_setup_slow | >= 0 ns | routed logic (OpenROAD) | 9.209 | - | - |  |
+| flow_hold_slow | >= 0 ns | routed logic (OpenROAD) | 0.3033 | - | - |  |
+| flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.537 | - | - |  |
+| flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.0978 | - | - |  |
+| flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1002 | - | - |  |
+| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0353 | - | - |  |
+| logic_power_uw | <= 2 uW | routed logic (OpenROAD) | **5.762 unmet** | - | - |  |
+| logic_gate_sim | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
+| power_mc | <= 11 uW | core extracted, other blocks schematic | 10.62 (10 samples) | - | - |  |
+| idd_pd_na | <= 50 nA | core extracted, other blocks schematic | 4.77 | 5.481 | 25.92 |  |
 | core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.4 |  |
 
-Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit ff178bd. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
+Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 9c03408. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
 
-From the clean-clone CI run (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS for
-signoff/kedra_core.toml, the six planted faults caught (five in signoff/kedra.toml, one in signoff/kedra_core.toml),
-1386 s of wall time on 8 cores, 62 simulations and command benches summing 9271 s, 2.58 CPU-hours) at commit ff178bd;
-the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md). A second clean-clone CI run at
-commit 56dd20f (the commits between change documents, comments and the spike plot's code only) gave the same figures
-in every row of both configurations, the same verdicts, 1432 s of wall time and 9580 s, 2.66 CPU-hours. Netlist: the drawn core extracted
+From the clean-clone CI run of step 5 (`.ci/run` at commit 9c03408, exit 0: SIGNOFF OPEN for signoff/kedra.toml and
+SIGNOFF PASS for signoff/kedra_core.toml, the six planted faults caught, 1811 s of wall time on 8 cores, 65
+simulations and command benches summing 11528 s, 3.20 CPU-hours: over the 3.0 asked, see below); the same run's
+figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md), and the plots. Netlist: the drawn core extracted
 (capacitance, Magic through signoff) in every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not
-drawn). Every bench runs BST high (the boost on, the product's mode) but zin_low. The gain bench's clocks come from
-the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and zin_low benches
-use timed sources with the logic's timing; noise, pm and boost freeze the choppers. Worst value over the ten mismatch
-samples where a row has them; **unmet** marks a value outside its limit.
+drawn). Every bench runs BST high (the boost on, the product's mode) but zin_low, and PD low but pd. The gain bench's
+clocks come from the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and
+zin_low benches use timed sources with the logic's timing; noise, pm and boost freeze the choppers. Worst value over
+the ten mismatch samples where a row has them; **unmet** marks a value outside its limit.
 
-What the table says: every locked row of the specification is met at its corners on the redrawn, extracted core with
-the servo's C_D on GN and the boost on: closed-loop gain, noise (the estimate from .noise with the choppers frozen,
-around f_CH, with amp2's noise counted at baseband where the chopped amplifier puts it, and R_eff by corner:
-doc/design-note.md, "Noise"; 24.22 nV/rtHz at ff with C_D in, against 24.12 without it at step 3), residual offset,
-chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL settling, power at tt,
-and the model's closed-loop gain against the transistors' at every corner; the model's THD (stretch) is far over its
-51 dB. The stretch noise row (18 nV/rtHz) is not reached. Behind 51 kohm in each input the gain holds (electrode_gain
-39.78 dB at worst, against 39.05 with the unboosted input at step 3) and the boost's loop gain with the inputs open
-stays at most 0.944; but the input impedance with the boost on is 8.2 to 8.4 Mohm, under the 10 Mohm asked: its
-parallel resistance is 10 to 11 Mohm and a parallel 5 to 7 pF, left by the output's lag behind the input at 2 kHz,
-caps the magnitude, and no trim meets it with the loop gain at most 0.95 (doc/design-note.md, "The boost on the
-redrawn core"). The project's in-band row at 10 Hz misses at ff by 0.18 nV/rtHz. The timing logic passes its bench
-and reset test, and its flow is routed with no DRC or antenna violation and positive slack at the slow and fast
-corners. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its reason.
+What the table says: every locked row of the specification is met at its corners on the extracted core with step 5's
+bias: closed-loop gain, noise (24.47 nV/rtHz at ff, 24.22 at step 4: the stage-1 current is 4 % lower for the power
+target), residual offset, chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL
+settling, power at tt (10.24 uW, 10.72 at step 4) and the model against the transistors at every corner. Power holds
+on every mismatch sample (power_mc, 10.62 uW at worst against 11), and with PD high the amplifier draws 4.8 to 26 nA
+(idd_pd_na, at most 50). Not met: the timing logic's power (5.76 uW against 2), the input impedance with the boost
+on (8.2 to 8.4 Mohm against 10) and the in-band row at 10 Hz at ff (25.43 against 25). The electrode-offset servo is
+not in the product and its rows are not built (signoff/pending, kedra_servo). The stretch noise row (18 nV/rtHz) is
+not reached. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its reason.
+
+CI's time: the summed 3.20 CPU-hours come mostly from a slower machine. Step 4's circuit with step 5's pins, the chop
+deck with two mismatch samples at tt beside one other such run, took 250 s of CPU at 17:16 (commit f82a92f) and
+347 s at 20:29 (commit 587d228, which differs from it by one standard-cell inverter on FS). At 20:29 the chop deck of
+step 5 (9c03408) took 356 s beside it, 3 % more. The step-4 CI run printed 2.58 CPU-hours. The row stays open in
+signoff/pending (kedra_ci_time) until a run prints at most 3.0.
 
 ![gain bench at tt](doc/plots/gain_tt.png)
 ![chopping-edge spikes at tt](doc/plots/spikes_tt.png)

@@ -756,6 +756,28 @@ against 416 s; 18 periods, S 110.73 against 110.65), then 17 and 15 periods at s
 on gain and the model's transistor run (gain_db 39.8920 against 39.8924, 250 s against 395 s). A second
 clean-clone CI run at 56dd20f gave the same figures in every row and 9580 s, 2.66 CPU-hours (1432 s of wall time). About 78 minutes a core on a 2-core machine, inside CI's 120.
 
+### Step 5's CI runs and time
+
+- **First run, 821b371.** `.ci/run` on a clean clone exited 2. The model bench's frozen op failed at ff, because
+  VCM's divider (16 Mohm a half since step 5's bias) started from 0 V. Its THD runs took 7.5 minutes a corner,
+  because Icarus re-ran the timing logic's cycle-decode function at every cycle. It summed 3.02 CPU-hours. Both are
+  mended: doc/failures/frozen-op-vcm-divider.md and icarus-logic-function-speed.md.
+- **Second run, 9c03408.** Exit 0, SIGNOFF OPEN and PASS, six faults caught, 1811 s of wall time, 65 runs summing
+  11528 s, 3.20 CPU-hours. Per bench: chop 6063 s (30 runs, 202 s each on average), model 1161, gain 1058,
+  electrode 959, settle 777, zin_low 297, model fault 288, noise 205, flow 185, settle fault 170, boost 105, pm 105,
+  pm faults 70, logic 34, logic fault 32, pd 18, core_ratio 4. power_mc takes its values from the ten chop runs at
+  tt: the run holds 30 chop runs, not 40.
+- **A 1 us maximum step** on chop, gain, settle and electrode. Each was run at tt beside the 0.5 us deck at 17:14, and
+  each deck's comment has the figures. It saved 3 to 9 % of CPU, with the figures within their last digits.
+  - Step 4 had found it "not faster" on chop (the table above). Here chop took 228 s against 250 s for two samples.
+- **Not faster.** trtol 10 and a 2 us maximum step on chop: 402 s each against 405 s for two samples at tt, side by
+  side (20:21).
+- **The machine's speed moved during the session.** Step 4's circuit, two chop samples at tt beside one other such
+  run, took 250 s of CPU at 17:16 (f82a92f) and 347 s at 20:29 (587d228: the same circuit but one inverter). Step 5's
+  chop deck took 356 s beside it. So most of the rise from step 4's 2.58 CPU-hours is the machine, and 3 % is step
+  5's bias devices (about 40; B's m=4 rows would save 14 but lost the frozen op at ff before VCM's nodeset). The row
+  kedra_ci_time is in signoff/pending.
+
 ## Noise split
 
 Referred to the input at O1 over 38 to 42 kHz, nV/rtHz, from `signoff sim signoff/kedra.toml noise --corner C
