@@ -300,7 +300,9 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - the summed run time that .ci/run prints.
      - CI run at ff178bd: 9271 s, 2.58 CPU-hours summed (62 runs, each timed from its command line; 1386 s of wall time
        on 8 cores), at most 3.0 asked: about 78 minutes a core on a 2-core machine; the clean-clone CI run at 56dd20f
-       2.66 CPU-hours (1432 s), the same figures. Met; pending row kedra_ci_time removed.
+       2.66 CPU-hours (1432 s), the same figures. Met; pending row kedra_ci_time removed. Step 5, with the pd bench
+       and the logic's gate-level power run in: 2.89 CPU-hours (10407 s, 1608 s of wall time) in the clean-clone CI
+       run at cd9ef42; 3.20 at 9c03408 on a slower machine (doc/design-note.md, "Step 5's CI runs and time").
    * - DR28
      - 3.0 CPU-hours cannot come from shorter chopped runs: the specification fixes 100 periods.
      - blocking

@@ -775,8 +775,11 @@ clean-clone CI run at 56dd20f gave the same figures in every row and 9580 s, 2.6
 - **The machine's speed moved during the session.** Step 4's circuit, two chop samples at tt beside one other such
   run, took 250 s of CPU at 17:16 (f82a92f) and 347 s at 20:29 (587d228: the same circuit but one inverter). Step 5's
   chop deck took 356 s beside it. So most of the rise from step 4's 2.58 CPU-hours is the machine, and 3 % is step
-  5's bias devices (about 40; B's m=4 rows would save 14 but lost the frozen op at ff before VCM's nodeset). The row
-  kedra_ci_time is in signoff/pending.
+  5's bias devices (about 40; B's m=4 rows would save 14 but lost the frozen op at ff before VCM's nodeset).
+- **Third run, cd9ef42.** Documents and the pending list only since 9c03408. Exit 0, the same figures in every row,
+  the same verdicts, six faults caught. 1608 s of wall time, 10407 s summed, 2.89 CPU-hours: within 3.0. Per bench:
+  chop 5751, gain 1062, model 1016, electrode 708, settle 601, model fault 249, noise 220, zin_low 215, flow 150,
+  settle fault 132, pm 89, boost 79, pm faults 55, logic 30, logic fault 28, pd 16, core_ratio 4.
 
 ## Noise split
 
