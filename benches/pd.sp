@@ -26,13 +26,7 @@ VRLPI rrlpi 0 0
 VPREI prei  0 1
 VFSI  fsi   0 0
 VPDI  pdi   0 PWL(0 0 25u 0 25.005u 1)
-* PD through a standard-cell inverter from vdd, as clock_drivers.inc drives the clocks
-BPD   pds   0     V = (1-v(pdi))*v(vdd)
-VMPD  pds   pdd   0
-XDPD  pd    pdd   vdd 0 sg13g2_inv_1
-* IBIAS's source turned down with PD: supply.inc's BIB pushes 200 nA from vdd into ibias; this returns 200 nA x PD
-BIBPD ibias vdd   I = 200n*min(1, max(0, v(vdd)/{vdd}))*v(pdi)
-VMA   vdd   vdda  0
+.include benches/common/pd_drive.inc
 VINP  srcp  0     {vdd/2}
 VINN  srcn  0     {vdd/2}
 XDUT  vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs vdd pd kedra  $ BST high, PD from the driver

@@ -28,11 +28,7 @@ VFSI  fsi   0 PWL(0 0 100u 0 100.005u 1 500u 1 500.005u 0 1100u 0 1100.005u 1 21
 BPH1I ph1i  0 V = v(ph1r)*(1-v(pdi))
 BPH2I ph2i  0 V = v(ph2r)*(1-v(pdi))
 BRLPI rrlpi 0 V = v(rrlpr)*(1-v(prei))
-BPD   pds   0     V = (1-v(pdi))*v(vdd)
-VMPD  pds   pdd   0
-XDPD  pd    pdd   vdd 0 sg13g2_inv_1
-BIBPD ibias vdd   I = 200n*min(1, max(0, v(vdd)/{vdd}))*v(pdi)
-VMA   vdd   vdda  0
+.include benches/common/pd_drive.inc
 .param vincm={vdd/2}
 VINP  srcp  0 DC {vincm} SIN({vincm} 0.5m 2k)
 VINN  srcn  0 DC {vincm} SIN({vincm} -0.5m 2k)

@@ -121,7 +121,7 @@ module kedra_timing (
   // cycle n of the period in progress: a plain expression, not a function (Icarus re-ran a function of u and s in
   // each continuous assignment at every cycle: the model bench's 54 Hz THD run, which runs this logic, took 7.5
   // minutes at each corner in the clean-clone CI run at 821b371; 10 ms of the logic alone in Icarus 11.1 s with the
-  // function, 4.8 s with this). The loop of next_in, which a rewrite would make cheaper still, is kept as it is:
+  // function, 3.2 s with this, in next_in's loop too). next_in's loop, which a rewrite would make cheaper still, stays:
   // a rewrite (a comparison of 8 u + state) synthesised to 147 cells and 6.20 uW against 142 and 5.76
 `define KEDRA_AT_C(n) ((u == 6'((n) / 8)) && s[(n) % 8])
 

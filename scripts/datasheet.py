@@ -215,18 +215,19 @@ def build(a):
           "returns the output through C_F. The RRL OTA senses O1's up-modulated offset and corrects GN and GP through "
           "switched rhigh resistors. Two switched-capacitor CMFB loops set O1's and the output's common mode.", ""]
     # the headline: the amplifier's power, the logic's, and their sum (DR25)
-    amp = rt.run_figures(a.run, "gain").get("tt_1v20_27c", {}).get("power_uw")
-    fl1 = next(iter(rt.run_figures(a.run, "flow").values()), {})
+    g = rt.run_figures(a.run, "gain")                   # also section 6b's spikes
+    fl = next(iter(rt.run_figures(a.run, "flow").values()), {})   # also section 7
+    amp = g.get("tt_1v20_27c", {}).get("power_uw")
     pdf = rt.run_figures(a.run, "pd").get("tt_1v20_27c", {})
-    if amp is None or "power_uw" not in fl1 or "idd_pd_na" not in pdf or "standby_uw" not in fl1:
+    if amp is None or "power_uw" not in fl or "idd_pd_na" not in pdf or "standby_uw" not in fl:
         raise DatasheetError("the headline needs gain's power_uw at tt, flow's power_uw and standby_uw, pd's idd_pd_na")
     L += ["**Power at 1.2 V, typical corner.** "
           f"Amplifier {fmt(amp)} uW (gain bench, with IBIAS's 200 nA and the clock inverters), timing logic "
-          f"{fmt(fl1['power_uw'])} uW (flow bench, typical Liberty, activities from its gate-level run; its row asks "
-          f"at most 2 and is pending), together {fmt(amp + fl1['power_uw'])} uW. "
+          f"{fmt(fl['power_uw'])} uW (flow bench, typical Liberty, activities from its gate-level run; its row asks "
+          f"at most 2 and is pending), together {fmt(amp + fl['power_uw'])} uW. "
           f"Power-down (PD high): amplifier {fmt(pdf['idd_pd_na'])} nA (pd bench), logic "
-          f"{fmt(fl1['standby_uw'])} uW with its clock still running at the input "
-          f"({fmt(fl1.get('leakage_uw'))} uW of leakage with the clock stopped).", ""]
+          f"{fmt(fl['standby_uw'])} uW with its clock still running at the input "
+          f"({fmt(fl.get('leakage_uw'))} uW of leakage with the clock stopped).", ""]
 
     # 2
     L += ["## 2. Ports", "", "The amplifier's ports, from `.subckt kedra` in ip/kedra.spice:", "",
@@ -322,7 +323,6 @@ def build(a):
           "\"Boost and C_D\").", ""]
 
     # 6b
-    g = rt.run_figures(a.run, "gain")
     L += ["### Chopping-edge spikes", "",
           "After each chopping edge the output carries a spike while stage 1 settles at O1 and amp2 integrates "
           "(DR26). From the gain bench at every corner (1 mV peak at 2 kHz, about 100 mV out): the tone and the mean "
@@ -337,9 +337,7 @@ def build(a):
 
     # 7
     logic = rt.run_figures(a.run, "logic")
-    flow = rt.run_figures(a.run, "flow")
     lg = next(iter(logic.values()), {})
-    fl = next(iter(flow.values()), {})
     L += ["## 7. Timing logic", "",
           "rtl/kedra_timing.sv, checked by its Icarus bench and reset test (bench logic) and taken through the kit's "
           "OpenROAD flow for ihp-sg13g2 (bench flow), both in the same run. The gain bench runs the logic itself "

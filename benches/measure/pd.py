@@ -11,8 +11,6 @@ transient (pd.txt):
   fails unless GN and the outputs sit within 50 mV of VSS and GP within 50 mV of VDD, and PD itself is high."""
 import os
 
-import numpy as np
-
 import common as c
 
 T_PD = 25e-6

@@ -593,9 +593,9 @@ What is not met or not built yet, from signoff/pending (rows with a colon are re
 
 | Key | Reason |
 |---|---|
-| kedra:spec:vn_10hz | the project's in-band row (DR10): 25.43 nV/rtHz at ff_1v32_70c against 25 with step 5's bias (noise 24.47 there: the stage-1 current 4 % lower for the 10.3 uW target; noise bench at ff, build/p_noise_ff_h on the power branch, merged at 5327f6f); 25.18 at step 4 (clean-clone CI run at ff178bd). amp2's flicker through A1 (about 7.6) is the part that can move. Attempts in doc/failures/amp2-flicker-10hz.md: amp2 with an NMOS input (12.8 at ff), degenerated loads (8.0), R_eff at 720 Mohm (fails the settle row at ff); step 5: amp2's input pair at 960 um^2 (from 640) takes amp2's own 10 Hz density at ff from 311.8 to 279.5 nV/rtHz (benches/blocks/amp2_noise.sp), about 24.9 estimated for the row, but the noise bench's frozen op at ff did not converge within signoff's 10 minutes with it (not kept). The servo (not in the product) would add its own in-band noise (DR31) |
-| kedra:spec:zin | the input impedance with the boost on (BST high), at least 10 Mohm: 8.15 to 8.38 Mohm at the three corners (electrode bench, trap; the clean-clone CI run at ff178bd, README), its parallel resistance 10.1 to 11.2 Mohm and a parallel 5.4 to 6.7 pF, the output's lag behind the input at 2 kHz, which holds /zin/ under about 13 Mohm whatever the trim: /zin/ of 10 Mohm needs a parallel resistance of about 15 Mohm, a boost loop gain of about 0.95 at tt and 0.96 at ss, over the row boost_loop_open's 0.95 (0.935/0.944/0.917 with the trim kept). Attempts (doc/design-note.md, "The boost on the redrawn core"): trims of 2.1, 2.5, 2.8 and 3.1 um measured with gear at reltol 1e-3, which read zin about 20 % high (the unboosted input 0.927 Mohm with gear at 1e-3, 0.850 at 1e-4, 0.801 and 0.802 with trap at 1e-3 and 1e-4: trap is converged); 2.5 um kept for the loop gain's margin. Levers for step 5: less lag in the boost's drive at 2 kHz, less wiring on X |
-| kedra:spec:logic_power_uw | the timing logic's power in operation, at most 2 uW: 5.76 uW (flow bench, `bash flow/run.sh` at 14dbb21, typical Liberty at 1.2 V, every net's activity from the gate-level run of the routed netlist; 33 uW at step 4 by the old estimate); standby with pd high and the clock running 0.356 uW, leakage 0.027. Attempts (doc/failures/logic-power-floor.md): per-flip-flop nand2b clock gates and default CTS 9.15, or2 gates and CTS on the once-a-period clock only 6.03, a windowed clock for the rare gates 5.76. A count of every 20.48 MHz cycle changes one kit flip-flop a cycle (about 1.8 uW) and PD's clock gate with its net adds 1.3: 2 uW needs a slower clock into the logic |
+| kedra:spec:vn_10hz | the project's in-band row (DR10): 25.43 nV/rtHz at ff_1v32_70c against 25 with step 5's bias (noise 24.47 there: the stage-1 current 4 % lower for the 10.3 uW target; clean-clone CI run at 9c03408; 22.61 tt, 24.73 ss); 25.18 at step 4 (clean-clone CI run at ff178bd). amp2's flicker through A1 (about 7.6) is the part that can move. Attempts in doc/failures/amp2-flicker-10hz.md: amp2 with an NMOS input (12.8 at ff), degenerated loads (8.0), R_eff at 720 Mohm (fails the settle row at ff); step 5: amp2's input pair at 960 um^2 (from 640) takes amp2's own 10 Hz density at ff from 311.8 to 279.5 nV/rtHz (benches/blocks/amp2_noise.sp), about 24.9 estimated for the row, but the noise bench's frozen op at ff did not converge within signoff's 10 minutes with it (not kept). The servo (not in the product) would add its own in-band noise (DR31) |
+| kedra:spec:zin | the input impedance with the boost on (BST high), at least 10 Mohm: 8.19 to 8.38 Mohm at the three corners (electrode bench, trap; the clean-clone CI run at 9c03408, README; 8.15 to 8.38 at ff178bd), its parallel resistance 10.1 to 11.2 Mohm and a parallel 5.4 to 6.7 pF, the output's lag behind the input at 2 kHz, which holds /zin/ under about 13 Mohm whatever the trim: /zin/ of 10 Mohm needs a parallel resistance of about 15 Mohm, a boost loop gain of about 0.95 at tt and 0.96 at ss, over the row boost_loop_open's 0.95 (0.935/0.944/0.917 with the trim kept). Attempts (doc/design-note.md, "The boost on the redrawn core"): trims of 2.1, 2.5, 2.8 and 3.1 um measured with gear at reltol 1e-3, which read zin about 20 % high (the unboosted input 0.927 Mohm with gear at 1e-3, 0.850 at 1e-4, 0.801 and 0.802 with trap at 1e-3 and 1e-4: trap is converged); 2.5 um kept for the loop gain's margin. Levers for step 5: less lag in the boost's drive at 2 kHz, less wiring on X |
+| kedra:spec:logic_power_uw | the timing logic's power in operation, at most 2 uW: 5.76 uW (flow bench, clean-clone CI run at 9c03408, typical Liberty at 1.2 V, every net's activity from the gate-level run of the routed netlist; 33 uW at step 4 by the old estimate); standby with pd high and the clock running 0.356 uW, leakage 0.027. Attempts (doc/failures/logic-power-floor.md): per-flip-flop nand2b clock gates and default CTS 9.15, or2 gates and CTS on the once-a-period clock only 6.03, a windowed clock for the rare gates 5.76. A count of every 20.48 MHz cycle changes one kit flip-flop a cycle (about 1.8 uW) and PD's clock gate with its net adds 1.3: 2 uW needs a slower clock into the logic |
 | kedra_servo | step 5, part A: the electrode-offset servo (ip/dsl.spice, a first cut) is not in the product. Wired into kedra (commit 613cf69 in main's history) it holds the gain with +50 mV of electrode offset (edo gain_db 40.03 / 39.88 / 39.93 at tt / ss / ff) but fails two locked rows at tt: noise 86.3 nV/rtHz (its OTAs' noise on H reaches the input times C_D/C_S = 0.08 unshaped) and PSRR 60 dB (the supply tone through the OTAs' Miller capacitors onto H); its normal-mode element reads a conductance of the wrong sign at ff (-2.9 pS). doc/design-note.md, "The electrode-offset servo", and doc/failures/servo-*.md; kedra keeps C_D's plates on VCM |
 | kedra_edo_gain | step 5's row edo_gain (39.5 to 40.5 dB with +50 mV of differential DC and the 2 kHz tone, every corner) and its bench edo: not built into the product (kedra_servo); without the servo about 4 mV of differential DC saturates the output (DR23; the datasheet's INP row) |
 | kedra_hpf_corner_hz | step 5's row hpf_corner_hz (at most 0.5 Hz at every corner, from the element's switched run) and its bench hpf: not built into the product (kedra_servo); on the servo's branch 0.160 Hz at tt, 0.028 at ss, not measured at ff (the element's sign) |
@@ -605,7 +605,7 @@ What is not met or not built yet, from signoff/pending (rows with a colon are re
 | kedra_frozen_op_crossings | the frozen benches (pm, noise) fall back to a transient op at two of the corner crossings run outside CI, pm at ff_1v32_70c with the amp2 fault did not finish in 10 minutes (so that fault is aimed at pm_amp2_tt), and pm's op at ff failed with R_eff at 385/390 Mohm where 390/390 converged (doc/failures/reff-per-corner.md) (ff transistors at 1.08 V and 70 C; ff with wcs passives): their nodesets follow the three corners; gain meets its row there (doc/design-note.md, "The corners' crossings") |
 | kedra_rrl_ota_cm | helper find in rrl_ota: its OUT pair's common mode misses the block's 1 mV target under mismatch, 1.32 mV worst of 10 seeds at tt (benches/blocks/rrl_ota_cm_mc.sp); with the PMOS tail it no longer sets the stage-1 current |
 | kedra_rrl_ota_lmax | rrl_ota has devices of l 20 to 40 um (CM sense, mirrors, shunts, a feed), beyond the sg13_lv models' stated range (L up to 10 um) and the PCells': to be rebuilt from stacks of l 8 um before it is drawn |
-| kedra_power_margin | power is met, 10.24 uW at tt against 11 (gain bench, step 5's bias arrays with a 4 % lower stage-1 current, build/p_gain_tt_d in the power worktree; 10.72 at the clean-clone CI run at ff178bd) and on every mismatch sample (row power_mc: 9.78 to 10.36 uW over four chop samples at tt, sigma 0.26), but over the architecture's 9.9 uW target: the stage-1 current of 2 x 3.36 uA that the noise row at ff needs (24.47 nV/rtHz there with it, DR17), with amp2 at 0.69 uA and rrl_ota at 0.27; the timing logic's power is apart |
+| kedra_power_margin | power is met, 10.24 uW at tt against 11 (gain bench, clean-clone CI run at 9c03408; 10.72 at step 4, ff178bd), and on every mismatch sample (row power_mc: 10.62 uW at worst of the ten chop samples at tt, the same run), but over the architecture's 9.9 uW target: the stage-1 current of 2 x 3.36 uA that the noise row at ff needs (24.47 nV/rtHz there, DR17), with amp2 at 0.69 uA and rrl_ota at 0.27; the timing logic's power is apart (row logic_power_uw) |
 | kedra_main_loop_fc_ss | the main loop crosses at 10.5 kHz at ss_1v08_0c (pm bench, CI run at ff178bd), 0.26 f_CH, under the architecture's 0.3 to 0.45 f_CH window (DR7); its margin is 91 deg and the gain row holds |
 | kedra_core_area | the drawn core is 349.0 x 344.0 um (0.120 mm^2, make core and signoff run of signoff/kedra_core.toml; 0.110 at step 3), over the architecture's 0.1 mm^2: 40 pF of C_INT, the larger unit array of step 4 (C_S, C_F, C_D, C_B), shields and symmetric tracks |
 
