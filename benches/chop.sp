@@ -14,6 +14,7 @@
 *              the tone's product with the supply current) plus the mean power that the PH1, PH2, RRLP, PRE and FS
 *              sources deliver to the inverters (FS is constant in the window; the gain bench, whose FS source is
 *              constant, leaves it out)
+.param trel=0  $ the clocks run from the start of the supply's ramp (timed_clocks.inc)
 .include benches/common/supply_clocks.inc
 .include ip/kedra.spice
 VINP srcp 0 {vdd/2}

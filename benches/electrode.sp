@@ -10,7 +10,7 @@
 *             voltage and the current are integrated here before any resampling (the current is a train of spikes
 *             of 51 kohm x C_S that a resampled record steps over: DR21), then fitted at 2 kHz
 *   cmrr_db   20 log10(A_dm/A_cm), A_cm = differential output at 1 kHz over the 10 mV common-mode tone
-.param rextra=50k bst={vdd}
+.param rextra=50k bst={vdd} trel=0  $ trel: the clocks run from the supply's ramp (timed_clocks.inc)
 .include benches/common/two_tones.inc
 .include ip/kedra.spice
 * trap: converged on the chopped input's charge (zin_low at tt 0.801 Mohm at reltol 1e-3 and 0.802 at 1e-4), where

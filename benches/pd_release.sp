@@ -1,8 +1,8 @@
 * ======================================================================================================================
 * pd_release.sp: the start after a power-down's release against the start from power-up (outside CI)
 * ======================================================================================================================
-* kedra pd_release deck (DR32), run once at tt outside CI (it is no [[bench]] of signoff/kedra.toml; run it with
-* benches/run_pd_release.sh, which adds it to a copy of the configuration and calls signoff sim). The gain bench's
+* kedra pd_release deck (DR32), run outside CI (it is no [[bench]] of signoff/kedra.toml; run it with
+* benches/run_outside.sh pd_release CORNER, which adds it to a copy of the configuration and calls signoff sim). The gain bench's
 * stimulus (1 mV peak differential at 2 kHz on vdd/2, 1 kohm a side, 2 pF loads, BST high), with the timed sources
 * of timed_clocks.inc gated as the timing logic gates them (step5_common.md):
 *   0 to 0.5 ms     power-up: PRE for four periods, then FS for 40 periods, RRLP pairs from period 5
@@ -12,7 +12,8 @@
 *                   40 periods (1.1 to 2.1 ms), RRLP pairs from the fifth period, PH1 and PH2 from the release on
 *   to 3.5 ms       100 periods after the release, as the gain bench runs 100 after power-up
 * benches/measure/pd_release.py prints the gain over periods 61 to 100 after the release, the difference between the
-* first 20 periods after the release and the first 20 after power-up, and the current in power-down, and plots both.
+* first 20 periods after the release and the first 20 after power-up, the current in power-down, and the periods after
+* the release until both RRL output pairs hold their common modes within 50 mV of VGN and VBP, and plots both starts.
 .include benches/common/supply.inc
 .include benches/common/clock_drivers.inc
 .include ip/kedra.spice
@@ -39,9 +40,11 @@ CLN   outn  0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) i(vma) v(pd) v(pre) v(fs) v(xdut.gnp) v(xdut.gnn) v(xdut.gpp) v(xdut.gpn)
++ v(xdut.rrp) v(xdut.rrn) v(xdut.rpp) v(xdut.rpn) v(xdut.vgn) v(xdut.vbp)
 tran 100n 3.5m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata release.txt v(outp) v(outn) i(vma) v(pd) v(xdut.gnp) v(xdut.gnn) v(xdut.gpp) v(xdut.gpn)
++ v(xdut.rrp) v(xdut.rrn) v(xdut.rpp) v(xdut.rpn) v(xdut.vgn) v(xdut.vbp)
 .endc
 .end

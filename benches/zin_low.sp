@@ -5,7 +5,7 @@
 * benches/common/two_tones.inc, 100 periods; the same figures as benches/electrode.sp (benches/measure/zin_cmrr.py):
 * zin_mohm here is the unboosted input impedance, about 1/(2 f_CH (C_S + C_p)), which the electrode bench's figure
 * (BST high) is compared with. Typical corner only (the boost mode is the product's; this shows what BST low changes).
-.param rextra=1m bst=0
+.param rextra=1m bst=0 trel=0  $ trel: the clocks run from the supply's ramp (timed_clocks.inc)
 .include benches/common/two_tones.inc
 .include ip/kedra.spice
 * trap: converged on the chopped input's charge (zin_low at tt 0.801 Mohm at reltol 1e-3 and 0.802 at 1e-4), where

@@ -349,6 +349,6 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
        once at tt outside CI.
      - CI run at 9c03408: idd_pd_na met at every corner (above); the logic bench's PD and FS checks pass (3 PD pulses,
        no clock edge with PD high, 13 FS starts); after the release at tt the gain over periods 61 to 100 is 39.91 dB
-       (benches/run_pd_release.sh, doc/plots/pd_release_tt.png), the outputs' common mode reaching vdd/2 about
-       450 us after the release. The hpf bench's stand-in from a switched run was built with the servo (its branch)
-       and is not in CI.
+       (benches/run_outside.sh pd_release tt_1v20_27c, doc/plots/pd_release_tt.png), the outputs' common mode
+       reaching vdd/2 about 450 us after the release. The hpf bench's stand-in from a switched run was built with the
+       servo (its branch) and is not in CI.

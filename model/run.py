@@ -372,6 +372,7 @@ echo "csw_p = $&csw_p"
 def gain_deck(run):
     title = "kedra model bench: the transistors' chopped closed-loop gain (benches/gain.sp's circuit)"
     return deck_head(run, title) + f"""\
+.param trel=0  $ the clocks from the start of the supply's ramp (the gain bench's logic is released 1.5 us in)
 .include "{ROOT}/benches/common/supply_clocks.inc"
 .include "{ROOT}/ip/kedra.spice"
 .param vincm={{vdd/2}}

@@ -111,7 +111,8 @@ DIAGRAM = r"""
 """
 PLOTS = [
     ("pd_release_tt.png", "The start after PD's release against the start from power-up, tt, run once outside CI "
-                          "(benches/run_pd_release.sh; doc/design-note.md, \"Power over mismatch and power-down\")."),
+                          "(benches/run_outside.sh pd_release tt_1v20_27c; doc/design-note.md, \"Power over mismatch and "
+                          "power-down\")."),
     ("kedra_core_layout.png", "The drawn core (layout/plot_core.py from `make core`'s GDS)."),
     ("kedra_timing_layout.png", "The routed timing logic (flow/, from `make flow`'s GDS)."),
     ("gain_tt.png", "The gain bench at tt, from power-up (scripts/plots.py, from the signoff run)."),

@@ -13,7 +13,9 @@ import chop
 import common
 import gain
 import noise
+import pd_release
 import pm
+import rrl_start
 import settle
 import zin_cmrr
 
@@ -273,6 +275,130 @@ def test_settle_short_record_fails():
 
 def test_settle_missing_input_fails(tmp_path):
     assert run_script("settle.py", tmp_path).returncode != 0
+
+
+def cm_pairs(t, excursions):
+    """Two RRL output pairs on VGN 0.5 V and VBP 0.8 V; excursions: (pair index, period, offset in V) added to
+    that pair's common mode over the period (1-based), a hundredth of a period clear of its ends (a record's grid
+    point on a period's end belongs to both periods' windows)."""
+    vgn, vbp = np.full_like(t, 0.5), np.full_like(t, 0.8)
+    cm = [np.zeros_like(t), np.zeros_like(t)]
+    for pair, k, dv in excursions:
+        cm[pair][(t > (k - 0.99) * T) & (t < (k - 0.01) * T)] += dv
+    d = 2e-3 * np.sin(2 * math.pi * common.F_CH * t)  # a differential part: it must not count
+    return [(vgn + cm[0] + d, vgn + cm[0] - d, vgn), (vbp + cm[1] + d, vbp + cm[1] - d, vbp)]
+
+
+def test_settle_cm_known_answer():
+    # the OUT pair 600 mV under VGN to period 72, then 40 mV (inside the band): settled from period 73
+    t = np.linspace(0, 100 * T, 200001)
+    pairs = cm_pairs(t, [(0, k, -0.6) for k in range(1, 73)] + [(0, k, -0.04) for k in range(73, 101)])
+    assert settle.cm_settle_period(t, pairs) == 73
+
+
+def test_settle_cm_picks_the_later_pair_in_either_order():
+    # one pair out to period 10, the other to period 30: the figure is 31, whichever pair comes first
+    t = np.linspace(0, 100 * T, 200001)
+    pairs = cm_pairs(t, [(0, 10, 0.2), (1, 30, -0.06)])
+    assert settle.cm_settle_period(t, pairs) == 31
+    assert settle.cm_settle_period(t, pairs[::-1]) == 31
+    pairs = cm_pairs(t, [(1, 10, 0.2), (0, 30, -0.06)])
+    assert settle.cm_settle_period(t, pairs) == 31
+
+
+def test_settle_cm_a_spike_counts_and_the_last_period_out_reads_past_the_record():
+    # one point 60 mV out in period 50 counts (every time point, not the mean); a pair still out in period 100
+    # reads 101
+    t = np.linspace(0, 100 * T, 200001)
+    pairs = cm_pairs(t, [])
+    i = np.argmin(np.abs(t - 49.5 * T))
+    p, n, ctr = pairs[0]
+    p, n = p.copy(), n.copy()
+    p[i] += 0.12
+    assert settle.cm_settle_period(t, [(p, n, ctr), pairs[1]]) == 51
+    assert settle.cm_settle_period(t, cm_pairs(t, [(1, 100, 0.3)])) == 101
+
+
+def test_settle_cm_short_record_fails():
+    t = np.linspace(0, 60 * T, 100001)
+    with pytest.raises(common.MeasureError):
+        settle.cm_settle_period(t, cm_pairs(t, []))
+
+
+# ---- rrl_start (benches/blocks/rrl_ota_start.sp, outside CI) ----
+RRL_START_LOG = """No. of Data Rows : 1
+i_feed_g_na = 96.99
+i_shunt_g_na = 52.37
+i_replica_g_na = 1.0
+i_load_g_na = 21.32
+i_feed_b_na = 121.77
+i_shunt_b_na = 41.79
+i_replica_b_na = 2.16
+No. of Data Rows : 4000
+"""
+
+
+def start_columns(t, g_out_to, b_out_to):
+    """One start's record: the OUT pair 500 mV off VGN to period g_out_to, the OP pair to period b_out_to."""
+    (gp, gn, vgn), (bp, bn, vbp) = cm_pairs(t, [(0, k, -0.5) for k in range(1, g_out_to + 1)]
+                                           + [(1, k, 0.5) for k in range(1, b_out_to + 1)])
+    return {"v(outp)": gp, "v(outn)": gn, "v(opp)": bp, "v(opn)": bn, "v(vgn)": vgn, "v(vbp)": vbp}
+
+
+def test_rrl_start_known_answer_both_orders(tmp_path):
+    t = np.linspace(0, 40 * T, 40001)
+    cols = start_columns(t, 7, 2)
+    assert rrl_start.settles(dict(cols, time=t)) == (8, 3)
+    cols = start_columns(t, 2, 7)
+    assert rrl_start.settles(dict(cols, time=t)) == (3, 8)
+    # a loop at rest in a wrong state: out to the last period, 41
+    assert rrl_start.settles(dict(start_columns(t, 40, 0), time=t)) == (41, 1)
+
+
+def test_rrl_start_currents_known_answer_and_missing_line_fails():
+    got = rrl_start.currents(RRL_START_LOG)
+    assert got["i_shunt_g_na"] == pytest.approx(52.37) and len(got) == len(rrl_start.CURRENTS)
+    with pytest.raises(common.MeasureError):
+        rrl_start.currents(RRL_START_LOG.replace("i_load_g_na = 21.32\n", ""))
+
+
+def test_rrl_start_script_end_to_end_and_missing_start_fails(tmp_path):
+    t = np.linspace(0, 40 * T, 4001)
+    (tmp_path / "run.log").write_text(RRL_START_LOG)
+    for k in range(1, 10):
+        write_wave(tmp_path / f"start_{k}.txt", t, start_columns(t, k, 1))
+    r = run_script("rrl_start.py", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "g_settle_gstuck = 3" in r.stdout and "b_settle_both = 2" in r.stdout and "i_feed_b_na = 121.77" in r.stdout
+    os.remove(tmp_path / "start_9.txt")
+    r = run_script("rrl_start.py", tmp_path)
+    assert r.returncode != 0 and "missing" in r.stdout
+
+
+# ---- pd_release (benches/pd_release.sp, outside CI) ----
+def release_record(rrl_out_to):
+    """power-up at 0, PD 0.5 to 1.0 ms, 100 periods after the release; the same 100 mV tone from both starts, the
+    RRL OUT pair 300 mV under VGN for rrl_out_to periods after the release."""
+    t = np.linspace(0, pd_release.T_REL + 100 * T, 350001)
+    vod = 0.1 * np.sin(2 * math.pi * common.F_TONE * t) * ((t < pd_release.T_PD) | (t >= pd_release.T_REL))
+    (gp, gn, vgn), (bp, bn, vbp) = cm_pairs(t - pd_release.T_REL, [(0, k, -0.3) for k in range(1, rrl_out_to + 1)])
+    return {"time": t, "v(outp)": 0.6 + vod / 2, "v(outn)": 0.6 - vod / 2, "i(vma)": np.where(t < pd_release.T_PD,
+            8e-6, np.where(t <= pd_release.T_REL, 5e-9, 8e-6)), "v(pd)": np.zeros_like(t),
+            "v(xdut.rrp)": gp, "v(xdut.rrn)": gn, "v(xdut.rpp)": bp, "v(xdut.rpn)": bn, "v(xdut.vgn)": vgn,
+            "v(xdut.vbp)": vbp}
+
+
+def test_pd_release_known_answer():
+    f = pd_release.figures(release_record(6))
+    assert f["gain_release_db"] == pytest.approx(40.0, abs=0.01)
+    assert f["start_max_mv"] == pytest.approx(0.0, abs=1e-6) and f["idd_pd_na"] == pytest.approx(5.0)
+    assert f["rrl_cm_settle_release_periods"] == 7
+
+
+def test_pd_release_missing_input_fails(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(MEASURE, "pd_release.py")],
+                       env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert r.returncode != 0 and "missing" in r.stdout
 
 
 # ---- noise ----

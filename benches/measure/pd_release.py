@@ -11,8 +11,11 @@
                    both starts), and start_sig_mv the rms of OUTP-OUTN after power-up over the same span;
   cm_rms_mv        the same comparison for the output common mode (OUTP+OUTN)/2;
   idd_pd_na        the amplifier's supply current over 0.6 to 1.0 ms (PD high);
-  idd_run_ua       the same over periods 61 to 100 after the release.
-With --plot FILE, a PNG: OUTP-OUTN over the run with PD shaded, and the two starts overlaid."""
+  idd_run_ua       the same over periods 61 to 100 after the release;
+  rrl_cm_settle_release_periods  the first period after the release from which both RRL output pairs hold their common
+                   modes within 50 mV of VGN and VBP (settle.py's rrl_cm_settle_periods; 101 if period 100 is out).
+With --plot FILE, a PNG: OUTP-OUTN over the run with PD shaded, and the two starts overlaid (--corner names the corner
+in its title)."""
 import argparse
 import math
 import os
@@ -20,10 +23,12 @@ import os
 import numpy as np
 
 import common as c
+import settle
 
 T_PD, T_REL = 0.5e-3, 1.0e-3
 VIN_PEAK = 1e-3
-COLUMNS = ["time", "v(outp)", "v(outn)", "i(vma)", "v(pd)"]
+COLUMNS = ["time", "v(outp)", "v(outn)", "i(vma)", "v(pd)", "v(xdut.rrp)", "v(xdut.rrn)", "v(xdut.rpp)", "v(xdut.rpn)",
+           "v(xdut.vgn)", "v(xdut.vbp)"]
 
 
 def starts(t, vod, span=20 * c.T_CH, npts=20001):
@@ -50,10 +55,13 @@ def figures(w):
     return {"gain_release_db": 20 * math.log10(amp / VIN_PEAK), "start_rms_mv": rms * 1e3, "start_max_mv": mx * 1e3,
             "start_sig_mv": sig * 1e3, "cm_rms_mv": cm_rms * 1e3,
             "idd_pd_na": c.mean(*c.window(t, w["i(vma)"], T_PD + 0.1e-3, T_REL)) * 1e9,
-            "idd_run_ua": c.mean(*c.window(t, w["i(vma)"], t0, t1)) * 1e6}
+            "idd_run_ua": c.mean(*c.window(t, w["i(vma)"], t0, t1)) * 1e6,
+            "rrl_cm_settle_release_periods": settle.cm_settle_period(
+                t - T_REL, [(w["v(xdut.rrp)"], w["v(xdut.rrn)"], w["v(xdut.vgn)"]),
+                            (w["v(xdut.rpp)"], w["v(xdut.rpn)"], w["v(xdut.vbp)"])])}
 
 
-def plot(w, path):
+def plot(w, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -63,7 +71,7 @@ def plot(w, path):
     a1.axvspan(T_PD * 1e3, T_REL * 1e3, color="0.85", label="PD high")
     a1.set_xlabel("time (ms)")
     a1.set_ylabel("OUTP-OUTN (mV)")
-    a1.set_title("power-up, PD 0.5 to 1.0 ms, release (tt_1v20_27c, 1 mV peak at 2 kHz in)")
+    a1.set_title(f"power-up, PD 0.5 to 1.0 ms, release ({corner}, 1 mV peak at 2 kHz in)")
     a1.legend(loc="upper right")
     span = 20 * c.T_CH
     m1 = t <= span
@@ -80,12 +88,13 @@ def plot(w, path):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--plot")
+    ap.add_argument("--corner", default="tt_1v20_27c")
     args = ap.parse_args()
     w = c.read_table(os.path.join(c.run_dir(), "release.txt"), COLUMNS)
     for name, v in figures(w).items():
         c.emit(name, v, "{:.4g}")
     if args.plot:
-        plot(w, args.plot)
+        plot(w, args.plot, args.corner)
 
 
 if __name__ == "__main__":

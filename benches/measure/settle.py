@@ -2,7 +2,8 @@
 # ======================================================================================================================
 # settle.py: RRL settling, suppression and headroom from the settle bench
 # ======================================================================================================================
-"""settle bench (power-up, PRE for four periods, 0.2 uA between O1P and O1N; wave.txt):
+"""settle bench (power-up with the reset held, the logic released four periods later, at RELEASE_S: PRE for four
+periods, then RRLP pairs; 0.2 uA between O1P and O1N; wave.txt). Periods count from the release:
 
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
 5 % of its mean over periods 91 to 100. rrl_s = the RRL's measured suppression: O1's differential mean in period 4
@@ -11,13 +12,19 @@ RRL correction, rrl_gp_share (GP's differential over GN's at the end), GN's comm
 common-mode drift from period 60 to periods 91-100, and k*S, the share of the error that one RRL pulse corrects,
 from the decay of the error after its peak (it falls by (1 - kS)^2 a pulse pair), and the V_DS of the stage-1
 devices, least over periods 61 to 100: PMOS tail (vdd - PS), PMOS pair (PS - O1), NMOS pair (O1 - TAIL), NMOS tail
-(TAIL), in mV (DR12, DR18: headroom from the chopped run, not only from the op)."""
+(TAIL), in mV (DR12, DR18: headroom from the chopped run, not only from the op).
+
+rrl_cm_settle_periods = the first period from which, in it and every later one, the common mode of each RRL output
+pair stays within 50 mV of its centre at every time point: (RRP+RRN)/2 of VGN and (RPP+RPN)/2 of VBP (a pair held
+at a rail, with its CM loop at rest in a wrong state, reads past the record: 101). gn_cm_p100_mv = GN's common mode
+against VGN, period 100's mean."""
 import os
 
 import numpy as np
 
 import common as c
 
+RELEASE_S = 100e-6  # s: the deck's trel, the release of the held reset; period 1 starts there
 FIRST_PAIR = 5  # 1-based period of the first RRL pulse pair: right after PRE's four periods (DR20)
 PAIR_EVERY = 1  # periods between pulse pairs (M)
 PRE_LAST = 4    # 1-based last period of PRE: O1's uncorrected differential
@@ -33,6 +40,21 @@ def settle_period(per_means, tol=0.05):
     ok = np.abs(per_means - ref) <= tol * abs(ref)
     bad = np.where(~ok)[0]
     return (1 if len(bad) == 0 else int(bad[-1]) + 2), ref
+
+
+CM_BAND = 50e-3  # V: an RRL output pair's common mode held this close to its centre (VGN or VBP)
+
+
+def cm_settle_period(t, pairs, band=CM_BAND, n=100):
+    """The first period (1-based) from which, in every later period of the n, every pair's common-mode error stays
+    within band at every time point; n + 1 if period n is still out. pairs: a list of (p, n, centre) waveforms."""
+    worst = np.zeros(n)
+    for p, m, centre in pairs:
+        err = np.abs((p + m) / 2 - centre)
+        for k in range(n):
+            worst[k] = max(worst[k], float(np.max(c.window(t, err, k * c.T_CH, (k + 1) * c.T_CH)[1])))
+    bad = np.where(worst > band)[0]
+    return 1 if len(bad) == 0 else int(bad[-1]) + 2
 
 
 def k_times_s(per_means, ref):
@@ -93,9 +115,9 @@ def gp_share(gp_means, gn_means):
 
 def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"),
-                     ["time", "v(rrp)", "v(rrn)", "v(gnp)", "v(gnn)", "v(gpp)", "v(gpn)", "v(vgn)", "v(o1p)",
-                      "v(o1n)", "ps", "tail", "v(vdd)"])
-    t = w["time"]
+                     ["time", "v(rrp)", "v(rrn)", "v(rpp)", "v(rpn)", "v(vbp)", "v(gnp)", "v(gnn)", "v(gpp)",
+                      "v(gpn)", "v(vgn)", "v(o1p)", "v(o1n)", "ps", "tail", "v(vdd)"])
+    t = w["time"] - RELEASE_S
     corr = c.periods(t, w["v(rrp)"] - w["v(rrn)"], 1, 100)
     n, ref = settle_period(corr)
     c.emit("rrl_settle_periods", n, "{:d}")
@@ -105,6 +127,9 @@ def main():
                                     c.periods(t, w["v(gnp)"] - w["v(gnn)"], 1, 100)), "{:.3f}")
     gn_cm = c.periods(t, (w["v(gnp)"] + w["v(gnn)"]) / 2 - w["v(vgn)"], 91, 100)
     c.emit("gn_cm_err_mv", float(np.mean(gn_cm)) * 1e3, "{:.3f}")
+    c.emit("gn_cm_p100_mv", gn_cm[-1] * 1e3, "{:.3f}")
+    c.emit("rrl_cm_settle_periods", cm_settle_period(t, [(w["v(rrp)"], w["v(rrn)"], w["v(vgn)"]),
+                                                         (w["v(rpp)"], w["v(rpn)"], w["v(vbp)"])]), "{:d}")
     gp_cm = c.periods(t, (w["v(gpp)"] + w["v(gpn)"]) / 2, 60, 100)
     c.emit("gp_drift_mv", (float(np.mean(gp_cm[31:])) - gp_cm[0]) * 1e3, "{:.3f}")
     c.emit("k_s", k_times_s(corr, ref), "{:.3f}")

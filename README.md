@@ -187,8 +187,8 @@ pending list, the wall time and the summed run time of the simulations (each tim
 - `model/`: the real-number model (`kedra.sv`), its Icarus bench, the fit-and-compare command (`run.py`) and the
   long runs (`long.py`).
 - `benches/`: plain ngspice decks, one for each family of rows (gain, noise, chop, pm, settle, electrode, zin_low,
-  boost, pd) and the core's own (core_ratio), the start after PD's release run outside CI (`pd_release.sp`, by
-  `run_pd_release.sh`), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
+  boost, pd) and the core's own (core_ratio), and two decks run outside CI by `run_outside.sh`: the start after
+  PD's release (`pd_release.sp`) and rrl_ota's CM loops from forced starts (`blocks/rrl_ota_start.sp`), with the shared stimulus in `benches/common/` (the gain bench's clocks come from the
   timing logic through d_cosim, `logic_clocks.inc`; the other chopped benches use timed sources with the logic's
   timing, `timed_clocks.inc`); `benches/measure/`: the measurement scripts (run by signoff as `post`), with their
   pytest cases in `tests/`; `benches/blocks/`: the block benches used to design each block (`make block`).

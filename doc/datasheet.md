@@ -613,7 +613,7 @@ What is not met or not built yet, from signoff/pending (rows with a colon are re
 
 ![pd_release_tt.png](plots/pd_release_tt.png)
 
-The start after PD's release against the start from power-up, tt, run once outside CI (benches/run_pd_release.sh; doc/design-note.md, "Power over mismatch and power-down").
+The start after PD's release against the start from power-up, tt, run once outside CI (benches/run_outside.sh pd_release tt_1v20_27c; doc/design-note.md, "Power over mismatch and power-down").
 
 ![kedra_core_layout.png](plots/kedra_core_layout.png)
 

@@ -463,7 +463,7 @@ PMOS, off with VDD across them) and its large devices, which this step does not 
 holds the end of the entry's decay (idd_pd_late_na, 90 to 100 us: 3.6 and 2.5 nA). The bench adds three runs of
 about 7 s to CI (about 21 CPU-seconds).
 
-**The start after a release** (benches/pd_release.sp, run once at tt outside CI by benches/run_pd_release.sh; run
+**The start after a release** (benches/pd_release.sp, run once at tt outside CI by benches/run_outside.sh; run
 build/pd_release_tt_a, 186 s): power-up, PD for 20 periods (0.5 to 1.0 ms, one tone period, so that the tone has the
 same phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the
 fifth), the gain bench's 1 mV tone throughout. The gain over periods 61 to 100 after the release is 39.91 dB (the gain
