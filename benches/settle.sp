@@ -1,5 +1,5 @@
 * ======================================================================================================================
-* settle.sp: RRL settling from the reset state
+* settle.sp: RRL settling from a held reset
 * ======================================================================================================================
 * kedra settle bench: RRL settling with a 2 mV-class stage-1 offset, from the start that the timing logic's rst_n
 * gives (the datasheet: rst_n released with vdd in range). The supply ramps from 0 in 1 us with the reset held: PRE
@@ -7,15 +7,15 @@
 * outputs among them) stays where the ramp left it; four periods later (trel = 100 us, after the bias tree has
 * settled) the logic is released and runs its normal sequence from timed_clocks.inc: PH1 and PH2 at once, PRE for
 * four periods, then an RRLP pair every period, 100 periods after the release. (A start from the reset state's DC
-* operating point is no better defined: those nodes are then set by femtoampere leakage, and ngspice's gmin and
-* source stepping fail on it at ss and ff; doc/failures/rrl-g-loop-reset-latch.md.)
+* operating point is no better defined: those nodes then have no DC path but leakage, and ngspice's gmin and source
+* stepping fail on it at ss and ff; doc/failures/rrl-g-loop-reset-latch.md.)
 * kedra built from kedra_open and its two sc_cmfb cells (as ip/kedra.spice does) so that O1 is reachable; 0.2 uA DC
 * from O1P to O1N (about 1.2 mV input-referred at Gm = 165 uS), zero input through 1 kohm, 200 nA IBIAS, 2 pF loads,
 * clocks through standard-cell inverters. Figures (benches/measure/settle.py, periods counted from the release):
 * rrl_settle_periods, the final correction, the periods until both RRL output pairs hold their common modes within
 * 50 mV of VGN and VBP, GN's common mode against VGN, GP's drift, k*S, and the headroom of the stage-1 devices over
 * periods 61 to 100.
-.param trel=100u  $ the release of the reset (benches/measure/settle.py's RELEASE_S)
+.param trel=100u  $ the release of the held reset (benches/measure/common.py's RELEASE_S)
 .include benches/common/supply_clocks.inc
 .include ip/kedra.spice
 VINP srcp 0 {vdd/2}

@@ -52,8 +52,9 @@ XLG1 xg xg srcg srcg sg13_lv_pmos w=2u    l=0.5u m=4  $ G load, ~22 nA at W/L 16
 XLG2 yg yg srcg srcg sg13_lv_pmos w=2u    l=0.5u m=4  $ G load, side N
 
 * ---- B CM loop -------------------------------------------------------------------------------------------------------
-* Mean V_SG of the sense pair (gates OPP/OPN) = replica's (gate VBP), so CM(OP) = VBP.
-XFP  srcp PB  VDD  VDD  sg13_lv_pmos w=1.65u l=8u   $ feed, 1.1 PB units = 110 nA: SRCP demand ~90 (tt) to ~95 nA (ff), the rest in XSP
+* Mean V_SG of the sense pair (gates OPP/OPN) = replica's (gate VBP), so CM(OP) = VBP. The currents and voltages of the
+* CM loops' comments are the op of benches/blocks/rrl_ota_start.sp (the bias block's VGN and VBP, inputs at vdd/2).
+XFP  srcp PB  VDD  VDD  sg13_lv_pmos w=1.65u l=8u   $ feed, 1.1 PB units: 116 (ss) to 126 nA (ff) in the op, of which XSP takes 40 to 42
 XCB1 ebt  OPP srcp srcp sg13_lv_pmos w=10u   l=20u  $ CM sense at the output (after the chopper): 200 um^2, sigma(VT) 0.16 mV
 XCB2 ebt  OPN srcp srcp sg13_lv_pmos w=10u   l=20u  $ CM sense, OPN
 XRB1 drt  VBP srcp srcp sg13_lv_pmos w=10u   l=20u  $ replica, gate at VBP; equal to a sense device
@@ -72,12 +73,12 @@ XDB3 db2  eb  db3  VSS  sg13_lv_nmos w=1.1u  l=36u  $ unit of the 6-unit stack
 XDB4 db3  eb  db4  VSS  sg13_lv_nmos w=1.1u  l=36u  $ unit of the 6-unit stack
 XDB5 db4  eb  db5  VSS  sg13_lv_nmos w=1.1u  l=36u  $ unit of the 6-unit stack
 XDB6 db5  eb  VSS  VSS  sg13_lv_nmos w=1.1u  l=36u  $ unit of the 6-unit stack
-XSP1 srcp drt sp1  VSS  sg13_lv_nmos w=0.15u l=40u  $ NMOS shunt of the CM loop, 15-25 nA at W/L 0.002: V_GS 0.22 ff to 0.45 ss; 12 um^2 only (gate leakage at 70 C)
+XSP1 srcp drt sp1  VSS  sg13_lv_nmos w=0.15u l=40u  $ NMOS shunt of the CM loop, W/L 0.002: DRT 0.46 (ff) to 0.58 V (ss); 12 um^2 only (gate leakage at 70 C)
 XSP2 sp1  drt VSS  VSS  sg13_lv_nmos w=0.15u l=40u  $ shunt, second unit
 XCCB drt  VSS           cap_cmim     w=6u    l=6u   $ 54 fF: dominant pole of the B CM loop
 
 * ---- G CM loop: the same against VGN ---------------------------------------------------------------------------------
-XFG  srcg PB   VDD  VDD  sg13_lv_pmos w=1.275u l=8u   $ feed, 0.85 PB unit = 85 nA: SRCG demand ~55-65 nA, the rest in XSG
+XFG  srcg PB   VDD  VDD  sg13_lv_pmos w=1.275u l=8u   $ feed, 0.85 PB unit: 90 (ss) to 102 nA (ff) in the op, of which XSG takes 47 to 53
 XCG1 eg   OUTP srcg srcg sg13_lv_pmos w=10u    l=20u  $ CM sense at the output, as XCB1
 XCG2 eg   OUTN srcg srcg sg13_lv_pmos w=10u    l=20u  $ CM sense, OUTN
 XRG1 drg  VGN  srcg srcg sg13_lv_pmos w=10u    l=20u  $ replica, gate at VGN
@@ -88,15 +89,26 @@ XEG3 eg2  eg   eg3  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XEG4 eg3  eg   eg4  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XEG5 eg4  eg   eg5  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XEG6 eg5  eg   VSS  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
-XDG1 drg  eg   dg1  VSS  sg13_lv_nmos w=1.1u   l=36u  $ mirror output: V_DS matched to the diode's by XSG (same density)
+XDG1 drg  eg   dg1  VSS  sg13_lv_nmos w=1.1u   l=36u  $ mirror output: DRG sits 0.12 V above EG at each corner (op); six l=36u units in series
 XDG2 dg1  eg   dg2  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XDG3 dg2  eg   dg3  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XDG4 dg3  eg   dg4  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XDG5 dg4  eg   dg5  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
 XDG6 dg5  eg   VSS  VSS  sg13_lv_nmos w=1.1u   l=36u  $ unit of the 6-unit stack
-XSG1 srcg drg  sg1  VSS  sg13_lv_nmos w=0.3u   l=8u   $ shunt, ~20-30 nA at W/L 0.019: near the mirror's density, so drg ~ eg
+XSG1 srcg drg  sg1  VSS  sg13_lv_nmos w=0.3u   l=8u   $ shunt, W/L 0.019 (two units): 47 to 53 nA at DRG 0.24 (ff) to 0.37 V (ss)
 XSG2 sg1  drg  VSS  VSS  sg13_lv_nmos w=0.3u   l=8u   $ shunt, second unit
 XCCG drg  VSS            cap_cmim     w=6u     l=6u   $ 54 fF: dominant pole of the G CM loop
+* The G loop's latch release. Without XRLG the loop has a second stable state: SRCG collapsed near VSS, so that the
+* sense pair (gates on the outputs, then at VSS) and the replica (gate at VGN) are both off, nothing discharges DRG,
+* and DRG, left high on XCCG, holds the shunt on and SRCG down. Outputs far above VGN lead into it (the sense pair
+* off, the replica charging DRG until the shunt takes the whole feed), as at the release of a held reset.
+* XRLG pulls DRG down whenever DRG stands a PMOS threshold above SRCG, which only that state gives; in operation DRG
+* sits 0.23 (ff) to 0.53 V (ss) under SRCG, so its V_SG is negative and the op is unchanged. From the latch forced
+* on the block, the OUT pair's CM is back within 50 mV of VGN in 8 periods at ss, 4 at tt and 3 at ff; without XRLG
+* it was still 600 mV under VGN after the bench's 40 periods at ss (doc/failures/rrl-g-loop-reset-latch.md). The B
+* loop needs none: from the same state forced on it, or from its outputs at either rail, the OP pair is back within
+* 50 mV of VBP in at most 6 periods at every corner.
+XRLG VSS  srcg drg  drg  sg13_lv_pmos w=1u     l=1u   $ W/L 1 (W/L 8 saved 2 of the 8 periods at ss); bulk on its source, own well
 
 * ---- output choppers: PH1 OPP=yb OPN=xb OUTP=yg OUTN=xg; PH2 crossed -------------------------------------------------
 XCB1N OPP  PH1  yb VSS sg13_lv_nmos w=0.3u l=0.13u  $ TG in series with ~1 Mohm: R_on irrelevant; min size keeps xb small

@@ -168,9 +168,10 @@ def test_chop_missing_input_fails(tmp_path):
 
 
 def test_chop_script_end_to_end(tmp_path):
+    # the deck writes its record from the held reset's release on, with the simulator's time (RELEASE_S ahead)
     t = np.linspace(0, 100 * T, 40001)
     s = 0.5 * (0.2e-3 * np.sin(2 * math.pi * common.F_TONE * t) + 1e-3)
-    write_wave(tmp_path / "wave.txt", t, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s})
+    write_wave(tmp_path / "wave.txt", t + common.RELEASE_S, {"v(outp)": 0.6 + s, "v(outn)": 0.6 - s})
     r = run_script("chop.py", tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "offset_uv = 10.000" in r.stdout and "psrr_db = 80.000" in r.stdout
@@ -334,6 +335,11 @@ i_load_g_na = 21.32
 i_feed_b_na = 121.77
 i_shunt_b_na = 41.79
 i_replica_b_na = 2.16
+v_srcg_mv = 705.6
+v_drg_mv = 312.2
+v_eg_mv = 190.5
+v_srcp_mv = 804.1
+v_drt_mv = 523.3
 No. of Data Rows : 4000
 """
 
@@ -355,11 +361,12 @@ def test_rrl_start_known_answer_both_orders(tmp_path):
     assert rrl_start.settles(dict(start_columns(t, 40, 0), time=t)) == (41, 1)
 
 
-def test_rrl_start_currents_known_answer_and_missing_line_fails():
-    got = rrl_start.currents(RRL_START_LOG)
-    assert got["i_shunt_g_na"] == pytest.approx(52.37) and len(got) == len(rrl_start.CURRENTS)
+def test_rrl_start_op_known_answer_and_missing_line_fails():
+    got = rrl_start.op_figures(RRL_START_LOG)
+    assert got["i_shunt_g_na"] == pytest.approx(52.37) and got["v_drt_mv"] == pytest.approx(523.3)
+    assert len(got) == len(rrl_start.OP_FIGURES)
     with pytest.raises(common.MeasureError):
-        rrl_start.currents(RRL_START_LOG.replace("i_load_g_na = 21.32\n", ""))
+        rrl_start.op_figures(RRL_START_LOG.replace("i_load_g_na = 21.32\n", ""))
 
 
 def test_rrl_start_script_end_to_end_and_missing_start_fails(tmp_path):

@@ -17,7 +17,8 @@
 *   9 both     2 and 6 at once
 * benches/measure/rrl_start.py prints, for each start, the first period from which the common mode of the OUT pair
 * stays within 50 mV of VGN (g_settle_NAME) and that of the OP pair within 50 mV of VBP (b_settle_NAME), 41 for a
-* pair still out in period 40; and the loops' branch currents in start 1's operating point, in nA.
+* pair still out in period 40; and start 1's operating point: the loops' branch currents in nA, and SRCG, DRG, EG,
+* SRCP and DRT in mV.
 .csparam vdd={vdd}
 VDD  vdd   0 DC {vdd}
 IIB  vdd   ibias 200n
@@ -57,7 +58,8 @@ SOPN  opn     fop   cop   0 swf
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* start 1's operating point: the loops' branch currents (feeds, shunts, one half of each replica, one G load), in nA
+* start 1's operating point: the loops' branch currents (feeds, shunts, one half of each replica, one G load), in nA,
+* and the loops' inner nodes, in mV
 op
 let ib = @n.xr.xfg.nsg13_lv_pmos[ids]*1e9
 echo "i_feed_g_na = $&ib"
@@ -73,6 +75,10 @@ let ib = @n.xr.xsp2.nsg13_lv_nmos[ids]*1e9
 echo "i_shunt_b_na = $&ib"
 let ib = @n.xr.xrb1.nsg13_lv_pmos[ids]*1e9
 echo "i_replica_b_na = $&ib"
+foreach nd srcg drg eg srcp drt
+  let vb = v(xr.{$nd})*1e3
+  echo "v_{$nd}_mv = $&vb"
+end
 * each start: per node, 9 = not forced, else its level as a share of vdd (starts 1 to 9 as above); the loop's
 * vectors live in the const plot, which every plot sees
 setplot const

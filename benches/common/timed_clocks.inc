@@ -5,8 +5,8 @@
 * from rtl/kedra_timing.sv: logic_clocks.inc). Logic
 * levels 0/1 V on ph1i, ph2i, rrlpi, prei for clock_drivers.inc. They follow the logic's timing (512 cycles of
 * 20.48 MHz a period, f_CH = 40 kHz, T = 25 us, 100 periods = 2.5 ms) from the release of its reset at t = trel,
-* the includer's parameter: 0 where the clocks run from the start of the supply's ramp (chop, electrode, zin_low,
-* the model's gain run), four periods where the reset is held with the supply up first (settle). Until trel the
+* the includer's parameter: 0 where the clocks run from the start of the supply's ramp (electrode, zin_low, the
+* model's gain run), four periods where the reset is held with the supply up first (chop, settle). Until trel the
 * logic holds its reset: PRE high, PH1, PH2, RRLP and FS low. From trel:
 *   PH1   high 0.1 to 12.4 us (5 ns edges)        PH2   high 12.6 to 24.9 us (200 ns dead time)
 *   RRLP  the clock's high phase, 24.4 ns at half height (2 ns edges), at T/4 and 3T/4, a pair every period from

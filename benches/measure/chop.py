@@ -3,7 +3,8 @@
 # chop.py: offset, ripple and PSRR from the chop bench's run
 # ======================================================================================================================
 """chop bench, zero differential input and a 20 mV peak supply tone at f_CH/20, over periods 61 to 100 of OUTP-OUTN
-(wave.txt). One mismatch run serves three rows (DR19):
+(wave.txt), counted from the release of the held reset (c.RELEASE_S). One mismatch run serves three rows
+(DR19):
   psrr_db   = 20 log10(100 * 0.02 / out at the tone), single-bin DFT over the two tone periods of the window;
   offset_uv = |mean out| / 100 and ripple_uv = (max - min of out) / 2 / 100, input-referred in uV, both taken after
               the coherent tone (its sine and cosine at f_CH/20, fitted by least squares) is removed.
@@ -54,7 +55,7 @@ def psrr(t, vod):
 
 def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"), ["time", "v(outp)", "v(outn)"])
-    t, vod = w["time"], w["v(outp)"] - w["v(outn)"]
+    t, vod = w["time"] - c.RELEASE_S, w["v(outp)"] - w["v(outn)"]
     off, rip = offset_ripple_uv(t, vod)
     db, out, floor = psrr(t, vod)
     c.emit("offset_uv", off, "{:.3f}")

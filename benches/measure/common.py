@@ -17,6 +17,8 @@ F_CH = 40e3          # chopping frequency, Hz (T = 25 us)
 T_CH = 1.0 / F_CH    # chopping period, s
 F_TONE = F_CH / 20   # gain and PSRR tone, Hz
 GAIN = 100.0         # nominal closed-loop gain, for input referral
+RELEASE_S = 100e-6   # s: the chop and settle decks' trel, the release of the reset held through power-up; their
+                     # periods count from it
 
 
 class MeasureError(Exception):

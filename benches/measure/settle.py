@@ -2,7 +2,7 @@
 # ======================================================================================================================
 # settle.py: RRL settling, suppression and headroom from the settle bench
 # ======================================================================================================================
-"""settle bench (power-up with the reset held, the logic released four periods later, at RELEASE_S: PRE for four
+"""settle bench (power-up with the reset held, the logic released four periods later, at c.RELEASE_S: PRE for four
 periods, then RRLP pairs; 0.2 uA between O1P and O1N; wave.txt). Periods count from the release:
 
 rrl_settle_periods = the first chopping period (1-based) from which the per-period mean of RRP-RRN stays within
@@ -24,7 +24,6 @@ import numpy as np
 
 import common as c
 
-RELEASE_S = 100e-6  # s: the deck's trel, the release of the held reset; period 1 starts there
 FIRST_PAIR = 5  # 1-based period of the first RRL pulse pair: right after PRE's four periods (DR20)
 PAIR_EVERY = 1  # periods between pulse pairs (M)
 PRE_LAST = 4    # 1-based last period of PRE: O1's uncorrected differential
@@ -117,7 +116,7 @@ def main():
     w = c.read_table(os.path.join(c.run_dir(), "wave.txt"),
                      ["time", "v(rrp)", "v(rrn)", "v(rpp)", "v(rpn)", "v(vbp)", "v(gnp)", "v(gnn)", "v(gpp)",
                       "v(gpn)", "v(vgn)", "v(o1p)", "v(o1n)", "ps", "tail", "v(vdd)"])
-    t = w["time"] - RELEASE_S
+    t = w["time"] - c.RELEASE_S
     corr = c.periods(t, w["v(rrp)"] - w["v(rrn)"], 1, 100)
     n, ref = settle_period(corr)
     c.emit("rrl_settle_periods", n, "{:d}")

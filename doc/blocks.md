@@ -125,9 +125,15 @@ diode loads. The gain is a ratio of like devices in weak inversion:
 - Common mode: sensed after the output choppers by large PMOS devices whose gates are the outputs (so the small
   internal nodes xb/yb/xg/yg keep the chopper swap fast, and the big sense devices set the CM accuracy), compared with
   a replica whose gate is VBP (VGN) on the same source, through an NMOS mirror. A PB-fed node (SRCP, SRCG) with an
-  NMOS shunt closes each loop. The B mirror is a 4T cascode (VBP leaves room); the G mirror is a plain stack whose
-  output V_DS is matched by the shunt (SRCG is ~0.33 V at ff). The shunt gates are kept small: their gate tunnelling
-  at 70 C was a 1.5 mV CM error at 72 um^2.
+  NMOS shunt closes each loop. The B mirror is a 4T cascode (VBP leaves room); the G mirror is a plain stack of six
+  l=36u units, its output DRG 0.12 V above its diode EG (SRCG is 0.47 V at ff). The shunt gates are kept small: their
+  gate tunnelling at 70 C was a 1.5 mV CM error at 72 um^2. In the op of benches/blocks/rrl_ota_start.sp (the bias
+  block's VGN and VBP) the G feed carries 90 / 97 / 102 nA at ss / tt / ff, of which the shunt takes 47 / 52 / 53 nA
+  and each G load 21 / 21 / 23; the B feed 116 / 122 / 126 nA, its shunt 40 / 42 / 42.
+- Start: the G loop has a second stable state without XRLG, SRCG collapsed near VSS with the sense pair and the
+  replica both off and DRG stranded high on its capacitor, holding the shunt on; outputs far above VGN at the
+  release of a held reset led into it. XRLG, a PMOS from DRG to VSS with its gate on SRCG, conducts only when DRG
+  stands a threshold above SRCG, which only that state gives (in operation DRG sits 0.23 to 0.53 V under SRCG).
 - Choppers: transmission gates, so the cell's own offset alternates between the T/4 and 3T/4 samples and cancels in
   their average.
 - Outputs: 2.0 pF differential MIM + 0.15 pF to VSS a side + ~0.3 pF of sense gate; a 35 fF RRL pulse takes < 1 % of
@@ -160,6 +166,26 @@ With 10 mV at the input the output CM error is at most 1.02 mV. An offset step (
 0.45 V and VGN 0.60 V. Not met at ff: the B-loop mirror's output cascode XDBT sits at -6 mV (-11 mV with VBP 0.95 V),
 the 4T bottom XDB1 at -24 mV (its V_DS is held equal to the diode side's), and with VGN 0.20 V the G replicas at
 -6 mV; the output CM there is still within 0.5 mV of VBP/VGN.
+
+**Starts** (benches/blocks/rrl_ota_start.sp through `benches/run_outside.sh rrl_ota_start CORNER`, schematic): from
+each of nine starts, each an op with some of the loops' nodes forced until 1 us (either loop's latch, its outputs at
+either rail, DRG alone at vdd, both latches), the number of periods until each pair's common mode stays within 50 mV of
+VGN (OUT) and VBP (OP):
+
+| Start | tt OUT / OP | ss OUT / OP | ff OUT / OP |
+|---|---|---|---|
+| nothing forced | 1 / 1 | 1 / 1 | 1 / 1 |
+| G latch (DRG at vdd, SRCG and OUTP/OUTN at VSS) | 4 / 1 | 8 / 1 | 3 / 1 |
+| OUTP/OUTN at vdd, DRG at VSS | 6 / 1 | 7 / 1 | 3 / 1 |
+| OUTP/OUTN at VSS | 4 / 1 | 2 / 1 | 3 / 1 |
+| DRG at vdd | 3 / 1 | 4 / 1 | 2 / 1 |
+| B latch (DRT at vdd, SRCP and OPP/OPN at VSS) | 6 / 4 | 7 / 2 | 3 / 4 |
+| OPP/OPN at vdd, DRT at VSS | 7 / 6 | 7 / 2 | 4 / 5 |
+| OPP/OPN at VSS | 1 / 4 | 1 / 2 | 1 / 3 |
+| both latches | 4 / 4 | 8 / 2 | 3 / 4 |
+
+Without XRLG the G latch, the outputs at vdd and both latches read 41 at ss (still out after the 40 periods), and
+the outputs at vdd 20 at tt.
 
 **Mismatch** (benches/blocks/rrl_ota_cm_mc.sp, tt, seeds 1-10): output CM worst 1.32 mV (OUT) and 0.35 mV (OP);
 pulse-pair residue of the cell's own offset worst 10.8 uV (OUT) and 3.7 uV (OP), input-referred.
