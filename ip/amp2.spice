@@ -58,8 +58,9 @@ XCCB2 ZB   OUTN         cap_cmim     w=53u  l=53u        $ as XCCA2
 * off, and M6 would drive the outputs from them: pulled to VDD, M6 off. The outputs then float: parked at VSS (a
 * defined low for what follows, and the level they start from at power-up); with M6 and M7 off nothing flows. The
 * Miller capacitors then hold about 1.2 V (XA at VDD, the outputs at VSS), which amp2's 50 nA first stage slews on
-* PD's release: the outputs' common mode reaches vdd/2 about 450 us after it, where power-up takes 5 us (the
-* differential output matches from about 250 us on; benches/pd_release.sp). Parking the outputs at VDD instead (C_c
+* PD's release: the outputs' common mode reaches vdd/2 about 450 us after it, where a power-up with the clocks running
+* from the supply's ramp takes 5 us (the differential output matches from about 250 us on; benches/pd_release.sp); a
+* start from a reset held with the supply up, as rst_n asks, is about as slow as the start after PD's release. Parking the outputs at VDD instead (C_c
 * empty) was tried with three placements of the CM switch: each left a frozen bench's op at ff_1v32_70c without
 * convergence or drew 39 to 60 nA at ff in PD (doc/failures/pd-amp2-cmc-switch.md). Each
 * PMOS pull-up is long and narrow where it is off beside a high-impedance node in operation: its leakage and the

@@ -167,6 +167,13 @@ def fmt(x, digits=4):
     return "-" if x is None else f"{x:.{digits}g}"
 
 
+STARTS_TEXT = ("Starts: the chop bench (offset, ripple, PSRR, power_mc) and the settle bench start as rst_n asks, the "
+               "supply ramping with the timing logic's reset held and the logic released four periods later, and count "
+               "their periods from the release; the gain bench's logic runs in the simulation and is released 0.5 us "
+               "after the supply is in range; the electrode and zin_low benches run their clocks from the start of the "
+               "supply's ramp.")
+
+
 # ---- writing ---------------------------------------------------------------------------------------------------------
 def results_section(lines, config, run, bench_of):
     values = rt.read_values(run)
@@ -267,7 +274,7 @@ def build(a):
           "Each row of the specification and of the project at each corner it is judged at, the worst value over the "
           "mismatch samples where a row has them (**unmet** marks a value outside its limit, - a corner the row is "
           "not judged at). The column \"Simulated on\" names the netlist: the drawn core is extracted (capacitance) "
-          "in every transistor bench; the other blocks are schematic.", ""]
+          "in every transistor bench; the other blocks are schematic. " + rt.RIPPLE_TEXT + " " + STARTS_TEXT, ""]
     results_section(L, "signoff/kedra.toml", a.run, lambda b: b)
     L += ["", "The drawn core's own row (signoff/kedra_core.toml, the extracted core alone):", ""]
     results_section(L, "signoff/kedra_core.toml", a.core_run, lambda b: "core_ratio")

@@ -114,6 +114,10 @@ def read_values(run):
     return values
 
 
+RIPPLE_TEXT = ("Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted "
+               "out, referred to the input (over the gain of 100): an amplitude, which read as peak-to-peak doubles.")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default="build/signoff/kedra")
@@ -133,7 +137,7 @@ def main():
     print(f"\nMade by scripts/results_table.py from `signoff run signoff/kedra.toml` ({run_label(a.run)}) and `signoff"
           f" run signoff/kedra_core.toml` ({run_label(a.core_run)}) at commit {commit}. Worst value over the mismatch samples where a"
           " row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the"
-          " corners the row is judged at (the model bench), beside the transistors'.")
+          " corners the row is judged at (the model bench), beside the transistors'. " + RIPPLE_TEXT)
 
 
 def row_cells(r, values):

@@ -463,19 +463,23 @@ PMOS, off with VDD across them) and its large devices, which this step does not 
 holds the end of the entry's decay (idd_pd_late_na, 90 to 100 us: 3.6 and 2.5 nA). The bench adds three runs of
 about 7 s to CI (about 21 CPU-seconds).
 
-**The start after a release** (benches/pd_release.sp, run once at tt outside CI by benches/run_outside.sh; run
+**The start after a release** (benches/pd_release.sp, run at tt outside CI by benches/run_outside.sh; run
 build/pd_release_tt_a, 186 s): power-up, PD for 20 periods (0.5 to 1.0 ms, one tone period, so that the tone has the
-same phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the
-fifth), the gain bench's 1 mV tone throughout. The gain over periods 61 to 100 after the release is 39.91 dB (the gain
-bench: 39.89 after power-up), and the amplifier draws 8.26 uA after it and 1.8 nA in PD (0.6 to 1.0 ms). The start
-itself is slower than at power-up: the Miller capacitors come out of PD holding about 1.2 V (XA at VDD, the outputs at
-VSS), which amp2's 50 nA first stage slews, so the outputs' common mode stays near 0 V through PRE and reaches vdd/2
-about 450 us after the release (5 us after power-up, where every capacitor starts empty); the differential output
-differs by 12.6 mV rms (75 mV at most, against 64 mV rms of signal) over the first 20 periods and follows the
+same phase at both starts), then the logic's start as from reset (PRE for four periods, FS for 40, RRLP from the fifth),
+the gain bench's 1 mV tone throughout. The gain over periods 61 to 100 after the release is 39.91 dB (the gain bench:
+39.89 after power-up), and the amplifier draws 8.26 uA after it and 1.8 nA in PD (0.6 to 1.0 ms). The start itself is
+slower than at power-up: the Miller capacitors come out of PD holding about 1.2 V (XA at VDD, the outputs at VSS), which
+amp2's 50 nA first stage slews, so the outputs' common mode stays near 0 V through PRE and reaches vdd/2 about 450 us
+after the release (5 us after a power-up with the clocks running from the supply's ramp, where every capacitor starts
+empty; a start from a reset held with the supply up, as rst_n asks, is about as slow as this one); the differential
+output differs by 12.6 mV rms (75 mV at most, against 64 mV rms of signal) over the first 20 periods and follows the
 power-up's from about 250 us on. Parking the outputs at VDD beside XA removes that charge; a run with it (build/
 pd_release_tt, its amp2 since reverted) matched the power-up within 1.1 mV rms, but no cut of the CM control that
 allowed it kept the frozen benches' ops converging at ff and the idle current under 50 nA (doc/failures/
-pd-amp2-cmc-switch.md). The plot is the committed run's.
+pd-amp2-cmc-switch.md). The plot is the committed run's. At ss_1v08_0c, with rrl_ota's XRLG (benches/run_outside.sh
+pd_release ss_1v08_0c, run build/pd_release_ss_1v08_0c), the gain over periods 61 to 100 after the release is 39.87 dB
+and both RRL output pairs hold their common modes within 50 mV of VGN and VBP from the eighth period after it
+(rrl_cm_settle_release_periods; doc/failures/rrl-g-loop-reset-latch.md).
 
 ![the start after PD's release against the start from power-up](plots/pd_release_tt.png)
 
