@@ -32,8 +32,11 @@ VINN  srcn  0     {vdd/2}
 XDUT  vdda 0 inp inn outp outn ibias ph1 ph2 rrlp pre fs vdd pd kedra  $ BST high, PD from the driver
 CLP   outp  0     2p
 CLN   outn  0     2p
-* the chop deck's solver settings (supply.inc's start-up breakpoints let trap start)
-.options method=trap reltol=1e-3 chgtol=1e-13
+* gear at reltol 1e-3 with chgtol 1e-13: with the chop deck's trap the run stopped at ss_1v08_0c 1.2 us after PD
+* rose ("timestep too small" at ibias) once rrl_ota's latch release XRLG was in, whose well sits on its source DRG, a
+* node that PD leaves with every current off (with XRLG's well on VDD, or without XRLG, trap ran); gear runs it at
+* every corner, idd_pd_na within 0.08 nA of trap's at tt and ff (doc/failures/rrl-g-loop-reset-latch.md)
+.options method=gear reltol=1e-3 chgtol=1e-13
 .control
 set num_threads=1
 save i(vma) v(vdd) v(pd) v(outp) v(outn) v(xdut.gnp) v(xdut.gnn) v(xdut.gpp) v(xdut.gpn) v(xdut.vcm) v(ibias)

@@ -7,7 +7,8 @@
     gain_tt.png    OUTP-OUTN of the gain bench at tt_1v20_27c, from power-up to the end of the 100 periods
     spikes_tt.png  one chopping period of the gain bench's output at tt, around the largest chopping-edge spike, with
                    the tone fitted out (the residual that benches/measure/gain.py measures)
-    settle_tt.png  per-period mean of RRP-RRN in the settle bench at tt, with the 5 % band of the settle row
+    settle_tt.png  per-period mean of RRP-RRN in the settle bench at tt, periods from the release of the held reset,
+                   with the 5 % band of the settle row
     loops_tt.png   the pm bench's loop gains (main loop and both CMFB loops) at tt, magnitude and phase
 
 The PNGs are generated files: this script made them, from the run folder it is given.
@@ -71,14 +72,14 @@ def spikes(run, out):
 def settling(run, out):
     d = os.path.join(run, "spec", "settle", CORNER, "wave.txt")
     w = c.read_table(d, ["time", "v(rrp)", "v(rrn)"])
-    means = c.periods(w["time"], w["v(rrp)"] - w["v(rrn)"], 1, 100)
+    means = c.periods(w["time"] - c.RELEASE_S, w["v(rrp)"] - w["v(rrn)"], 1, 100)
     n, ref = settle.settle_period(means)
     m, ref = means * 1e3, ref * 1e3
     fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
     ax.plot(np.arange(1, 101), m, ".-", ms=3, lw=0.8)
     ax.axhspan(ref - 0.05 * abs(ref), ref + 0.05 * abs(ref), color="0.85", zorder=0, label="5 % of periods 91-100")
     ax.axvline(60, color="r", lw=0.8, ls="--", label="limit: 60 periods")
-    ax.set_xlabel("chopping period")
+    ax.set_xlabel("chopping period after the release of the held reset")
     ax.set_ylabel("RRP-RRN, period mean (mV)")
     ax.set_title(f"settle bench, tt, core extracted: rrl_settle_periods = {n}", fontsize=9)
     ax.legend(fontsize=7)

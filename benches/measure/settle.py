@@ -46,7 +46,8 @@ CM_BAND = 50e-3  # V: an RRL output pair's common mode held this close to its ce
 
 def cm_settle_period(t, pairs, band=CM_BAND, n=100):
     """The first period (1-based) from which, in every later period of the n, every pair's common-mode error stays
-    within band at every time point; n + 1 if period n is still out. pairs: a list of (p, n, centre) waveforms."""
+    within band at every time point; n + 1 if period n is still out. pairs: (positive side, negative side, centre)
+    waveforms, one triple a pair."""
     worst = np.zeros(n)
     for p, m, centre in pairs:
         err = np.abs((p + m) / 2 - centre)

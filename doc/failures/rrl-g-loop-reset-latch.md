@@ -42,7 +42,13 @@
     margin against mismatch, and the loop's range downward shrinks with it;
   - an NMOS diode from DRG to SRCG: in operation its gate sits on the lower terminal, and its current at V_GS = 0
     (ff, 70 C) fed DRG like a second replica: 42 mV of CM error with W/L 1, 5 mV with two w 0.15 l 8 in series;
-  - XRLG of W/L 8 in place of 1: the forced latch at ss cleared in 6 periods in place of 8; W/L 1 kept.
+  - XRLG of W/L 8 in place of 1: the forced latch at ss cleared in 6 periods in place of 8; W/L 1 kept;
+  - XRLG's bulk on VDD in place of its source: its body effect slowed the release at ss to 19 or 20 periods (14
+    with W/L 8), so its well stays on DRG.
+  The pd bench at ss_1v08_0c then stopped 1.2 us after PD rose, "timestep too small" at ibias, in the first CI run
+  with XRLG (the clone at be2245c): trap at reltol 1e-3 on a circuit whose every current PD turns off. Copies of that
+  run: without XRLG, or with its well on VDD, trap ran; with gear it ran at every corner (idd_pd_na 4.69 / 5.58 /
+  25.91 nA at tt / ss / ff, against trap's 4.77 and 25.92 at tt and ff in the same CI run), so the pd deck runs gear.
 - **After.** The settle bench from the held reset (the drawn core extracted): rrl_reset_settle 10 / 11 / 9 periods
   at tt / ss / ff, rrl_settle 18 / 17 / 15, gn_cm_p100_mv -25.0 / -32.8 / -8.2 (signoff sim settle, build/s18c_*).
   The block bench: from each of its nine starts both pairs are within 50 mV in at most 8 periods at every corner.
