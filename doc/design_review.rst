@@ -5,7 +5,7 @@ Every finding of kedra's design reviews, in the project's own words: the failing
 the test or run that shows it with its result as measured. The reviews: one of the plan before any circuit existed
 (DR1 to DR9), one of the first cut (DR10 to DR16), one of the revision of the plan that followed it (DR17 to DR20),
 one of steps 2 and 3 as built (DR21 to DR27) and a reading of the revision for steps 4 to 6 (DR28 to DR32); a second
-reading of the first cut added two cases (S1, S2). Steps 4 and 5 record their results; a finding left open says so.
+reading of the first cut added two cases (S1, S2), and an issue on step 5 one more (DR33). Steps 4 and 5 record their results; a finding left open says so.
 
 Severity: *blocking* means a locked row of the specification fails or cannot be measured without the fix; *major*
 means a row is at risk or a figure would be wrong; *minor* means a margin, a cost or a document.
@@ -31,9 +31,9 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - PRE ties GN to VGN and GP to VBP after power-up (four periods at 40 kHz, DR20), with a start-up boost of
        both references (doc/failures/pre-bias-too-weak.md); the PMOS tail takes the current off GP (DR12).
      - settle bench: gn_cm_err_mv and gp_drift_mv printed; settle row; power row.
-     - GN's common mode against VGN over periods 91 to 100: see gn_cm_err_mv in the CI run's settle figures (-23.6,
-       -40.1 and -3.9 mV at tt, ss and ff in signoff sim settle). The settle row and the power row are met
-       (README).
+     - GN's common mode against VGN over periods 91 to 100: see gn_cm_err_mv in the CI run's settle figures (-24.6,
+       -32.6 and -8.2 mV at tt, ss and ff in the CI run at 04970bb, from a held reset). The settle row and the power
+       row are met (README).
    * - DR2
      - A switched rhigh is mostly a switched capacitor: its body moves charge at each pulse, so R_eff is far under
        R/D and its noise far over plan.
@@ -42,7 +42,8 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
        (design note, "RRL").
      - noise bench with R_eff = 1/(2 f_CH C_sw) in place of the switches; settle bench prints k S.
      - R_eff = 446 Mohm (l 588 um, 1.74 Mohm, 28 fF). Its noise: split_reff 4.2 (GP) and 3.4 (GN) nV/rtHz at tt,
-       5.0 and 4.0 at ff (signoff sim noise); k S 0.107 to 0.165 (signoff sim settle).
+       5.0 and 4.0 at ff (signoff sim noise); k S 0.155 to 0.168 at ss and ff, 0.071 at tt, where the start from a
+       held reset rings (CI run at 04970bb; 0.107 to 0.165 from the earlier power-up start, signoff sim settle).
    * - DR3
      - The frozen benches leave GN and GP without a DC path: the op lands anywhere, or ngspice falls back to a
        transient op without saying so.
@@ -57,8 +58,8 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - blocking
      - A_RRL as a device ratio; k S between 0.1 and 0.5 (DR11).
      - settle row at three corners; settle bench prints rrl_s and k_s.
-     - A_RRL 1.45/1.36 at tt (benches/blocks/rrl_ota_offset.sp); rrl_s 93 to 107, k_s 0.107 to 0.165 (signoff sim
-       settle); settle row met at three corners (README).
+     - A_RRL 1.45/1.36 at tt (benches/blocks/rrl_ota_offset.sp); rrl_s 85 to 109, k_s 0.071 (tt, a ringing start)
+       to 0.168 (CI run at 04970bb, from a held reset); settle row met at three corners (README).
    * - DR5
      - The RRL OTA's own offset escapes S, and the ripple is triangular, not a sine.
      - major
@@ -281,7 +282,8 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - major
      - Step 5: the counter on a slower clock, under 2 uW; a power-down pin.
      - step 5 (flow bench's power, pd bench).
-     - CI run at 9c03408: idd_pd_na 4.77 / 5.48 / 25.9 nA at tt / ss / ff (met, at most 50). The logic draws 5.76 uW
+     - CI run at 9c03408: idd_pd_na 4.77 / 5.48 / 25.9 nA at tt / ss / ff (met, at most 50; 4.69 / 5.58 / 25.9 in
+       the CI run at 04970bb, the pd deck on gear). The logic draws 5.76 uW
        (row logic_power_uw, unmet against 2; pending with four attempts: a count of every 20.48 MHz cycle costs one
        kit flip-flop's change a cycle), from a gate-level run's activities; 33 uW was the old estimate at a global
        activity of 0.1. Open for the logic's 2 uW.
@@ -352,3 +354,20 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
        (benches/run_outside.sh pd_release tt_1v20_27c, doc/plots/pd_release_tt.png), the outputs' common mode
        reaching vdd/2 about 450 us after the release. The hpf bench's stand-in from a switched run was built with the
        servo (its branch) and is not in CI.
+
+.. list-table:: Issue on step 5
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR33
+     - From a held reset, rrl_ota's G loop latched: 92 periods at ss.
+     - blocking
+     - XRLG releases DRG.
+     - settle bench from a held reset; row rrl_reset_settle.
+     - CI run at 04970bb: 10 / 11 / 9 periods.

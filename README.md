@@ -24,7 +24,10 @@ from 0.8 to about 8.4 Mohm (10 asked, pending) and the gain holds behind the 51 
 network. Every block is in transistors, the input core drawn (DRC clean, LVS matched) and simulated extracted in
 every bench; the timing logic (`rtl/kedra_timing.sv`) is checked in Icarus, taken through the kit's OpenROAD flow
 and runs inside the gain bench through ngspice's d_cosim; the real-number model (`model/kedra.sv`) is fitted from
-block runs at each corner.
+block runs at each corner. The chop and settle benches start as the datasheet's rst_n asks, the supply ramping with the
+logic's reset held and the logic released four periods later; from that start the RRL OTA's OUT-pair common-mode loop
+could rest in a second state, which its latch release XRLG (`ip/rrl_ota.spice`) removes: both RRL output pairs settle
+within 9 to 11 periods of the release (row `rrl_reset_settle`, at most 60).
 
 ## Block diagram
 
@@ -64,28 +67,33 @@ PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot
 
 ## Results
 
+The rows of the specification and of the project, with the figures of the clean-clone CI run at commit 04970bb.
+Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted out, referred to the input
+(over the gain of 100): an amplitude; read as peak-to-peak, it doubles.
+
 | Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Model |
 |---|---|---|---|---|---|---|
 | gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | 39.85 | 39.93 | 39.88 / 39.8 / 39.93 |
 | noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.52 | 23.48 | 24.47 |  |
 | noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.52 unmet** | **23.48 unmet** | **24.47 unmet** |  |
-| offset | <= 30 uV | core extracted, other blocks schematic | 9.113 (10 samples) | 9.827 (10 samples) | 8.707 (10 samples) |  |
-| ripple | <= 50 uV | core extracted, other blocks schematic | 19.51 (10 samples) | 25.57 (10 samples) | 9.422 (10 samples) |  |
-| psrr | >= 70 dB | core extracted, other blocks schematic | 101.7 (10 samples) | 97.17 (10 samples) | 104.1 (10 samples) |  |
+| offset | <= 30 uV | core extracted, other blocks schematic | 11.14 (10 samples) | 12.19 (10 samples) | 10.51 (10 samples) |  |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 20.47 (10 samples) | 21.85 (10 samples) | 9.902 (10 samples) |  |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 99.54 (10 samples) | 96.34 (10 samples) | 102.2 (10 samples) |  |
 | pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.35 | 91.34 | 78.69 |  |
 | pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.67 | 92.73 | 85.03 |  |
-| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 18 | 15 |  |
+| rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 17 | 15 |  |
 | power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.24 | - | - |  |
-| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0353 | 0.0542 | 0.0336 |  |
+| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0347 | 0.0533 | 0.0336 |  |
 | model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 108 | 105.3 | 109.7 |  |
 | gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | - | - | 39.88 |
 | pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.35 | - | - |  |
-| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 106.8 | - | - |  |
-| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.673 | - | - |  |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 109.4 | - | - |  |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.79 | - | - |  |
+| rrl_reset_settle | <= 60 periods | core extracted, other blocks schematic | 10 | 11 | 9 |  |
 | vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.61 | 24.73 | **25.43 unmet** |  |
 | electrode_gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 39.84 | 39.78 | 39.88 |  |
-| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.381 unmet** | **8.194 unmet** | **8.348 unmet** |  |
-| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 86.77 | 98.65 | 85.84 |  |
+| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.377 unmet** | **8.188 unmet** | **8.348 unmet** |  |
+| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 86.8 | 92.75 | 85.77 |  |
 | zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8021 | - | - |  |
 | boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9353 | 0.9437 | 0.9171 |  |
 | logic_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
@@ -99,41 +107,41 @@ PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot
 | flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.537 | - | - |  |
 | flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.0978 | - | - |  |
 | flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1002 | - | - |  |
-| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0353 | - | - |  |
+| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0347 | - | - |  |
 | logic_power_uw | <= 2 uW | routed logic (OpenROAD) | **5.762 unmet** | - | - |  |
 | logic_gate_sim | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
 | power_mc | <= 11 uW | core extracted, other blocks schematic | 10.62 (10 samples) | - | - |  |
-| idd_pd_na | <= 50 nA | core extracted, other blocks schematic | 4.77 | 5.481 | 25.92 |  |
+| idd_pd_na | <= 50 nA | core extracted, other blocks schematic | 4.692 | 5.584 | 25.91 |  |
 | core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.4 |  |
 
-Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 9c03408. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'.
+Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 04970bb. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'. Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted out, referred to the input (over the gain of 100): an amplitude, which read as peak-to-peak doubles.
 
-From the clean-clone CI run of step 5 (`.ci/run` at commit 9c03408, exit 0: SIGNOFF OPEN for signoff/kedra.toml and
-SIGNOFF PASS for signoff/kedra_core.toml, the six planted faults caught, 1811 s of wall time on 8 cores, 65
-simulations and command benches summing 11528 s, 3.20 CPU-hours on a slow machine; 2.89 in the run below); the same run's
-figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md), and the plots. Netlist: the drawn core extracted
-(capacitance, Magic through signoff) in every transistor bench; rrl_ota, amp2, sc_cmfb and bias schematic (not
-drawn). Every bench runs BST high (the boost on, the product's mode) but zin_low, and PD low but pd. The gain bench's
-clocks come from the timing logic itself, running in Icarus inside ngspice (d_cosim); the chop, settle, electrode and
-zin_low benches use timed sources with the logic's timing; noise, pm and boost freeze the choppers. Worst value over
-the ten mismatch samples where a row has them; **unmet** marks a value outside its limit.
+From the clean-clone CI run at commit 04970bb (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS
+for signoff/kedra_core.toml, the six planted faults caught, 1430 s of wall time on 8 cores, 65 simulations and command
+benches summing 8790 s, 2.44 CPU-hours); the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md),
+and the plots. Netlist: the drawn core extracted (capacitance, Magic through signoff) in every transistor bench;
+rrl_ota, amp2, sc_cmfb and bias schematic (not drawn). Every bench runs BST high (the boost on, the product's mode) but
+zin_low, and PD low but pd. The gain bench's clocks come from the timing logic itself, running in Icarus inside ngspice
+(d_cosim), its rst_n released 0.5 us after the supply is in range; the chop, settle, electrode and zin_low benches use
+timed sources with the logic's timing, chop and settle from a reset held four periods after the supply's ramp,
+electrode and zin_low from the start of the ramp; noise, pm and boost freeze the choppers. Worst value over the ten
+mismatch samples where a row has them; **unmet** marks a value outside its limit.
 
 What the table says: every locked row of the specification is met at its corners on the extracted core with step 5's
 bias: closed-loop gain, noise (24.47 nV/rtHz at ff, 24.22 at step 4: the stage-1 current is 4 % lower for the power
-target), residual offset, chopping ripple and PSRR over ten mismatch samples at each corner, both phase margins, RRL
-settling, power at tt (10.24 uW, 10.72 at step 4) and the model against the transistors at every corner. Power holds
-on every mismatch sample (power_mc, 10.62 uW at worst against 11), and with PD high the amplifier draws 4.8 to 26 nA
-(idd_pd_na, at most 50). Not met: the timing logic's power (5.76 uW against 2), the input impedance with the boost
-on (8.2 to 8.4 Mohm against 10) and the in-band row at 10 Hz at ff (25.43 against 25). The electrode-offset servo is
-not in the product and its rows are not built (signoff/pending, kedra_servo). The stretch noise row (18 nV/rtHz) is
-not reached. Everything that is not met or not built is in [signoff/pending](signoff/pending), with its reason.
+target), residual offset, chopping ripple and PSRR over ten mismatch samples at each corner (from the held reset: 12.2
+uV, 21.9 uV and 96.3 dB at worst, all at ss), both phase margins, RRL settling, power at tt (10.24 uW, 10.72 at step 4)
+and the model against the transistors at every corner. Both RRL output pairs settle within 11 periods of the reset's
+release (rrl_reset_settle). Power holds on every mismatch sample (power_mc, 10.62 uW at worst against 11), and with PD
+high the amplifier draws 4.7 to 26 nA (idd_pd_na, at most 50). Not met: the timing logic's power (5.76 uW against 2),
+the input impedance with the boost on (8.2 to 8.4 Mohm against 10) and the in-band row at 10 Hz at ff (25.43 against
+25). The electrode-offset servo is not in the product and its rows are not built (signoff/pending, kedra_servo). The
+stretch noise row (18 nV/rtHz) is not reached. Everything that is not met or not built is in
+[signoff/pending](signoff/pending), with its reason.
 
-CI's time: a second clean-clone CI run at commit cd9ef42 (documents and the pending list changed since 9c03408) gave
-the same figures in every row, the same verdicts and six faults caught, in 1608 s of wall time and 10407 s summed,
-2.89 CPU-hours: within the 3.0 asked, about 87 minutes a core on a 2-core machine. The run at 9c03408 printed 3.20
-on a slower machine: step 4's circuit, the chop deck with two samples at tt beside one other such run, took 250 s of
-CPU at 17:16 and 347 s at 20:29, and step 5's chop deck 356 s beside it then (3 % more: its bias devices; the design
-note, "Step 5's CI runs and time").
+CI's time: 2.44 CPU-hours summed in the run at 04970bb, within the 3.0 asked (about 73 minutes a core on a 2-core
+machine); the chop bench's 30 runs took 4570 s of it (152 s each on average) and the settle bench's three 615 s
+(doc/design-note.md, "Issue 18's CI runs").
 
 ![gain bench at tt](doc/plots/gain_tt.png)
 ![chopping-edge spikes at tt](doc/plots/spikes_tt.png)

@@ -318,8 +318,8 @@ amp2's input is an NMOS pair (the kit's NMOS has 0.6 of the PMOS's flicker volta
 S = 1 + A1 A_RRL. rrl_ota gives A_RRL = 1.45 (OUT pair, centred on VGN) and 1.36 (OP pair, centred on VBP) at tt,
 1.29 to 1.44 over corners (benches/blocks/rrl_ota_offset.sp): each side's 50 nA splits into a fixed 20 nA and
 30 nA in the diode load, so the gain is a current ratio of like devices in weak inversion. The settle bench
-measures S as rrl_s (O1's differential in the last PRE period over its final value): 107 at tt, 93 at ss, 100 at
-ff (signoff sim settle).
+measures S as rrl_s (O1's differential in the last PRE period over its final value): 109 at tt, 85 at ss, 100 at
+ff (the CI run at 04970bb, the settle bench started from a held reset).
 
 Switched resistor: rhigh of w 0.5 um, l 588 um (1.90 Mohm at tt from an op; sized as 1.74 Mohm) with a transmission gate at each end, a pair of 24.4 ns
 pulses every period. C_sw = t_p/R + C_body/4 = 14.0 + 14.0 fF: between pulses the body's two lumped halves
@@ -333,9 +333,23 @@ tunnelling current made a sawtooth between pairs that moved the per-period resid
 5 % band (doc/failures/rrl-pair-every-second-period.md). R_eff's noise is in the noise row: split_reff 5.35 (GP) and
 4.29 (GN) nV/rtHz at ff with R_eff by corner (signoff sim noise; 5.0 and 4.0 with 446 Mohm).
 
-k S, printed by the settle bench from the error's decay: 0.121 at tt, 0.107 at ss, 0.165 at ff (signoff sim
-settle), inside DR11's 0.1 to 0.5. GP's correction counts twice as much as C_sw/C_S suggests: GP sees C_INT in
+k S, printed by the settle bench from the error's decay: 0.071 at tt, 0.168 at ss, 0.155 at ff (the CI run at
+04970bb). At tt the start from the held reset rings (the per-period error -129, -27, +85, +100, -27, -62 mV in
+periods 6 to 11) and the envelope that k_s fits decays slowly over that ringing, under DR11's 0.1; the row's 60 periods
+hold at 18. GP's correction counts twice as much as C_sw/C_S suggests: GP sees C_INT in
 series with GN and only its own 5 pF to ground, so the OP pair moves the stage-1 current as much as the OUT pair.
+
+**The start from a held reset.** The datasheet asks that rst_n be released with vdd in range, so through power-up
+the logic holds PRE high and both phases low: every chopper and CMFB switch is open, and the RRL OTA's output pairs
+float where the supply's ramp leaves them. The settle and chop benches start that way. From there the OUT pair's
+common-mode loop (rrl_ota's G loop) could rest in a second state, SRCG collapsed near VSS with its sense pair and
+replica both off and DRG holding the shunt on; XRLG, a PMOS from DRG to VSS with its gate on SRCG, conducts only in
+that state (doc/blocks.md, rrl_ota; doc/failures/rrl-g-loop-reset-latch.md). The row rrl_reset_settle holds both RRL
+output pairs' common modes within 50 mV of VGN and VBP within 60 periods of the release: 10, 11 and 9 periods at tt,
+ss and ff (the CI run at 04970bb); GN's common mode at period 100 is -25.0, -32.8 and -8.2 mV from VGN
+(gn_cm_p100_mv). On the block (benches/blocks/rrl_ota_start.sp) both loops come back from nine forced starts, either
+loop's latch among them, within 8 periods at every corner; after PD's release at ss_1v08_0c the pairs are within
+50 mV from the eighth period (below, "Power over mismatch and power-down").
 
 ## Main loop and amp2
 
@@ -358,8 +372,8 @@ PRE ties GN (C_S and C_INT, about 30 pF a side) to VGN and GP (about 21 pF a sid
 periods. The 300 nA and 100 nA replicas could not charge that in 100 us (VBP 150 mV off at ss when PRE ended;
 doc/failures/pre-bias-too-weak.md), so during PRE N copies of each replica branch (m = N of the branch's own
 devices: 6 for VGN, 8 for VBP, 1.8 and 0.8 uA) join it through a transmission gate. The settle bench prints GN's
-common mode against VGN over periods 91 to 100 (gn_cm_err_mv: -23.6, -40.1 and -3.9 mV at tt, ss and ff, signoff sim
-settle): the rest is the gate tunnelling current through R_eff and PRE's charge injection, outside every loop.
+common mode against VGN over periods 91 to 100 (gn_cm_err_mv: -24.6, -32.6 and -8.2 mV at tt, ss and ff, the CI run
+at 04970bb): the rest is the gate tunnelling current through R_eff and PRE's charge injection, outside every loop.
 
 ## Power over mismatch and power-down
 
@@ -456,6 +470,9 @@ transient, and the parked levels checked (the run fails if GN or an output is ov
 | tt_1v20_27c | 4.77 | 11.93 | 0.000, 1.200, 0.000 | p_pd_tt_d | 7.1 s |
 | ss_1v08_0c | 5.48 | 10.65 | 0.000, 1.080, 0.000 | p_pd_ss_d | 7.7 s |
 | ff_1v32_70c | 25.92 | 12.75 | 0.000, 1.320, 0.000 | p_pd_ff_d | 6.3 s |
+
+Since issue 18 the pd deck runs gear, where trap stopped at ss once rrl_ota's XRLG was in (its comment): idd_pd_na
+4.69, 5.58 and 25.91 nA at tt, ss and ff in the CI run at 04970bb.
 
 At ff the 26 nA is leakage: by block (per-block supplies in a scratch copy, schematic core) bias 13.6, the core 8.5,
 amp2 2.6, the CMFB cells 1.4, the RRL OTA 0.8 nA; the core's part is its clock inverters (the PRE and BST inverters'
@@ -560,8 +577,11 @@ The gain bench runs the logic itself during the chopped transient: ngspice's d_c
 (benches/common/logic_clocks.inc), the 20.48 MHz clock an XSPICE digital oscillator, the outputs through DAC bridges
 and the kit's inverters into the amplifier, at every corner. A breakpoint 2 ns before each clock edge at which an
 output can change keeps d_cosim from running ahead of a step that ngspice later shortens
-(doc/failures/cosim-time-reversal.md). The chop, settle, electrode and zin_low benches keep timed sources with the logic's
-timing (benches/common/timed_clocks.inc, period start at t = 0); noise and pm freeze the choppers.
+(doc/failures/cosim-time-reversal.md); its rst_n is released 0.5 us after the supply is in range. The chop, settle,
+electrode and zin_low benches keep timed sources with the logic's timing (benches/common/timed_clocks.inc): chop and
+settle hold the reset through the supply's ramp and release it four periods later, as the datasheet's rst_n asks,
+counting their periods from the release; electrode and zin_low run the clocks from the start of the ramp. Noise and
+pm freeze the choppers.
 
 ## The real-number model
 
@@ -784,6 +804,18 @@ clean-clone CI run at 56dd20f gave the same figures in every row and 9580 s, 2.6
   the same verdicts, six faults caught. 1608 s of wall time, 10407 s summed, 2.89 CPU-hours: within 3.0. Per bench:
   chop 5751, gain 1062, model 1016, electrode 708, settle 601, model fault 249, noise 220, zin_low 215, flow 150,
   settle fault 132, pm 89, boost 79, pm faults 55, logic 30, logic fault 28, pd 16, core_ratio 4.
+
+### Issue 18's CI runs
+
+- **First run, be2245c.** Exit 2: the pd bench at ss_1v08_0c stopped 1.2 us after PD rose ("timestep too small" at
+  ibias) with rrl_ota's XRLG in; every other row gave its figure. 1449 s of wall time, 65 runs summing 9159 s,
+  2.54 CPU-hours. The pd deck now runs gear (doc/failures/rrl-g-loop-reset-latch.md).
+- **Second run, 04970bb.** Exit 0, SIGNOFF OPEN and PASS, six faults caught, 1430 s of wall time, 65 runs summing
+  8790 s, 2.44 CPU-hours; the figures of every row but idd_pd_na are those of the first run. Per bench: chop 4570 s
+  (30 runs, 152 s each on average), model 870, gain 757, electrode 717, settle 615, zin_low 247, model fault 212,
+  flow 205, settle fault 141, pm 139, noise 120, pm faults 76, boost 53, logic fault 27, logic 24, pd 14,
+  core_ratio 4. The chop and settle decks hold the reset for four periods before their 100; those periods have no
+  clock edge and the decks write no record of them.
 
 ## Noise split
 

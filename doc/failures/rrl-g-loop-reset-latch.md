@@ -49,10 +49,15 @@
   with XRLG (the clone at be2245c): trap at reltol 1e-3 on a circuit whose every current PD turns off. Copies of that
   run: without XRLG, or with its well on VDD, trap ran; with gear it ran at every corner (idd_pd_na 4.69 / 5.58 /
   25.91 nA at tt / ss / ff, against trap's 4.77 and 25.92 at tt and ff in the same CI run), so the pd deck runs gear.
-- **After.** The settle bench from the held reset (the drawn core extracted): rrl_reset_settle 10 / 11 / 9 periods
-  at tt / ss / ff, rrl_settle 18 / 17 / 15, gn_cm_p100_mv -25.0 / -32.8 / -8.2 (signoff sim settle, build/s18c_*).
-  The block bench: from each of its nine starts both pairs are within 50 mV in at most 8 periods at every corner.
-  The start after PD's release at ss_1v08_0c (`benches/run_outside.sh pd_release ss_1v08_0c`): the RRL pairs
-  within 50 mV 8 periods after the release, the gain over periods 61 to 100 after it 39.87 dB. The chop bench starts
-  from the held reset as well since this fix (its two samples at ss: offset 5.25 and 5.88 uV, ripple 5.02 and
-  7.47 uV, PSRR 103.2 and 100.9 dB).
+- **After.** The clean-clone CI run at 04970bb (the drawn core extracted): rrl_reset_settle 10 / 11 / 9 periods at
+  tt / ss / ff, rrl_settle 18 / 17 / 15, gn_cm_p100_mv -25.0 / -32.8 / -8.2, and the chop bench, which starts from
+  the held reset too since this fix, offset 11.1 / 12.2 / 10.5 uV, ripple 20.5 / 21.9 / 9.9 uV and PSRR 99.5 / 96.3
+  / 102.2 dB at worst over its ten samples. The block bench: from each of its nine starts both pairs are within
+  50 mV in at most 8 periods at every corner. The start after PD's release at ss_1v08_0c (`benches/run_outside.sh
+  pd_release ss_1v08_0c`): the RRL pairs within 50 mV 8 periods after the release, the gain over periods 61 to 100
+  after it 39.87 dB.
+- **What moved that should not have.** The electrode bench's cmrr at ss_1v08_0c reads 92.75 dB in that run against
+  98.65 at 9c03408 (tt and ff within 0.1 dB). Copies of the bench at ss: without XRLG 98.52, XRLG at w 0.5 l 0.5
+  93.28, XRLG with its gate on VDD, so that it never conducts, 94.40. A device on DRG that carries no current moves
+  the figure by 4 to 6 dB: at ss the common-mode residue (about 23 uV at the output for the 10 mV tone) is far under
+  the solver's reltol of 1e-3 on the outputs' 0.5 V, and the row keeps 12.75 dB of margin.
