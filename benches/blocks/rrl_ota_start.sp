@@ -28,7 +28,7 @@ XB   vdd 0 ibias pre nb pb pbt vbp vgn vcm pd bias
 VIP  o1p   0 {vdd/2+1m}
 VIN  o1n   0 {vdd/2-1m}
 XR   vdd 0 o1p o1n outp outn vgn opp opn vbp ph1 ph2 nb pb rrl_ota
-* PH1 high from t = 0 (the operating point has the choppers closed), 200 ns dead times; PWL, not PULSE
+* PH1 high from t = 0 (the operating point has the choppers closed), dead times of 195 and 90 ns; PWL, not PULSE
 * (doc/failures/pulse-breakpoints.md)
 VPH1 ph1   0 PWL(0 {vdd} 12.4u {vdd} 12.405u 0 24.995u 0 25u {vdd}) r=0
 VPH2 ph2   0 PWL(0 0 12.6u 0 12.605u {vdd} 24.9u {vdd} 24.905u 0 25u 0) r=0
