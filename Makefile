@@ -1,9 +1,10 @@
 # kedra: chopper-stabilised capacitively coupled instrumentation amplifier on IHP SG13G2 (sg13_lv)
 # make sim [CORNER=...]  every bench at one corner through signoff sim: the rows judged there, then every figure
 #                        (default tt_1v20_27c)
-# make test              pytest of the measurement scripts, then the drawn core and signoff run of both configurations
-#                        (only SIGNOFF PASS is signed off)
-# make core              the drawn core (klayout.db script on the kit's PCells) into build/layout, and its PNG
+# make test              pytest of the measurement scripts, then the drawn core, its wide-metal spacing check and
+#                        signoff run of both configurations (only SIGNOFF PASS is signed off)
+# make core              the drawn core (klayout.db script on the kit's PCells) into build/layout, its wide-metal
+#                        spacing check and its PNG
 # make tables            gm/ID tables of sg13_lv from ngspice sweeps, into build/tables
 # make results, plots    the README's table and PNGs from the last signoff run
 # Python: a virtual environment in build/venv, made from PY3 with the packages of requirements.txt, first on PATH for
@@ -40,6 +41,7 @@ pytest: $(SETUP)
 signoff: $(SETUP)
 	cat signoff/pending
 	$(PYTHON) layout/kedra_core.py
+	$(PYTHON) layout/wide_metal.py build/layout/kedra_core.gds
 	signoff run signoff/kedra_core.toml
 	signoff run signoff/kedra.toml
 
@@ -59,9 +61,11 @@ results: $(SETUP)
 	$(PYTHON) scripts/results_table.py --run build/signoff/kedra
 
 # the drawn core: layout/kedra_core.py (kit PCells through the klayout module) into build/layout/kedra_core.gds, and
-# its PNG (doc/plots/kedra_core_layout.png, committed) from that GDS
+# its PNG (doc/plots/kedra_core_layout.png, committed) from that GDS. layout/wide_metal.py checks the kit's rules
+# M1.e/f and Mn.e/f, which signoff's drc check (the kit's KLayout deck) does not show (README, "Known issues")
 core: $(SETUP)
 	$(PYTHON) layout/kedra_core.py
+	$(PYTHON) layout/wide_metal.py build/layout/kedra_core.gds
 	$(PYTHON) layout/plot_core.py
 
 # the real-number model at one corner: block runs, fit, the model in Icarus and the transistors' chopped gain

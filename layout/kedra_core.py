@@ -620,7 +620,7 @@ def unit_array(x0, y0, trunks):
         raise SystemExit("unit array: C_F, C_B and the trim are drawn as one unit a side")
     if not (1.5 <= ct["w"] <= 5.0 and 1.5 <= ct["l"] <= 5.0):
         raise SystemExit(f"unit array: the trim {ct['w']} x {ct['l']} um is outside the 1.5 to 5 um it is drawn for")
-    p = r5(u + 1.2 + 0.44)  # Metal5 enclosure 0.6 each side (MIM.c) and 0.44 apart
+    p = r5(u + 1.2 + 0.6)  # Metal5 enclosure 0.6 each side (MIM.c); the plates, over 10 um wide, 0.6 apart (M5.f)
     nc = 12
     nr = len(UNIT_ROWS)
     rc = UNIT_ROWS.index("C")
@@ -824,7 +824,7 @@ def cint_array(x0, y0, trunks):
     assert (d["w"], d["l"], d["m"]) == (dn["w"], dn["l"], dn["m"])
     assert d["nodes"][:2] == ["GNP", "GPP"] and dn["nodes"][:2] == ["GNN", "GPN"], "C_INT: top plate on GN"
     u, m = d["w"], d["m"]
-    p = r5(u + 1.2 + 0.44)  # along a row: same net, 0.24 um between plates
+    p = r5(u + 1.2 + 0.6)  # along a row: Metal5 plates over 10 um wide, 0.6 apart (M5.f)
     py = r5(u + 1.2 + 2.0)  # between rows
     nc = 5
     nr = math.ceil(2 * m / nc)

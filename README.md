@@ -62,7 +62,7 @@ within 9 to 11 periods of the release (row `rrl_reset_settle`, at most 60).
 
 ![the drawn core](doc/plots/kedra_core_layout.png)
 
-The drawn core, 349.0 x 344.0 um: the unit array of C_S, C_F, C_D and C_B (left, dummy ring), C_INT (right), the
+The drawn core, 351.8 x 345.3 um: the unit array of C_S, C_F, C_D and C_B (left, dummy ring), C_INT (right), the
 PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot_core.py` from `make core`'s GDS.
 
 ## Results
@@ -153,6 +153,18 @@ logic (`flow/plot_layout.py`, from `make flow`'s GDS):
 
 ![the routed timing logic](doc/plots/kedra_timing_layout.png)
 
+## Known issues
+
+- **signoff's drc check does not show the kit's wide-line spacing rules** M1.e, M1.f, Mn.e and Mn.f (Metal2 to
+  Metal5; Mn.f: 0.6 um beside a line wider than 10 um over a run of more than 10 um). It runs the kit's KLayout deck,
+  which writes each of them as a separation between a metal and its own wide part; under this machine's KLayout
+  0.30.8 that gives no marker. Run as signoff runs it (`ihp-sg13g2.drc`, flat) on the core of commit 9f1268a, whose
+  MIM units' Metal5 plates (10.44 and 27 um wide) stood 0.44 um apart, the deck gave none where `layout/wide_metal.py` gives
+  505 (`kedra_core:drc:kedra_core/M5.f`). `layout/wide_metal.py` checks these rules on the drawn core in `make test`
+  and `make core`, and finds none now: the plates are 0.6 um apart. Its pytest cases (`tests/test_layout.py`) hold
+  drawn cases of each kind and the planted bug `tests/faults/core_m5_plates_044.patch` (the unit array's plates
+  0.44 um apart), on which it reports 473 M5.f markers.
+
 ## Use
 
 Tools the project needs, as on this machine: ngspice 45 (with its XSPICE d_cosim and Icarus shim), Icarus Verilog,
@@ -164,8 +176,8 @@ means that all that fails is on the pending list.
 
     make sim                   # the main job: every bench at tt_1v20_27c through signoff sim, a progress line per bench, then the rows and figures
     make sim CORNER=ss_1v08_0c # another corner: tt_1v20_27c, ss_1v08_0c or ff_1v32_70c
-    make test                  # pytest, the drawn core, then signoff run of signoff/kedra_core.toml and signoff/kedra.toml
-    make core                  # the drawn core into build/layout/kedra_core.gds, and its PNG
+    make test                  # pytest, the drawn core and its wide-metal check, then signoff run of signoff/kedra_core.toml and signoff/kedra.toml
+    make core                  # the drawn core into build/layout/kedra_core.gds, its wide-metal check, and its PNG
     make model                 # the real-number model at CORNER: block runs, fit, Icarus, and the transistors' gain beside it
     make model-long            # the model's runs too long for CI (linearity, 8192-point spectrum), into doc/model_long_CORNER.md
     make logic                 # the timing logic's Icarus bench and reset test
@@ -187,9 +199,10 @@ pending list, the wall time and the summed run time of the simulations (each tim
 ## Where things are
 
 - `ip/`: the five blocks of the product, `kedra.spice`, and `dsl.spice` (the servo's first cut, not in the product); how each works, with its ports, is in `doc/blocks.md` (also in the
-  datasheet). `layout/`: the core's drawing script (`kedra_core.py`), its PNG script and `coupling.py`, a
-  design-time check of the extracted core's clock coupling (run after `signoff extract signoff/kedra_core.toml
-  kedra_core`; not part of CI).
+  datasheet). `layout/`: the core's drawing script (`kedra_core.py`), its PNG script, `wide_metal.py`
+  (the kit's wide-line spacing rules, which signoff's drc check does not show: "Known issues" below; run by `make
+  test` and `make core`) and `coupling.py`, a design-time check of the extracted core's clock coupling (run after
+  `signoff extract signoff/kedra_core.toml kedra_core`; not part of CI).
 - `rtl/kedra_timing.sv`: the timing logic; `rtl/tb/` and `rtl/run_logic.sh`: its bench and reset test; `flow/`:
   its OpenROAD flow (config, SDC, report, layout PNG).
 - `model/`: the real-number model (`kedra.sv`), its Icarus bench, the fit-and-compare command (`run.py`) and the
