@@ -531,10 +531,13 @@ output by 21 mV at every PH1 edge and made the ripple and offset rows fail by 4 
 of ripple at tt, ten samples, signoff sim chop; after: 2.2 to 18.3).
 
 Step 4 redrew the unit array for the new capacitor network: C_S (100 units a side), C_F (1), C_D (8) and C_B (1)
-from one 9.24 um unit, 12 columns by 19 rows inside a ring of dummies. The rows of each side (UNIT_ROWS,
-AABBBBBAA C BAAAAABBB) have equal sums of row numbers, so C_S's two sides are common-centroid about the centre row,
-with four A/B row boundaries and no C_S unit in the centre row (step 3's centre row mixed the two sides' units;
-each place where an A unit meets a B unit couples XP to XN through the plates' edges).
+from one 9.24 um unit, 12 columns by 19 rows inside a ring of dummies. The units' Metal5 bottom plates, 10.44 um
+(the MIM and the PCell's 0.6 um enclosure), stand 0.6 um apart, as M5.f asks beside a line wider than 10 um over a
+run of more than 10 um; C_INT's 27 um plates too. signoff's drc check does not show that rule, so
+`layout/wide_metal.py` checks it and its kin (M1.e/f, Mn.e/f) in `make test` (README, "Known issues"). The rows of
+each side (UNIT_ROWS, AABBBBBAA C BAAAAABBB) have equal sums of row numbers, so C_S's two sides are common-centroid
+about the centre row, with four A/B row boundaries and no C_S unit in the centre row (step 3's centre row mixed the
+two sides' units; each place where an A unit meets a B unit couples XP to XN through the plates' edges).
 C_D fills the last four columns of two rows of each side (rows 7 and 11 for P, 2 and 16 for N: one centroid for both
 sides), top plates on GN's row strips, bottom plates on Metal4 strips to collectors at the array's right, between
 GNP's and GNN's (each GN collector beside its own side's C_D plate: doc/failures/gn-vss-asymmetry-collectors.md),
