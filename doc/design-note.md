@@ -743,10 +743,12 @@ alone, where it was measured, and not on gain, whose figure is C_S/C_F itself.
 **The start-up.** Trap at 1e-3 and gear at 2e-3 had stopped mismatch samples on "timestep too small" at ibias in the
 first microseconds (known-traps.md); on this core trap stopped 7 of the 30 start-ups that CI runs (10 samples at
 three corners, the deck cut to 120 us; build/ci/x2), gear at 2e-3 one. Breakpoints in the supply's own waveform
-(benches/common/supply.inc: the ramp in 20 segments, the settled supply repeated every 0.25 us up to 10 us) restart
-the integration at first order with short steps through the ramp and the bias start-up: none of the 30 stopped,
-with trap or with gear at 2e-3, and the 30 start-ups cost what gear's did (237 against 242 s summed). The waveform
-is the one before (doc/failures/startup-timestep-trap.md).
+(benches/common/supply.inc: the ramp in 20 segments, the settled supply repeated every 50 ns up to 10 us) restart
+the integration at first order with short steps through the ramp and the bias start-up, where the nodes of bias's
+twelve-unit trim string swing one after the other. Every 0.25 us, as first landed, none of those 30 stopped, with
+trap or with gear at 2e-3, at a cost like gear's (237 against 242 s summed); on the core with its MIM plates 0.6 um
+apart 2 of 344 start-ups stopped (a CI run's 44 chopped decks and 300 more chop seeds), every 50 ns none, at about
+3 s more a start-up. The waveform is the one before (doc/failures/startup-timestep-trap.md).
 
 **Where a chop run's time goes** (ngspice's rusage, tt sample 1 on trap, chop_tt_trap_prof): 187 s of analysis,
 of it 153 s (82 %) loading the devices and 4.7 s (2.5 %) solving the matrix, for 23492 accepted and 2877 rejected

@@ -22,3 +22,14 @@
   ramp's segments alone (no breakpoints after 1 us) still stopped 4 of 30 at 5.5 us. The cost is about the same as
   the landed settings' start-up: 30 runs to 120 us summed 237 s with trap and the breakpoints, 242 s with gear at 1e-3
   (ngspice's analysis time, two at a time).
+- **Again, on the core with its MIM plates 0.6 um apart.** The clean-clone CI run at 84f8186 stopped chop at
+  ss_1v08_0c sample 10 at 4.38 us, "timestep too small" at ibias, with breakpoints every 0.25 us; the rows offset,
+  ripple and psrr had no value there. A run of that sample with 2 ns steps shows the nodes inside bias's twelve-unit
+  trim string (PX1 to PX11, little capacitance each) swinging one after the other, about 0.1 us each, from 3.8 to
+  4.8 us, the stage-1 tail's source PS and the CMFB's O1P/O1N with them. The start-ups of that run's 44 chopped
+  decks and of 300 more chop mismatch seeds (11 to 110 at each corner), cut to 120 us (scratch runs, 8 at a time):
+  with no breakpoints after 1 us 54 of 104 stopped (the 44 and seeds 11 to 30), at 2.3 to 6.4 us; every 0.25 us 2
+  of 344; every 0.1 us 1 of 104 (the pd deck at ss, at 26.1 us, 1.1 us after PD rises, past the breakpoints); every
+  50 ns none of 344. Moving the kink of IBIAS's source (min(1, v(vdd)/vdd), which the settled supply sits on)
+  to 0.9 vdd did not help (27 of 44 stopped with no breakpoints after 1 us). supply.inc now holds a breakpoint every
+  50 ns from 1 to 10 us, about 3 s more per start-up (4.4 against 7.1 s to 120 us at tt, one run alone).
