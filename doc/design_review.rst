@@ -5,7 +5,8 @@ Every finding of kedra's design reviews, in the project's own words: the failing
 the test or run that shows it with its result as measured. The reviews: one of the plan before any circuit existed
 (DR1 to DR9), one of the first cut (DR10 to DR16), one of the revision of the plan that followed it (DR17 to DR20),
 one of steps 2 and 3 as built (DR21 to DR27) and a reading of the revision for steps 4 to 6 (DR28 to DR32); a second
-reading of the first cut added two cases (S1, S2), and an issue on step 5 one more (DR33). Steps 4 and 5 record their results; a finding left open says so.
+reading of the first cut added two cases (S1, S2), an issue on step 5 one more (DR33) and an issue on the drawn core
+one more (DR34). Steps 4 and 5 record their results; a finding left open says so.
 
 Severity: *blocking* means a locked row of the specification fails or cannot be measured without the fix; *major*
 means a row is at risk or a figure would be wrong; *minor* means a margin, a cost or a document.
@@ -371,3 +372,26 @@ same netlists. A "scratch run" is a copy of a bench's deck changed as the row sa
      - XRLG releases DRG.
      - settle bench from a held reset; row rrl_reset_settle.
      - CI run at 04970bb: 10 / 11 / 9 periods.
+
+.. list-table:: Issue on the drawn core
+   :header-rows: 1
+   :widths: 5 18 7 22 20 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result as measured
+   * - DR34
+     - The MIM units' Metal5 plates (10.44 and 27 um wide) stood 0.44 um apart, where the kit's M5.f asks 0.6 um
+       beside a line wider than 10 um: 505 markers (``kedra_core:drc:kedra_core/M5.f``); signoff's drc check does
+       not show the rule (README, "Known issues").
+     - blocking
+     - The unit array's and C_INT's pitch is the plate plus 0.6 um (layout/kedra_core.py).
+     - ``layout/wide_metal.py`` (M1.e/f, Mn.e/f from the kit's rule values) on the drawn core in ``make test``; its
+       pytest cases, with the planted bug tests/faults/core_m5_plates_044.patch (the unit array's plates 0.44 um
+       apart).
+     - CI run at 9a4273e: 0 markers on the core; 473 M5.f markers on the planted bug; signoff run of
+       signoff/kedra_core.toml PASS (C_S/C_F 100.28 to 100.33); README, "Results". On the planted bug's core the
+       kit's deck run as signoff runs it (a scratch run) reports no M5.f item.

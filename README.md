@@ -67,35 +67,35 @@ PMOS row, the wiring channel and the NMOS row (bottom). Rendered by `layout/plot
 
 ## Results
 
-The rows of the specification and of the project, with the figures of the clean-clone CI run at commit 04970bb.
+The rows of the specification and of the project, with the figures of the clean-clone CI run at commit 9a4273e.
 Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted out, referred to the input
 (over the gain of 100): an amplitude; read as peak-to-peak, it doubles.
 
 | Row | Limit | Netlist | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Model |
 |---|---|---|---|---|---|---|
 | gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | 39.85 | 39.93 | 39.88 / 39.8 / 39.93 |
-| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.52 | 23.48 | 24.47 |  |
-| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.52 unmet** | **23.48 unmet** | **24.47 unmet** |  |
-| offset | <= 30 uV | core extracted, other blocks schematic | 11.14 (10 samples) | 12.19 (10 samples) | 10.51 (10 samples) |  |
-| ripple | <= 50 uV | core extracted, other blocks schematic | 20.47 (10 samples) | 21.85 (10 samples) | 9.902 (10 samples) |  |
-| psrr | >= 70 dB | core extracted, other blocks schematic | 99.54 (10 samples) | 96.34 (10 samples) | 102.2 (10 samples) |  |
-| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.35 | 91.34 | 78.69 |  |
+| noise | <= 25 nV/rtHz | core extracted, other blocks schematic | 21.52 | 23.48 | 24.48 |  |
+| noise_stretch | <= 18 nV/rtHz (stretch) | core extracted, other blocks schematic | **21.52 unmet** | **23.48 unmet** | **24.48 unmet** |  |
+| offset | <= 30 uV | core extracted, other blocks schematic | 11 (10 samples) | 12.13 (10 samples) | 10.44 (10 samples) |  |
+| ripple | <= 50 uV | core extracted, other blocks schematic | 16.86 (10 samples) | 14.29 (10 samples) | 9.04 (10 samples) |  |
+| psrr | >= 70 dB | core extracted, other blocks schematic | 101 (10 samples) | 98.7 (10 samples) | 103.5 (10 samples) |  |
+| pm_amp2 | >= 50 deg | core extracted, other blocks schematic | 85.38 | 91.36 | 78.71 |  |
 | pm_cmfb | >= 50 deg | core extracted, other blocks schematic | 85.67 | 92.73 | 85.03 |  |
 | rrl_settle | <= 60 periods | core extracted, other blocks schematic | 18 | 17 | 15 |  |
 | power | <= 11 uW | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 10.24 | - | - |  |
-| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0347 | 0.0533 | 0.0336 |  |
+| model_gain | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0322 | 0.051 | 0.0307 |  |
 | model_thd | >= 51 dB (stretch) | model (Icarus) against transistors (core extracted) | 108 | 105.3 | 109.7 |  |
 | gain_tt | 39.5 to 40.5 dB | core extracted, other blocks schematic; clocks from the timing logic (d_cosim) | 39.89 | - | - | 39.88 |
-| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.35 | - | - |  |
-| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 109.4 | - | - |  |
-| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.79 | - | - |  |
+| pm_amp2_tt | >= 50 deg | core extracted, other blocks schematic | 85.38 | - | - |  |
+| rrl_suppression_tt | >= 10 | core extracted, other blocks schematic | 107.6 | - | - |  |
+| rrl_gp_share_tt | >= 0.8 | core extracted, other blocks schematic | 1.784 | - | - |  |
 | rrl_reset_settle | <= 60 periods | core extracted, other blocks schematic | 10 | 11 | 9 |  |
 | vn_10hz | <= 25 nV/rtHz | core extracted, other blocks schematic | 22.61 | 24.73 | **25.43 unmet** |  |
 | electrode_gain | 39.5 to 40.5 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 39.84 | 39.78 | 39.88 |  |
-| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.377 unmet** | **8.188 unmet** | **8.348 unmet** |  |
-| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 86.8 | 92.75 | 85.77 |  |
-| zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8021 | - | - |  |
-| boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9353 | 0.9437 | 0.9171 |  |
+| zin | >= 10 Mohm | core extracted, other blocks schematic; 51 kohm a side, BST high | **8.486 unmet** | **8.29 unmet** | **8.457 unmet** |  |
+| cmrr | >= 80 dB | core extracted, other blocks schematic; 51 kohm a side, BST high | 86.8 | 92.74 | 85.79 |  |
+| zin_bst_low_tt | >= 0.8 Mohm | core extracted, other blocks schematic; BST low | 0.8038 | - | - |  |
+| boost_loop_open | <= 0.95 | core extracted, other blocks schematic; choppers frozen, inputs open | 0.9364 | 0.9448 | 0.9182 |  |
 | logic_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | reset_failures | <= 0 | RTL (Icarus) | 0 | - | - |  |
 | flow_drc | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
@@ -107,18 +107,18 @@ Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz t
 | flow_setup_fast | >= 0 ns | routed logic (OpenROAD) | 9.537 | - | - |  |
 | flow_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.0978 | - | - |  |
 | flow_gate_hold_fast | >= 0 ns | routed logic (OpenROAD) | 0.1002 | - | - |  |
-| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0347 | - | - |  |
+| model_gain_tt | <= 0.2 dB | model (Icarus) against transistors (core extracted) | 0.0322 | - | - |  |
 | logic_power_uw | <= 2 uW | routed logic (OpenROAD) | **5.762 unmet** | - | - |  |
 | logic_gate_sim | <= 0 | routed logic (OpenROAD) | 0 | - | - |  |
-| power_mc | <= 11 uW | core extracted, other blocks schematic | 10.62 (10 samples) | - | - |  |
-| idd_pd_na | <= 50 nA | core extracted, other blocks schematic | 4.692 | 5.584 | 25.91 |  |
-| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.4 |  |
+| power_mc | <= 11 uW | core extracted, other blocks schematic | 10.59 (10 samples) | - | - |  |
+| idd_pd_na | <= 50 nA | core extracted, other blocks schematic | 4.738 | 5.582 | 25.91 |  |
+| core_cs_cf_ratio | 99 to 101 | core extracted | 100.3 | 100.3 | 100.3 |  |
 
-Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 04970bb. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'. Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted out, referred to the input (over the gain of 100): an amplitude, which read as peak-to-peak doubles.
+Made by scripts/results_table.py from `signoff run signoff/kedra.toml` (build/signoff/kedra) and `signoff run signoff/kedra_core.toml` (build/signoff/kedra_core) at commit 9a4273e. Worst value over the mismatch samples where a row has them; **unmet** marks a value outside its limit. Model: the model's closed-loop gain at the corners the row is judged at (the model bench), beside the transistors'. Ripple is half the peak-to-peak of OUTP-OUTN over periods 61 to 100, the 2 kHz tone fitted out, referred to the input (over the gain of 100): an amplitude, which read as peak-to-peak doubles.
 
-From the clean-clone CI run at commit 04970bb (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS
-for signoff/kedra_core.toml, the six planted faults caught, 1430 s of wall time on 8 cores, 65 simulations and command
-benches summing 8790 s, 2.44 CPU-hours); the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md),
+From the clean-clone CI run at commit 9a4273e (`.ci/run`, exit 0: SIGNOFF OPEN for signoff/kedra.toml and SIGNOFF PASS
+for signoff/kedra_core.toml, the six planted faults caught, 1673 s of wall time on 8 cores, 65 simulations and command
+benches summing 10568 s, 2.94 CPU-hours); the same run's figures fill the datasheet, [doc/datasheet.md](doc/datasheet.md),
 and the plots. Netlist: the drawn core extracted (capacitance, Magic through signoff) in every transistor bench;
 rrl_ota, amp2, sc_cmfb and bias schematic (not drawn). Every bench runs BST high (the boost on, the product's mode) but
 zin_low, and PD low but pd. The gain bench's clocks come from the timing logic itself, running in Icarus inside ngspice
@@ -128,20 +128,23 @@ electrode and zin_low from the start of the ramp; noise, pm and boost freeze the
 mismatch samples where a row has them; **unmet** marks a value outside its limit.
 
 What the table says: every locked row of the specification is met at its corners on the extracted core with step 5's
-bias: closed-loop gain, noise (24.47 nV/rtHz at ff, 24.22 at step 4: the stage-1 current is 4 % lower for the power
-target), residual offset, chopping ripple and PSRR over ten mismatch samples at each corner (from the held reset: 12.2
-uV, 21.9 uV and 96.3 dB at worst, all at ss), both phase margins, RRL settling, power at tt (10.24 uW, 10.72 at step 4)
+bias: closed-loop gain, noise (24.48 nV/rtHz at ff, 24.22 at step 4: the stage-1 current is 4 % lower for the power
+target), residual offset, chopping ripple and PSRR over ten mismatch samples at each corner (from the held reset: 12.1
+uV at ss, 16.9 uV at tt and 98.7 dB at ss at worst), both phase margins, RRL settling, power at tt (10.24 uW, 10.72 at step 4)
 and the model against the transistors at every corner. Both RRL output pairs settle within 11 periods of the reset's
-release (rrl_reset_settle). Power holds on every mismatch sample (power_mc, 10.62 uW at worst against 11), and with PD
+release (rrl_reset_settle). Power holds on every mismatch sample (power_mc, 10.59 uW at worst against 11), and with PD
 high the amplifier draws 4.7 to 26 nA (idd_pd_na, at most 50). Not met: the timing logic's power (5.76 uW against 2),
-the input impedance with the boost on (8.2 to 8.4 Mohm against 10) and the in-band row at 10 Hz at ff (25.43 against
+the input impedance with the boost on (8.3 to 8.5 Mohm against 10) and the in-band row at 10 Hz at ff (25.43 against
 25). The electrode-offset servo is not in the product and its rows are not built (signoff/pending, kedra_servo). The
 stretch noise row (18 nV/rtHz) is not reached. Everything that is not met or not built is in
 [signoff/pending](signoff/pending), with its reason.
 
-CI's time: 2.44 CPU-hours summed in the run at 04970bb, within the 3.0 asked (about 73 minutes a core on a 2-core
-machine); the chop bench's 30 runs took 4570 s of it (152 s each on average) and the settle bench's three 615 s
-(doc/design-note.md, "Issue 18's CI runs").
+CI's time: 2.94 CPU-hours summed in the run at 9a4273e, within the 3.0 asked (about 88 minutes a core on a 2-core
+machine); the chop bench's 30 runs took 5232 s of it (174 s each on average), the electrode bench's three 1024 s and
+the settle bench's three 806 s. Each run's time is its wall time with eight running at once, and it moves with the
+machine's load: the electrode deck at tt took 351 s in that run and 267 s with one other run beside it. The supply's
+breakpoints every 50 ns through the start-up (benches/common/supply.inc) cost about 3 to 9 s a chopped run, 0.04 to 0.11
+CPU-hours over CI's 44 (doc/design-note.md, "Issue 18's CI runs", has the runs at 04970bb: 2.44 CPU-hours).
 
 ![gain bench at tt](doc/plots/gain_tt.png)
 ![chopping-edge spikes at tt](doc/plots/spikes_tt.png)
@@ -156,14 +159,14 @@ logic (`flow/plot_layout.py`, from `make flow`'s GDS):
 ## Known issues
 
 - **signoff's drc check does not show the kit's wide-line spacing rules** M1.e, M1.f, Mn.e and Mn.f (Metal2 to
-  Metal5; Mn.f: 0.6 um beside a line wider than 10 um over a run of more than 10 um). It runs the kit's KLayout deck,
-  which writes each of them as a separation between a metal and its own wide part; under this machine's KLayout
-  0.30.8 that gives no marker. Run as signoff runs it (`ihp-sg13g2.drc`, flat) on the core of commit 9f1268a, whose
-  MIM units' Metal5 plates (10.44 and 27 um wide) stood 0.44 um apart, the deck gave none where `layout/wide_metal.py` gives
-  505 (`kedra_core:drc:kedra_core/M5.f`). `layout/wide_metal.py` checks these rules on the drawn core in `make test`
-  and `make core`, and finds none now: the plates are 0.6 um apart. Its pytest cases (`tests/test_layout.py`) hold
-  drawn cases of each kind and the planted bug `tests/faults/core_m5_plates_044.patch` (the unit array's plates
-  0.44 um apart), on which it reports 473 M5.f markers.
+  Metal5; Mn.f: 0.6 um beside a line wider than 10 um over a run of more than 10 um), among them
+  `kedra_core:drc:kedra_core/M5.f`. It runs the kit's KLayout deck, which writes each of them as a separation
+  between a metal and its own wide part; under this machine's KLayout 0.30.8 that gives no marker. On the core built
+  with the planted bug `tests/faults/core_m5_plates_044.patch` (the unit array's MIM plates, 10.44 um wide, 0.44 um
+  apart) the deck run as signoff runs it (`ihp-sg13g2.drc`, flat, BEOL) reports no M5.f item where
+  `layout/wide_metal.py` reports 473. So `layout/wide_metal.py` checks these rules on the drawn core in `make test`
+  and `make core`; it finds none on the core as drawn (the plates 0.6 um apart), and its pytest cases
+  (`tests/test_layout.py`) hold drawn cases of each kind and that planted bug.
 
 ## Use
 

@@ -548,14 +548,16 @@ top plate down to the centre row's X strip; side N's centre row is side P's turn
 devices (BST gates, CHB, BST's inverter) sit in the rows beside CH3, BST and BSTB in the clock groups at the
 channel's edges, and the nets BOP BQP ZP ZN BQN BON in a group of their own between VSS shields.
 
-Extracted (signoff extract): wiring on each X node 578 fF (578.3 XP, 577.4 XN), of which 98.7 fF to its own GN
-(in parallel with C_S), 3.5 fF to its own Z (in parallel with C_B) and 476 fF else (248.4 to VSS, 85.4 to the other
-X, 54 to its input, 23 to DP and DN together); step 3's drawing had 515 fF, 437 else (205 to VSS, 116.6 to the other
-X): the larger plates add 43 fF to VSS, and the fewer row boundaries take 31 fF off the cross coupling. GN carries
-563 fF of wiring a side (step 3: 478), GNP and GNN within 0.8 fF of each other to VSS. The noise bench at tt reads
-21.36 nV/rtHz with the core extracted against 20.23 on the schematic (step 3's drawing: 21.04 against 19.78). The
-core is 349.0 x 344.0 um (0.120 mm^2); DRC clean and LVS matched (signoff run of signoff/kedra_core.toml, C_S/C_F
-100.30 to 100.36).
+Extracted (signoff extract, at c9e032a): wiring on each X node 550 fF (550.3 XP, 549.4 XN), of which 96.0 fF to its
+own GN (in parallel with C_S), 3.3 fF to its own Z (in parallel with C_B) and 451 fF else (240.4 to VSS, 75.3 to the
+other X, 54.0 to its input, 17.2 to DP and DN together); step 3's drawing had 515 fF, 437 else (205 to VSS, 116.6 to
+the other X): the larger plates add 35 fF to VSS, and the fewer row boundaries and the plates' 0.6 um gaps take 41 fF
+off the cross coupling. GN carries 561 fF of wiring a side (560.9 GNP, 559.1 GNN; step 3: 478), GNP and GNN within 0.9
+fF of each other to VSS. With step 4's bias the noise bench at tt read 21.36 nV/rtHz with the core extracted (its
+plates then 0.44 um apart) against 20.23 on the schematic (step 3's drawing: 21.04 against 19.78); with step 5's it
+reads 21.52 (the CI run at 9a4273e). The core is 351.8 x 345.3 um (0.121 mm^2); DRC clean (signoff and
+`layout/wide_metal.py`) and LVS matched (signoff run of signoff/kedra_core.toml in the CI run at 9a4273e, C_S/C_F
+100.28 to 100.33).
 
 ## Timing logic
 
